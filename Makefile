@@ -1,34 +1,49 @@
 # adbank build
 
-PYTHON ?= python3
 CELLS := adbank_out_std
 PORTS_adbank_out_std := A PAD IOVDD IOVSS VDD VSS
+
+# project environment
+BASE_PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+ENV_READY := $(VENV)/.requirements
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layout lef verilog views extract signoff test clean
+.PHONY: all env layout lef verilog views extract signoff test clean
 
-all: layout views extract
+# every target but views writes only under build/ and the environment
+all: layout lef verilog extract
+
+env: $(ENV_READY)
+
+# create the environment when it is missing or requirements.txt has changed
+$(ENV_READY): requirements.txt
+	if cmp -s requirements.txt $@; then touch $@; else \
+	    $(BASE_PYTHON) -m venv $(VENV) && \
+	    $(PYTHON) -m pip install -q -r requirements.txt && \
+	    cp requirements.txt $@; fi
 
 layout: $(GDS)
 
-build/gds/%.gds: adbank/slice.py adbank/pcells.py adbank/layers.py
+build/gds/%.gds: adbank/slice.py adbank/pcells.py adbank/layers.py $(ENV_READY)
 	$(PYTHON) -m adbank.slice build/gds $*
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds adbank/lef.py
+build/lef/%.lef: build/gds/%.gds adbank/lef.py $(ENV_READY)
 	$(PYTHON) -m adbank.lef $< $* "$(PORTS_$*)" $@
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: adbank/verilog.py
+build/verilog/%.v: adbank/verilog.py $(ENV_READY)
 	$(PYTHON) -m adbank.verilog build/verilog $*
 
-# copy the rebuilt views over the committed ones
+# copy the rebuilt views over the committed ones, on purpose only
 views: lef verilog
 	mkdir -p lef verilog
 	cp $(LEF) lef/
@@ -39,10 +54,10 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/adbank.toml
 	signoff extract signoff/adbank.toml $*
 
-signoff: layout lef verilog
+signoff: all
 	signoff run signoff/adbank.toml
 
-test:
+test: $(ENV_READY)
 	$(PYTHON) -m pytest -v tests
 
 clean:
