@@ -135,34 +135,32 @@ def test_missing_file_fails(tmp_path):
         power.read_record(tmp_path / "none.dat")
 
 
+def damaged(tmp_path, index, edit):
+    """Write a clean record, then change one of its lines"""
+    path = write(tmp_path / "damaged.dat", steady_record())
+    lines = path.read_text().splitlines()
+    lines[index] = edit(lines[index])
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def test_garbled_number_fails(tmp_path):
     print("record with a garbled number")
-    path = write(tmp_path / "bad.dat", steady_record())
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e-09", "e-0x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    path = damaged(tmp_path, 5, lambda line: line.replace("e-09", "e-0x", 1))
     with pytest.raises(PowerError, match="unreadable"):
         power.read_record(path)
 
 
 def test_short_line_fails(tmp_path):
     print("record with a cut line")
-    path = write(tmp_path / "cut.dat", steady_record())
-    lines = path.read_text().splitlines()
-    lines[7] = lines[7].rsplit(" ", 1)[0]
-    path.write_text("\n".join(lines) + "\n")
+    path = damaged(tmp_path, 7, lambda line: line.rsplit(" ", 1)[0])
     with pytest.raises(PowerError, match="fields"):
         power.read_record(path)
 
 
 def test_not_a_number_fails(tmp_path):
     print("record with nan")
-    path = write(tmp_path / "nan.dat", steady_record())
-    lines = path.read_text().splitlines()
-    fields = lines[3].split()
-    fields[2] = "nan"
-    lines[3] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    path = damaged(tmp_path, 3, lambda line: " ".join(line.split()[:2] + ["nan"] + line.split()[3:]))
     with pytest.raises(PowerError, match="not finite"):
         power.read_record(path)
 
