@@ -68,17 +68,19 @@ The power bench (``benches/power_out_std.sp``) runs twelve copies of the extract
 
 ``adbank.power`` reads the currents that the deck writes and prints the figures. It refuses a record in which a forced state drew less than 1 mA at t = 0. When ngspice's ordinary operating point fails, it falls back to a transient operating point that drops the ``.ic`` lines, and the forced cases would then pass without being forced. The deck sets ``rshunt=1e12`` for that reason, because the operating point of all twelve copies did not converge without it.
 
-The figures below come from ``signoff sim signoff/adbank.toml power_out_std`` on the extracted netlist with RC parasitics.
+The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone (``signoff run signoff/adbank.toml``), on the extracted netlist with RC parasitics.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "Limit"
 
    "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
    "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
-   "ramp_iovdd_ua, largest 1 us average", 96.3, 53.7, "at most 1000"
-   "ramp_iovdd_peak_ua", 380, 134, "reported"
+   "ramp_iovdd_ua, largest 1 us average", 96.4, 54.4, "at most 1000"
+   "ramp_iovdd_peak_ua", 229, 164, "reported"
 
-The ramp figure is a steady current that grows to about 98 uA during the up ramp and ends when the core side takes over, at 76.85 us in the tt run (VDD near 0.86 V). No crowbar was seen in either ramp.
+The peak follows ngspice's time step, so it moves from run to run (380 uA at tt in an earlier ``signoff sim`` of the same deck), while the 1 us average stayed within 1.3 %.
+
+The ramp figure is a steady current that grows to about 98 uA during the up ramp and ends when the core side takes over, at 76.85 us in a tt run of the deck (VDD near 0.86 V). No crowbar was seen in either ramp.
 
 The ramp figure was computed a second way at tt. The deck was run outside signoff with the same models and netlist, once at its 100 ns step and once at a 20 ns step. ``adbank.power`` gave 96.4 uA and 96.9 uA, while the peak moved from 402 uA to 254 uA, so the average does not depend on the step and the peak does. In the first run, ngspice's own ``meas avg`` over the window that ``adbank.power`` picked (75.85 to 76.85 us) gave 96.3 uA.
 
