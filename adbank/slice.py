@@ -426,20 +426,20 @@ def predriver(canvas, bottom):
         hv("ksense", "n", 2, 0.45, 1, "VDD", "keep"),
         hv("kup", "n", 2, 0.45, 1, "keep", "uh"),
         hv("kdn", "n", 2, 0.45, 1, "keep", "dl"),
-        hv("pu1n", "n", 1, 0.45, 1, "ul", "pu1"),
-        hv("pu2n", "n", 1, 0.45, 1, "pu1", "gp"),
-        hv("pd1n", "n", 1, 0.45, 1, "dl", "pd1"),
-        hv("pd2n", "n", 2, 0.45, 1, "pd1", "gn"),
+        hv("pu1n", "n", 0.5, 1, 1, "ul", "pu1"),
+        hv("pu2n", "n", 0.5, 0.45, 1, "pu1", "gp"),
+        hv("pd1n", "n", 0.5, 1, 1, "dl", "pd1"),
+        hv("pd2n", "n", 1, 0.45, 1, "pd1", "gn"),
     ]
     pmos = [
         hv("us1p", "p", 1, 0.4, 1, "uh", "ul"),
         hv("us2p", "p", 1, 0.4, 1, "ul", "uh"),
         hv("ds1p", "p", 1, 0.4, 1, "dh", "dl"),
         hv("ds2p", "p", 1, 0.4, 1, "dl", "dh"),
-        hv("pu1p", "p", 2, 0.4, 1, "ul", "pu1"),
+        hv("pu1p", "p", 1, 1, 1, "ul", "pu1"),
         hv("pu2p", "p", 4, 0.4, 1, "pu1", "gp"),
-        hv("pd1p", "p", 2, 0.4, 1, "dl", "pd1"),
-        hv("pd2p", "p", 2, 0.4, 1, "pd1", "gn"),
+        hv("pd1p", "p", 1, 1, 1, "dl", "pd1"),
+        hv("pd2p", "p", 1, 1, 1, "pd1", "gn"),
         hv("kload", "p", 0.5, 10, 1, "IOVSS", "keep"),
     ]
     rings = []
