@@ -11,6 +11,7 @@ LIMITS = ROOT / "signoff" / "adbank.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 
 RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=")
 TROUBLE = re.compile(r"(?i)\b(error|failed|fatal|timestep too small|singular matrix|abort)")
 
 # res and cap corners by name in the limits file, then in the kit's library files
@@ -91,12 +92,17 @@ def netlist(cell, folder=EXTRACTED):
 
 
 def parse(text, expected=()):
-    """Figures printed as 'name = number'; every expected name must be there"""
+    """Figures printed as 'name = number'; every expected name must be there, and readable"""
     figures = {}
+    wanted = {name.lower() for name in expected}
     for line in text.splitlines():
         match = RESULT.match(line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
+            continue
+        named = NAMED.match(line)
+        if named and named.group(1).lower() in wanted:
+            raise SpiceError(f"unreadable value for {named.group(1)}: {line.strip()}")
     missing = [name for name in expected if name.lower() not in figures]
     if missing:
         raise SpiceError(f"no value printed for {', '.join(missing)}")
@@ -114,7 +120,12 @@ def run(deck, folder, expected=()):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} in {folder}")
+    check(log, folder / "run.log")
+    return parse(log, expected)
+
+
+def check(log, where):
+    """Raise on the first line of a log that reports an error or a failed measure"""
     for line in log.splitlines():
         if TROUBLE.search(line) and not line.lstrip().startswith("*"):
-            raise SpiceError(f"{folder / 'run.log'}: {line.strip()}")
-    return parse(log, expected)
+            raise SpiceError(f"{where}: {line.strip()}")
