@@ -1,0 +1,307 @@
+"""Characterisation runs and their checks"""
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from adbank import characterise, spice
+from adbank.characterise import Arc, Cell, CharacteriseError, Run
+from adbank.spice import SpiceError
+
+CASES = Path(__file__).resolve().parent / "cases"
+RC_NETLIST = CASES / "rc_cell.spice"
+RC_OHMS = 1000.0
+RC = Cell(
+    name="rc_cell",
+    ports=("A", "Y", "VDD", "VSS"),
+    inputs={"A": dict(power="VDD", ground="VSS")},
+    outputs={"Y": dict(power="VDD", ground="VSS", function="A")},
+    arcs=(Arc(related="A", pin="Y", sense="positive_unate"),),
+)
+CORNER = dict(name="tt", process="tt", vdd=1.0, vddio=3.3, temp=27.0, res="typical", cap="typical")
+SLEW_NS = 0.12
+LOADS_PF = (1.0, 2.0)
+
+
+def plain_header(corner):
+    return f".param vdd={corner['vdd']:g} vddio={corner['vddio']:g}"
+
+
+def rc_output(time_ns, ramp, tau):
+    """Share of the swing on an RC output, time_ns after a ramp of ramp ns starts"""
+    if time_ns <= ramp:
+        return time_ns / ramp - tau / ramp * (1 - math.exp(-time_ns / tau))
+    return 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-time_ns / tau)
+
+
+def rc_crossing(share, ramp, tau):
+    """Time of a crossing after the ramp has ended, from the closed form"""
+    time_ns = tau * math.log(tau / ramp * (math.exp(ramp / tau) - 1) / (1 - share))
+    assert time_ns > ramp
+    return time_ns
+
+
+def test_rc_case_matches_hand_calculation(tmp_path):
+    print("pilot and fine runs of a 1 kohm RC against the closed form")
+    tables = characterise.characterise(RC, RC_NETLIST, [CORNER], 2, tmp_path, slews_ns=[SLEW_NS],
+                                       loads_pf=LOADS_PF, header=plain_header)
+    table = tables["tt"]
+    arc = table["arcs"][0]
+    ramp = SLEW_NS / 0.6
+    charges = []
+    for column, load in enumerate(LOADS_PF):
+        tau = RC_OHMS * load * 1e-3
+        delay = rc_crossing(0.5, ramp, tau) - ramp / 2
+        slew = rc_crossing(0.8, ramp, tau) - rc_crossing(0.2, ramp, tau)
+        print(f"  {load:g} pF: delay {delay:.4f} ns, slew {slew:.4f} ns by hand")
+        for kind, hand in (("cell_rise", delay), ("cell_fall", delay),
+                           ("rise_transition", slew), ("fall_transition", slew)):
+            assert arc[kind][0][column] == pytest.approx(hand, rel=3e-3), kind
+
+        # the source has charged the load to the level it reached at the stop time
+        stop = arc["plan_rise"][0]["stop_ns"][column] - characterise.START_NS
+        charges.append(load * rc_output(stop, ramp, tau))
+    assert table["pins"]["A"]["capacitance_pf"] == pytest.approx(max(charges), rel=3e-3)
+
+
+def test_failed_measure_fails(tmp_path):
+    print("a stop time before the output crosses")
+    run = Run(RC, str(RC_NETLIST), CORNER, RC.arcs[0], SLEW_NS, True, (1.0,), (0.5,), (0.01,),
+              str(tmp_path / "short"), plain_header)
+    with pytest.raises(SpiceError, match="failed|out of interval"):
+        characterise.simulate(run)
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("characterise a netlist that is not there")
+    with pytest.raises(SpiceError, match="no extracted netlist"):
+        characterise.characterise(RC, tmp_path / "missing.spice", [CORNER], 1, tmp_path)
+
+
+def test_main_without_netlist_writes_nothing(tmp_path):
+    print("main with an empty netlist folder")
+    with pytest.raises(SystemExit, match="no extracted netlist"):
+        characterise.main(["characterise", "adbank_out_std", "--netlists", str(tmp_path / "none"),
+                           "--out", str(tmp_path / "out")])
+    assert not list((tmp_path / "out").glob("*.json"))
+
+
+def test_main_rejects_no_jobs(tmp_path):
+    print("main with --jobs 0")
+    with pytest.raises(SystemExit):
+        characterise.main(["characterise", "--jobs", "0", "--out", str(tmp_path)])
+
+
+def test_main_writes_both_corners_and_cpu(tmp_path, monkeypatch, capsys):
+    print("main on the RC stand-in at the locked corners")
+    monkeypatch.setattr(characterise, "CELLS", {"rc_cell": RC})
+    monkeypatch.setattr(characterise, "SLEWS_NS", (SLEW_NS,))
+    monkeypatch.setattr(characterise, "LOADS_PF", (1.0,))
+    characterise.main(["characterise", "rc_cell", "--netlists", str(CASES), "--out", str(tmp_path), "--jobs", "4"])
+    printed = capsys.readouterr().out
+    assert "core-minutes" in printed
+    for corner in spice.corners():
+        data = json.loads((tmp_path / f"rc_cell.{corner}.json").read_text())
+        assert data["corner"]["name"] == corner
+        assert len(data["arcs"][0]["cell_rise"]) == 1
+    assert not list(tmp_path.glob("*.tmp"))
+
+
+def test_failing_corner_leaves_no_table(tmp_path, monkeypatch):
+    print("one good corner and one without models")
+    broken = dict(CORNER, name="bad", process="nokit")
+    good = dict(CORNER, name="tt")
+    monkeypatch.setattr(characterise, "CELLS", {"rc_cell": RC})
+    monkeypatch.setattr(characterise, "SLEWS_NS", (SLEW_NS,))
+    monkeypatch.setattr(characterise, "LOADS_PF", (1.0,))
+    monkeypatch.setattr(spice, "corners", lambda: {"tt": good, "bad": broken})
+    with pytest.raises(SystemExit, match="no model section"):
+        characterise.main(["characterise", "rc_cell", "--netlists", str(CASES), "--out", str(tmp_path),
+                           "--jobs", "2"])
+    assert not list(tmp_path.glob("*.json"))
+
+
+def test_unknown_cell_fails(tmp_path):
+    print("main with a cell that has no set-up")
+    with pytest.raises(SystemExit, match="no characterisation set up"):
+        characterise.main(["characterise", "adbank_nothing", "--out", str(tmp_path)])
+
+
+# deck
+
+def test_deck_measures_at_the_corner_levels():
+    print("thresholds and ramp of the adbank_out_std deck at tt")
+    corner = spice.corners()["tt"]
+    cell = characterise.CELLS["adbank_out_std"]
+    run = Run(cell, "/netlist.spice", corner, cell.arcs[0], 0.3, False, (1.0, 2.0), (5.0, 6.0), (0.01, 0.02), "/tmp")
+    deck = characterise.deck(run)
+    assert deck.splitlines()[0].startswith("adbank_out_std A to PAD, A falling")
+    assert "val=0.6 fall=1 targ v(pad) val=1.65 fall=1" in deck
+    assert "trig v(pad) val=2.64 fall=1 targ v(pad) val=0.66 fall=1" in deck
+    assert "vin a 0 pwl(0 1.2 1.000000e-10 1.2 6.000000e-10 0)" in deck
+    assert "viovdd iovdd 0 3.3" in deck and "vvdd vdd 0 1.2" in deck
+    assert deck.count("alterparam cload=") == 2 and "tran 2.000000e-11 6.000000e-09 0 2.000000e-11" in deck
+
+
+# plans
+
+def test_fine_plan_from_pilot():
+    print("stop and step from the pilot figures")
+    stops, steps = characterise.fine_plan(0.6, dict(delay=[2.0], slew=[4.0]))
+    assert steps == [pytest.approx(4.0 / characterise.POINTS_PER_SLEW)]
+    assert stops == [pytest.approx(characterise.START_NS + 1.0 + 1.25 * 2.0 + 1.5 * 4.0)]
+
+
+@pytest.mark.parametrize("delay, slew", [(0.0, 1.0), (1.0, 0.0), (-1e-6, 1.0)])
+def test_fine_plan_needs_positive_pilot(delay, slew):
+    print(f"pilot delay {delay} and slew {slew}")
+    with pytest.raises(CharacteriseError):
+        characterise.fine_plan(0.2, dict(delay=[delay], slew=[slew]))
+
+
+def test_fine_plan_takes_the_smallest_positive_pilot():
+    print("pilot figures just above zero")
+    stops, steps = characterise.fine_plan(0.2, dict(delay=[1e-9], slew=[1e-9]))
+    assert steps[0] > 0 and stops[0] > 0
+
+
+# axes and tables
+
+@pytest.mark.parametrize("values", [(0.5, 0.5, 1.0), (1.0, 0.5), (0.0, 1.0), (float("nan"), 1.0), ()])
+def test_axis_must_rise_and_be_positive(values):
+    print(f"axis {values}")
+    with pytest.raises(CharacteriseError):
+        characterise.check_axis("loads", values)
+
+
+def test_axis_just_rising_passes():
+    print("axis rising by a hair")
+    characterise.check_axis("loads", (1e-9, 1.0, 1.0 + 1e-9))
+
+
+def good_table():
+    return [[1.0, 2.0, 3.0], [1.5, 2.5, 3.5]]
+
+
+@pytest.mark.parametrize("table", [
+    [[1.0, 2.0, 3.0]],
+    [[1.0, 2.0, 3.0], [1.5, 2.5]],
+    [[1.0, 2.0, 3.0], [1.5, 2.5, 3.5, 4.5]],
+    [[1.0, 2.0, 3.0], [1.5, 2.5, 3.5], [1.0, 1.0, 1.0]],
+])
+def test_table_of_wrong_shape_fails(table):
+    print(f"table rows {[len(row) for row in table]}")
+    with pytest.raises(CharacteriseError, match="table of rows"):
+        characterise.check_table("cell_rise", table, 2, 3)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-12, float("nan"), float("inf")])
+def test_table_value_must_be_positive(bad):
+    print(f"table value {bad}")
+    table = good_table()
+    table[1][2] = bad
+    with pytest.raises(CharacteriseError, match="not a positive number"):
+        characterise.check_table("cell_rise", table, 2, 3)
+
+
+def test_table_just_positive_passes():
+    print("table value just above zero")
+    table = good_table()
+    table[0][0] = 1e-15
+    characterise.check_table("cell_rise", table, 2, 3)
+
+
+# input capacitance
+
+@pytest.mark.parametrize("charges", [[0.012, 0.014], [0.014, 0.012]])
+def test_greatest_charge_is_taken_in_either_order(charges):
+    print(f"charges {charges} pC")
+    assert characterise.greatest_capacitance(charges, 1.2) == pytest.approx(0.014 / 1.2)
+
+
+def test_capacitance_needs_a_charge_and_a_swing():
+    print("no charges, then no swing")
+    with pytest.raises(CharacteriseError):
+        characterise.greatest_capacitance([], 1.2)
+    with pytest.raises(CharacteriseError):
+        characterise.greatest_capacitance([0.01], 0.0)
+    assert characterise.greatest_capacitance([0.01], 1e-9) > 0
+
+
+# ngspice output
+
+def figures_text(count, garble=None):
+    lines = []
+    for index in range(count):
+        for kind in ("delay", "slew", "charge"):
+            lines.append(f"{kind}_{index}            =  1.234000e-09 targ=  2.0e-09 trig=  1.0e-09")
+    if garble:
+        lines.append(garble)
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_reads_every_expected_figure():
+    print("parse two loads of figures")
+    figures = spice.parse(figures_text(2), characterise.expected(2))
+    assert figures["slew_1"] == pytest.approx(1.234e-9)
+
+
+def test_missing_figure_fails():
+    print("parse with one load short")
+    with pytest.raises(SpiceError, match="no value printed for .*_1"):
+        spice.parse(figures_text(1), characterise.expected(2))
+
+
+@pytest.mark.parametrize("line", ["delay_1 = nan", "delay_1 = 1.2.3e-9", "delay_1 = 1.2e-9x", "delay_1 = "])
+def test_garbled_figure_fails(line):
+    print(f"parse with '{line}'")
+    text = figures_text(2).replace("delay_1            =  1.234000e-09 targ=  2.0e-09 trig=  1.0e-09\n", "")
+    with pytest.raises(SpiceError, match="unreadable value for delay_1"):
+        spice.parse(text + line + "\n", characterise.expected(2))
+
+
+@pytest.mark.parametrize("line", [
+    " meas tran delay_0 trig v(a) val=0.6 rise=1 targ v(pad) val=1.65 rise=1 failed!",
+    "Error: measure  delay_0  trig(TARG) : out of interval",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-25: trouble with node \"pad\"",
+])
+def test_log_trouble_fails(line):
+    print(f"log line '{line[:40]}'")
+    with pytest.raises(SpiceError):
+        spice.check(figures_text(1) + line + "\n", "run.log")
+
+
+def test_clean_log_passes():
+    print("log with figures only")
+    spice.check(figures_text(1) + "Note: Simulation executed from .control section\n", "run.log")
+
+
+def test_non_finite_figure_fails(monkeypatch, tmp_path):
+    print("ngspice figures that overflow")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, expected: {name: float("inf") for name in expected})
+    run = Run(RC, str(RC_NETLIST), CORNER, RC.arcs[0], SLEW_NS, True, (1.0,), (5.0,), (0.01,), str(tmp_path))
+    with pytest.raises(CharacteriseError, match="not finite"):
+        characterise.simulate(run)
+
+
+# results on disk
+
+def test_json_is_replaced_whole(tmp_path):
+    print("a failed write leaves the old file")
+    path = tmp_path / "cell.tt.json"
+    characterise.write_json(path, dict(old=True))
+    with pytest.raises(TypeError):
+        characterise.write_json(path, dict(new=object()))
+    assert json.loads(path.read_text()) == dict(old=True)
+
+
+def test_missing_or_garbled_json_fails(tmp_path):
+    print("read a missing and a cut-off characterisation")
+    with pytest.raises(CharacteriseError, match="no characterisation"):
+        characterise.read_json(tmp_path / "none.json")
+    cut = tmp_path / "cut.json"
+    cut.write_text('{"cell": "adbank_out_std", "arcs": [')
+    with pytest.raises(CharacteriseError, match="unreadable"):
+        characterise.read_json(cut)
