@@ -13,11 +13,14 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHARACTERISED := $(foreach cell,$(CELLS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
+TYPICAL_LIB := build/lib/adbank_tt_1p20v_3p30v_25c.lib
+LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 
-.PHONY: all env layout lef verilog views extract signoff test clean
+.PHONY: all env layout lef verilog views extract char lib signoff test clean
 
 # every target but views writes only under build/ and the environment
-all: layout lef verilog extract
+all: layout lef extract lib verilog
 
 env: $(ENV_READY)
 
@@ -40,19 +43,32 @@ build/lef/%.lef: build/gds/%.gds adbank/lef.py $(ENV_READY)
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: adbank/verilog.py $(ENV_READY)
+build/verilog/%.v: adbank/verilog.py adbank/liberty.py $(TYPICAL_LIB) $(ENV_READY)
 	$(PYTHON) -m adbank.verilog build/verilog $*
 
 # copy the rebuilt views over the committed ones, on purpose only
-views: lef verilog
-	mkdir -p lef verilog
+views: lef verilog lib
+	mkdir -p lef verilog lib
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
+	cp $(LIBS) lib/
 
 extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/adbank.toml
 	signoff extract signoff/adbank.toml $*
+
+char: $(CHARACTERISED)
+
+# both corners of a cell come from one run; JOBS limits its processes
+build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice adbank/characterise.py adbank/spice.py \
+		signoff/adbank.limits.toml $(ENV_READY)
+	$(PYTHON) -m adbank.characterise $(if $(JOBS),--jobs $(JOBS)) $*
+
+lib: $(LIBS)
+
+$(LIBS) &: $(CHARACTERISED) adbank/liberty.py adbank/slice.py
+	$(PYTHON) -m adbank.liberty build/lib
 
 signoff: all
 	signoff run signoff/adbank.toml
