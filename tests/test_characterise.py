@@ -88,10 +88,19 @@ def test_main_without_netlist_writes_nothing(tmp_path):
     assert not list((tmp_path / "out").glob("*.json"))
 
 
-def test_main_rejects_no_jobs(tmp_path):
-    print("main with --jobs 0")
+@pytest.mark.parametrize("option", ["--jobs", "--points"])
+def test_main_rejects_zero_counts(tmp_path, option):
+    print(f"main with {option} 0")
     with pytest.raises(SystemExit):
-        characterise.main(["characterise", "--jobs", "0", "--out", str(tmp_path)])
+        characterise.main(["characterise", option, "0", "--out", str(tmp_path)])
+
+
+def test_ngspice_error_fails(tmp_path):
+    print("a deck that includes a missing netlist")
+    run = Run(RC, str(tmp_path / "gone.spice"), CORNER, RC.arcs[0], SLEW_NS, True, (1.0,), (5.0,), (0.01,),
+              str(tmp_path / "gone"), plain_header)
+    with pytest.raises(SpiceError):
+        characterise.simulate(run)
 
 
 def test_main_writes_both_corners_and_cpu(tmp_path, monkeypatch, capsys):
