@@ -1,0 +1,727 @@
+"""Output driver datasheet"""
+
+import hashlib
+import io
+import math
+import multiprocessing
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+from adbank import spice
+from adbank.spice import SpiceError
+
+ROOT = spice.ROOT
+RUNS = ROOT / "build" / "datasheet"
+SCHEMATICS = ROOT / "cells"
+
+# tables of the report's Appendix B
+LOADS_PF = (0, 5, 10, 20, 40, 60, 80, 100)
+LOADS_SL = (0, 1, 2, 4, 6, 8, 10, 12)
+SL_PF = 5.0
+SINK_PER_SL = 2e-3
+
+CELLS = {
+    "adbank_out_std": dict(rated_sl=2, drive="standard"),
+}
+
+# input edge, 20 % to 80 % of VDD, on a straight ramp
+EDGE = 0.1e-9
+RAMP = EDGE / 0.6
+START = 1e-9
+
+# fixed time step and settling window for each load
+STEP_BASE = 20e-12
+STEP_PER_PF = 1e-12
+WINDOW_BASE = 8e-9
+WINDOW_PER_PF = 0.8e-9
+SETTLED = 0.01
+
+# second look
+VOL_TOLERANCE = 0.15
+DELAY_TOLERANCE = 0.01
+SECOND_LOAD_PF = 100
+SECOND_STEP_SHARE = 0.25
+CHECKED_SL = 2
+
+NAME = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
+SUPPLIES = {"IOVDD", "IOVSS", "VDD", "VSS"}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def loads_pf():
+    """Every load of both delay tables once, in pF"""
+    return sorted(set(LOADS_PF) | {count * SL_PF for count in LOADS_SL})
+
+
+def step_for(load_pf):
+    return STEP_BASE + STEP_PER_PF * load_pf
+
+
+def window_for(load_pf):
+    return WINDOW_BASE + WINDOW_PER_PF * load_pf
+
+
+def label(load_pf):
+    return f"{load_pf:g}".replace(".", "p")
+
+
+# netlists
+
+def logical_lines(text):
+    """Lines of a SPICE file with continuations joined and comments dropped"""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def ports(netlist_path, cell):
+    for line in logical_lines(Path(netlist_path).read_text()):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            return [field for field in fields[2:] if "=" not in field]
+    raise DatasheetError(f"{netlist_path}: no .subckt line for {cell}")
+
+
+def instance(netlist_path, cell, name, nets):
+    """An instance line with the nets given by port name, in the netlist's own port order"""
+    order = ports(netlist_path, cell)
+    missing = sorted(set(order) ^ set(nets))
+    if missing:
+        raise DatasheetError(f"{netlist_path}: ports of {cell} differ from the bench at {', '.join(missing)}")
+    return f"{name} {' '.join(nets[port] for port in order)} {cell}"
+
+
+def final_devices(schematic_path, cell):
+    """Instances of the final NMOS and PMOS, the devices between PAD and a rail with a driven gate"""
+    schematic_path = Path(schematic_path)
+    if not schematic_path.is_file():
+        raise DatasheetError(f"no schematic {schematic_path}")
+    inside = False
+    found = {"nmos": [], "pmos": []}
+    for line in logical_lines(schematic_path.read_text()):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or len(fields) < 6:
+            continue
+        drain, gate, source, bulk, model = fields[1:6]
+        if "PAD" not in (drain, source) or gate in SUPPLIES:
+            continue
+        for kind in found:
+            if model.endswith(f"_{kind}"):
+                found[kind].append(dict(name=fields[0], gate=gate, model=model, params=" ".join(fields[6:])))
+    for kind, devices in found.items():
+        if not devices:
+            raise DatasheetError(f"{schematic_path}: no {kind} with a driven gate on PAD in {cell}")
+        gates = sorted({device["gate"] for device in devices})
+        if len(gates) > 1:
+            raise DatasheetError(f"{schematic_path}: {kind} devices on PAD in {cell} have gates {', '.join(gates)}")
+    return found
+
+
+def describe(devices):
+    """Final devices as text, repeated instances counted"""
+    counts = {}
+    for kind in ("nmos", "pmos"):
+        for device in devices[kind]:
+            text = f"{device['model']} {device['params']}"
+            counts[text] = counts.get(text, 0) + 1
+    return ", ".join(text if count == 1 else f"{count} x {text}" for text, count in counts.items())
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# decks
+
+def bench_lines(netlist_path, cell, corner):
+    return [
+        spice.header(corner),
+        f".include {netlist_path}",
+        "vvdd vdd 0 {vdd}",
+        "vio iovdd 0 {vddio}",
+        # keep the listing of every node's initial value out of the log
+        ".option noinit klu",
+    ]
+
+
+def sweep_deck(netlist_path, cell, corner, loads):
+    """Both edges at every load in one process, A falling first"""
+    vdd, vddio = corner["vdd"], corner["vddio"]
+    nets = dict(A="a", PAD="pad", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    lines = [
+        f"{cell} delay over load at {corner['name']}",
+        *bench_lines(netlist_path, cell, corner),
+        instance(netlist_path, cell, "xdut", nets),
+        f".param cload=0 window=10n start={START:g} ramp={RAMP:.6g}",
+        "va a 0 pwl(0 {vdd} {start} {vdd} {start+ramp} 0 {start+window} 0 {start+window+ramp} {vdd})",
+        "cload pad 0 {cload}",
+        ".control",
+    ]
+    expected = []
+    for load in loads:
+        step, window, tag = step_for(load), window_for(load), label(load)
+        stop = START + 2 * window
+        lines += [
+            f"alterparam cload={load * 1e-12:.6g}",
+            f"alterparam window={window:.6g}",
+            "reset",
+            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"meas tran tphl_{tag} trig v(a) val={vdd / 2:.6g} fall=1 targ v(pad) val={vddio / 2:.6g} fall=1",
+            f"meas tran tplh_{tag} trig v(a) val={vdd / 2:.6g} rise=1 targ v(pad) val={vddio / 2:.6g} rise=1",
+            f"meas tran low_{tag} find v(pad) at={START + window:.6g}",
+            f"meas tran high_{tag} find v(pad) at={stop:.6g}",
+        ]
+        expected += [f"tphl_{tag}", f"tplh_{tag}", f"low_{tag}", f"high_{tag}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", expected
+
+
+def levels_deck(netlist_path, cell, corner):
+    """VOL with the sink driven into PAD and VOH with it drawn out, one copy for each"""
+    low = dict(A="0", PAD="pad_low", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    high = dict(A="vdd", PAD="pad_high", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    top = max(LOADS_SL) * SINK_PER_SL
+    lines = [
+        f"{cell} output levels at {corner['name']}",
+        *bench_lines(netlist_path, cell, corner),
+        instance(netlist_path, cell, "xlow", low),
+        instance(netlist_path, cell, "xhigh", high),
+        "isink 0 pad_low dc 0",
+        "isource pad_high 0 dc 0",
+        ".control",
+        f"dc isink 0 {top:.6g} {SINK_PER_SL:.6g}",
+    ]
+    expected = []
+    for count in LOADS_SL:
+        lines.append(f"meas dc vol_{count} find v(pad_low) at={count * SINK_PER_SL:.6g}")
+        expected.append(f"vol_{count}")
+    lines.append(f"dc isource 0 {top:.6g} {SINK_PER_SL:.6g}")
+    for count in LOADS_SL:
+        lines.append(f"meas dc voh_{count} find v(pad_high) at={count * SINK_PER_SL:.6g}")
+        expected.append(f"voh_{count}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", expected
+
+
+def devices_deck(devices, corner, current):
+    """On-resistance of the final NMOS and PMOS alone, gate fully on, at the given drain current"""
+    lines = [
+        f"final devices alone at {corner['name']}",
+        spice.header(corner),
+        "vio iovdd 0 {vddio}",
+        *(f"xn{index} drain_n iovdd 0 0 {device['model']} {device['params']}"
+          for index, device in enumerate(devices["nmos"])),
+        *(f"xp{index} drain_p 0 iovdd iovdd {device['model']} {device['params']}"
+          for index, device in enumerate(devices["pmos"])),
+        f"in 0 drain_n dc {current:.6g}",
+        f"ip drain_p 0 dc {current:.6g}",
+        ".control",
+        "op",
+        f"let ron_n = v(drain_n) / {current:.6g}",
+        f"let ron_p = (v(iovdd) - v(drain_p)) / {current:.6g}",
+        "print ron_n",
+        "print ron_p",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["ron_n", "ron_p"]
+
+
+def edge_deck(netlist_path, cell, corner, load_pf, edge):
+    """One edge alone in batch form, thresholds from reference nodes, a finer step"""
+    rising = edge == "rise"
+    nets = dict(A="a", PAD="pad", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    begin, end = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    first = 2e-9
+    step = step_for(load_pf) * SECOND_STEP_SHARE
+    stop = first + window_for(load_pf)
+    lines = [
+        f"{cell} second look, {edge} at {load_pf:g} pF, {corner['name']}",
+        *bench_lines(netlist_path, cell, corner),
+        instance(netlist_path, cell, "xcheck", nets),
+        "vhalf_core half_core 0 {vdd/2}",
+        "vhalf_io half_io 0 {vddio/2}",
+        f"va a 0 pwl(0 {begin} {first:g} {begin} {first + RAMP:.6g} {end})",
+        f"cload pad 0 {load_pf:g}p",
+        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        f".meas tran input_at when v(a)=v(half_core) {edge}=1",
+        f".meas tran output_at when v(pad)=v(half_io) {edge}=1",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["input_at", "output_at"]
+
+
+# runs
+
+def read_figures(text, expected):
+    """Figures printed as 'name = number', refusing a line for an expected name that does not parse"""
+    wanted = {name.lower() for name in expected}
+    for line in text.splitlines():
+        match = NAME.match(line)
+        if match and match.group(1).lower() in wanted and not spice.RESULT.match(line):
+            raise SpiceError(f"unparsed line: {line.strip()[:120]}")
+    figures = spice.parse(text, expected)
+    for name in expected:
+        if not math.isfinite(figures[name.lower()]):
+            raise SpiceError(f"{name} is not finite")
+    return {name: figures[name.lower()] for name in expected}
+
+
+def simulate(task):
+    kind, corner_name, deck, expected, folder = task
+    spice.run(deck, folder)
+    log = (Path(folder) / "run.log").read_text()
+    try:
+        return kind, corner_name, read_figures(log, expected)
+    except SpiceError as error:
+        raise SpiceError(f"{Path(folder) / 'run.log'}: {error}") from None
+
+
+def tasks(cell, netlist_path, devices, corners, folder):
+    found = []
+    for name, corner in corners.items():
+        found.append(("sweep", name, *sweep_deck(netlist_path, cell, corner, loads_pf()), folder / f"{name}_sweep"))
+        found.append(("levels", name, *levels_deck(netlist_path, cell, corner), folder / f"{name}_levels"))
+        found.append(("devices", name, *devices_deck(devices, corner, CHECKED_SL * SINK_PER_SL),
+                      folder / f"{name}_devices"))
+        for edge in ("rise", "fall"):
+            deck, expected = edge_deck(netlist_path, cell, corner, SECOND_LOAD_PF, edge)
+            found.append((f"second_{edge}", name, deck, expected, folder / f"{name}_second_{edge}"))
+    return found
+
+
+def run_all(work):
+    """Run every task on a process pool, one ngspice process per worker"""
+    workers = max(1, min(len(work), os.cpu_count() or 1))
+    pool = multiprocessing.get_context("fork").Pool(workers)
+    try:
+        done = pool.map(simulate, work, chunksize=1)
+        pool.close()
+    except BaseException:
+        pool.terminate()
+        raise
+    finally:
+        pool.join()
+    results = {}
+    for kind, corner_name, figures in done:
+        results.setdefault(corner_name, {})[kind] = figures
+    return results
+
+
+# figures
+
+def settle(sweep, corner):
+    """Check that PAD reached each rail before the next edge and at the end"""
+    vddio = corner["vddio"]
+    for load in loads_pf():
+        tag = label(load)
+        low, high = sweep[f"low_{tag}"], sweep[f"high_{tag}"]
+        worst = max(abs(low), abs(vddio - high))
+        if worst > SETTLED * vddio:
+            raise DatasheetError(
+                f"{corner['name']}, {load:g} pF: PAD settles only to {low:.3g} V low and {high:.3g} V high "
+                f"within the {window_for(load) * 1e9:g} ns window")
+
+
+def tables(results, corners):
+    """Datasheet figures for each corner, delays in ns and levels in V"""
+    figures = {}
+    for name, corner in corners.items():
+        sweep, levels = results[name]["sweep"], results[name]["levels"]
+        settle(sweep, corner)
+        delay = {load: dict(tplh=sweep[f"tplh_{label(load)}"] * 1e9, tphl=sweep[f"tphl_{label(load)}"] * 1e9)
+                 for load in loads_pf()}
+        for load, edges in delay.items():
+            for edge, value in edges.items():
+                if value <= 0:
+                    raise DatasheetError(f"{name}, {load:g} pF: {edge} of {value:.3g} ns is not a delay")
+        figures[name] = dict(
+            delay=delay,
+            vol={count: levels[f"vol_{count}"] for count in LOADS_SL},
+            voh={count: levels[f"voh_{count}"] for count in LOADS_SL},
+        )
+    return figures
+
+
+def worst(values, largest=True):
+    values = list(values)
+    if not values:
+        raise DatasheetError("no values to compare")
+    return max(values) if largest else min(values)
+
+
+def rated(figures, rated_sl):
+    """Figures at the rated load, typical and worst over the corners"""
+    load = rated_sl * SL_PF
+    rows = []
+    for key, title, unit, largest in (("tplh", "tPLH", "ns", True), ("tphl", "tPHL", "ns", True)):
+        values = {name: data["delay"][load][key] for name, data in figures.items()}
+        rows.append((f"{title} at {rated_sl} SL ({unit})", values, worst(values.values(), largest)))
+    current = rated_sl * SINK_PER_SL * 1e3
+    for key, title, largest in (("vol", f"VOL at {current:g} mA", True), ("voh", f"VOH at {-current:g} mA", False)):
+        values = {name: data[key][rated_sl] for name, data in figures.items()}
+        rows.append((f"{title} (V)", values, worst(values.values(), largest)))
+    return rows
+
+
+# second look
+
+def compare(figure, corner_name, value, reference, tolerance, basis):
+    if not math.isfinite(reference) or reference <= 0:
+        raise DatasheetError(f"second look {figure} at {corner_name}: reference {reference:.4g} is not usable")
+    deviation = value / reference - 1
+    return dict(figure=figure, corner=corner_name, value=value, reference=reference, deviation=deviation,
+                tolerance=tolerance, basis=basis, passed=abs(deviation) <= tolerance)
+
+
+def level_checks(figures, results, corners):
+    """VOL and VOH drop at the checked load against I x Ron of the final device alone"""
+    current = CHECKED_SL * SINK_PER_SL
+    checks = []
+    for name, corner in corners.items():
+        devices = results[name]["devices"]
+        checks.append(compare(
+            f"VOL at {CHECKED_SL} SL (V)", name, figures[name]["vol"][CHECKED_SL],
+            current * devices["ron_n"], VOL_TOLERANCE, "I x Ron, final NMOS alone"))
+        checks.append(compare(
+            f"IOVDD - VOH at {CHECKED_SL} SL (V)", name, corner["vddio"] - figures[name]["voh"][CHECKED_SL],
+            current * devices["ron_p"], VOL_TOLERANCE, "I x Ron, final PMOS alone"))
+    return checks
+
+
+def delay_checks(figures, results):
+    """Far delays against single-edge runs with their own deck and a finer step"""
+    checks = []
+    for name in figures:
+        for key, edge, title in (("tplh", "rise", "tPLH"), ("tphl", "fall", "tPHL")):
+            run = results[name][f"second_{edge}"]
+            reference = (run["output_at"] - run["input_at"]) * 1e9
+            checks.append(compare(
+                f"{title} at {SECOND_LOAD_PF:g} pF (ns)", name, figures[name]["delay"][SECOND_LOAD_PF][key],
+                reference, DELAY_TOLERANCE, "single-edge deck, step / 4"))
+    return checks
+
+
+def second_look(figures, results, corners):
+    return level_checks(figures, results, corners) + delay_checks(figures, results)
+
+
+def swap_caught(figures, results):
+    """Whether the delay checks would fail with tPLH and tPHL exchanged"""
+    swapped = {}
+    for name, data in figures.items():
+        delay = data["delay"][SECOND_LOAD_PF]
+        swapped[name] = dict(delay={SECOND_LOAD_PF: dict(tplh=delay["tphl"], tphl=delay["tplh"])})
+    return not all(check["passed"] for check in delay_checks(swapped, results))
+
+
+def separations(checks):
+    """How much the slower reference edge exceeds the faster one at each corner"""
+    references = {}
+    for check in checks:
+        if check["figure"].startswith(("tPLH", "tPHL")):
+            references.setdefault(check["corner"], []).append(check["reference"])
+    if not references or any(len(pair) != 2 for pair in references.values()):
+        raise DatasheetError("the second look needs one tPLH and one tPHL check at each corner")
+    return {name: max(pair) / min(pair) - 1 for name, pair in references.items()}
+
+
+def second_look_lines(checks):
+    lines = [f"{'figure':28} {'corner':6} {'datasheet':>10} {'check':>10} {'deviation':>10} {'limit':>7}  result"]
+    for check in checks:
+        lines.append(
+            f"{check['figure']:28} {check['corner']:6} {check['value']:10.4g} {check['reference']:10.4g} "
+            f"{check['deviation'] * 100:+9.2f}% {check['tolerance'] * 100:6.1f}%  "
+            f"{'pass' if check['passed'] else 'FAIL'}")
+    return lines
+
+
+# documents
+
+def csv_table(header, rows, indent="   "):
+    def quote(value):
+        return '"' + str(value).replace('"', '""') + '"'
+    lines = [".. csv-table::", f"{indent}:header: {', '.join(quote(item) for item in header)}", ""]
+    for row in rows:
+        lines.append(indent + ", ".join(quote(item) for item in row))
+    return lines
+
+
+def ns(value):
+    return f"{value:.2f}"
+
+
+def level(value, corner, low):
+    """A level, or n/a where PAD is past IOVDD/2 and so no longer at that level"""
+    valid = value < corner["vddio"] / 2 if low else value > corner["vddio"] / 2
+    return f"{value:.3f}" if valid else "n/a"
+
+
+def render(cell, figures, checks, caught, corners, run):
+    """The datasheet as reStructuredText"""
+    names = list(corners)
+    rated_sl = CELLS[cell]["rated_sl"]
+    rated_current = rated_sl * SINK_PER_SL * 1e3
+    apart = " and ".join(f"{value * 100:.1f} % at {name}" for name, value in separations(checks).items())
+    title = f"{cell} datasheet"
+
+    def delay_row(load):
+        return (*(ns(figures[name]["delay"][load]["tplh"]) for name in names),
+                *(ns(figures[name]["delay"][load]["tphl"]) for name in names))
+
+    def rated_cell(row_title, value):
+        return f"{value:.3f}" if row_title.endswith("(V)") else ns(value)
+
+    lines = [
+        f".. Generated by adbank/datasheet.py from the extracted netlist of {cell}. Do not edit this file.",
+        ".. Change the cell or the generator, then run make datasheet and make views.",
+        "",
+        title,
+        "=" * len(title),
+        "",
+        f"{cell} is the {CELLS[cell]['drive']}-drive output slice of adbank. PAD follows A. "
+        "A is a core-side input that swings between VSS and VDD, and PAD swings between IOVSS and IOVDD. "
+        f"The rated load is {rated_sl} SL ({rated_sl * SL_PF:g} pF), and the DC drive class is {rated_current:g} mA.",
+        "",
+        *csv_table(("Pin", "Direction", "Swing or voltage", "Function"), [
+            ("A", "input", "VSS to VDD", "data from the core"),
+            ("PAD", "output", "IOVSS to IOVDD", "bond pad"),
+            ("IOVDD, IOVSS", "supply", "3.3 V", "final drivers and their taper"),
+            ("VDD, VSS", "supply", "1.2 V", "core side and level shifters"),
+        ]),
+        "",
+        "Conditions",
+        "----------",
+        "",
+        "Every figure comes from ngspice on the extracted netlist with RC parasitics, at these corners:",
+        "",
+        *csv_table(("Corner", "Process", "VDD (V)", "IOVDD (V)", "Temperature (C)", "Resistors, capacitors"), [
+            (name, corner["process"], f"{corner['vdd']:.2f}", f"{corner['vddio']:.2f}", f"{corner['temp']:g}",
+             corner["res"]) for name, corner in corners.items()]),
+        "",
+        f"A standard load (SL) is {SL_PF:g} pF to ground. "
+        "Delays are taken from 50 % of VDD on A to 50 % of IOVDD on PAD. "
+        f"A is driven by a straight ramp that takes {EDGE * 1e9:g} ns from 20 % to 80 % of VDD. "
+        f"VOL is taken with A low and a DC current of {SINK_PER_SL * 1e3:g} mA for each standard load driven into PAD, "
+        "and VOH with A high and the same current drawn out of PAD.",
+        "",
+        "Rated load",
+        "----------",
+        "",
+        "The worst column is the largest delay and VOL and the smallest VOH over the corners.",
+        "",
+        *csv_table(("Figure", *names, "Worst"), [
+            (row_title, *(rated_cell(row_title, values[name]) for name in names), rated_cell(row_title, extreme))
+            for row_title, values, extreme in rated(figures, rated_sl)]),
+        "",
+        "Delay over load",
+        "---------------",
+        "",
+        *csv_table(("Load (pF)", *(f"tPLH {name} (ns)" for name in names), *(f"tPHL {name} (ns)" for name in names)),
+                   [(f"{load:g}", *delay_row(load)) for load in LOADS_PF]),
+        "",
+        f".. figure:: {cell}_delay.svg",
+        "",
+        "   Delay from A to PAD over load. The dotted line marks the rated load.",
+        "",
+        "Delay and low level over standard loads",
+        "---------------------------------------",
+        "",
+        *csv_table(("Load (SL)", *(f"tPLH {name} (ns)" for name in names), *(f"tPHL {name} (ns)" for name in names),
+                    *(f"VOL {name} (V)" for name in names)),
+                   [(f"{count}", *delay_row(count * SL_PF),
+                     *(level(figures[name]["vol"][count], corners[name], True) for name in names))
+                    for count in LOADS_SL]),
+        "",
+        "High level over standard loads",
+        "------------------------------",
+        "",
+        *csv_table(("Load (SL)", "IOH (mA)", *(f"VOH {name} (V)" for name in names)),
+                   [(f"{count}", f"{-count * SINK_PER_SL * 1e3:g}",
+                     *(level(figures[name]["voh"][count], corners[name], False) for name in names))
+                    for count in LOADS_SL]),
+        "",
+        "An entry of n/a marks a current that pulls PAD past IOVDD/2, which is more than the final device can carry "
+        "at a logic level.",
+        "",
+        "Second look",
+        "-----------",
+        "",
+        "The levels and the delays beyond the Liberty grid are each compared at one point with a separate calculation, "
+        "and the datasheet is written only when every comparison holds.",
+        "",
+        f"VOL and the drop of VOH below IOVDD at {CHECKED_SL} SL are compared with the product of the current and "
+        "the on-resistance of the final NMOS or PMOS alone. That device is taken from the schematic and run at the same "
+        f"drain current with its gate at the rail. The two must agree within {VOL_TOLERANCE * 100:g} %, "
+        "which leaves room for the wiring resistance of the extracted netlist.",
+        "",
+        f"Both delays at {SECOND_LOAD_PF:g} pF are simulated again at each corner in a deck of their own. "
+        "It runs one edge at a time from the operating point, with a quarter of the time step and with the thresholds "
+        f"taken from reference nodes. The two must agree within {DELAY_TOLERANCE * 100:g} %, "
+        f"the accuracy that the time step is chosen for. At this load tPLH and tPHL differ by {apart}, "
+        + ("so an exchange of the two edges fails the check."
+           if caught else
+           "which is too little for the check to see an exchange of the two edges. "
+           "Such an exchange moves neither delay by more than that difference."),
+        "",
+        *csv_table(("Figure", "Corner", "Datasheet", "Check", "Deviation (%)", "Tolerance (%)", "Basis"), [
+            (check["figure"], check["corner"], f"{check['value']:.4g}", f"{check['reference']:.4g}",
+             f"{check['deviation'] * 100:+.2f}", f"{check['tolerance'] * 100:g}", check["basis"])
+            for check in checks]),
+        "",
+        "Run",
+        "---",
+        "",
+        *csv_table(("Item", "Value"), [
+            ("Command", f"python -m adbank.datasheet {' '.join(run['arguments'])}"),
+            ("Corners", ", ".join(names)),
+            ("Netlist", f"{run['netlist']} (sha256 {run['sha256'][:12]})"),
+            ("Final devices", f"{run['devices']}, from {run['schematic']}"),
+            ("Input edge", f"{EDGE * 1e9:g} ns from 20 % to 80 % of VDD, straight ramp"),
+            ("Time step", f"{STEP_BASE * 1e12:g} ps plus {STEP_PER_PF * 1e12:g} ps for each pF of load, fixed"),
+        ]),
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def plot(cell, figures):
+    """SVG of both delay tables against load in pF, the same bytes on every run"""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    matplotlib.rcParams["svg.hashsalt"] = "adbank"
+    matplotlib.rcParams["svg.fonttype"] = "path"
+    loads = loads_pf()
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
+    styles = {"tt": "-", "ss": "--"}
+    colours = {"tplh": "tab:red", "tphl": "tab:blue"}
+    for name, data in figures.items():
+        for key, title in (("tplh", "tPLH"), ("tphl", "tPHL")):
+            axes.plot(loads, [data["delay"][load][key] for load in loads], styles.get(name, ":"),
+                      color=colours[key], marker="o", markersize=3, label=f"{title} {name}")
+    axes.axvline(CELLS[cell]["rated_sl"] * SL_PF, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("load (pF)")
+    axes.set_ylabel("delay A to PAD (ns)")
+    axes.set_title(f"{cell}, 50 % points")
+    axes.set_xlim(0, max(loads))
+    axes.set_ylim(bottom=0)
+    axes.grid(True, linewidth=0.4)
+    axes.legend()
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="svg", metadata={"Date": None, "Creator": None})
+    pyplot.close(figure)
+    return buffer.getvalue()
+
+
+def write_atomic(path, data):
+    path = Path(path)
+    temporary = path.with_name(path.name + ".partial")
+    temporary.write_bytes(data if isinstance(data, bytes) else data.encode())
+    os.replace(temporary, path)
+
+
+# command line
+
+def relative(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def generate(cell, output, extracted=None, schematics=None, runs=None, arguments=None):
+    """Simulate, check and write the datasheet and its plot, writing nothing unless every step succeeds"""
+    extracted = extracted or spice.EXTRACTED
+    schematics = schematics or SCHEMATICS
+    runs = runs or RUNS
+    if cell not in CELLS:
+        raise DatasheetError(f"no datasheet set up for {cell}; known cells: {', '.join(CELLS)}")
+    output = Path(output)
+    rst, svg = output / f"{cell}.rst", output / f"{cell}_delay.svg"
+
+    # remove the previous datasheet so that a failed run leaves none
+    for stale in (rst, svg):
+        stale.unlink(missing_ok=True)
+
+    netlist_path = spice.netlist(cell, extracted)
+    schematic_path = Path(schematics) / f"{cell}.spice"
+    corners = spice.corners()
+    devices = final_devices(schematic_path, cell)
+    run = dict(
+        arguments=arguments or [cell, str(output)],
+        netlist=relative(netlist_path),
+        sha256=sha256(netlist_path),
+        schematic=relative(schematic_path),
+        devices=describe(devices),
+    )
+
+    # simulate
+    work = tasks(cell, netlist_path, devices, corners, Path(runs) / cell)
+    print(f"datasheet: {len(work)} ngspice runs for {cell} at {', '.join(corners)}")
+    results = run_all(work)
+
+    # check
+    figures = tables(results, corners)
+    checks = second_look(figures, results, corners)
+    caught = swap_caught(figures, results)
+    print("second look:")
+    for line in second_look_lines(checks):
+        print("  " + line)
+    print(f"  an exchange of tPLH and tPHL would {'fail' if caught else 'pass unseen'}")
+    failed = [check for check in checks if not check["passed"]]
+    if failed:
+        names = ", ".join(f"{check['figure']} at {check['corner']}" for check in failed)
+        raise DatasheetError(f"second look failed for {names}")
+
+    # write
+    text = render(cell, figures, checks, caught, corners, run)
+    picture = plot(cell, figures)
+    output.mkdir(parents=True, exist_ok=True)
+    write_atomic(svg, picture)
+    write_atomic(rst, text)
+    return figures, checks
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: python -m adbank.datasheet CELL OUTPUT_FOLDER")
+    started = time.monotonic()
+    try:
+        generate(argv[1], argv[2], arguments=argv[1:])
+    except (DatasheetError, SpiceError) as error:
+        raise SystemExit(f"datasheet: {error}")
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = used.ru_utime + used.ru_stime
+        print(f"datasheet: wall {time.monotonic() - started:.1f} s, "
+              f"child CPU {cpu:.1f} s ({cpu / 60:.2f} core-minutes)")
+    print(f"datasheet: wrote {Path(argv[2]) / (argv[1] + '.rst')} and {argv[1]}_delay.svg")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
