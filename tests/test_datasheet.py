@@ -1,0 +1,439 @@
+"""Datasheet generator"""
+
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from adbank import datasheet, spice
+from adbank.datasheet import DatasheetError
+from adbank.spice import SpiceError
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "adbank_out_std"
+SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+
+CORNERS = {
+    "tt": dict(name="tt", process="tt", vdd=1.2, vddio=3.3, temp=25.0, res="typical", cap="typical"),
+    "ss": dict(name="ss", process="ss", vdd=1.08, vddio=3.0, temp=125.0, res="wcs", cap="wcs"),
+}
+CURRENT = datasheet.CHECKED_SL * datasheet.SINK_PER_SL
+FAR = datasheet.SECOND_LOAD_PF
+
+
+def delays(name, load):
+    """Made-up delays in ns that grow with load, tPHL 5 % above tPLH"""
+    slow = 1.6 if name == "ss" else 1.0
+    tplh = slow * (1.0 + 0.11 * load)
+    return tplh, 1.05 * tplh
+
+
+def made_up_results(corners=CORNERS):
+    """Raw run results as the pool returns them, every second look in agreement"""
+    results = {}
+    for name, corner in corners.items():
+        vddio = corner["vddio"]
+        sweep, levels = {}, {}
+        for load in datasheet.loads_pf():
+            tag = datasheet.label(load)
+            tplh, tphl = delays(name, load)
+            sweep.update({f"tplh_{tag}": tplh * 1e-9, f"tphl_{tag}": tphl * 1e-9,
+                          f"low_{tag}": 1e-5, f"high_{tag}": vddio - 1e-5})
+        for count in datasheet.LOADS_SL:
+            levels[f"vol_{count}"] = 0.05 * count
+            levels[f"voh_{count}"] = vddio - 0.07 * count
+        devices = dict(ron_n=levels[f"vol_{datasheet.CHECKED_SL}"] / CURRENT,
+                       ron_p=(vddio - levels[f"voh_{datasheet.CHECKED_SL}"]) / CURRENT)
+        tplh, tphl = delays(name, FAR)
+        results[name] = dict(
+            sweep=sweep, levels=levels, devices=devices,
+            second_rise=dict(input_at=1.08e-9, output_at=1.08e-9 + tplh * 1e-9),
+            second_fall=dict(input_at=1.08e-9, output_at=1.08e-9 + tphl * 1e-9),
+        )
+    return results
+
+
+def made_up_figures(corners=CORNERS):
+    results = made_up_results(corners)
+    return datasheet.tables(results, corners), results
+
+
+def by_figure(checks, start, corner):
+    found = [check for check in checks if check["figure"].startswith(start) and check["corner"] == corner]
+    assert len(found) == 1
+    return found[0]
+
+
+def fake_netlist(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{CELL}.spice"
+    path.write_text(f".subckt {CELL} A PAD IOVDD IOVSS VDD VSS\n.ends {CELL}\n")
+    return folder
+
+
+def fake_ngspice(folder, text):
+    """An ngspice on PATH that prints the given text and exits cleanly"""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "output.txt").write_text(text)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat '{folder / 'output.txt'}'\nexit 0\n")
+    script.chmod(0o755)
+    return folder
+
+
+# second look, levels
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_vol_tolerance_edges(sign, margin, passes):
+    print(f"VOL off its hand value by {sign * (datasheet.VOL_TOLERANCE + margin):+.6f}")
+    figures, results = made_up_figures()
+    reference = CURRENT * results["tt"]["devices"]["ron_n"]
+    figures["tt"]["vol"][datasheet.CHECKED_SL] = reference * (1 + sign * (datasheet.VOL_TOLERANCE + margin))
+    check = by_figure(datasheet.second_look(figures, results, CORNERS), "VOL", "tt")
+    assert check["passed"] is passes
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_voh_drop_tolerance_edges(sign, margin, passes):
+    print(f"VOH drop off its hand value by {sign * (datasheet.VOL_TOLERANCE + margin):+.6f}")
+    figures, results = made_up_figures()
+    reference = CURRENT * results["ss"]["devices"]["ron_p"]
+    drop = reference * (1 + sign * (datasheet.VOL_TOLERANCE + margin))
+    figures["ss"]["voh"][datasheet.CHECKED_SL] = CORNERS["ss"]["vddio"] - drop
+    check = by_figure(datasheet.second_look(figures, results, CORNERS), "IOVDD - VOH", "ss")
+    assert check["passed"] is passes
+
+
+def test_vol_twice_its_hand_value_fails():
+    print("VOL doubled and halved")
+    for factor in (2.0, 0.5):
+        figures, results = made_up_figures()
+        figures["tt"]["vol"][datasheet.CHECKED_SL] *= factor
+        assert not by_figure(datasheet.second_look(figures, results, CORNERS), "VOL", "tt")["passed"]
+
+
+def test_vol_and_voh_exchanged_fail():
+    print("VOL reported as the VOH drop and the other way round")
+    figures, results = made_up_figures()
+    vddio = CORNERS["tt"]["vddio"]
+    vol, voh = figures["tt"]["vol"][datasheet.CHECKED_SL], figures["tt"]["voh"][datasheet.CHECKED_SL]
+    figures["tt"]["vol"][datasheet.CHECKED_SL], figures["tt"]["voh"][datasheet.CHECKED_SL] = vddio - voh, vddio - vol
+    checks = datasheet.second_look(figures, results, CORNERS)
+    assert not by_figure(checks, "VOL", "tt")["passed"]
+    assert not by_figure(checks, "IOVDD - VOH", "tt")["passed"]
+
+
+def test_unusable_reference_fails():
+    print("on-resistance of zero")
+    figures, results = made_up_figures()
+    results["tt"]["devices"]["ron_n"] = 0.0
+    with pytest.raises(DatasheetError, match="not usable"):
+        datasheet.second_look(figures, results, CORNERS)
+
+
+# second look, delays
+
+@pytest.mark.parametrize("key", ["tplh", "tphl"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_delay_tolerance_edges(key, sign, margin, passes):
+    print(f"{key} at {FAR} pF off the second run by {sign * (datasheet.DELAY_TOLERANCE + margin):+.6f}")
+    figures, results = made_up_figures()
+    edge = "second_rise" if key == "tplh" else "second_fall"
+    run = results["tt"][edge]
+    reference = (run["output_at"] - run["input_at"]) * 1e9
+    figures["tt"]["delay"][FAR][key] = reference * (1 + sign * (datasheet.DELAY_TOLERANCE + margin))
+    title = "tPLH" if key == "tplh" else "tPHL"
+    check = by_figure(datasheet.second_look(figures, results, CORNERS), title, "tt")
+    assert check["passed"] is passes
+
+
+@pytest.mark.parametrize("key", ["tplh", "tphl"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_delay_off_by_two_fails(key, factor):
+    print(f"{key} at {FAR} pF scaled by {factor}")
+    figures, results = made_up_figures()
+    figures["ss"]["delay"][FAR][key] *= factor
+    checks = datasheet.second_look(figures, results, CORNERS)
+    assert not by_figure(checks, "tPLH" if key == "tplh" else "tPHL", "ss")["passed"]
+
+
+def test_swapped_edges_fail():
+    print("tPLH and tPHL exchanged in the sweep, edges 5 % apart")
+    results = made_up_results()
+    for name in CORNERS:
+        sweep = results[name]["sweep"]
+        for load in datasheet.loads_pf():
+            tag = datasheet.label(load)
+            sweep[f"tplh_{tag}"], sweep[f"tphl_{tag}"] = sweep[f"tphl_{tag}"], sweep[f"tplh_{tag}"]
+    figures = datasheet.tables(results, CORNERS)
+    checks = datasheet.second_look(figures, results, CORNERS)
+    assert not all(check["passed"] for check in checks if check["figure"].startswith(("tPLH", "tPHL")))
+
+
+def test_swap_seen_only_when_edges_differ():
+    print("swap visibility with edges 5 % and 0.5 % apart")
+    figures, results = made_up_figures()
+    assert datasheet.swap_caught(figures, results)
+    for name in CORNERS:
+        rise = results[name]["second_rise"]
+        tplh = (rise["output_at"] - rise["input_at"]) * 1e9
+        results[name]["second_fall"]["output_at"] = rise["input_at"] + 1.005 * tplh * 1e-9
+        figures[name]["delay"][FAR]["tplh"] = tplh
+        figures[name]["delay"][FAR]["tphl"] = 1.005 * tplh
+    assert all(check["passed"] for check in datasheet.second_look(figures, results, CORNERS))
+    assert not datasheet.swap_caught(figures, results)
+
+
+def test_separation_of_the_edges():
+    print("separation of the reference edges at each corner")
+    figures, results = made_up_figures()
+    apart = datasheet.separations(datasheet.second_look(figures, results, CORNERS))
+    assert apart["tt"] == pytest.approx(0.05, rel=1e-6)
+    assert apart["ss"] == pytest.approx(0.05, rel=1e-6)
+
+
+# worst over the corners
+
+@pytest.mark.parametrize("first, second", [(2.0, 3.0), (3.0, 2.0)])
+def test_worst_delay_and_vol_are_the_largest(first, second):
+    print(f"rated-load delays and VOL of {first} and {second}")
+    figures, _ = made_up_figures()
+    rated = datasheet.CELLS[CELL]["rated_sl"]
+    load = rated * datasheet.SL_PF
+    for name, value in (("tt", first), ("ss", second)):
+        figures[name]["delay"][load]["tplh"] = value
+        figures[name]["delay"][load]["tphl"] = value + 1
+        figures[name]["vol"][rated] = value / 10
+    rows = {title.split()[0]: extreme for title, _, extreme in datasheet.rated(figures, rated)}
+    assert rows["tPLH"] == 3.0
+    assert rows["tPHL"] == 4.0
+    assert rows["VOL"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("first, second", [(2.5, 2.9), (2.9, 2.5)])
+def test_worst_voh_is_the_smallest(first, second):
+    print(f"rated-load VOH of {first} and {second}")
+    figures, _ = made_up_figures()
+    rated = datasheet.CELLS[CELL]["rated_sl"]
+    figures["tt"]["voh"][rated], figures["ss"]["voh"][rated] = first, second
+    rows = {title.split()[0]: extreme for title, _, extreme in datasheet.rated(figures, rated)}
+    assert rows["VOH"] == 2.5
+
+
+# figures from the runs
+
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+@pytest.mark.parametrize("rail", ["low", "high"])
+def test_settling_limit(rail, margin, passes):
+    print(f"PAD {rail} short of its rail by {datasheet.SETTLED + margin:.6f} of IOVDD")
+    results = made_up_results()
+    vddio = CORNERS["tt"]["vddio"]
+    residual = (datasheet.SETTLED + margin) * vddio
+    tag = datasheet.label(60)
+    results["tt"]["sweep"][f"{rail}_{tag}"] = residual if rail == "low" else vddio - residual
+    if passes:
+        datasheet.tables(results, CORNERS)
+    else:
+        with pytest.raises(DatasheetError, match="settles only"):
+            datasheet.tables(results, CORNERS)
+
+
+@pytest.mark.parametrize("delay, passes", [(1e-15, True), (0.0, False), (-1e-12, False)])
+def test_delay_must_be_positive(delay, passes):
+    print(f"tPLH of {delay} s")
+    results = made_up_results()
+    results["ss"]["sweep"]["tplh_5"] = delay
+    if passes:
+        datasheet.tables(results, CORNERS)
+    else:
+        with pytest.raises(DatasheetError, match="not a delay"):
+            datasheet.tables(results, CORNERS)
+
+
+@pytest.mark.parametrize("margin, shown", [(-1e-6, True), (1e-6, False)])
+def test_levels_past_half_swing_are_left_out(margin, shown):
+    print(f"levels {margin:+g} V past IOVDD/2")
+    half = CORNERS["tt"]["vddio"] / 2
+    assert (datasheet.level(half + margin, CORNERS["tt"], low=True) != "n/a") is shown
+    assert (datasheet.level(half - margin, CORNERS["tt"], low=False) != "n/a") is shown
+
+
+# netlists
+
+def test_final_devices_from_the_schematic():
+    print("final pair read from the schematic")
+    devices = datasheet.final_devices(SCHEMATIC, CELL)
+    assert [device["model"] for device in devices["nmos"]] == ["sg13_hv_nmos"]
+    assert [device["model"] for device in devices["pmos"]] == ["sg13_hv_pmos"]
+    for device in devices["nmos"] + devices["pmos"]:
+        assert all(f"{name}=" in device["params"] for name in ("w", "l", "ng"))
+
+
+def schematic(folder, *devices):
+    path = folder / "cell.spice"
+    lines = [f".subckt {CELL} A PAD IOVDD IOVSS VDD VSS", *devices, f".ends {CELL}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+PMOS = "XMP_out PAD gp IOVDD IOVDD sg13_hv_pmos w=70u l=0.4u ng=14"
+NMOS = "XMN_out{index} PAD {gate} IOVSS IOVSS sg13_hv_nmos w=15u\n+ l=0.45u ng=3"
+
+
+def test_repeated_final_instances_are_all_taken(tmp_path):
+    print("final NMOS as two repeated instances beside a grounded-gate clamp")
+    path = schematic(tmp_path, PMOS, NMOS.format(index=1, gate="gn"), NMOS.format(index=2, gate="gn"),
+                     "XMN_clamp PAD IOVSS IOVSS IOVSS sg13_hv_nmos w=20u l=0.6u ng=2")
+    devices = datasheet.final_devices(path, CELL)
+    assert [device["name"] for device in devices["nmos"]] == ["XMN_out1", "XMN_out2"]
+    assert devices["nmos"][0]["params"] == "w=15u l=0.45u ng=3"
+    deck, _ = datasheet.devices_deck(devices, CORNERS["tt"], CURRENT)
+    assert deck.count(" drain_n iovdd 0 0 sg13_hv_nmos w=15u l=0.45u ng=3") == 2
+    assert datasheet.describe(devices).startswith("2 x sg13_hv_nmos w=15u l=0.45u ng=3, sg13_hv_pmos")
+
+
+def test_missing_final_device_fails(tmp_path):
+    print("schematic without a final NMOS")
+    with pytest.raises(DatasheetError, match="no nmos"):
+        datasheet.final_devices(schematic(tmp_path, PMOS), CELL)
+
+
+def test_final_devices_with_two_gates_fail(tmp_path):
+    print("final NMOS instances on two gate nets")
+    path = schematic(tmp_path, PMOS, NMOS.format(index=1, gate="gn"), NMOS.format(index=2, gate="gn_slow"))
+    with pytest.raises(DatasheetError, match="gates gn, gn_slow"):
+        datasheet.final_devices(path, CELL)
+
+
+def test_instance_follows_the_netlist_port_order(tmp_path):
+    print("instance line in the netlist's port order, and a port the bench lacks")
+    path = tmp_path / "cell.spice"
+    path.write_text(f".subckt {CELL} PAD A VSS VDD IOVSS IOVDD\n.ends\n")
+    nets = dict(A="a", PAD="pad", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    assert datasheet.instance(path, CELL, "x1", nets) == f"x1 pad a 0 vdd 0 iovdd {CELL}"
+    path.write_text(f".subckt {CELL} PAD A VSS VDD IOVSS IOVDD EN\n.ends\n")
+    with pytest.raises(DatasheetError, match="EN"):
+        datasheet.instance(path, CELL, "x1", nets)
+
+
+# ngspice output
+
+def test_garbled_figure_is_refused():
+    print("a figure line whose number does not parse")
+    text = "tplh_5              =  1.2.3e-09 targ= 1e-9\ntphl_5 = 2e-9\n"
+    with pytest.raises(SpiceError, match="unparsed line"):
+        datasheet.read_figures(text, ["tplh_5", "tphl_5"])
+
+
+def test_missing_and_infinite_figures_are_refused():
+    print("a figure that is missing and one that is not finite")
+    with pytest.raises(SpiceError, match="tphl_5"):
+        datasheet.read_figures("tplh_5 = 2e-9\n", ["tplh_5", "tphl_5"])
+    with pytest.raises(SpiceError, match="unparsed line"):
+        datasheet.read_figures("tplh_5 = nan\n", ["tplh_5"])
+    with pytest.raises(SpiceError, match="not finite"):
+        datasheet.read_figures("tplh_5 = 1e999\n", ["tplh_5"])
+
+
+def test_rc_delay_matches_hand_value(tmp_path):
+    print("ngspice on a 1 kohm, 1 pF network against RC ln 2")
+    deck = (CASES / "rc_delay.sp").read_text()
+    spice.run(deck, tmp_path)
+    figures = datasheet.read_figures((tmp_path / "run.log").read_text(), ["rc_delay", "rc_final"])
+    assert figures["rc_delay"] == pytest.approx(1e3 * 1e-12 * math.log(2), rel=0.01)
+    assert figures["rc_final"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_failed_measure_is_refused(tmp_path):
+    print("ngspice with a measure that cannot trigger")
+    deck = (CASES / "rc_unreached.sp").read_text()
+    with pytest.raises(SpiceError, match="failed|out of interval"):
+        spice.run(deck, tmp_path)
+
+
+# whole runs, no datasheet written on failure
+
+def stale_outputs(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (f"{CELL}.rst", f"{CELL}_delay.svg"):
+        (folder / name).write_text("from an earlier run\n")
+
+
+def assert_nothing_written(folder):
+    assert not (folder / f"{CELL}.rst").exists()
+    assert not (folder / f"{CELL}_delay.svg").exists()
+    assert not list(folder.glob("*.partial"))
+
+
+def test_missing_netlist_writes_nothing(tmp_path):
+    print("no extracted netlist")
+    output = tmp_path / "doc"
+    stale_outputs(output)
+    with pytest.raises(SpiceError, match="no extracted netlist"):
+        datasheet.generate(CELL, output, extracted=tmp_path / "none", runs=tmp_path / "runs")
+    assert_nothing_written(output)
+
+
+def test_unknown_cell_exits_non_zero(tmp_path):
+    print("a cell without a datasheet set-up")
+    with pytest.raises(SystemExit) as stop:
+        datasheet.main(["datasheet", "adbank_nothing", str(tmp_path)])
+    assert "no datasheet set up" in str(stop.value.code)
+
+
+@pytest.mark.parametrize("output_text, message", [
+    ("tplh_0              =  1.2.3e-09 targ= 1e-9\nron_n = 2,5e1\n", "unparsed line|no value printed"),
+    ("Error: measure  tplh_0  trig(TARG) : out of interval\n"
+     " meas tran tplh_0 trig v(a) val=0.6 rise=1 targ v(pad) val=1.65 rise=1 failed!\n", "failed|out of interval"),
+])
+def test_bad_ngspice_output_writes_nothing(tmp_path, monkeypatch, output_text, message):
+    print(f"ngspice printing {output_text.splitlines()[0][:40]!r}")
+    fake = fake_ngspice(tmp_path / "bin", output_text)
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    output = tmp_path / "doc"
+    stale_outputs(output)
+    with pytest.raises(SpiceError, match=message):
+        datasheet.generate(CELL, output, extracted=fake_netlist(tmp_path / "extracted"), runs=tmp_path / "runs")
+    assert_nothing_written(output)
+
+
+def test_failed_second_look_writes_nothing(tmp_path, monkeypatch):
+    print("runs whose VOL is twice the hand value")
+    results = made_up_results()
+    results["ss"]["devices"]["ron_n"] /= 2
+    monkeypatch.setattr(datasheet, "run_all", lambda work: results)
+    output = tmp_path / "doc"
+    stale_outputs(output)
+    with pytest.raises(DatasheetError, match="second look failed for VOL at 2 SL"):
+        datasheet.generate(CELL, output, extracted=fake_netlist(tmp_path / "extracted"), runs=tmp_path / "runs")
+    assert_nothing_written(output)
+
+
+def test_good_runs_write_the_datasheet(tmp_path, monkeypatch):
+    print("made-up runs that pass every check")
+    monkeypatch.setattr(datasheet, "run_all", lambda work: made_up_results())
+    output = tmp_path / "doc"
+    extracted = fake_netlist(tmp_path / "extracted")
+    datasheet.generate(CELL, output, extracted=extracted, runs=tmp_path / "runs",
+                       arguments=[CELL, "build/doc"])
+    text = (output / f"{CELL}.rst").read_text()
+    assert text.startswith(".. Generated by adbank/datasheet.py")
+    assert "Do not edit" in text.splitlines()[0]
+    assert "python -m adbank.datasheet adbank_out_std build/doc" in text
+    assert datasheet.sha256(extracted / f"{CELL}.spice")[:12] in text
+    assert "Second look" in text and "so an exchange of the two edges fails the check" in text
+    assert (output / f"{CELL}_delay.svg").read_bytes().startswith(b"<?xml")
+
+
+def test_plot_is_reproducible():
+    print("the delay plot drawn twice")
+    figures, _ = made_up_figures()
+    first = datasheet.plot(CELL, figures)
+    second = datasheet.plot(CELL, figures)
+    assert first == second
+    assert b"<dc:date>" not in first
