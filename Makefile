@@ -13,11 +13,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+DATASHEETS := $(CELLS:%=build/doc/%.rst)
+PLOTS := $(CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout lef verilog views extract signoff test clean
+.PHONY: all env layout lef verilog views extract datasheet signoff test clean
 
 # every target but views writes only under build/ and the environment
-all: layout lef verilog extract
+all: layout lef verilog extract datasheet
 
 env: $(ENV_READY)
 
@@ -43,16 +45,24 @@ verilog: $(VERILOG)
 build/verilog/%.v: adbank/verilog.py $(ENV_READY)
 	$(PYTHON) -m adbank.verilog build/verilog $*
 
-# copy the rebuilt views over the committed ones, on purpose only
-views: lef verilog
-	mkdir -p lef verilog
+# copy the rebuilt views and datasheets over the committed ones, on purpose only
+views: lef verilog datasheet
+	mkdir -p lef verilog doc
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) $(PLOTS) doc/
 
 extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/adbank.toml
 	signoff extract signoff/adbank.toml $*
+
+datasheet: $(DATASHEETS)
+
+# one run writes both the datasheet and its delay plot
+build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adbank/datasheet.py adbank/spice.py \
+		signoff/adbank.limits.toml $(ENV_READY)
+	$(PYTHON) -m adbank.datasheet $* build/doc
 
 signoff: all
 	signoff run signoff/adbank.toml

@@ -15,14 +15,15 @@ You need these tools on the machine:
 | `signoff` | the project's sign-off. Its last line decides: only SIGNOFF PASS is signed off. |
 | make, git, patch, bc | the build, the tests and CI |
 
-Two commands do the rest:
+These commands do the rest:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment in `.venv` from requirements.txt when it is missing, then builds every cell's layout, LEF and Verilog views and the extracted netlist under build/ |
+| `make` | creates the Python environment in `.venv` from requirements.txt when it is missing, then builds every cell's layout, LEF and Verilog views, the extracted netlist and the datasheet under build/ |
+| `make datasheet` | simulates the extracted adbank_out_std at tt and ss and writes its datasheet, build/doc/adbank_out_std.rst, with a delay plot beside it |
 | `make test` | runs the tests in that environment |
 
-`make` writes nothing outside build/ and `.venv`. The committed views in lef/ and verilog/ change only when you run `make views`, which copies the rebuilt ones over them. Run it on purpose after a change to a cell and commit the result, because `signoff` compares the committed views with the rebuilt ones.
+`make` writes nothing outside build/ and `.venv`. The committed views in lef/ and verilog/ and the datasheet in doc/ change only when you run `make views`, which copies the rebuilt ones over them. Run it on purpose after a change to a cell and commit the result, because `signoff` compares the committed views with the rebuilt ones.
 
 `make signoff` runs `signoff run signoff/adbank.toml` after the build. CI runs `.ci/run`, which installs the system packages, runs `make`, `make test` and the whole sign-off, and prints the wall time and core-minutes of each stage and then signoff/pending.
 
