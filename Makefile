@@ -16,11 +16,13 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHARACTERISED := $(foreach cell,$(CELLS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 TYPICAL_LIB := build/lib/adbank_tt_1p20v_3p30v_25c.lib
 LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
+DATASHEETS := $(CELLS:%=build/doc/%.rst)
+PLOTS := $(CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout lef verilog views extract char lib signoff test clean
+.PHONY: all env layout lef verilog views extract char lib datasheet signoff test clean
 
 # every target but views writes only under build/ and the environment
-all: layout lef extract lib verilog
+all: layout lef extract lib verilog datasheet
 
 env: $(ENV_READY)
 
@@ -46,12 +48,13 @@ verilog: $(VERILOG)
 build/verilog/%.v: adbank/verilog.py adbank/liberty.py $(TYPICAL_LIB) $(ENV_READY)
 	$(PYTHON) -m adbank.verilog build/verilog $*
 
-# copy the rebuilt views over the committed ones, on purpose only
-views: lef verilog lib
-	mkdir -p lef verilog lib
+# copy the rebuilt views and datasheets over the committed ones, on purpose only
+views: lef verilog lib datasheet
+	mkdir -p lef verilog lib doc
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
 	cp $(LIBS) lib/
+	cp $(DATASHEETS) $(PLOTS) doc/
 
 extract: $(EXTRACTED)
 
@@ -69,6 +72,13 @@ lib: $(LIBS)
 
 $(LIBS) &: $(CHARACTERISED) adbank/liberty.py adbank/slice.py
 	$(PYTHON) -m adbank.liberty build/lib
+
+datasheet: $(DATASHEETS)
+
+# one run writes both the datasheet and its delay plot
+build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adbank/datasheet.py adbank/spice.py \
+		signoff/adbank.limits.toml $(ENV_READY)
+	$(PYTHON) -m adbank.datasheet $* build/doc
 
 signoff: all
 	signoff run signoff/adbank.toml
