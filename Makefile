@@ -19,7 +19,7 @@ LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(CELLS:%=build/doc/%.rst)
 PLOTS := $(CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout lef verilog views extract char lib datasheet signoff test clean
+.PHONY: all env layout lef verilog views extract char lib datasheet sizing signoff test clean
 
 # every target but views writes only under build/ and the environment
 all: layout lef extract lib verilog datasheet
@@ -79,6 +79,11 @@ datasheet: $(DATASHEETS)
 build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adbank/datasheet.py adbank/spice.py \
 		signoff/adbank.limits.toml $(ENV_READY)
 	$(PYTHON) -m adbank.datasheet $* build/doc
+
+# bounce sizing run on the schematic and on the extracted netlist, by hand only
+sizing: $(ENV_READY) $(EXTRACTED)
+	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std --schematic
+	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std
 
 signoff: all
 	signoff run signoff/adbank.toml

@@ -484,6 +484,7 @@ def render(cell, figures, checks, caught, corners, run):
     rated_sl = CELLS[cell]["rated_sl"]
     rated_current = rated_sl * SINK_PER_SL * 1e3
     apart = " and ".join(f"{value * 100:.1f} % at {name}" for name, value in separations(checks).items())
+    seen = [name for name, value in separations(checks).items() if value > DELAY_TOLERANCE]
     title = f"{cell} datasheet"
 
     def delay_row(load):
@@ -580,7 +581,7 @@ def render(cell, figures, checks, caught, corners, run):
         "It runs one edge at a time from the operating point, with a quarter of the time step and with the thresholds "
         f"taken from reference nodes. The two must agree within {DELAY_TOLERANCE * 100:g} %, "
         f"the accuracy that the time step is chosen for. At this load tPLH and tPHL differ by {apart}, "
-        + ("so an exchange of the two edges fails the check."
+        + (f"so an exchange of the two edges fails the check at {' and '.join(seen) or 'no corner alone'}."
            if caught else
            "which is too little for the check to see an exchange of the two edges. "
            "Such an exchange moves neither delay by more than that difference."),

@@ -40,6 +40,8 @@ c7 pad7 0 10p
 .csparam half_core = {vdd/2}
 .csparam half_io = {vddio/2}
 .csparam supply_io = {vddio}
+.csparam io_10 = {0.1*vddio}
+.csparam io_90 = {0.9*vddio}
 
 .control
 * quiet output held low, then high
@@ -59,17 +61,10 @@ foreach state 0 1
   meas tran iovss_high max v(iovss)
   meas tran iovdd_low min v(iovdd)
 
-  * second look, ground from the IOVSS slope and the rail from the lead current
-  let slope = abs(deriv(v(iovss)))
-  meas tran slope_max max slope from=10n to=130n
-  let lead = abs(5e-9 * deriv(i(lss)) + 0.1 * i(lss))
-  meas tran lead_max max lead from=10n to=130n
-  let rail = abs(v(iovss))
-  meas tran rail_max max rail from=10n to=130n
-
   * delay of one switching output
   meas tran tplh trig v(a_switch) val=half_core rise=1 targ v(pad1) val=half_io rise=1
   meas tran tphl trig v(a_switch) val=half_core fall=1 targ v(pad1) val=half_io fall=1
+  meas tran fall_time trig v(pad1) val=io_90 fall=1 targ v(pad1) val=io_10 fall=1
 
   * keep the larger window of each figure past the next run
   let spike_worst = (spike_rise + spike_fall + abs(spike_rise - spike_fall)) / 2
@@ -83,10 +78,18 @@ foreach state 0 1
   set droop_$state = "$&droop"
   set tplh_$state = "$&tplh_ns"
   set tphl_$state = "$&tphl_ns"
+  let fall_ns = fall_time * 1e9
+  set fall_$state = "$&fall_ns"
+
+  * second look on a uniform grid, where deriv is well posed: ground from the IOVSS slope, rail from the lead current
+  linearize v(iovss) i(lss)
+  let slope = abs(deriv(v(iovss)))
+  meas tran slope_max max slope from=10n to=130n
+  let lead = abs(5e-9 * deriv(i(lss)) + 0.1 * i(lss))
+  meas tran lead_max max lead from=70n to=130n
   let ground_slope_mv = slope_max * 5e-12 * 1000
-  echo "ground_from_slope_mv_$state = $&ground_slope_mv"
-  echo "rail_v_$state = $&rail_max"
-  echo "rail_from_lead_v_$state = $&lead_max"
+  set ground_slope_$state = "$&ground_slope_mv"
+  set lead_$state = "$&lead_max"
 end
 
 * figures, the worse of the two quiet states where both apply
@@ -108,5 +111,9 @@ echo "tplh_ns = $tplh_0"
 echo "tphl_ns = $tphl_0"
 echo "iovss_bounce_v = $&iovss_bounce_v"
 echo "iovdd_droop_v = $&iovdd_droop_v"
+echo "pad_fall_ns = $fall_0"
+echo "analog_ground_from_slope_low_mv = $ground_slope_0"
+echo "analog_ground_from_slope_high_mv = $ground_slope_1"
+echo "iovss_from_lead_fall_v = $lead_0"
 .endc
 .end

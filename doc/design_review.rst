@@ -8,7 +8,7 @@ The plan went through a design review before design work started. This page list
 Current state
 -------------
 
-adbank_out_std is the only cell built so far. It passes signoff's drc, lvs, pex, lef, original and logic checks at tt and ss. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. Three faults are planted as patches under ``tests/faults/``: the pre-driver output contact removed and the driver inner node cut, which lvs catches, and the keeper device of one latch held off, which the power_out_std_pad row catches.
+adbank_out_std is the only cell built so far. It passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. Its taper was sized against the bounce budgets with the bench of the Driver sizing page, and it meets the drive_std rows at both corners. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. Three faults are planted as patches under ``tests/faults/``: the pre-driver output contact removed and the driver inner node cut, which lvs catches, and the keeper device of one latch held off, which the power_out_std_pad row catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -20,14 +20,14 @@ Findings of the plan's review
    :widths: 4, 30, 8, 30, 28
 
    1, "With the pull-down path on NOR(A, EN), an enabled driver floats PAD for A low and a disabled one pulls PAD low.", high, "NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off.", "signoff logic on adbank_tri_std over all four EN and A vectors, and the tristate_std_leak row. Pending with adbank_tri_std."
-   2, "Output edges slow enough for a 0.40 V quiet spike could not meet a 5.0 ns delay at ss.", high, "Delay limits are 6.0 ns at tt and 10.0 ns at every corner, and the final pair is sized near its DC class.", "The drive_std rows of adbank_out_std and the delays printed by the bounce bench. Both pending."
+   2, "Output edges slow enough for a 0.40 V quiet spike could not meet a 5.0 ns delay at ss.", high, "Delay limits are 6.0 ns at tt and 10.0 ns at every corner, and the final pair is sized near its DC class.", "The drive_std rows of adbank_out_std, met at tt and ss (3.34 and 4.38 ns at tt, 7.09 and 8.33 ns at ss). The sizing bench prints the delays of the same run as its quiet spike (Driver sizing). The bank bench is pending."
    3, "A resistive standard load kept DC current in the IOVSS lead, and a fast NMOS turn-off released it as a negative spike whatever the turn-on edge.", high, "The standard load is 5 pF alone, both edges of both final gates are slewed, and the DC-sink case is a stretch row.", "Rising and falling windows of the bounce bench and the stretch row quiet_spike_dc_load. Pending with the bank."
-   4, "At 100 ohm of coupling the analog ground bound first and was set by a pre-driver step that the planned fault patch could not move.", high, "The coupling is judged at 1 kohm with a 10 mV limit, every wide-pair stage is slope-limited, and the supply slices and spacer carry decoupling.", "analog_ground_mv with the time of its peak, and the two just-past faults. Pending with the bank."
+   4, "At 100 ohm of coupling the analog ground bound first and was set by a pre-driver step that the planned fault patch could not move.", high, "The coupling is judged at 1 kohm with a 10 mV limit, every wide-pair stage is slope-limited, and the supply slices and spacer carry decoupling.", "The first taper stages of adbank_out_std use long devices, and the sizing bench compares the analog ground with 5 ps times the largest IOVSS slope of the same run (Driver sizing). With PAD0 held high and no decoupling the schematic reads 11.8 mV at tt. analog_ground_mv and the two just-past faults are pending with the bank."
    5, "With PADIN held at 0 V, input_false_edges could never fail.", medium, "PADIN is held at VIL (0.8 V) and at VIH (2.0 V) instead of 0 V.", "input_false_edges, with a case 0.1 V short of the switching point that must report edges. Pending with adbank_in and the bank."
    6, "adbank_out_npullup swings to only about 2.0 V at 4 mA, which signoff's rail rule for logic rejects.", medium, "Its high level is stated as 1.5 V, in the npullup_voh row and in the cell's levels.", "signoff logic on adbank_out_npullup and the npullup rows. Pending with the cell."
    7, "With VDD absent the level shifters settle by chance and can turn both final devices on.", medium, "The keeper holds both driver paths off, and the power rows limit IOVDD current to 10 uA and PAD current to 1 uA.", "benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The power benches of the other driver cells are pending."
    8, "Swapping EN and A in the tri-state subcircuit line changes neither devices nor nets, so name-based checks pass it.", medium, "Each cell states its port order as ``ports`` in its ``[[cell]]``, and the fault entry names the lvs check alone.", "The EN/A swap fault of adbank_tri_std. Pending with the cell."
-   9, "Characterisation and signoff alone filled about an hour on 2 cores, and ngspice ran on several threads.", medium, "CI gets 100 core-minutes, every deck sets num_threads=1, tables stay near 4 by 6 and the driver count search bisects.", "CI prints wall time and core-minutes for each stage now. The benchmark of the first release is pending."
+   9, "Characterisation and signoff alone filled about an hour on 2 cores, and ngspice ran on several threads.", medium, "CI gets 100 core-minutes, every deck sets num_threads=1, tables stay near 4 by 6 and the driver count search bisects.", "CI prints wall time and core-minutes for each stage. Characterising adbank_out_std at tt and ss takes about 1.2 core-minutes, with one thread for each ngspice process. The benchmark of the first release is pending."
    10, "The supply rows need resistance, which Magic may fail to extract from a cell without MOS devices.", low, "The supply slices are extracted with RC parasitics, and a failure leaves the row pending with a 'tool:' reason and a via and square count in its place.", "The supply_dvdd, supply_dvss, supply_vdd and supply_vss rows. Pending with the supply slices."
    11, "adbank_dvdd cannot leave its pad on TopMetal2, because TM2.bR leaves 0.9 um of exit where Pad.fR needs 7 um.", low, "The pad joins TopMetal1 beneath it and crosses IOVSS on Metal3 to Metal5.", "DRC of adbank_dvdd. Pending with the cell."
    12, "With adbank_dvss placed left of adbank_dvdd, the output farthest from ground was the rightmost one, not PAD0.", low, "adbank_dvdd is placed before adbank_dvss, so PAD0 lies five pitches from adbank_dvss.", "The bank schematic and the bounce bench. Pending with the bank."

@@ -16,7 +16,7 @@ module adbank_out_std (
   assign PAD = A;
 
   specify
-    (A => PAD) = (2.535, 2.954);
+    (A => PAD) = (3.403, 4.442);
   endspecify
 
 endmodule

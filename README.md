@@ -23,6 +23,7 @@ These commands do the rest:
 | `make lib` | characterises every cell on its extracted netlist at tt and ss and writes one Liberty file for each corner into build/lib/ |
 | `make datasheet` | simulates the extracted adbank_out_std at tt and ss and writes its datasheet, build/doc/adbank_out_std.rst, with a delay plot beside it |
 | `make test` | runs the tests in that environment |
+| `make sizing` | runs the bounce sizing bench of adbank_out_std on its schematic and on its extracted netlist at tt and ss (about 20 core-minutes, not part of `make`) |
 
 `make` writes nothing outside build/ and `.venv`. The committed views in lef/, lib/ and verilog/ and the datasheet in doc/ change only when you run `make views`, which copies the rebuilt ones over them. Run it on purpose after a change to a cell and commit the result, because `signoff` compares the committed views with the rebuilt ones.
 
@@ -37,6 +38,20 @@ These commands do the rest:
 The rails run across the slice on both top metals: IOVSS at y = 73 to 103 um, IOVDD at 109 to 139 um, VSS at 200 to 210 um and VDD at 216 to 226 um, so slices connect by abutment. PAD leaves the pad on TopMetal2 through a notch in the IOVSS rail (x = 28.5 to 41.5 um, up to y = 78.5 um), because the kit's pad rules allow no TopVia2 within the pad. Only IOVSS taps the substrate. The core-side devices and the level-shifter NMOS sit in an nBuLay-isolated p-well on VSS, so IOVSS and VSS are two nets.
 
 With VDD absent, a keeper on the wide pair forces both shifter latches into the state that turns both final devices off, so PAD is in high impedance until the core side drives it. The power bench and its figures are described in doc/design_review.rst.
+
+### Documents and benches
+
+| Document | Contents |
+|---|---|
+| doc/adbank_out_std.rst | datasheet of adbank_out_std in the table form of Appendix B of the report Input/Output Buffers for ASP, generated |
+| doc/sizing.rst | the taper sizes of adbank_out_std and the bounce run that chose them |
+| doc/design_review.rst | the findings of the plan's review, the test that covers each, and the power-up figures |
+
+| Bench | Figures | Run by |
+|---|---|---|
+| benches/drive_std.sp | vol_v, voh_v at 4 mA, tplh_ns, tphl_ns at 2 SL | signoff |
+| benches/power_out_std.sp | iovdd_ua, pad_ua, ramp_iovdd_ua | signoff, through adbank.power |
+| benches/bounce_sizing.sp | quiet spike, analog ground and delays of eight drivers on one lead pair | `make sizing` |
 
 ### Timing views
 
