@@ -75,8 +75,18 @@ The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clo
 
    "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
    "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
-   "ramp_iovdd_ua, largest 1 us average", 96.4, 54.4, "at most 1000"
-   "ramp_iovdd_peak_ua", 229, 164, "reported"
+   "ramp_iovdd_ua, largest 1 us average", 96.4, 54.0, "at most 1000"
+   "ramp_iovdd_peak_ua", 179, 109, "reported"
+
+The same run gives the drive_std figures of ``benches/drive_std.sp``.
+
+.. csv-table::
+   :header: "Figure", "tt", "ss", "Limit"
+
+   "vol_v at 4 mA", 0.208, 0.335, "at most 0.4"
+   "voh_v at -4 mA", 3.011, 2.509, "at least 2.4"
+   "tplh_ns at 2 SL", 3.34, 7.09, "6.0 at tt, 10.0 at every corner"
+   "tphl_ns at 2 SL", 4.38, 8.33, "6.0 at tt, 10.0 at every corner"
 
 The peak follows ngspice's time step, so it moves from run to run (380 uA at tt in an earlier ``signoff sim`` of the same deck), while the 1 us average stayed within 1.3 %.
 
