@@ -1,7 +1,9 @@
 # adbank build
 
-CELLS := adbank_out_std
+CELLS := adbank_out_std adbank_tri_std
 PORTS_adbank_out_std := A PAD IOVDD IOVSS VDD VSS
+PORTS_adbank_tri_std := A EN PAD IOVDD IOVSS VDD VSS
+LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py frame.py placement.py pcells.py layers.py)
 
 # project environment
 BASE_PYTHON ?= python3
@@ -35,8 +37,8 @@ $(ENV_READY): requirements.txt
 
 layout: $(GDS)
 
-build/gds/%.gds: adbank/slice.py adbank/pcells.py adbank/layers.py $(ENV_READY)
-	$(PYTHON) -m adbank.slice build/gds $*
+build/gds/%.gds: $(LAYOUT_SOURCES) $(ENV_READY)
+	$(PYTHON) -m adbank.cells build/gds $*
 
 lef: $(LEF)
 
@@ -70,7 +72,7 @@ build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice adbank/charac
 
 lib: $(LIBS)
 
-$(LIBS) &: $(CHARACTERISED) adbank/liberty.py adbank/slice.py
+$(LIBS) &: $(CHARACTERISED) adbank/liberty.py adbank/frame.py
 	$(PYTHON) -m adbank.liberty build/lib
 
 datasheet: $(DATASHEETS)

@@ -137,7 +137,7 @@ def main(argv):
     if len(argv) != 5:
         raise SystemExit("usage: python -m adbank.lef GDS CELL PORTS OUT")
     gds, name, ports, out = argv[1:]
-    from .slice import HEIGHT, WIDTH
+    from .frame import HEIGHT, WIDTH
     text = write_lef(gds, name, ports.split(), WIDTH / 1000, HEIGHT / 1000)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import characterise, spice
 from .characterise import CharacteriseError
-from .slice import HEIGHT, UM, WIDTH
+from .frame import HEIGHT, UM, WIDTH
 
 FOLDER = spice.ROOT / "build" / "lib"
 TYPICAL = "tt"

@@ -20,7 +20,7 @@ Every device is sg13_hv_nmos or sg13_hv_pmos with one finger. The level shifters
    "XMN_pd2", "gn", "final NMOS turn-off", "2 / 0.45", "1 / 0.45"
    "XMP_pd2", "gn", "final NMOS turn-on", "2 / 0.4", "1 / 1"
 
-The schematic (``cells/adbank_out_std.spice``) and the layout generator (``adbank/slice.py``) carry these sizes.
+The schematic (``cells/adbank_out_std.spice``) and the layout generator (``adbank/driver.py``) carry these sizes.
 
 Bounce bench
 ------------

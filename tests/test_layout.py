@@ -6,7 +6,9 @@ import sys
 import klayout.db as db
 import pytest
 
-from adbank import lef, pcells, slice as frame_slice
+from adbank import cells, frame, lef, pcells
+from adbank.frame import SPACE, STUB
+from adbank.placement import Channel, Stub, draw_device, fit, lv, pack
 from adbank.pcells import LayoutError, Mosfet, tap_ring
 
 
@@ -45,16 +47,16 @@ def test_ring_closes():
 
 def test_frame_constants():
     print("frame constants")
-    assert (frame_slice.WIDTH, frame_slice.HEIGHT) == (70000, 240000)
-    assert frame_slice.RAILS == {
+    assert (frame.WIDTH, frame.HEIGHT) == (70000, 240000)
+    assert frame.RAILS == {
         "IOVSS": (73000, 103000), "IOVDD": (109000, 139000), "VSS": (200000, 210000), "VDD": (216000, 226000)}
-    assert frame_slice.PAD_OPENING == db.Box(5000, 5000, 65000, 65000)
+    assert frame.PAD_OPENING == db.Box(5000, 5000, 65000, 65000)
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    return frame_slice.write("adbank_out_std", folder)
+    return cells.write("adbank_out_std", folder)
 
 
 def test_lef_on_built_cell(built):
@@ -88,3 +90,60 @@ def test_lef_frame_just_too_small_fails(built):
     print("lef frame limit")
     with pytest.raises(lef.LefError, match="exceeds"):
         lef.write_lef(built, "adbank_out_std", "A PAD IOVDD IOVSS VDD VSS".split(), 69.99, 240.0)
+
+
+def test_same_net_stubs_meet_only_when_centred():
+    print("same-net stubs in a channel")
+    channel = Channel(["x", "y"], 0)
+    channel.add(Stub("x", 10000, -2000, "below"))
+    apart = STUB + SPACE
+    assert not channel.conflicts(Stub("x", 10000, -2000, "below"))
+    assert not channel.conflicts(Stub("x", 10000 + apart, -2000, "below"))
+    assert channel.conflicts(Stub("x", 10000 + apart - 10, -2000, "below"))
+    assert channel.conflicts(Stub("x", 10000 - apart + 10, -2000, "below"))
+    assert channel.conflicts(Stub("y", 10000 + apart - 10, -2000, "below"))
+
+
+def test_fixed_place_left_of_the_row_fails():
+    print("fixed place behind the row's end")
+    devices = [lv("first", "p", 2, 0.13, "A", "y"), lv("second", "p", 2, 0.13, "EN", "z")]
+    channel = Channel(["A", "EN", "y", "z"], 0)
+    xs = fit(devices, channel, 10000, 5000, "above")
+    second = xs[1]
+    assert fit(devices, Channel(["A", "EN", "y", "z"], 0), 10000, 5000, "above", {"second": second})[1] == second
+    with pytest.raises(LayoutError, match="left of the row"):
+        fit(devices, Channel(["A", "EN", "y", "z"], 0), 10000, 5000, "above", {"second": second - 10})
+
+
+def test_stacked_device_gets_a_source_landing():
+    print("source landing of a stacked device")
+    canvas = pcells.Canvas("stack")
+    device = lv("upper", "n", 2, 0.13, "A", "out", source="mid")
+    placed = draw_device(canvas, device, 5000, 0, False)
+    nets = [net for net, _, _ in placed["roots"]]
+    assert nets == ["A", "out", "mid"]
+    source_x = [x for net, x, _ in placed["roots"] if net == "mid"][0]
+    gate_x = [x for net, x, _ in placed["roots"] if net == "A"][0]
+    assert gate_x - source_x >= STUB + SPACE
+    assert pack([device, device], 0)[0] == device.lead > 0
+
+
+@pytest.fixture(scope="module")
+def tri_built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    return cells.write("adbank_tri_std", folder)
+
+
+def test_tri_std_pins_on_their_sites(tri_built):
+    print("adbank_tri_std pin sites")
+    layout = db.Layout()
+    layout.read(str(tri_built))
+    top = layout.top_cell()
+    labels = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = shape.bbox()
+    assert set(labels) >= {"A", "EN", "PAD", "IOVDD", "IOVSS", "VDD", "VSS"}
+    assert 34700 <= labels["EN"].center().x <= 35300 and labels["EN"].center().y >= 238000
+    assert 17200 <= labels["A"].center().x <= 17800 and labels["A"].center().y >= 238000

@@ -1,0 +1,66 @@
+"""Slice cells, each drawn from the frame, the driver and its core-side logic"""
+
+import sys
+from pathlib import Path
+
+from . import core
+from .driver import driver
+from .frame import HEIGHT, PAD_METAL, RAIL_NOTCH, RAILS, WIDTH, box, frame
+from .pcells import Canvas, LayoutError
+
+
+def labels(canvas, pins):
+    """Pins on Metal2, PAD and the rails on TopMetal2"""
+    for name, pin in pins.items():
+        canvas.label("Metal2", name, pin)
+    canvas.label("TopMetal2", "PAD", PAD_METAL)
+    for net, (low, high) in RAILS.items():
+        if net != "IOVSS":
+            canvas.label("TopMetal2", net, box(0, low, WIDTH, high))
+            continue
+        canvas.label("TopMetal2", net, box(0, low, RAIL_NOTCH.left, high))
+        canvas.label("TopMetal2", net, box(RAIL_NOTCH.left, RAIL_NOTCH.top, RAIL_NOTCH.right, high))
+        canvas.label("TopMetal2", net, box(RAIL_NOTCH.right, low, WIDTH, high))
+
+
+def out_std():
+    canvas = Canvas("adbank_out_std")
+    frame(canvas)
+    labels(canvas, driver(canvas, core.buffer()))
+    return canvas
+
+
+def tri_std():
+    canvas = Canvas("adbank_tri_std")
+    frame(canvas)
+    labels(canvas, driver(canvas, core.enable()))
+    return canvas
+
+
+CELLS = {"adbank_out_std": out_std, "adbank_tri_std": tri_std}
+
+
+def write(name, folder):
+    if name not in CELLS:
+        raise LayoutError(f"no generator for {name}")
+    canvas = CELLS[name]()
+    layout, cell = canvas.layout()
+    bounds = cell.bbox()
+    if bounds.left < 0 or bounds.bottom < 0 or bounds.right > WIDTH or bounds.top > HEIGHT:
+        raise LayoutError(f"{name} spills out of its frame: {bounds}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else "build/gds"
+    names = argv[2:] or list(CELLS)
+    for name in names:
+        print(f"layout: {write(name, folder)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -34,8 +34,24 @@ These commands do the rest:
 | Cell | Pins | Supplies |
 |---|---|---|
 | adbank_out_std | A (Metal2), PAD (TopMetal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
+| adbank_tri_std | A and EN (Metal2), PAD (TopMetal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 
 The rails run across the slice on both top metals: IOVSS at y = 73 to 103 um, IOVDD at 109 to 139 um, VSS at 200 to 210 um and VDD at 216 to 226 um, so slices connect by abutment. PAD leaves the pad on TopMetal2 through a notch in the IOVSS rail (x = 28.5 to 41.5 um, up to y = 78.5 um), because the kit's pad rules allow no TopVia2 within the pad. Only IOVSS taps the substrate. The core-side devices and the level-shifter NMOS sit in an nBuLay-isolated p-well on VSS, so IOVSS and VSS are two nets.
+
+adbank_tri_std is adbank_out_std with an enable. EN high enables the driver and EN low puts PAD in high impedance. On the core side NAND(A, EN) drives the pull-up path and NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off. EN sits on its Metal2 pin site at x = 34.7 to 35.3 um on the top edge.
+
+### Layout generator
+
+Both cells are drawn by the same parts, so they differ only in their core-side logic and the nets that it hands to the level shifters.
+
+| Module | Draws |
+|---|---|
+| adbank/frame.py | the pad, the pad exit, the four rails and the supply spines and stacks |
+| adbank/placement.py | device rows, their gate, drain and source landings, and the Metal3 routing channels |
+| adbank/driver.py | the final pair in its guard rings, the keeper, the shifter latches and tapers on the wide pair, and the isolated p-well with the shifter NMOS |
+| adbank/core.py | the core-side logic of each cell: the buffer of adbank_out_std and the enable logic of adbank_tri_std |
+| adbank/cells.py | each cell from these parts, with its labels (`python -m adbank.cells build/gds CELL`) |
+| adbank/pcells.py | the own PCells: hv and lv MOSFET, tap ring, via stack, bond pad |
 
 With VDD absent, a keeper on the wide pair forces both shifter latches into the state that turns both final devices off, so PAD is in high impedance until the core side drives it. The power bench and its figures are described in doc/design_review.rst.
 
