@@ -15,20 +15,32 @@ STATIC = (10e-6, 15e-6)
 IOVDD_FAST = (10e-6, 15e-6)
 IOVDD_SLOW = (110e-6, 115e-6)
 
-BENCHES = {
-    "power_out_std": dict(
-        record="power_out_std.dat",
+LATCH_STATES = ("both_on", "up_on", "down_on", "both_off")
+PAD_LEVELS = ("low", "high")
+
+
+def driver_bench(record, **extra):
+    """Columns of a driver's power bench: forced latches, IOVDD ramps and the slow VDD ramp"""
+    return dict(
+        record=record,
         end=215e-6,
         forced=["i(vio_both_on_low)", "i(vpad_both_on_high)", "i(vio_up_on_low)", "i(vpad_down_on_high)"],
         iovdd={
-            **{f"i(vio_{state}_{level})": STATIC
-               for state in ("both_on", "up_on", "down_on", "both_off") for level in ("low", "high")},
+            **{f"i(vio_{state}_{level})": STATIC for state in LATCH_STATES for level in PAD_LEVELS},
             "i(vio_io_fast)": IOVDD_FAST,
             "i(vio_io_slow)": IOVDD_SLOW,
         },
-        pad={f"i(vpad_{state}_{level})": STATIC
-             for state in ("both_on", "up_on", "down_on", "both_off") for level in ("low", "high")},
+        pad={f"i(vpad_{state}_{level})": STATIC for state in LATCH_STATES for level in PAD_LEVELS},
         ramp=["i(vio_ramp_low)", "i(vio_ramp_high)"],
+        **extra,
+    )
+
+
+BENCHES = {
+    "power_out_std": driver_bench("power_out_std.dat"),
+    "power_tri_std": driver_bench(
+        "power_tri_std.dat",
+        ramp_pad=[f"i(vpad_ramp_{level}_a_{state})" for level in PAD_LEVELS for state in ("low", "high")],
     ),
 }
 
@@ -114,7 +126,8 @@ def column(record, name):
 
 
 def figures(record, bench):
-    """iovdd_ua, pad_ua, ramp_iovdd_ua and its peak, each the worst over the bench's copies"""
+    """iovdd_ua, pad_ua, ramp_iovdd_ua and its peak, and ramp_pad_ua and its peak where the bench
+    holds PAD during the ramp, each the worst over the bench's copies"""
     end = record["time"][-1]
     if end < bench["end"] * (1 - 1e-6):
         raise PowerError(f"the record ends at {end:.3e} s, before {bench['end']:.3e} s")
@@ -135,6 +148,12 @@ def figures(record, bench):
     ramps = [column(record, name) for name in bench["ramp"]]
     result["ramp_iovdd_ua"] = max(trace.window_peak(WINDOW) for trace in ramps) * UA
     result["ramp_iovdd_peak_ua"] = max(trace.peak() for trace in ramps) * UA
+
+    # PAD current of the held copies over the same ramp
+    if "ramp_pad" in bench:
+        pads = [column(record, name) for name in bench["ramp_pad"]]
+        result["ramp_pad_ua"] = max(trace.window_peak(WINDOW) for trace in pads) * UA
+        result["ramp_pad_peak_ua"] = max(trace.peak() for trace in pads) * UA
     return result
 
 
