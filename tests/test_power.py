@@ -10,18 +10,23 @@ from adbank import power
 from adbank.power import PowerError, Trace
 
 CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 BENCH = power.BENCHES["power_out_std"]
+TRI = power.BENCHES["power_tri_std"]
 
 
-def steady_record(value=1e-9, end=BENCH["end"], step=1e-7):
-    """A record of the power_out_std columns, every current at value and the forced ones drawing 16 mA at t = 0"""
+def read_columns(bench):
+    return set(bench["forced"]) | set(bench["iovdd"]) | set(bench["pad"]) | set(bench["ramp"]) | set(bench.get("ramp_pad", []))
+
+
+def steady_record(value=1e-9, end=BENCH["end"], step=1e-7, bench=BENCH):
+    """A record of a power bench's columns, every current at value and the forced ones drawing 16 mA at t = 0"""
     count = int(round(end / step)) + 1
     times = [index * step for index in range(count)]
-    names = set(BENCH["iovdd"]) | set(BENCH["pad"]) | set(BENCH["ramp"])
     record = {"time": times}
-    for name in names:
+    for name in read_columns(bench):
         record[name] = [value] * count
-    for name in BENCH["forced"]:
+    for name in bench["forced"]:
         record[name] = [16e-3] + [value] * (count - 1)
     return record
 
@@ -135,9 +140,9 @@ def test_missing_file_fails(tmp_path):
         power.read_record(tmp_path / "none.dat")
 
 
-def damaged(tmp_path, index, edit):
+def damaged(tmp_path, index, edit, bench=BENCH):
     """Write a clean record, then change one of its lines"""
-    path = write(tmp_path / "damaged.dat", steady_record())
+    path = write(tmp_path / "damaged.dat", steady_record(bench=bench))
     lines = path.read_text().splitlines()
     lines[index] = edit(lines[index])
     path.write_text("\n".join(lines) + "\n")
@@ -195,3 +200,129 @@ def test_ngspice_record_against_hand_values(tmp_path):
     assert plateau.window_peak(1e-6) == pytest.approx(100e-6, rel=1e-3)
     assert pulse_trace.window_peak(1e-6) == pytest.approx(1.1e-6, rel=0.01)
     assert pulse_trace.peak() == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_out_std_figures_are_unchanged():
+    print("power_out_std prints its four figures and no ramp_pad")
+    assert list(power.figures(steady_record(), BENCH)) == [
+        "iovdd_ua", "pad_ua", "ramp_iovdd_ua", "ramp_iovdd_peak_ua"]
+
+
+def test_ramp_pad_window_just_past_its_limit():
+    print("PAD plateau of 1.01 uA for 1 us while VDD ramps")
+    record = steady_record(step=1e-8, bench=TRI)
+    record["i(vpad_ramp_high_a_low)"] = pulse(record["time"], 50e-6, 51e-6 + 5e-9, 1.01e-6)
+    result = power.figures(record, TRI)
+    assert 1.0 < result["ramp_pad_ua"] <= 1.0101
+    assert result["ramp_pad_peak_ua"] == pytest.approx(1.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-6, -0.9e-6), (-0.9e-6, 0.4e-6)])
+def test_worst_ramp_pad_level_is_taken_in_either_order(first, second):
+    print(f"PAD at 0 V drawing {first * 1e6:.1f} uA and at IOVDD {second * 1e6:.1f} uA")
+    record = steady_record(bench=TRI)
+    record["i(vpad_ramp_low_a_high)"] = pulse(record["time"], 30e-6, 40e-6, first)
+    record["i(vpad_ramp_high_a_low)"] = pulse(record["time"], 30e-6, 40e-6, second)
+    result = power.figures(record, TRI)
+    assert result["ramp_pad_ua"] == pytest.approx(0.9, rel=1e-3)
+    assert result["ramp_pad_peak_ua"] == pytest.approx(0.9, rel=1e-6)
+
+
+@pytest.mark.parametrize("rising, falling", [(0.3e-6, 0.8e-6), (0.8e-6, 0.3e-6)])
+def test_worst_ramp_pad_window_is_taken_in_either_order(rising, falling):
+    print(f"PAD current of {rising * 1e6:.1f} uA on the up ramp and {falling * 1e6:.1f} uA on the down ramp")
+    record = steady_record(bench=TRI)
+    times = record["time"]
+    up, down = pulse(times, 20e-6, 25e-6, rising), pulse(times, 150e-6, 155e-6, falling)
+    record["i(vpad_ramp_low_a_low)"] = [first + second for first, second in zip(up, down)]
+    assert power.figures(record, TRI)["ramp_pad_ua"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_ramp_pad_peak_is_printed_beside_the_average():
+    print("PAD spike of 5 uA on one 100 ns sample")
+    record = steady_record(bench=TRI)
+    record["i(vpad_ramp_high_a_high)"] = pulse(record["time"], 59.95e-6, 60.05e-6, 5e-6)
+    result = power.figures(record, TRI)
+    assert result["ramp_pad_ua"] == pytest.approx(0.5, rel=1e-2)
+    assert result["ramp_pad_peak_ua"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("drawn, took", [(0.99e-3, False), (1.01e-3, True)])
+def test_tri_forced_state_must_show(drawn, took):
+    print(f"forced tri-state copy drawing {drawn * 1e3:.2f} mA at t = 0")
+    record = steady_record(bench=TRI)
+    record["i(vio_up_on_low)"][0] = drawn
+    if took:
+        power.figures(record, TRI)
+    else:
+        with pytest.raises(PowerError, match="did not take"):
+            power.figures(record, TRI)
+
+
+def test_missing_ramp_pad_column_fails():
+    print("tri-state record without a held-PAD column")
+    record = steady_record(bench=TRI)
+    del record["i(vpad_ramp_high_a_high)"]
+    with pytest.raises(PowerError, match="no column"):
+        power.figures(record, TRI)
+
+
+def test_out_std_record_fails_the_tri_bench():
+    print("power_out_std record given to power_tri_std")
+    with pytest.raises(PowerError, match="no column i\\(vpad_ramp"):
+        power.figures(steady_record(), TRI)
+
+
+def test_garbled_tri_record_stops_the_post_processor(tmp_path):
+    print("tri-state record with a garbled number")
+    path = damaged(tmp_path, 9, lambda line: line.replace("e-09", "e-0x", 1), bench=TRI)
+    with pytest.raises(SystemExit, match="unreadable"):
+        power.main(["power", "power_tri_std", str(path)])
+
+
+def test_tri_post_processor_reads_its_record_from_signoff_dir(tmp_path, monkeypatch, capsys):
+    print("power_tri_std post-processor in a signoff run folder")
+    write(tmp_path / "power_tri_std.dat", steady_record(bench=TRI))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    power.main(["power", "power_tri_std"])
+    printed = capsys.readouterr().out
+    for name in ("iovdd_ua", "pad_ua", "ramp_iovdd_ua", "ramp_iovdd_peak_ua", "ramp_pad_ua", "ramp_pad_peak_ua"):
+        assert f"{name} = " in printed
+
+
+def written_columns(deck):
+    """The record name and the columns of a deck's wrdata line with its continuation lines"""
+    lines = deck.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("wrdata "))
+    record, *names = lines[start].split()[1:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        names += line[1:].split()
+    return record, names
+
+
+@pytest.mark.parametrize("name", sorted(power.BENCHES))
+def test_deck_writes_every_column_that_is_read(name):
+    print(f"columns of benches/{name}.sp")
+    bench = power.BENCHES[name]
+    record, names = written_columns(BENCHES / f"{name}.sp")
+    assert record == bench["record"]
+    assert len(names) == len(set(names))
+    assert read_columns(bench) <= set(names)
+
+
+def test_tri_power_deck_holds_en_low_and_pad_at_both_levels():
+    print("EN and the held PAD levels of benches/power_tri_std.sp")
+    lines = (BENCHES / "power_tri_std.sp").read_text().splitlines()
+    copies = [line.split() for line in lines if line.startswith("x")]
+    assert len(copies) == 16
+    for fields in copies:
+        assert fields[-1] == "adbank_tri_std"
+        assert fields[2] in ("0", "en_off"), f"{fields[0]} has EN on {fields[2]}"
+    assert "ven_off en_off 0 dc 0" in lines
+    sources = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("vpad_ramp_")}
+    for name in TRI["ramp_pad"]:
+        source = name[2:-1]
+        level = "0" if "_low_a_" in source else "{vddio}"
+        assert sources[source][-1] == level, f"{source} holds PAD at {sources[source][-1]}"
