@@ -51,7 +51,17 @@ With VDD absent, a keeper on the wide pair forces both shifter latches into the 
 |---|---|---|
 | benches/drive_std.sp | vol_v, voh_v at 4 mA, tplh_ns, tphl_ns at 2 SL | signoff |
 | benches/power_out_std.sp | iovdd_ua, pad_ua, ramp_iovdd_ua | signoff, through adbank.power |
+| benches/tristate_std.sp | vol_v, voh_v at 4 mA, tplh_ns, tphl_ns at 2 SL and leak_ua with EN low, of adbank_tri_std, and its enable and disable times (tpzh_ns, tpzl_ns, tphz_ns, tplz_ns) for the datasheet | signoff |
+| benches/power_tri_std.sp | iovdd_ua, pad_ua, ramp_iovdd_ua and ramp_pad_ua of adbank_tri_std, with EN low | signoff, through adbank.power |
 | benches/bounce_sizing.sp | quiet spike, analog ground and delays of eight drivers on one lead pair | `make sizing` |
+
+signoff runs a bench only on a cell of the library, so until adbank_tri_std has a layout you run its benches on the schematic yourself:
+
+    .venv/bin/python -m adbank.bench benches/tristate_std.sp adbank_tri_std --schematic
+    .venv/bin/python -m adbank.bench benches/power_tri_std.sp adbank_tri_std --schematic
+    .venv/bin/python -m adbank.power power_tri_std build/bench/power_tri_std.schematic/tt/power_tri_std.dat
+
+The last command prints the power figures of one corner. Repeat it with ss in the path for the other.
 
 ### Timing views
 
