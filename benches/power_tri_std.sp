@@ -67,7 +67,7 @@ vpad_ramp_high_a_low pad_ramp_high_a_low 0 dc {vddio}
 xramp_pad_high_a_high vdd_ramp 0 pad_ramp_high_a_high iovdd_ramp_pad 0 vdd_ramp 0 adbank_tri_std
 vpad_ramp_high_a_high pad_ramp_high_a_high 0 dc {vddio}
 
-* The operating point of all sixteen copies together fails to converge without a shunt to ground.
+* Keep the shunt to ground of benches/power_out_std.sp, whose operating point failed to converge without it.
 * At 1e12 ohm it adds at most a few pA a node, far under every limit of this bench.
 .options rshunt=1e12
 
