@@ -40,7 +40,7 @@ BENCHES = {
     "power_out_std": driver_bench("power_out_std.dat"),
     "power_tri_std": driver_bench(
         "power_tri_std.dat",
-        ramp_pad=[f"i(vpad_ramp_{level}_a_{state})" for level in PAD_LEVELS for state in ("low", "high")],
+        ramp_pad=[f"i(vpad_ramp_{pad}_a_{level})" for pad in PAD_LEVELS for level in ("low", "high")],
     ),
 }
 
