@@ -44,6 +44,8 @@ xleak_high_a_high vdd 0 pad_leak_high_a_high iovdd 0 vdd 0 adbank_tri_std
 vleak_high_a_high pad_leak_high_a_high 0 dc {vddio}
 
 .control
+set num_threads=1
+
 tran 10p 90n 0 10p
 
 * levels and delays
