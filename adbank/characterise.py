@@ -2,6 +2,7 @@
 
 import argparse
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -43,6 +44,17 @@ SLEW_MARGIN = 1.5
 
 SUPPLY_LEVELS = {"VDD": "vdd", "IOVDD": "vddio", "VSS": None, "IOVSS": None}
 
+# A disable delay ends when the output has moved this share of its swing from its driven level,
+# pulled through this resistor towards the opposite rail in parallel with the load. Its transition
+# runs from 20 % to 80 % of the way from the driven level to that rail, because the driven level
+# is off the rail by the pull current.
+DISABLE_MOVE = 0.1
+PULL_OHMS = 500.0
+
+# an output with its driver off is ramped between its rails for its capacitance
+OFF_RAMP_NS = 1.0
+OFF_WINDOW_NS = 6.0
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -54,6 +66,36 @@ class Arc:
     pin: str
     sense: str
     side: tuple = ()
+    kind: str = "combinational"
+    data: str = ""
+
+    @property
+    def three_state(self):
+        return self.kind.startswith("three_state")
+
+    @property
+    def disable(self):
+        return self.kind == "three_state_disable"
+
+    def cases(self):
+        """(input rising, output rising, side levels) for each output edge of the arc's tables"""
+        if not self.three_state:
+            positive = self.sense == "positive_unate"
+            return tuple((rising, rising == positive, self.side) for rising in (True, False))
+
+        # the data pin sets the level that the output is enabled to, or is released from
+        rising = self.sense == "positive_unate"
+        enable = self.kind == "three_state_enable"
+        return tuple((rising, output, self.side + ((self.data, int(output == enable)),)) for output in (True, False))
+
+
+def three_state_arcs(data, enable, pin):
+    """Arcs of a driver whose output follows data while enable is high"""
+    return (
+        Arc(related=data, pin=pin, sense="positive_unate", side=((enable, 1),)),
+        Arc(related=enable, pin=pin, sense="positive_unate", kind="three_state_enable", data=data),
+        Arc(related=enable, pin=pin, sense="negative_unate", kind="three_state_disable", data=data),
+    )
 
 
 @dataclass(frozen=True)
@@ -76,6 +118,13 @@ CELLS = {
         outputs={"PAD": dict(power="IOVDD", ground="IOVSS", function="A", pad=True)},
         arcs=(Arc(related="A", pin="PAD", sense="positive_unate"),),
     ),
+    "adbank_tri_std": Cell(
+        name="adbank_tri_std",
+        ports=("A", "EN", "PAD", "IOVDD", "IOVSS", "VDD", "VSS"),
+        inputs={"A": dict(power="VDD", ground="VSS"), "EN": dict(power="VDD", ground="VSS")},
+        outputs={"PAD": dict(power="IOVDD", ground="IOVSS", function="A", three_state="!EN", pad=True)},
+        arcs=three_state_arcs("A", "EN", "PAD"),
+    ),
 }
 
 
@@ -93,10 +142,27 @@ class Run:
     steps_ns: tuple
     folder: str
     header: object = spice.header
+    output_rising: bool = None
+    side: tuple = None
 
-    @property
-    def output_rising(self):
-        return self.rising == (self.arc.sense == "positive_unate")
+    def __post_init__(self):
+        if self.side is None or self.output_rising is None:
+            if self.arc.three_state:
+                raise CharacteriseError(f"{self.arc.kind} run from {self.arc.related} needs its output edge and side")
+            object.__setattr__(self, "output_rising", self.rising == (self.arc.sense == "positive_unate"))
+            object.__setattr__(self, "side", self.arc.side)
+
+
+@dataclass(frozen=True)
+class OffRun:
+    """One ngspice process: a three-state output ramped between its rails with its driver off"""
+    cell: Cell
+    netlist: str
+    corner: dict
+    pin: str
+    sides: tuple
+    folder: str
+    header: object = spice.header
 
 
 def level(corner, supply):
@@ -121,8 +187,12 @@ def deck(run):
     vin, vout = swing(cell, corner, arc.related), swing(cell, corner, arc.pin)
     start, end = (0.0, vin) if run.rising else (vin, 0.0)
     edge = "rising" if run.rising else "falling"
+    title = f"{cell.name} {arc.related} to {arc.pin}, {arc.related} {edge}"
+    if arc.three_state:
+        title = (f"{cell.name} {arc.related} to {arc.pin} {arc.kind}, {arc.related} {edge}, "
+                 f"{arc.pin} {'rising' if run.output_rising else 'falling'}")
     lines = [
-        f"{cell.name} {arc.related} to {arc.pin}, {arc.related} {edge}, input slew {run.slew_ns:g} ns, {corner['name']}",
+        f"{title}, input slew {run.slew_ns:g} ns, {corner['name']}",
         run.header(corner),
         f".include {run.netlist}",
         f".param cload={run.loads_pf[0]:g}p",
@@ -133,7 +203,7 @@ def deck(run):
     for port in cell.ports:
         if port in SUPPLY_LEVELS:
             lines.append(f"v{port.lower()} {port.lower()} 0 {level(corner, port):g}")
-    for pin, value in arc.side:
+    for pin, value in run.side:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {value * swing(cell, corner, pin):g}")
     ramp_end = START_NS + ramp_ns(run.slew_ns)
     lines.append(f"vin {arc.related.lower()} 0 pwl(0 {start:g} {seconds(START_NS)} {start:g} "
@@ -143,22 +213,84 @@ def deck(run):
     lines.append(f"xcell {' '.join(port.lower() for port in cell.ports)} {cell.name}")
     lines.append(f"cload {arc.pin.lower()} 0 {{cload}}")
 
+    # The enabled output starts at the other rail: the operating point holds it there and the
+    # transient lets it go. A disabled output is pulled towards the rail that it is not driven to.
+    spec = cell.outputs[arc.pin]
+    if arc.kind == "three_state_enable":
+        lines.append(f".ic v({arc.pin.lower()})={0.0 if run.output_rising else vout:g}")
+    elif arc.disable:
+        rail = spec["power"] if run.output_rising else spec["ground"]
+        lines.append(f"rpull {arc.pin.lower()} {rail.lower()} {PULL_OHMS:g}")
+
     # one transient for each load, with the input charge over the whole run
     trig_edge = "rise" if run.rising else "fall"
     targ_edge = "rise" if run.output_rising else "fall"
     first, second = (LOWER, UPPER) if run.output_rising else (UPPER, LOWER)
     node_in, node_out = f"v({arc.related.lower()})", f"v({arc.pin.lower()})"
+    sign = "+" if run.output_rising else "-"
     lines.append(".control")
     for index, (load, stop, step) in enumerate(zip(run.loads_pf, run.stops_ns, run.steps_ns)):
         lines += [
             f"alterparam cload={load:g}p",
             "reset",
             f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}",
-            f"meas tran delay_{index} trig {node_in} val={MIDDLE * vin:.6g} {trig_edge}=1 "
-            f"targ {node_out} val={MIDDLE * vout:.6g} {targ_edge}=1",
-            f"meas tran slew_{index} trig {node_out} val={first * vout:.6g} {targ_edge}=1 "
-            f"targ {node_out} val={second * vout:.6g} {targ_edge}=1",
-            f"meas tran charge_{index} integ i(vin) from=0 to={seconds(stop)}",
+        ]
+        if arc.disable:
+            rail = vout if run.output_rising else 0.0
+            lines += [
+                f"meas tran level_{index} find {node_out} at={seconds(START_NS)}",
+                f"let moved_{index} = level_{index} {sign} {DISABLE_MOVE * vout:.6g}",
+                f"let lower_{index} = level_{index} + {LOWER:g} * ({rail:g} - level_{index})",
+                f"let upper_{index} = level_{index} + {UPPER:g} * ({rail:g} - level_{index})",
+                f"meas tran delay_{index} trig {node_in} val={MIDDLE * vin:.6g} {trig_edge}=1 "
+                f"targ {node_out} val=$&moved_{index} {targ_edge}=1",
+                f"meas tran slew_{index} trig {node_out} val=$&lower_{index} {targ_edge}=1 "
+                f"targ {node_out} val=$&upper_{index} {targ_edge}=1",
+            ]
+        else:
+            lines += [
+                f"meas tran delay_{index} trig {node_in} val={MIDDLE * vin:.6g} {trig_edge}=1 "
+                f"targ {node_out} val={MIDDLE * vout:.6g} {targ_edge}=1",
+                f"meas tran slew_{index} trig {node_out} val={first * vout:.6g} {targ_edge}=1 "
+                f"targ {node_out} val={second * vout:.6g} {targ_edge}=1",
+            ]
+        lines.append(f"meas tran charge_{index} integ i(vin) from=0 to={seconds(stop)}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def off_deck(run):
+    """The output ramped up and down by a source, once for each side state, driver off"""
+    cell, corner, pin = run.cell, run.corner, run.pin
+    vout = swing(cell, corner, pin)
+    fall = START_NS + OFF_WINDOW_NS
+    stop = START_NS + 2 * OFF_WINDOW_NS
+    step = seconds(OFF_RAMP_NS / POINTS_PER_SLEW)
+    lines = [
+        f"{cell.name} {pin} with its driver off, {corner['name']}",
+        run.header(corner),
+        f".include {run.netlist}",
+        f".options {OPTIONS}",
+    ]
+
+    # supplies, side inputs at their first levels and the output ramp
+    for port in cell.ports:
+        if port in SUPPLY_LEVELS:
+            lines.append(f"v{port.lower()} {port.lower()} 0 {level(corner, port):g}")
+    for name, value in run.sides[0]:
+        lines.append(f"v{name.lower()} {name.lower()} 0 {value * swing(cell, corner, name):g}")
+    lines.append(f"vout {pin.lower()} 0 pwl(0 0 {seconds(START_NS)} 0 {seconds(START_NS + OFF_RAMP_NS)} {vout:g} "
+                 f"{seconds(fall)} {vout:g} {seconds(fall + OFF_RAMP_NS)} 0)")
+    lines.append(f"xcell {' '.join(port.lower() for port in cell.ports)} {cell.name}")
+
+    # one transient for each side state, with the charge of each edge
+    lines.append(".control")
+    for index, side in enumerate(run.sides):
+        lines += [f"alter v{name.lower()} dc={value * swing(cell, corner, name):g}" for name, value in side]
+        lines += [
+            f"tran {step} {seconds(stop)} 0 {step}",
+            f"meas tran rise_{index} integ i(vout) from=0 to={seconds(fall)}",
+            f"meas tran fall_{index} integ i(vout) from={seconds(fall)} to={seconds(stop)}",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -179,6 +311,23 @@ def simulate(run):
                 raise CharacteriseError(f"{run.folder}: {kind}_{index} is not finite")
             result[kind].append(abs(value) if kind == "charge" else value)
     return result
+
+
+def simulate_off(run):
+    """Run one output deck and return the charges of each edge and side state in pC"""
+    names = [f"{edge}_{index}" for index in range(len(run.sides)) for edge in ("rise", "fall")]
+    figures = spice.run(off_deck(run), run.folder, names)
+    charges = []
+    for name in names:
+        value = figures[name] * 1e12
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{run.folder}: {name} is not finite")
+        charges.append(abs(value))
+    return dict(charge=charges)
+
+
+def perform(job):
+    return simulate_off(job) if isinstance(job, OffRun) else simulate(job)
 
 
 def pilot_plan(slew_ns, loads_pf):
@@ -225,7 +374,7 @@ def greatest_capacitance(charges, swing_v):
 
 def run_all(runs, jobs):
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(simulate, runs))
+        return list(pool.map(perform, runs))
 
 
 def digest(path):
@@ -239,7 +388,17 @@ def pins_of(cell, loads_pf):
     for pin, spec in cell.outputs.items():
         pins[pin] = dict(direction="output", power=spec["power"], ground=spec["ground"], function=spec["function"],
                          pad=spec.get("pad", False), max_capacitance_pf=max(loads_pf))
+        if spec.get("three_state"):
+            pins[pin]["three_state"] = spec["three_state"]
     return pins
+
+
+def off_sides(cell, pin):
+    """Every level of the data inputs with the enable of a three-state output low"""
+    enables = {arc.related for arc in cell.arcs if arc.pin == pin and arc.three_state}
+    data = sorted({arc.data for arc in cell.arcs if arc.pin == pin and arc.three_state})
+    return tuple(tuple((name, 0) for name in sorted(enables)) + tuple(zip(data, levels))
+                 for levels in itertools.product((0, 1), repeat=len(data)))
 
 
 def characterise(cell, netlist, corners, jobs, folder, slews_ns=None, loads_pf=None,
@@ -253,29 +412,38 @@ def characterise(cell, netlist, corners, jobs, folder, slews_ns=None, loads_pf=N
     check_axis("input slews", slews_ns)
     check_axis("loads", loads_pf)
     folder = Path(folder)
-    edges = (True, False)
-
-    def make_run(corner, arc, slew, rising, plan, label):
-        stops, steps = plan
-        edge = "rise" if rising else "fall"
-        path = folder / cell.name / corner["name"] / f"{arc.related}_{arc.pin}_{label}_{edge}"
-        return Run(cell, str(netlist.resolve()), corner, arc, slew, rising, loads_pf,
-                   tuple(stops), tuple(steps), str(path), header)
-
-    # pilot at the largest input slew
-    keys = [(corner["name"], arc, rising) for corner in corners for arc in cell.arcs for rising in edges]
     by_name = {corner["name"]: corner for corner in corners}
-    pilot_runs = [make_run(by_name[name], arc, slews_ns[-1], rising, pilot_plan(slews_ns[-1], loads_pf), "pilot")
-                  for name, arc, rising in keys]
-    print(f"characterise: {cell.name}, {len(pilot_runs)} pilot runs", flush=True)
-    pilots = dict(zip(keys, run_all(pilot_runs, jobs)))
+
+    def make_run(corner, arc, case, slew, plan, label):
+        rising, output_rising, side = case
+        stops, steps = plan
+        if arc.three_state:
+            name = f"{arc.related}_{arc.pin}_{arc.kind.split('_')[-1]}_{label}_{'rise' if output_rising else 'fall'}"
+        else:
+            name = f"{arc.related}_{arc.pin}_{label}_{'rise' if rising else 'fall'}"
+        return Run(cell, str(netlist.resolve()), corner, arc, slew, rising, loads_pf, tuple(stops), tuple(steps),
+                   str(folder / cell.name / corner["name"] / name), header, output_rising, side)
+
+    # pilot at the largest input slew, and the three-state outputs with their drivers off
+    keys = [(corner["name"], arc, case) for corner in corners for arc in cell.arcs for case in arc.cases()]
+    pilot_runs = [make_run(by_name[name], arc, case, slews_ns[-1], pilot_plan(slews_ns[-1], loads_pf), "pilot")
+                  for name, arc, case in keys]
+    off_keys = [(corner["name"], pin) for corner in corners for pin, spec in cell.outputs.items()
+                if spec.get("three_state")]
+    off_runs = [OffRun(cell, str(netlist.resolve()), by_name[name], pin, off_sides(cell, pin),
+                       str(folder / cell.name / name / f"{pin}_off"), header) for name, pin in off_keys]
+    print(f"characterise: {cell.name}, {len(pilot_runs)} pilot runs and {len(off_runs)} runs with a driver off",
+          flush=True)
+    found = run_all(pilot_runs + off_runs, jobs)
+    pilots = dict(zip(keys, found))
+    off = dict(zip(off_keys, found[len(pilot_runs):]))
 
     # fine runs over every input slew
     runs = []
-    for name, arc, rising in keys:
+    for name, arc, case in keys:
         for number, slew in enumerate(slews_ns):
-            plan = fine_plan(slew, pilots[(name, arc, rising)], points)
-            runs.append(make_run(by_name[name], arc, slew, rising, plan, f"slew{number}"))
+            plan = fine_plan(slew, pilots[(name, arc, case)], points)
+            runs.append(make_run(by_name[name], arc, case, slew, plan, f"slew{number}"))
     print(f"characterise: {cell.name}, {len(runs)} runs of {len(loads_pf)} loads", flush=True)
     results = run_all(runs, jobs)
 
@@ -286,7 +454,9 @@ def characterise(cell, netlist, corners, jobs, folder, slews_ns=None, loads_pf=N
         charges = {pin: [] for pin in cell.inputs}
         arcs = []
         for arc in cell.arcs:
-            entry = dict(related=arc.related, pin=arc.pin, sense=arc.sense, side=dict(arc.side))
+            entry = dict(related=arc.related, pin=arc.pin, sense=arc.sense, kind=arc.kind, side=dict(arc.side))
+            if arc.three_state:
+                entry["data"] = arc.data
             for run, result in zip(runs, results):
                 if run.corner["name"] != corner["name"] or run.arc != arc:
                     continue
@@ -295,14 +465,19 @@ def characterise(cell, netlist, corners, jobs, folder, slews_ns=None, loads_pf=N
                 entry.setdefault(f"{direction}_transition", []).append(result["slew"])
                 entry.setdefault(f"plan_{direction}", []).append(
                     dict(stop_ns=list(run.stops_ns), step_ns=list(run.steps_ns)))
-                charges[arc.related] += result["charge"]
+                # Take the enable's charge at the lightest load only. The heavy loads of the three-state
+                # runs allow steps of up to 2 ns, too coarse to integrate the input current over its edge.
+                charges[arc.related] += result["charge"][:1] if arc.three_state else result["charge"]
             for kind in TABLES:
-                check_table(f"{cell.name} {corner['name']} {arc.related} to {arc.pin} {kind}",
+                check_table(f"{cell.name} {corner['name']} {arc.related} to {arc.pin} {arc.kind} {kind}",
                             entry.get(kind, []), len(slews_ns), len(loads_pf))
             arcs.append(entry)
         for pin, found in charges.items():
             pins[pin]["capacitance_pf"] = greatest_capacitance(found, swing(cell, corner, pin))
-        tables[corner["name"]] = dict(
+        for (name, pin), result in off.items():
+            if name == corner["name"]:
+                pins[pin]["capacitance_pf"] = greatest_capacitance(result["charge"], swing(cell, corner, pin))
+        table = dict(
             cell=cell.name,
             corner=corner,
             netlist=str(netlist),
@@ -313,6 +488,9 @@ def characterise(cell, netlist, corners, jobs, folder, slews_ns=None, loads_pf=N
             pins=pins,
             arcs=arcs,
         )
+        if any(arc.three_state for arc in cell.arcs):
+            table["three_state"] = dict(disable_move=DISABLE_MOVE, pull_ohms=PULL_OHMS, enable_start="other rail")
+        tables[corner["name"]] = table
     return tables
 
 

@@ -314,3 +314,161 @@ def test_missing_or_garbled_json_fails(tmp_path):
     cut.write_text('{"cell": "adbank_out_std", "arcs": [')
     with pytest.raises(CharacteriseError, match="unreadable"):
         characterise.read_json(cut)
+
+
+# three-state arcs on an ideal stand-in
+
+TRI = characterise.CELLS["adbank_tri_std"]
+TRI_NETLIST = CASES / "stub_tri_std.spice"
+TRI_SLEW_NS = 0.012
+TRI_CPAD_PF = 1.0
+RUP, RDN = 500.0, 400.0
+
+
+def disable_hand(output_rising, load_pf, corner=CORNER):
+    """Delay and transition of a disable once the driver lets go at the input's 50 % point"""
+    vddio, pull = corner["vddio"], characterise.PULL_OHMS
+    tau = pull * (load_pf + TRI_CPAD_PF) * 1e-3
+    if output_rising:
+        start = vddio * RDN / (RDN + pull)
+        room = vddio - start
+    else:
+        start = vddio * pull / (RUP + pull)
+        room = start
+    delay = tau * math.log(room / (room - characterise.DISABLE_MOVE * vddio))
+    return delay, tau * math.log(4)
+
+
+def test_tri_stand_in_matches_hand_calculation(tmp_path):
+    print("adbank_tri_std arcs on an ideal switched-resistor stand-in against closed forms")
+    tables = characterise.characterise(TRI, TRI_NETLIST, [CORNER], 4, tmp_path, slews_ns=[TRI_SLEW_NS],
+                                       loads_pf=LOADS_PF, header=plain_header)
+    table = tables["tt"]
+    arcs = {arc["kind"]: arc for arc in table["arcs"]}
+    assert [arc["related"] for arc in table["arcs"]] == ["A", "EN", "EN"]
+    assert arcs["three_state_enable"]["sense"] == "positive_unate"
+    assert arcs["three_state_disable"]["sense"] == "negative_unate"
+    for column, load in enumerate(LOADS_PF):
+        total = load + TRI_CPAD_PF
+        rise, fall = RUP * total * 1e-3, RDN * total * 1e-3
+        hand = dict(cell_rise=rise * math.log(2), rise_transition=rise * math.log(4),
+                    cell_fall=fall * math.log(2), fall_transition=fall * math.log(4))
+        zero, zero_slew = disable_hand(True, load)
+        one, one_slew = disable_hand(False, load)
+        print(f"  {load:g} pF: tPLH {hand['cell_rise']:.4f} ns, tPLZ {zero:.4f} ns, tPHZ {one:.4f} ns by hand")
+        for kind in ("combinational", "three_state_enable"):
+            for name, value in hand.items():
+                assert arcs[kind][name][0][column] == pytest.approx(value, rel=2e-3), (kind, name)
+        disable = arcs["three_state_disable"]
+        assert disable["cell_rise"][0][column] == pytest.approx(zero, rel=2e-3)
+        assert disable["cell_fall"][0][column] == pytest.approx(one, rel=2e-3)
+        assert disable["rise_transition"][0][column] == pytest.approx(zero_slew, rel=2e-3)
+        assert disable["fall_transition"][0][column] == pytest.approx(one_slew, rel=2e-3)
+
+    # input loads of 10 and 20 fF, and PAD with its driver off
+    pins = table["pins"]
+    assert pins["A"]["capacitance_pf"] == pytest.approx(0.010, rel=2e-3)
+    assert pins["EN"]["capacitance_pf"] == pytest.approx(0.020, rel=2e-3)
+    assert pins["PAD"]["capacitance_pf"] == pytest.approx(TRI_CPAD_PF, rel=2e-3)
+    assert pins["PAD"]["three_state"] == "!EN" and pins["PAD"]["function"] == "A"
+    assert table["three_state"] == dict(disable_move=0.1, pull_ohms=500.0, enable_start="other rail")
+
+
+def test_tri_cases_set_the_data_level():
+    print("input edge, output edge and A for each three-state table")
+    data, enable, disable = TRI.arcs
+    assert data.cases() == ((True, True, (("EN", 1),)), (False, False, (("EN", 1),)))
+    assert enable.cases() == ((True, True, (("A", 1),)), (True, False, (("A", 0),)))
+    assert disable.cases() == ((False, True, (("A", 0),)), (False, False, (("A", 1),)))
+
+
+def tri_deck(arc, output_rising, corner=None):
+    corner = corner or spice.corners()["tt"]
+    case = next(case for case in arc.cases() if case[1] == output_rising)
+    run = Run(TRI, "/netlist.spice", corner, arc, 0.2, case[0], (1.0,), (5.0,), (0.01,), "/tmp", plain_header,
+              case[1], case[2])
+    return characterise.deck(run)
+
+
+@pytest.mark.parametrize("output_rising, start", [(True, "0"), (False, "3.3")])
+def test_enable_deck_starts_at_the_other_rail(output_rising, start):
+    print(f"enable deck, PAD {'rising' if output_rising else 'falling'}")
+    deck = tri_deck(TRI.arcs[1], output_rising)
+    assert f".ic v(pad)={start}\n" in deck
+    assert f"va a 0 {'1.2' if output_rising else '0'}\n" in deck
+    assert "vin en 0 pwl(0 0 " in deck and "rpull" not in deck
+    assert deck.splitlines()[0].startswith("adbank_tri_std EN to PAD three_state_enable, EN rising")
+
+
+@pytest.mark.parametrize("output_rising, rail, data", [(True, "iovdd", "0"), (False, "iovss", "1.2")])
+def test_disable_deck_pulls_to_the_other_rail(output_rising, rail, data):
+    print(f"disable deck, PAD {'0 to Z' if output_rising else '1 to Z'}")
+    deck = tri_deck(TRI.arcs[2], output_rising)
+    edge = "rise" if output_rising else "fall"
+    assert f"rpull pad {rail} 500\n" in deck and ".ic" not in deck
+    assert f"va a 0 {data}\n" in deck and "vin en 0 pwl(0 1.2 " in deck
+    assert f"let moved_0 = level_0 {'+' if output_rising else '-'} 0.33" in deck
+    assert f"trig v(en) val=0.6 fall=1 targ v(pad) val=$&moved_0 {edge}=1" in deck
+    assert f"let upper_0 = level_0 + 0.8 * ({'3.3' if output_rising else '0'} - level_0)" in deck
+
+
+def test_data_arc_holds_the_enable_high():
+    print("A to PAD deck of adbank_tri_std")
+    deck = tri_deck(TRI.arcs[0], True)
+    assert "ven en 0 1.2\n" in deck and ".ic" not in deck and "rpull" not in deck
+    assert deck.splitlines()[0].startswith("adbank_tri_std A to PAD, A rising")
+
+
+def test_three_state_run_needs_its_edge_and_side():
+    print("an enable run without its output edge")
+    with pytest.raises(CharacteriseError, match="needs its output edge"):
+        Run(TRI, "/netlist.spice", CORNER, TRI.arcs[1], 0.2, True, (1.0,), (5.0,), (0.01,), "/tmp")
+
+
+def test_off_sides_cover_every_data_level():
+    print("side states of PAD with its driver off")
+    assert characterise.off_sides(TRI, "PAD") == ((("EN", 0), ("A", 0)), (("EN", 0), ("A", 1)))
+
+
+@pytest.mark.parametrize("margin, passes", [(0.98, False), (1.02, True)])
+def test_disable_window_must_reach_the_upper_threshold(tmp_path, margin, passes):
+    print(f"disable run stopped at {margin:g} of the time PAD needs to reach 80 % of its way")
+    arc, load = TRI.arcs[2], 1.0
+    case = arc.cases()[0]
+    _, transition = disable_hand(True, load)
+    tau = transition / math.log(4)
+    needed = characterise.START_NS + characterise.ramp_ns(TRI_SLEW_NS) / 2 + tau * math.log(5)
+    run = Run(TRI, str(TRI_NETLIST), CORNER, arc, TRI_SLEW_NS, case[0], (load,), (margin * needed,), (0.002,),
+              str(tmp_path / "window"), plain_header, case[1], case[2])
+    if passes:
+        assert characterise.simulate(run)["slew"][0] == pytest.approx(transition, rel=2e-3)
+    else:
+        with pytest.raises(SpiceError, match="failed|out of interval"):
+            characterise.simulate(run)
+
+
+def test_off_run_charge_must_be_finite(monkeypatch, tmp_path):
+    print("output charges that overflow")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, expected: {name: float("inf") for name in expected})
+    run = characterise.OffRun(TRI, str(TRI_NETLIST), CORNER, "PAD", characterise.off_sides(TRI, "PAD"),
+                              str(tmp_path), plain_header)
+    with pytest.raises(CharacteriseError, match="not finite"):
+        characterise.simulate_off(run)
+
+
+def test_off_deck_ramps_pad_for_each_side():
+    print("PAD deck with the driver off")
+    run = characterise.OffRun(TRI, "/netlist.spice", spice.corners()["ss"], "PAD",
+                              characterise.off_sides(TRI, "PAD"), "/tmp", plain_header)
+    deck = characterise.off_deck(run)
+    assert "ven en 0 0\n" in deck and "va a 0 0\n" in deck
+    assert "alter va dc=1.08" in deck and "vout pad 0 pwl(0 0 1.000000e-10 0 1.100000e-09 3 " in deck
+    assert deck.count("meas tran rise_") == 2 and deck.count("meas tran fall_") == 2
+
+
+def test_tri_main_without_netlist_writes_nothing(tmp_path):
+    print("main for adbank_tri_std with an empty netlist folder")
+    with pytest.raises(SystemExit, match="no extracted netlist"):
+        characterise.main(["characterise", "adbank_tri_std", "--netlists", str(tmp_path / "none"),
+                           "--out", str(tmp_path / "out")])
+    assert not list((tmp_path / "out").glob("*.json"))
