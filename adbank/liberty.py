@@ -14,6 +14,7 @@ from .slice import HEIGHT, UM, WIDTH
 FOLDER = spice.ROOT / "build" / "lib"
 TYPICAL = "tt"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 AREA_UM2 = WIDTH * HEIGHT / UM**2
 
 # Both pairs are primary supplies, as in the kit's own sg13g2_io Liberty, because OpenSTA knows
@@ -25,6 +26,19 @@ HEADER = """/*
  * Delays run from 50 % of the input swing to 50 % of the output swing, and slews from 20 % to 80 %.
  * An input's capacitance is the larger charge drawn from its source over a rising or a falling
  * edge, divided by its swing.
+ */
+"""
+
+
+THREE_STATE_HEADER = """/*
+ * A three-state output's capacitance is the larger charge drawn from a source that ramps it
+ * between its rails with its driver off, over either edge and every level of its data inputs,
+ * divided by its swing.
+ * An enable delay starts with the output at the rail opposite to the one it is driven to.
+ * A disable arc is measured with {ohms:g} ohm from the output to the opposite rail beside the
+ * load. Its delay runs from 50 % of the enable input to the output moving {move:g} % of its swing
+ * from its driven level, and its transition from 20 % to 80 % of the way from that level to the
+ * opposite rail. cell_rise is 0 to Z and cell_fall is 1 to Z.
  */
 """
 
@@ -103,16 +117,26 @@ def cell_lines(result):
                 raise LibertyError(f"{name}: input {pin} has no capacitance")
             lines.append(f"      capacitance : {number(spec['capacitance_pf'])};")
         else:
-            lines += [f"      function : \"{spec['function']}\";",
-                      f"      max_capacitance : {number(spec['max_capacitance_pf'])};"]
+            lines.append(f"      function : \"{spec['function']}\";")
+            if spec.get("three_state"):
+                if "capacitance_pf" not in spec:
+                    raise LibertyError(f"{name}: three-state output {pin} has no capacitance")
+                lines += [f"      three_state : \"{spec['three_state']}\";",
+                          f"      capacitance : {number(spec['capacitance_pf'])};"]
+            lines.append(f"      max_capacitance : {number(spec['max_capacitance_pf'])};")
         for arc in result["arcs"]:
             if arc["pin"] != pin:
                 continue
+            timing_type = arc.get("kind", "combinational")
+            if timing_type.startswith("three_state") and not spec.get("three_state"):
+                raise LibertyError(f"{name}: {timing_type} arc from {arc['related']} to {pin}, which is not three-state")
+            if timing_type not in TIMING_TYPES:
+                raise LibertyError(f"{name}: timing type {timing_type} of arc {arc['related']} to {pin} is not written")
             lines += ["      timing () {", f"        related_pin : \"{arc['related']}\";",
-                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                      f"        timing_sense : {arc['sense']};", f"        timing_type : {timing_type};"]
             for kind in TABLES:
                 if kind not in arc:
-                    raise LibertyError(f"{name}: arc {arc['related']} to {pin} has no {kind} table")
+                    raise LibertyError(f"{name}: {timing_type} arc {arc['related']} to {pin} has no {kind} table")
                 check_shape(f"{name} {arc['related']} to {pin} {kind}", arc[kind], len(slews), len(loads))
                 lines += table_group(kind, template, arc[kind], 8)
             lines.append("      }")
@@ -135,6 +159,21 @@ def library(results):
         thresholds = result["thresholds"]
         if (thresholds["delay"], thresholds["slew_lower"], thresholds["slew_upper"]) != (0.5, 0.2, 0.8):
             raise LibertyError(f"{result['cell']}: thresholds {thresholds} are not 50 % and 20 to 80 %")
+    header = HEADER
+
+    # one definition of the three-state delays for the whole library
+    definitions = {result["cell"]: result["three_state"] for result in results if "three_state" in result}
+    if len({repr(sorted(found.items())) for found in definitions.values()}) > 1:
+        raise LibertyError(f"cells {', '.join(sorted(definitions))} define their three-state delays differently")
+    if definitions:
+        found = next(iter(definitions.values()))
+        try:
+            move, ohms = float(found["disable_move"]), float(found["pull_ohms"])
+        except (KeyError, TypeError, ValueError):
+            raise LibertyError(f"unreadable three-state definition {found}")
+        if not (0 < move < 1 and ohms > 0):
+            raise LibertyError(f"three-state definition {found} is out of range")
+        header += THREE_STATE_HEADER.format(move=move * 100, ohms=ohms)
     name = library_name(corner)
     conditions = f"{corner['name']}_{volts(corner['vdd'])}v_{volts(corner['vddio'])}v"
     lines = [
@@ -184,7 +223,7 @@ def library(results):
     for result in sorted(results, key=lambda result: result["cell"]):
         lines += cell_lines(result)
     lines.append("}")
-    return HEADER + "\n".join(lines) + "\n"
+    return header + "\n".join(lines) + "\n"
 
 
 def write(path, text):
@@ -275,8 +314,8 @@ def values(attribute):
         raise LibertyError(f"unreadable table values {attribute}")
 
 
-def arc_tables(path, cell, related, pin):
-    """Tables of the arc related to pin, with the template's indices"""
+def arc_tables(path, cell, related, pin, kind="combinational"):
+    """Tables of the arc of the given timing type from related to pin, with the template's indices"""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty file {path}; run make lib first")
@@ -289,22 +328,23 @@ def arc_tables(path, cell, related, pin):
     if not pins:
         raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
     for timing in children(pins[0], "timing"):
-        if timing[2].get("related_pin") != related:
+        if timing[2].get("related_pin") != related or timing[2].get("timing_type", "combinational") != kind:
             continue
         found = {}
-        for kind in TABLES:
-            groups = children(timing, kind)
+        for table_kind in TABLES:
+            groups = children(timing, table_kind)
             if not groups or groups[0][1] not in templates:
-                raise LibertyError(f"{path}: {cell} {related} to {pin} lacks {kind} or its template")
+                raise LibertyError(f"{path}: {cell} {related} to {pin} lacks {table_kind} or its template")
             template = templates[groups[0][1]][2]
             slews = [float(value) for value in template["index_1"][0][0].split(",")]
             loads = [float(value) for value in template["index_2"][0][0].split(",")]
             table = values(groups[0][2]["values"][0])
             if len(table) != len(slews) or any(len(row) != len(loads) for row in table):
-                raise LibertyError(f"{path}: {cell} {kind} does not fit its template")
-            found[kind] = (slews, loads, table)
+                raise LibertyError(f"{path}: {cell} {table_kind} does not fit its template")
+            found[table_kind] = (slews, loads, table)
         return found
-    raise LibertyError(f"{path}: no arc from {related} to {pin} in {cell}")
+    what = "arc" if kind == "combinational" else f"{kind} arc"
+    raise LibertyError(f"{path}: no {what} from {related} to {pin} in {cell}")
 
 
 def interpolate(slews, loads, table, slew, load):
@@ -320,24 +360,42 @@ def interpolate(slews, loads, table, slew, load):
     return low * (1 - across) + high * across
 
 
+def characterised(folder, corners):
+    """Names of the cells with a characterisation in folder, each of which must cover every corner"""
+    folder = Path(folder)
+    found = {}
+    for corner in corners:
+        for path in folder.glob(f"*.{corner}.json"):
+            found.setdefault(path.name[:-len(f".{corner}.json")], set()).add(corner)
+    if not found:
+        raise CharacteriseError(f"no characterisation in {folder}; run make char first")
+    for cell, seen in sorted(found.items()):
+        missing = [corner for corner in corners if corner not in seen]
+        if missing:
+            raise LibertyError(f"{cell} is characterised without corner {', '.join(missing)} in {folder}")
+    return sorted(found)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m adbank.liberty")
     parser.add_argument("folder", nargs="?", default=str(FOLDER))
     parser.add_argument("--char", default=str(characterise.FOLDER))
-    parser.add_argument("--cells", nargs="*", default=list(characterise.CELLS))
+    parser.add_argument("--cells", nargs="*", help="cells to write; every characterised one when left out")
     options = parser.parse_args(argv[1:])
     try:
+        corners = spice.corners()
+        cells = options.cells or characterised(options.char, list(corners))
         texts = {}
-        for corner in spice.corners().values():
+        for corner in corners.values():
             results = [characterise.read_json(characterise.result_path(options.char, cell, corner["name"]))
-                       for cell in options.cells]
+                       for cell in cells]
             texts[library_name(corner)] = library(results)
     except (LibertyError, CharacteriseError, spice.SpiceError, KeyError) as error:
         raise SystemExit(f"liberty: {error}")
     for name, text in texts.items():
         path = Path(options.folder) / f"{name}.lib"
         write(path, text)
-        print(f"liberty: {path}")
+        print(f"liberty: {path} with {', '.join(cells)}")
 
 
 if __name__ == "__main__":

@@ -286,3 +286,183 @@ def test_verilog_main_without_liberty_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="no Liberty file"):
         verilog.main(["verilog", str(tmp_path / "out")])
     assert not (tmp_path / "out").exists()
+
+
+# three-state cells
+
+DEFINITION = dict(disable_move=0.1, pull_ohms=500.0, enable_start="other rail")
+
+
+def tri_result(corner=TT, cell="adbank_tri_std", definition=DEFINITION):
+    data = result(corner, cell)
+    data["pins"]["EN"] = dict(direction="input", power="VDD", ground="VSS", capacitance_pf=0.014)
+    data["pins"]["PAD"].update(three_state="!EN", capacitance_pf=0.033)
+    data["arcs"][0].update(kind="combinational", side={"EN": 1})
+    data["arcs"] += [
+        dict(related="EN", pin="PAD", sense="positive_unate", kind="three_state_enable", side={}, data="A",
+             cell_rise=plane(1.1, 0.5, 0.1), rise_transition=plane(0.2, 0.0, 0.15),
+             cell_fall=plane(1.6, 0.4, 0.12), fall_transition=plane(0.1, 0.0, 0.14)),
+        dict(related="EN", pin="PAD", sense="negative_unate", kind="three_state_disable", side={}, data="A",
+             cell_rise=plane(0.9, 0.3, 0.06), rise_transition=plane(0.1, 0.0, 0.7),
+             cell_fall=plane(0.95, 0.3, 0.07), fall_transition=plane(0.1, 0.0, 0.7)),
+    ]
+    data["three_state"] = dict(definition)
+    return data
+
+
+def cell_text(text, name):
+    start = text.index(f"  cell ({name})")
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end if end > 0 else text.rindex("\n}")]
+
+
+def test_three_state_pin_and_arcs_round_trip(tmp_path):
+    print("adbank_tri_std pins and its three timing groups read back")
+    path = written(tmp_path, [result(), tri_result()])
+    top = liberty.parse(path.read_text())
+    cell = liberty.children(top, "cell", "adbank_tri_std")[0]
+    assert liberty.children(cell, "pin", "EN")[0][2]["capacitance"] == "0.014"
+    pad = liberty.children(cell, "pin", "PAD")[0]
+    assert (pad[2]["function"], pad[2]["three_state"], pad[2]["capacitance"]) == ("A", "!EN", "0.033")
+    kinds = [(timing[2]["related_pin"], timing[2]["timing_type"], timing[2]["timing_sense"])
+             for timing in liberty.children(pad, "timing")]
+    assert kinds == [("A", "combinational", "positive_unate"), ("EN", "three_state_enable", "positive_unate"),
+                     ("EN", "three_state_disable", "negative_unate")]
+    for arc in tri_result()["arcs"]:
+        tables = liberty.arc_tables(path, "adbank_tri_std", arc["related"], "PAD", arc["kind"])
+        assert sorted(tables) == sorted(liberty.TABLES)
+        assert tables["cell_fall"][2][1] == pytest.approx(arc["cell_fall"][1], rel=1e-6)
+
+
+def test_three_state_definition_is_in_the_header_only_when_needed():
+    print("header of a library with and without a three-state cell")
+    plain = liberty.library([result()])
+    both = liberty.library([tri_result(), result()])
+    assert "three-state" not in plain and plain.startswith(liberty.HEADER)
+    note = both[len(liberty.HEADER):both.index("library (")]
+    assert "moving 10 % of its swing" in note and "500 ohm" in note and "cell_rise is 0 to Z" in note
+
+
+def test_out_std_cell_is_unchanged_beside_a_three_state_cell():
+    print("adbank_out_std's cell group alone and beside adbank_tri_std")
+    alone = cell_text(liberty.library([result()]), "adbank_out_std")
+    beside = cell_text(liberty.library([result(), tri_result()]), "adbank_out_std")
+    assert alone == beside and "three_state" not in alone
+
+
+def test_three_state_output_without_capacitance_fails():
+    print("PAD three-state without its off capacitance")
+    broken = tri_result()
+    del broken["pins"]["PAD"]["capacitance_pf"]
+    with pytest.raises(LibertyError, match="three-state output PAD has no capacitance"):
+        liberty.library([broken])
+
+
+def test_three_state_arc_on_a_plain_output_fails():
+    print("an enable arc on an output without three_state")
+    broken = tri_result()
+    del broken["pins"]["PAD"]["three_state"]
+    with pytest.raises(LibertyError, match="which is not three-state"):
+        liberty.library([broken])
+
+
+def test_unknown_timing_type_fails():
+    print("an arc of timing type three_state_enable_rise")
+    broken = tri_result()
+    broken["arcs"][1]["kind"] = "three_state_enable_rise"
+    with pytest.raises(LibertyError, match="is not written"):
+        liberty.library([broken])
+
+
+@pytest.mark.parametrize("kind", liberty.TABLES)
+def test_disable_arc_without_a_table_fails(kind):
+    print(f"disable arc without {kind}")
+    broken = tri_result()
+    del broken["arcs"][2][kind]
+    with pytest.raises(LibertyError, match=f"three_state_disable arc EN to PAD has no {kind}"):
+        liberty.library([broken])
+
+
+@pytest.mark.parametrize("first, second", [(500.0, 1000.0), (1000.0, 500.0)])
+def test_two_three_state_definitions_fail_in_either_order(first, second):
+    print(f"pull resistors of {first:g} and {second:g} ohm in one library")
+    with pytest.raises(LibertyError, match="define their three-state delays differently"):
+        liberty.library([tri_result(definition=dict(DEFINITION, pull_ohms=first)),
+                         tri_result(cell="adbank_tri_high", definition=dict(DEFINITION, pull_ohms=second))])
+
+
+@pytest.mark.parametrize("change, passes", [
+    (dict(disable_move=0.0), False), (dict(disable_move=1e-6), True),
+    (dict(disable_move=1.0), False), (dict(disable_move=1 - 1e-6), True),
+    (dict(pull_ohms=0.0), False), (dict(pull_ohms=1e-6), True),
+    (dict(pull_ohms="many"), False), (dict(disable_move=None), False),
+])
+def test_three_state_definition_limits(change, passes):
+    print(f"three-state definition with {change}")
+    data = tri_result(definition=dict(DEFINITION, **change))
+    if passes:
+        assert "three_state_disable" in liberty.library([data])
+    else:
+        with pytest.raises(LibertyError, match="three-state definition"):
+            liberty.library([data])
+
+
+def test_missing_three_state_definition_key_fails():
+    print("three-state definition without its pull resistor")
+    data = tri_result()
+    del data["three_state"]["pull_ohms"]
+    with pytest.raises(LibertyError, match="unreadable three-state definition"):
+        liberty.library([data])
+
+
+def test_missing_enable_or_disable_arc_is_not_found(tmp_path):
+    print("lookups of three-state arcs that are not there")
+    path = written(tmp_path, [result(), tri_result()])
+    with pytest.raises(LibertyError, match="no three_state_enable arc from EN to PAD in adbank_out_std"):
+        liberty.arc_tables(path, "adbank_out_std", "EN", "PAD", "three_state_enable")
+    with pytest.raises(LibertyError, match="no arc from EN to PAD in adbank_tri_std"):
+        liberty.arc_tables(path, "adbank_tri_std", "EN", "PAD")
+
+
+# cells found in the characterisation folder
+
+def write_characterisation(folder, cells, corners=None):
+    for cell, make in cells.items():
+        for corner in corners or spice.corners().values():
+            characterise.write_json(characterise.result_path(folder, cell, corner["name"]), make(corner))
+
+
+def test_main_writes_every_characterised_cell(tmp_path):
+    print("liberty main with adbank_out_std and adbank_tri_std characterised")
+    write_characterisation(tmp_path / "char", {"adbank_tri_std": tri_result, "adbank_out_std": result})
+    liberty.main(["liberty", str(tmp_path / "lib"), "--char", str(tmp_path / "char")])
+    for path in (tmp_path / "lib").iterdir():
+        text = path.read_text()
+        assert text.index("cell (adbank_out_std)") < text.index("cell (adbank_tri_std)")
+
+
+def test_main_with_a_corner_missing_writes_nothing(tmp_path):
+    print("adbank_tri_std characterised at tt only")
+    write_characterisation(tmp_path / "char", {"adbank_out_std": result})
+    write_characterisation(tmp_path / "char", {"adbank_tri_std": tri_result}, [spice.corners()["tt"]])
+    with pytest.raises(SystemExit, match="adbank_tri_std is characterised without corner ss"):
+        liberty.main(["liberty", str(tmp_path / "lib"), "--char", str(tmp_path / "char")])
+    assert not (tmp_path / "lib").exists()
+
+
+def test_main_with_a_garbled_characterisation_writes_nothing(tmp_path):
+    print("adbank_tri_std with a cut-off ss file")
+    write_characterisation(tmp_path / "char", {"adbank_out_std": result, "adbank_tri_std": tri_result})
+    cut = characterise.result_path(tmp_path / "char", "adbank_tri_std", "ss")
+    cut.write_text(cut.read_text()[:200])
+    with pytest.raises(SystemExit, match="unreadable"):
+        liberty.main(["liberty", str(tmp_path / "lib"), "--char", str(tmp_path / "char")])
+    assert not (tmp_path / "lib").exists()
+
+
+def test_main_with_named_cells_leaves_the_others_out(tmp_path):
+    print("liberty main for adbank_out_std alone beside a characterised adbank_tri_std")
+    write_characterisation(tmp_path / "char", {"adbank_out_std": result, "adbank_tri_std": tri_result})
+    liberty.main(["liberty", str(tmp_path / "lib"), "--char", str(tmp_path / "char"), "--cells", "adbank_out_std"])
+    for path in (tmp_path / "lib").iterdir():
+        assert "adbank_tri_std" not in path.read_text()
