@@ -13,6 +13,8 @@ SPECIFY_SLEW_NS = 0.2
 
 MODELS = {
     "adbank_out_std": dict(inputs=["A"], outputs=["PAD"], body="  assign PAD = A;\n", paths=[("A", "PAD")]),
+    "adbank_tri_std": dict(inputs=["A", "EN"], outputs=["PAD"], body="  assign PAD = EN ? A : 1'bz;\n",
+                           paths=[("A", "PAD")], enables=[("EN", "PAD")]),
 }
 SUPPLIES = ["IOVDD", "IOVSS", "VDD", "VSS"]
 
@@ -25,6 +27,16 @@ def specify(name, library):
         rise = liberty.interpolate(*tables["cell_rise"], SPECIFY_SLEW_NS, SPECIFY_LOAD_PF)
         fall = liberty.interpolate(*tables["cell_fall"], SPECIFY_SLEW_NS, SPECIFY_LOAD_PF)
         lines.append(f"    ({related} => {pin}) = ({rise:.3f}, {fall:.3f});\n")
+
+    # six delays for each enable: 01, 10, 0z, z1, 1z, z0, with 01 and 10 those of the enable
+    for related, pin in MODELS[name].get("enables", []):
+        on = liberty.arc_tables(library, name, related, pin, "three_state_enable")
+        off = liberty.arc_tables(library, name, related, pin, "three_state_disable")
+        to_one, to_zero, from_zero, from_one = (
+            liberty.interpolate(*tables[kind], SPECIFY_SLEW_NS, SPECIFY_LOAD_PF)
+            for tables, kind in ((on, "cell_rise"), (on, "cell_fall"), (off, "cell_rise"), (off, "cell_fall")))
+        delays = (to_one, to_zero, from_zero, to_one, from_one, to_zero)
+        lines.append(f"    ({related} => {pin}) = ({', '.join(f'{delay:.3f}' for delay in delays)});\n")
     lines.append("  endspecify\n")
     return lines
 
@@ -38,6 +50,9 @@ def model(name, library):
     if spec["paths"]:
         lines.append(f"// Delays are read from the typical Liberty {library.name} at {SPECIFY_LOAD_PF:g} pF"
                      f" and {SPECIFY_SLEW_NS:g} ns input slew.\n")
+    for related, pin in spec.get("enables", []):
+        lines.append(f"// ({related} => {pin}) gives 0z and 1z from its three_state_disable tables, z1 and z0 from its\n"
+                     f"// three_state_enable tables, and 01 and 10 the same as z1 and z0.\n")
     lines += ["`timescale 1ns / 1ps\n\n", f"module {name} (\n"]
     lines.append("`ifdef USE_POWER_PINS\n")
     lines += [f"  inout {supply},\n" for supply in SUPPLIES]

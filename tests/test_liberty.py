@@ -466,3 +466,50 @@ def test_main_with_named_cells_leaves_the_others_out(tmp_path):
     liberty.main(["liberty", str(tmp_path / "lib"), "--char", str(tmp_path / "char"), "--cells", "adbank_out_std"])
     for path in (tmp_path / "lib").iterdir():
         assert "adbank_tri_std" not in path.read_text()
+
+
+# Verilog of the three-state cell
+
+def at_point(offset, per_ns, per_pf):
+    return offset + per_ns * verilog.SPECIFY_SLEW_NS + per_pf * verilog.SPECIFY_LOAD_PF
+
+
+def test_tri_model_reads_six_enable_delays(tmp_path):
+    print("adbank_tri_std specify from planes at 10 pF and 0.2 ns")
+    text = verilog.model("adbank_tri_std", written(tmp_path, [result(), tri_result()]))
+    to_one, to_zero = at_point(1.1, 0.5, 0.1), at_point(1.6, 0.4, 0.12)
+    from_zero, from_one = at_point(0.9, 0.3, 0.06), at_point(0.95, 0.3, 0.07)
+    six = ", ".join(f"{value:.3f}" for value in (to_one, to_zero, from_zero, to_one, from_one, to_zero))
+    assert f"    (EN => PAD) = ({six});" in text
+    assert f"    (A => PAD) = ({at_point(1.0, 0.5, 0.1):.3f}, {at_point(1.5, 0.4, 0.12):.3f});" in text
+    assert "  assign PAD = EN ? A : 1'bz;" in text
+    assert "  input A,\n  input EN,\n  output PAD\n);" in text
+    lines = text.splitlines()
+    assert "typical Liberty adbank_tt_1p20v_3p30v_25c.lib" in lines[1]
+    assert "0z and 1z from its three_state_disable" in lines[2] and "01 and 10 the same as z1 and z0" in lines[3]
+
+
+def test_tri_model_keeps_the_order_when_disable_edges_are_swapped(tmp_path):
+    print("disable tables exchanged, so 1z is now the faster")
+    swapped = tri_result()
+    disable = swapped["arcs"][2]
+    disable["cell_rise"], disable["cell_fall"] = disable["cell_fall"], disable["cell_rise"]
+    text = verilog.model("adbank_tri_std", written(tmp_path, [swapped]))
+    delays = text.split("(EN => PAD) = (")[1].split(")")[0].split(", ")
+    assert delays[2] == f"{at_point(0.95, 0.3, 0.07):.3f}" and delays[4] == f"{at_point(0.9, 0.3, 0.06):.3f}"
+
+
+@pytest.mark.parametrize("kind", ["three_state_enable", "three_state_disable"])
+def test_tri_model_without_an_enable_group_fails(tmp_path, kind):
+    print(f"adbank_tri_std without its {kind} group")
+    partial = tri_result()
+    partial["arcs"] = [arc for arc in partial["arcs"] if arc.get("kind") != kind]
+    with pytest.raises(LibertyError, match=f"no {kind} arc from EN to PAD"):
+        verilog.model("adbank_tri_std", written(tmp_path, [partial]))
+
+
+def test_out_std_model_is_unchanged_beside_the_tri_cell(tmp_path):
+    print("adbank_out_std model from a library with and without adbank_tri_std")
+    alone = verilog.model("adbank_out_std", written(tmp_path, [result()]))
+    beside = verilog.model("adbank_out_std", written(tmp_path, [result(), tri_result()]))
+    assert alone == beside and "EN" not in alone
