@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from adbank import spice
+from adbank.characterise import DISABLE_MOVE, PULL_OHMS
 from adbank.spice import SpiceError
 
 ROOT = spice.ROOT
@@ -26,6 +27,7 @@ SINK_PER_SL = 2e-3
 
 CELLS = {
     "adbank_out_std": dict(rated_sl=2, drive="standard"),
+    "adbank_tri_std": dict(rated_sl=2, drive="standard", enable="EN"),
 }
 
 # input edge, 20 % to 80 % of VDD, on a straight ramp
@@ -46,6 +48,14 @@ DELAY_TOLERANCE = 0.01
 SECOND_LOAD_PF = 100
 SECOND_STEP_SHARE = 0.25
 CHECKED_SL = 2
+
+# second look of a three-state cell
+ENABLE_TOLERANCE = 0.05
+DISABLE_TOLERANCE = 0.01
+LEAK_TOLERANCE = 0.10
+
+# Leakage is a few pA at tt, so currents are solved to 1 fA rather than the default 1 pA.
+LEAK_ABSTOL = 1e-15
 
 NAME = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 SUPPLIES = {"IOVDD", "IOVSS", "VDD", "VSS"}
@@ -70,6 +80,19 @@ def window_for(load_pf):
 
 def label(load_pf):
     return f"{load_pf:g}".replace(".", "p")
+
+
+def nets_of(cell, **given):
+    """Bench nets by port, with the enable of a three-state cell high unless given"""
+    nets = dict(IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    if CELLS.get(cell, {}).get("enable"):
+        nets[CELLS[cell]["enable"]] = "vdd"
+    nets.update(given)
+    return nets
+
+
+def three_state(cell):
+    return bool(CELLS.get(cell, {}).get("enable"))
 
 
 # netlists
@@ -138,6 +161,38 @@ def final_devices(schematic_path, cell):
     return found
 
 
+def base(net):
+    """A net's name without the suffix that extraction gives each of its pieces"""
+    return net.split("__")[0]
+
+
+def pad_devices(netlist_path, cell):
+    """The final NMOS and PMOS instances of a netlist as drawn, each with the place of its PAD terminal"""
+    inside = False
+    found = {"nmos": [], "pmos": []}
+    for line in logical_lines(Path(netlist_path).read_text()):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or len(fields) < 6:
+            continue
+        terminals = [base(net) for net in fields[1:5]]
+        if "PAD" not in (terminals[0], terminals[2]) or terminals[1] in SUPPLIES:
+            continue
+        for kind in found:
+            if fields[5].endswith(f"_{kind}"):
+                found[kind].append(dict(model=fields[5], params=" ".join(fields[6:]), pad_first=terminals[0] == "PAD"))
+    for kind, devices in found.items():
+        if not devices:
+            raise DatasheetError(f"{netlist_path}: no {kind} with a driven gate on PAD in {cell}")
+    return found
+
+
 def describe(devices):
     """Final devices as text, repeated instances counted"""
     counts = {}
@@ -168,7 +223,7 @@ def bench_lines(netlist_path, cell, corner):
 def sweep_deck(netlist_path, cell, corner, loads):
     """Both edges at every load in one process, A falling first"""
     vdd, vddio = corner["vdd"], corner["vddio"]
-    nets = dict(A="a", PAD="pad", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    nets = nets_of(cell, A="a", PAD="pad")
     lines = [
         f"{cell} delay over load at {corner['name']}",
         *bench_lines(netlist_path, cell, corner),
@@ -199,8 +254,8 @@ def sweep_deck(netlist_path, cell, corner, loads):
 
 def levels_deck(netlist_path, cell, corner):
     """VOL with the sink driven into PAD and VOH with it drawn out, one copy for each"""
-    low = dict(A="0", PAD="pad_low", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
-    high = dict(A="vdd", PAD="pad_high", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    low = nets_of(cell, A="0", PAD="pad_low")
+    high = nets_of(cell, A="vdd", PAD="pad_high")
     top = max(LOADS_SL) * SINK_PER_SL
     lines = [
         f"{cell} output levels at {corner['name']}",
@@ -251,7 +306,7 @@ def devices_deck(devices, corner, current):
 def edge_deck(netlist_path, cell, corner, load_pf, edge):
     """One edge alone in batch form, thresholds from reference nodes, a finer step"""
     rising = edge == "rise"
-    nets = dict(A="a", PAD="pad", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
+    nets = nets_of(cell, A="a", PAD="pad")
     begin, end = ("0", "{vdd}") if rising else ("{vdd}", "0")
     first = 2e-9
     step = step_for(load_pf) * SECOND_STEP_SHARE
@@ -270,6 +325,130 @@ def edge_deck(netlist_path, cell, corner, load_pf, edge):
         ".end",
     ]
     return "\n".join(lines) + "\n", ["input_at", "output_at"]
+
+
+def switching_deck(netlist_path, cell, corner, load_pf):
+    """Enable and disable times, one copy of the cell for each"""
+    vdd, vddio = corner["vdd"], corner["vddio"]
+    enable = CELLS[cell]["enable"]
+    stop = START + window_for(load_pf)
+    step = step_for(load_pf)
+    copies = (
+        ("zh", "vdd", "en_on", f".ic v(pad_zh)=0"),
+        ("zl", "0", "en_on", f".ic v(pad_zl)={vddio:g}"),
+        ("lz", "0", "en_off", f"rpull_lz pad_lz iovdd {PULL_OHMS:g}"),
+        ("hz", "vdd", "en_off", f"rpull_hz pad_hz 0 {PULL_OHMS:g}"),
+    )
+    lines = [
+        f"{cell} enable and disable at {load_pf:g} pF, {corner['name']}",
+        *bench_lines(netlist_path, cell, corner),
+        f"ven_on en_on 0 pwl(0 0 {START:g} 0 {START + RAMP:.6g} {{vdd}})",
+        f"ven_off en_off 0 pwl(0 {{vdd}} {START:g} {{vdd}} {START + RAMP:.6g} 0)",
+    ]
+    for tag, data, gate, extra in copies:
+        lines += [
+            instance(netlist_path, cell, f"x{tag}", nets_of(cell, A=data, PAD=f"pad_{tag}", **{enable: gate})),
+            f"cload_{tag} pad_{tag} 0 {load_pf:g}p",
+            extra,
+        ]
+
+    # PAD held at the other rail until EN rises, or pulled towards it once EN falls
+    move = DISABLE_MOVE * vddio
+    lines += [
+        ".control",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        f"meas tran tpzh trig v(en_on) val={vdd / 2:.6g} rise=1 targ v(pad_zh) val={vddio / 2:.6g} rise=1",
+        f"meas tran tpzl trig v(en_on) val={vdd / 2:.6g} rise=1 targ v(pad_zl) val={vddio / 2:.6g} fall=1",
+        f"meas tran level_lz find v(pad_lz) at={START:g}",
+        f"meas tran level_hz find v(pad_hz) at={START:g}",
+        f"let moved_lz = level_lz + {move:.6g}",
+        f"let moved_hz = level_hz - {move:.6g}",
+        f"meas tran tplz trig v(en_off) val={vdd / 2:.6g} fall=1 targ v(pad_lz) val=$&moved_lz rise=1",
+        f"meas tran tphz trig v(en_off) val={vdd / 2:.6g} fall=1 targ v(pad_hz) val=$&moved_hz fall=1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["tpzh", "tpzl", "tplz", "tphz"]
+
+
+def disable_deck(netlist_path, cell, corner, load_pf, edge):
+    """One disable alone, its driven level from the operating point, EN's threshold from a node, a finer step"""
+    rising = edge == "rise"
+    enable = CELLS[cell]["enable"]
+    data = "0" if rising else "vdd"
+    first = 2e-9
+    step = step_for(load_pf) * SECOND_STEP_SHARE
+    stop = first + window_for(load_pf)
+    rail = "iovdd" if rising else "0"
+    lines = [
+        f"{cell} second look, disable to {'0' if rising else '1'} to Z at {load_pf:g} pF, {corner['name']}",
+        *bench_lines(netlist_path, cell, corner),
+        instance(netlist_path, cell, "xcheck", nets_of(cell, A=data, PAD="pad", **{enable: "en"})),
+        "vhalf_core half_core 0 {vdd/2}",
+        f"ven en 0 pwl(0 {{vdd}} {first:g} {{vdd}} {first + RAMP:.6g} 0)",
+        f"cload pad 0 {load_pf:g}p",
+        f"rpull pad {rail} {PULL_OHMS:g}",
+        ".control",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "meas tran level find v(pad) at=0",
+        f"let moved = level {'+' if rising else '-'} {DISABLE_MOVE:g} * v(iovdd)[0]",
+        "meas tran input_at when v(en)=v(half_core) fall=1",
+        f"meas tran output_at when v(pad)=$&moved {'rise' if rising else 'fall'}=1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["input_at", "output_at"]
+
+
+def leakage_deck(netlist_path, cell, corner):
+    """PAD current with EN low, at PAD 0 V and at IOVDD, for both levels of A"""
+    enable = CELLS[cell]["enable"]
+    lines = [
+        f"{cell} leakage with {enable} low at {corner['name']}",
+        *bench_lines(netlist_path, cell, corner),
+        f".options abstol={LEAK_ABSTOL:g}",
+    ]
+    expected = []
+    for data in ("0", "vdd"):
+        for pad, volts in (("low", "0"), ("high", "{vddio}")):
+            tag = f"a{'1' if data == 'vdd' else '0'}_{pad}"
+            lines += [
+                instance(netlist_path, cell, f"x{tag}", nets_of(cell, A=data, PAD=f"pad_{tag}", **{enable: "0"})),
+                f"vpad_{tag} pad_{tag} 0 {volts}",
+            ]
+            expected.append(f"leak_{tag}")
+    lines += [".control", "op"]
+    lines += [f"let {name} = i(vpad_{name[5:]})" for name in expected]
+    lines += [f"print {name}" for name in expected]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", expected
+
+
+def off_devices_deck(devices, corner):
+    """Current at the PAD terminal of the final NMOS and PMOS alone, gate off, the whole supply across each"""
+    lines = [
+        f"final devices off at {corner['name']}",
+        spice.header(corner),
+        f".options abstol={LEAK_ABSTOL:g}",
+        "vio iovdd 0 {vddio}",
+        "vdrain_n drain_n 0 {vddio}",
+        "vdrain_p drain_p 0 0",
+    ]
+    for kind, drain, rail in (("nmos", "drain_n", "0"), ("pmos", "drain_p", "iovdd")):
+        for index, device in enumerate(devices[kind]):
+            first, last = (drain, rail) if device["pad_first"] else (rail, drain)
+            lines.append(f"x{kind[0]}{index} {first} {rail} {last} {rail} {device['model']} {device['params']}")
+    lines += [
+        ".control",
+        "op",
+        "let off_n = i(vdrain_n)",
+        "let off_p = i(vdrain_p)",
+        "print off_n",
+        "print off_p",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["off_n", "off_p"]
 
 
 # runs
@@ -298,7 +477,7 @@ def simulate(task):
         raise SpiceError(f"{Path(folder) / 'run.log'}: {error}") from None
 
 
-def tasks(cell, netlist_path, devices, corners, folder):
+def tasks(cell, netlist_path, devices, corners, folder, drawn=None):
     found = []
     for name, corner in corners.items():
         found.append(("sweep", name, *sweep_deck(netlist_path, cell, corner, loads_pf()), folder / f"{name}_sweep"))
@@ -308,6 +487,16 @@ def tasks(cell, netlist_path, devices, corners, folder):
         for edge in ("rise", "fall"):
             deck, expected = edge_deck(netlist_path, cell, corner, SECOND_LOAD_PF, edge)
             found.append((f"second_{edge}", name, deck, expected, folder / f"{name}_second_{edge}"))
+        if three_state(cell):
+            load = CELLS[cell]["rated_sl"] * SL_PF
+            found.append(("switching", name, *switching_deck(netlist_path, cell, corner, load),
+                          folder / f"{name}_switching"))
+            found.append(("leakage", name, *leakage_deck(netlist_path, cell, corner), folder / f"{name}_leakage"))
+            found.append(("off_devices", name, *off_devices_deck(drawn, corner), folder / f"{name}_off_devices"))
+            for edge in ("rise", "fall"):
+                deck, expected = disable_deck(netlist_path, cell, corner, load, edge)
+                found.append((f"second_disable_{edge}", name, deck, expected,
+                              folder / f"{name}_second_disable_{edge}"))
     return found
 
 
@@ -361,7 +550,31 @@ def tables(results, corners):
             vol={count: levels[f"vol_{count}"] for count in LOADS_SL},
             voh={count: levels[f"voh_{count}"] for count in LOADS_SL},
         )
+        if "switching" in results[name]:
+            figures[name]["switching"] = switching(results[name]["switching"], name)
+            figures[name]["leakage"] = leakage(results[name]["leakage"])
     return figures
+
+
+def figure(found, key):
+    if key not in found:
+        raise DatasheetError(f"no {key} among the figures of the run")
+    return found[key]
+
+
+def switching(found, corner_name):
+    """Enable and disable times in ns"""
+    times = {key: figure(found, key) * 1e9 for key in ("tpzh", "tpzl", "tphz", "tplz")}
+    for key, value in times.items():
+        if value <= 0:
+            raise DatasheetError(f"{corner_name}: {key} of {value:.3g} ns is not a delay")
+    return times
+
+
+def leakage(found):
+    """PAD leakage in nA at each PAD level, the larger over the levels of A"""
+    return {pad: max(abs(figure(found, f"leak_a0_{pad}")), abs(figure(found, f"leak_a1_{pad}"))) * 1e9
+            for pad in ("low", "high")}
 
 
 def worst(values, largest=True):
@@ -423,8 +636,67 @@ def delay_checks(figures, results):
     return checks
 
 
-def second_look(figures, results, corners):
-    return level_checks(figures, results, corners) + delay_checks(figures, results)
+def enable_checks(figures, rated_sl):
+    """Enable times against the delays from A on the same path, at the rated load of the same run"""
+    load = rated_sl * SL_PF
+    checks = []
+    for name, data in figures.items():
+        for key, title, reference, other in (("tpzh", "tPZH", "tplh", "tPLH"), ("tpzl", "tPZL", "tphl", "tPHL")):
+            checks.append(compare(
+                f"{title} at {rated_sl} SL (ns)", name, data["switching"][key], data["delay"][load][reference],
+                ENABLE_TOLERANCE, f"{other} at {rated_sl} SL, same path from the gate on"))
+    return checks
+
+
+def disable_checks(figures, results, rated_sl):
+    """Disable times against single-edge decks with the driven level from the operating point"""
+    checks = []
+    for name, data in figures.items():
+        for key, edge, title in (("tplz", "rise", "tPLZ"), ("tphz", "fall", "tPHZ")):
+            run = results[name][f"second_disable_{edge}"]
+            checks.append(compare(
+                f"{title} at {rated_sl} SL (ns)", name, data["switching"][key],
+                (run["output_at"] - run["input_at"]) * 1e9, DISABLE_TOLERANCE, "single-edge deck, step / 4"))
+    return checks
+
+
+def leakage_checks(figures, results):
+    """Leakage against the off-state drain current of the final devices alone"""
+    checks = []
+    for name, data in figures.items():
+        devices = results[name]["off_devices"]
+        checks.append(compare("Leakage at PAD 0 V (nA)", name, data["leakage"]["low"], abs(devices["off_p"]) * 1e9,
+                              LEAK_TOLERANCE, "final PMOS alone, off"))
+        checks.append(compare("Leakage at PAD IOVDD (nA)", name, data["leakage"]["high"],
+                              abs(devices["off_n"]) * 1e9, LEAK_TOLERANCE, "final NMOS alone, off"))
+    return checks
+
+
+def second_look(figures, results, corners, rated_sl=CHECKED_SL):
+    checks = level_checks(figures, results, corners) + delay_checks(figures, results)
+    if all("switching" in data for data in figures.values()):
+        checks += enable_checks(figures, rated_sl) + disable_checks(figures, results, rated_sl)
+        checks += leakage_checks(figures, results)
+    return checks
+
+
+# pairs of figures whose exchange the second look should see
+PAIRS = (("tPZH", "tPZL"), ("tPLZ", "tPHZ"), ("Leakage at PAD 0 V", "Leakage at PAD IOVDD"))
+
+
+def exchange_seen(checks, first, second):
+    """Corners at which the checks would fail with the two figures exchanged"""
+    seen = []
+    for corner in dict.fromkeys(check["corner"] for check in checks):
+        pair = [[check for check in checks if check["corner"] == corner and check["figure"].startswith(start)]
+                for start in (first, second)]
+        if any(len(found) != 1 for found in pair):
+            raise DatasheetError(f"the second look needs one {first} and one {second} check at {corner}")
+        one, other = pair[0][0], pair[1][0]
+        if (abs(other["value"] / one["reference"] - 1) > one["tolerance"]
+                or abs(one["value"] / other["reference"] - 1) > other["tolerance"]):
+            seen.append(corner)
+    return seen
 
 
 def swap_caught(figures, results):
@@ -478,10 +750,80 @@ def level(value, corner, low):
     return f"{value:.3f}" if valid else "n/a"
 
 
+def exchange_text(what, seen):
+    if seen:
+        return f"An exchange of {what} fails the check at {' and '.join(seen)}."
+    return f"The check cannot see an exchange of {what}, which moves neither figure by more than its tolerance."
+
+
+def three_state_sections(cell, figures, corners):
+    """Enable, disable and leakage tables of a three-state cell"""
+    names = list(corners)
+    rated_sl = CELLS[cell]["rated_sl"]
+    enable = CELLS[cell]["enable"]
+    rows = []
+    for key, title in (("tpzh", "tPZH"), ("tpzl", "tPZL"), ("tphz", "tPHZ"), ("tplz", "tPLZ")):
+        values = [figures[name]["switching"][key] for name in names]
+        rows.append((f"{title} at {rated_sl} SL (ns)", *(ns(value) for value in values), ns(worst(values))))
+    leaks = []
+    for pad, title in (("low", "PAD at 0 V"), ("high", "PAD at IOVDD")):
+        values = [figures[name]["leakage"][pad] for name in names]
+        leaks.append((title, *(f"{value:.3g}" for value in values), f"{worst(values):.3g}"))
+    return [
+        "Enable and disable",
+        "------------------",
+        "",
+        f"The enable times tPZH and tPZL run from 50 % of VDD on {enable} to 50 % of IOVDD on PAD. "
+        f"A is at its final level, and PAD is held at the opposite rail until {enable} rises. "
+        f"The disable times tPHZ and tPLZ run from 50 % of VDD on {enable} to PAD moving {DISABLE_MOVE * 100:g} % "
+        f"of IOVDD from its driven level, with {PULL_OHMS:g} ohm from PAD to the opposite rail beside the load. "
+        f"{enable} is driven by the same ramp as A, and the Liberty tables use the same definitions. "
+        "The worst column is the largest time over the corners.",
+        "",
+        *csv_table(("Figure", *names, "Worst"), rows),
+        "",
+        "Leakage",
+        "-------",
+        "",
+        f"The leakage is the current into PAD with {enable} low and PAD held at each rail, "
+        "the larger of the two levels of A. The worst column is the largest over the corners.",
+        "",
+        *csv_table(("PAD level", *(f"{name} (nA)" for name in names), "Worst (nA)"), leaks),
+        "",
+    ]
+
+
+def three_state_second_look(cell, checks):
+    """Paragraphs on the enable, disable and leakage checks"""
+    rated_sl = CELLS[cell]["rated_sl"]
+    enable = CELLS[cell]["enable"]
+    seen = {pair: exchange_seen(checks, *pair) for pair in PAIRS}
+    return [
+        f"tPZH and tPZL at {rated_sl} SL are compared with tPLH and tPHL at {rated_sl} SL of the same run. "
+        f"From the NAND and NOR gates on, an edge of {enable} takes the path of an edge of A, so the two differ "
+        f"only by the {enable} inverter and must agree within {ENABLE_TOLERANCE * 100:g} %. "
+        + exchange_text("tPZH and tPZL", seen[PAIRS[0]]),
+        "",
+        f"tPLZ and tPHZ at {rated_sl} SL are simulated again, each in a deck of its own that takes the driven level "
+        "from the operating point, the threshold on EN from a reference node and a quarter of the time step. "
+        f"The two must agree within {DISABLE_TOLERANCE * 100:g} %. " + exchange_text("tPLZ and tPHZ", seen[PAIRS[1]]),
+        "",
+        "The leakage at PAD 0 V and at IOVDD is compared with the current of the final PMOS and NMOS alone, "
+        "with the gate off and the whole supply across the device. Their instances are taken from the netlist "
+        "under test, so that they carry its junction areas, and run at the same corner. "
+        f"The two must agree within {LEAK_TOLERANCE * 100:g} %, "
+        "which allows for a gate that sits a few millivolts off its rail in the cell. "
+        + exchange_text("the two leakage levels", seen[PAIRS[2]]),
+        "",
+    ]
+
+
 def render(cell, figures, checks, caught, corners, run):
     """The datasheet as reStructuredText"""
     names = list(corners)
     rated_sl = CELLS[cell]["rated_sl"]
+    tri = three_state(cell)
+    enable = CELLS[cell].get("enable")
     rated_current = rated_sl * SINK_PER_SL * 1e3
     apart = " and ".join(f"{value * 100:.1f} % at {name}" for name, value in separations(checks).items())
     seen = [name for name, value in separations(checks).items() if value > DELAY_TOLERANCE]
@@ -501,13 +843,16 @@ def render(cell, figures, checks, caught, corners, run):
         title,
         "=" * len(title),
         "",
-        f"{cell} is the {CELLS[cell]['drive']}-drive output slice of adbank. PAD follows A. "
-        "A is a core-side input that swings between VSS and VDD, and PAD swings between IOVSS and IOVDD. "
-        f"The rated load is {rated_sl} SL ({rated_sl * SL_PF:g} pF), and the DC drive class is {rated_current:g} mA.",
+        *(intro_tri(cell, rated_sl, rated_current) if tri else [
+            f"{cell} is the {CELLS[cell]['drive']}-drive output slice of adbank. PAD follows A. "
+            "A is a core-side input that swings between VSS and VDD, and PAD swings between IOVSS and IOVDD. "
+            f"The rated load is {rated_sl} SL ({rated_sl * SL_PF:g} pF), and the DC drive class is "
+            f"{rated_current:g} mA."]),
         "",
         *csv_table(("Pin", "Direction", "Swing or voltage", "Function"), [
             ("A", "input", "VSS to VDD", "data from the core"),
-            ("PAD", "output", "IOVSS to IOVDD", "bond pad"),
+            *([(enable, "input", "VSS to VDD", "output enable, high to drive PAD")] if tri else []),
+            ("PAD", "three-state output" if tri else "output", "IOVSS to IOVDD", "bond pad"),
             ("IOVDD, IOVSS", "supply", "3.3 V", "final drivers and their taper"),
             ("VDD, VSS", "supply", "1.2 V", "core side and level shifters"),
         ]),
@@ -525,7 +870,8 @@ def render(cell, figures, checks, caught, corners, run):
         "Delays are taken from 50 % of VDD on A to 50 % of IOVDD on PAD. "
         f"A is driven by a straight ramp that takes {EDGE * 1e9:g} ns from 20 % to 80 % of VDD. "
         f"VOL is taken with A low and a DC current of {SINK_PER_SL * 1e3:g} mA for each standard load driven into PAD, "
-        "and VOH with A high and the same current drawn out of PAD.",
+        "and VOH with A high and the same current drawn out of PAD."
+        + (f" {enable} is held high for these delays and levels." if tri else ""),
         "",
         "Rated load",
         "----------",
@@ -566,10 +912,13 @@ def render(cell, figures, checks, caught, corners, run):
         "An entry of n/a marks a current that pulls PAD past IOVDD/2, which is more than the final device can carry "
         "at a logic level.",
         "",
+        *(three_state_sections(cell, figures, corners) if tri else []),
         "Second look",
         "-----------",
         "",
-        "The levels and the delays beyond the Liberty grid are each compared at one point with a separate calculation, "
+        ("The levels, the delays beyond the Liberty grid, the enable and disable times and the leakage"
+         if tri else "The levels and the delays beyond the Liberty grid")
+        + " are each compared at one point with a separate calculation, "
         "and the datasheet is written only when every comparison holds.",
         "",
         f"VOL and the drop of VOH below IOVDD at {CHECKED_SL} SL are compared with the product of the current and "
@@ -586,6 +935,7 @@ def render(cell, figures, checks, caught, corners, run):
            "which is too little for the check to see an exchange of the two edges. "
            "Such an exchange moves neither delay by more than that difference."),
         "",
+        *(three_state_second_look(cell, checks) if tri else []),
         *csv_table(("Figure", "Corner", "Datasheet", "Check", "Deviation (%)", "Tolerance (%)", "Basis"), [
             (check["figure"], check["corner"], f"{check['value']:.4g}", f"{check['reference']:.4g}",
              f"{check['deviation'] * 100:+.2f}", f"{check['tolerance'] * 100:g}", check["basis"])
@@ -599,12 +949,22 @@ def render(cell, figures, checks, caught, corners, run):
             ("Corners", ", ".join(names)),
             ("Netlist", f"{run['netlist']} (sha256 {run['sha256'][:12]})"),
             ("Final devices", f"{run['devices']}, from {run['schematic']}"),
+            *([("Devices for the leakage", f"{run['drawn']} on PAD, from {run['netlist']}")] if tri else []),
             ("Input edge", f"{EDGE * 1e9:g} ns from 20 % to 80 % of VDD, straight ramp"),
             ("Time step", f"{STEP_BASE * 1e12:g} ps plus {STEP_PER_PF * 1e12:g} ps for each pF of load, fixed"),
         ]),
         "",
     ]
     return "\n".join(lines)
+
+
+def intro_tri(cell, rated_sl, rated_current):
+    enable = CELLS[cell]["enable"]
+    return [
+        f"{cell} is the {CELLS[cell]['drive']}-drive tri-state output slice of adbank. "
+        f"While {enable} is high, PAD follows A, and while {enable} is low, PAD is in high impedance. "
+        f"A and {enable} are core-side inputs that swing between VSS and VDD, and PAD swings between IOVSS and IOVDD. "
+        f"The rated load is {rated_sl} SL ({rated_sl * SL_PF:g} pF), and the DC drive class is {rated_current:g} mA."]
 
 
 def plot(cell, figures):
@@ -680,20 +1040,28 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
         schematic=relative(schematic_path),
         devices=describe(devices),
     )
+    drawn = None
+    if three_state(cell):
+        drawn = pad_devices(netlist_path, cell)
+        run["drawn"] = f"{len(drawn['nmos']) + len(drawn['pmos'])} instances ({len(drawn['nmos'])} NMOS, {len(drawn['pmos'])} PMOS)"
 
     # simulate
-    work = tasks(cell, netlist_path, devices, corners, Path(runs) / cell)
+    work = tasks(cell, netlist_path, devices, corners, Path(runs) / cell, drawn)
     print(f"datasheet: {len(work)} ngspice runs for {cell} at {', '.join(corners)}")
     results = run_all(work)
 
     # check
     figures = tables(results, corners)
-    checks = second_look(figures, results, corners)
+    checks = second_look(figures, results, corners, CELLS[cell]["rated_sl"])
     caught = swap_caught(figures, results)
     print("second look:")
     for line in second_look_lines(checks):
         print("  " + line)
     print(f"  an exchange of tPLH and tPHL would {'fail' if caught else 'pass unseen'}")
+    if three_state(cell):
+        for first, second in PAIRS:
+            seen = exchange_seen(checks, first, second)
+            print(f"  an exchange of {first} and {second} would {'fail at ' + ', '.join(seen) if seen else 'pass unseen'}")
     failed = [check for check in checks if not check["passed"]]
     if failed:
         names = ", ".join(f"{check['figure']} at {check['corner']}" for check in failed)

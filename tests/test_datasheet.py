@@ -437,3 +437,330 @@ def test_plot_is_reproducible():
     second = datasheet.plot(CELL, figures)
     assert first == second
     assert b"<dc:date>" not in first
+
+
+# three-state cell
+
+TRI = "adbank_tri_std"
+TRI_STUB = CASES / "stub_tri_std.spice"
+RATED = datasheet.CELLS[TRI]["rated_sl"] * datasheet.SL_PF
+
+
+def made_up_tri_results(corners=CORNERS):
+    """Raw results of adbank_tri_std, every second look in agreement"""
+    results = made_up_results(corners)
+    for name in corners:
+        slow = 1.6 if name == "ss" else 1.0
+        tplh, tphl = delays(name, RATED)
+        tplz, tphz = 1.5 * slow, 1.6 * slow
+        results[name].update(
+            switching=dict(tpzh=1.01 * tplh * 1e-9, tpzl=1.01 * tphl * 1e-9, tplz=tplz * 1e-9, tphz=tphz * 1e-9),
+            leakage=dict(leak_a0_low=16e-12 * slow, leak_a1_low=15e-12 * slow,
+                         leak_a0_high=-2.5e-12 * slow, leak_a1_high=-2.6e-12 * slow),
+            off_devices=dict(off_p=16e-12 * slow, off_n=-2.6e-12 * slow),
+            second_disable_rise=dict(input_at=2.08e-9, output_at=2.08e-9 + tplz * 1e-9),
+            second_disable_fall=dict(input_at=2.08e-9, output_at=2.08e-9 + tphz * 1e-9),
+        )
+    return results
+
+
+def made_up_tri_figures(corners=CORNERS):
+    results = made_up_tri_results(corners)
+    return datasheet.tables(results, corners), results
+
+
+def tri_checks(figures, results):
+    return datasheet.second_look(figures, results, CORNERS, datasheet.CELLS[TRI]["rated_sl"])
+
+
+def test_made_up_tri_runs_pass_every_check():
+    print("three-state figures that agree with every second look")
+    figures, results = made_up_tri_figures()
+    checks = tri_checks(figures, results)
+    assert len(checks) == 20 and all(check["passed"] for check in checks)
+
+
+@pytest.mark.parametrize("key, title, reference", [("tpzh", "tPZH", "tplh"), ("tpzl", "tPZL", "tphl")])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_enable_tolerance_edges(key, title, reference, sign, margin, passes):
+    print(f"{title} off {reference} at 2 SL by {sign * (datasheet.ENABLE_TOLERANCE + margin):+.6f}")
+    figures, results = made_up_tri_figures()
+    figures["tt"]["switching"][key] = figures["tt"]["delay"][RATED][reference] * (
+        1 + sign * (datasheet.ENABLE_TOLERANCE + margin))
+    assert by_figure(tri_checks(figures, results), title, "tt")["passed"] is passes
+
+
+@pytest.mark.parametrize("key, title, edge", [("tplz", "tPLZ", "rise"), ("tphz", "tPHZ", "fall")])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_disable_tolerance_edges(key, title, edge, sign, margin, passes):
+    print(f"{title} off its second run by {sign * (datasheet.DISABLE_TOLERANCE + margin):+.6f}")
+    figures, results = made_up_tri_figures()
+    run = results["ss"][f"second_disable_{edge}"]
+    reference = (run["output_at"] - run["input_at"]) * 1e9
+    figures["ss"]["switching"][key] = reference * (1 + sign * (datasheet.DISABLE_TOLERANCE + margin))
+    assert by_figure(tri_checks(figures, results), title, "ss")["passed"] is passes
+
+
+@pytest.mark.parametrize("pad, title, device", [("low", "Leakage at PAD 0 V", "off_p"),
+                                                ("high", "Leakage at PAD IOVDD", "off_n")])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_leakage_tolerance_edges(pad, title, device, sign, margin, passes):
+    print(f"{title} off the device alone by {sign * (datasheet.LEAK_TOLERANCE + margin):+.6f}")
+    figures, results = made_up_tri_figures()
+    reference = abs(results["tt"]["off_devices"][device]) * 1e9
+    figures["tt"]["leakage"][pad] = reference * (1 + sign * (datasheet.LEAK_TOLERANCE + margin))
+    assert by_figure(tri_checks(figures, results), title, "tt")["passed"] is passes
+
+
+@pytest.mark.parametrize("part, key, title", [
+    ("switching", "tpzl", "tPZL"), ("switching", "tphz", "tPHZ"), ("leakage", "high", "Leakage at PAD IOVDD")])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_three_state_figure_off_by_two_fails(part, key, title, factor):
+    print(f"{title} scaled by {factor}")
+    figures, results = made_up_tri_figures()
+    figures["ss"][part][key] *= factor
+    assert not by_figure(tri_checks(figures, results), title, "ss")["passed"]
+
+
+@pytest.mark.parametrize("part, first, second, titles", [
+    ("switching", "tpzh", "tpzl", ("tPZH", "tPZL")),
+    ("switching", "tplz", "tphz", ("tPLZ", "tPHZ")),
+    ("leakage", "low", "high", ("Leakage at PAD 0 V", "Leakage at PAD IOVDD")),
+])
+def test_exchanged_three_state_figures_fail(part, first, second, titles):
+    print(f"{titles[0]} and {titles[1]} exchanged at both corners")
+    figures, results = made_up_tri_figures()
+    for name in CORNERS:
+        data = figures[name][part]
+        data[first], data[second] = data[second], data[first]
+    checks = tri_checks(figures, results)
+    assert not all(check["passed"] for check in checks if check["figure"].startswith(titles))
+    assert datasheet.exchange_seen(tri_checks(*made_up_tri_figures()), *titles) == ["tt", "ss"]
+
+
+def test_exchange_of_close_disable_times_is_not_seen():
+    print("tPLZ and tPHZ 0.5 % apart")
+    figures, results = made_up_tri_figures()
+    for name in CORNERS:
+        rise, fall = results[name]["second_disable_rise"], results[name]["second_disable_fall"]
+        tplz = (rise["output_at"] - rise["input_at"]) * 1e9
+        fall["output_at"] = fall["input_at"] + 1.005 * tplz * 1e-9
+        figures[name]["switching"].update(tplz=tplz, tphz=1.005 * tplz)
+    checks = tri_checks(figures, results)
+    assert all(check["passed"] for check in checks)
+    assert datasheet.exchange_seen(checks, "tPLZ", "tPHZ") == []
+    assert "cannot see an exchange of tPLZ and tPHZ" in datasheet.exchange_text("tPLZ and tPHZ", [])
+
+
+def test_exchange_needs_both_checks():
+    print("an exchange asked of a pair with one side missing")
+    figures, results = made_up_tri_figures()
+    checks = [check for check in tri_checks(figures, results) if not check["figure"].startswith("tPZL")]
+    with pytest.raises(DatasheetError, match="one tPZH and one tPZL check"):
+        datasheet.exchange_seen(checks, "tPZH", "tPZL")
+
+
+@pytest.mark.parametrize("first, second", [(16e-12, 15e-12), (15e-12, 16e-12)])
+def test_leakage_takes_the_larger_level_of_a(first, second):
+    print(f"leakage at PAD 0 V of {first:g} and {second:g} A with A low and high")
+    found = dict(leak_a0_low=first, leak_a1_low=second, leak_a0_high=-second, leak_a1_high=-first)
+    leakage = datasheet.leakage(found)
+    assert leakage["low"] == pytest.approx(16e-3) and leakage["high"] == pytest.approx(16e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
+def test_worst_switching_and_leakage_are_the_largest(first, second):
+    print(f"tPHZ and leakage of {first} and {second} at tt and ss")
+    figures, _ = made_up_tri_figures()
+    figures["tt"]["switching"]["tphz"], figures["ss"]["switching"]["tphz"] = first, second
+    figures["tt"]["leakage"]["low"], figures["ss"]["leakage"]["low"] = first, second
+    text = "\n".join(datasheet.three_state_sections(TRI, figures, CORNERS))
+    assert '"tPHZ at 2 SL (ns)", "{}", "{}", "2.50"'.format(*(f"{value:.2f}" for value in (first, second))) in text
+    assert '"PAD at 0 V", "{:.3g}", "{:.3g}", "2.5"'.format(first, second) in text
+
+
+@pytest.mark.parametrize("delay, passes", [(1e-15, True), (0.0, False), (-1e-12, False)])
+def test_switching_time_must_be_positive(delay, passes):
+    print(f"tPLZ of {delay} s")
+    results = made_up_tri_results()
+    results["tt"]["switching"]["tplz"] = delay
+    if passes:
+        datasheet.tables(results, CORNERS)
+    else:
+        with pytest.raises(DatasheetError, match="tplz of .* is not a delay"):
+            datasheet.tables(results, CORNERS)
+
+
+def test_tri_datasheet_has_its_own_sections():
+    print("rendered text of adbank_tri_std and adbank_out_std")
+    figures, results = made_up_tri_figures()
+    checks = tri_checks(figures, results)
+    run = dict(arguments=[TRI, "build/doc"], netlist="n.spice", sha256="0" * 64, schematic="s.spice",
+               devices="d", drawn="2 instances (1 NMOS, 1 PMOS)")
+    text = datasheet.render(TRI, figures, checks, True, CORNERS, run)
+    for part in ("Enable and disable\n---", "Leakage\n---", '"EN", "input"', "three-state output",
+                 "EN is held high for these delays", "within 5 %", "within 10 %", "500 ohm",
+                 "Devices for the leakage"):
+        assert part in text, part
+    plain_figures, plain_results = made_up_figures()
+    plain = datasheet.render(CELL, plain_figures, datasheet.second_look(plain_figures, plain_results, CORNERS),
+                             True, CORNERS, dict(run, arguments=[CELL, "build/doc"]))
+    assert "EN" not in plain and "Leakage" not in plain and "tPZH" not in plain
+
+
+# decks of the three-state cell on an ideal stand-in
+
+def plain_header(corner):
+    return f".param vdd={corner['vdd']:g} vddio={corner['vddio']:g}"
+
+
+STUB_CPAD_PF, STUB_RUP, STUB_RDN = 1.0, 500.0, 400.0
+
+
+def test_switching_deck_against_hand_values(tmp_path, monkeypatch):
+    print("enable and disable at 2 SL of the ideal stand-in against closed forms")
+    monkeypatch.setattr(spice, "header", plain_header)
+    corner, vddio, pull = CORNERS["tt"], CORNERS["tt"]["vddio"], datasheet.PULL_OHMS
+    deck, expected = datasheet.switching_deck(TRI_STUB, TRI, corner, RATED)
+    spice.run(deck, tmp_path)
+    found = datasheet.read_figures((tmp_path / "run.log").read_text(), expected)
+    total = (RATED + STUB_CPAD_PF) * 1e-12
+    move = datasheet.DISABLE_MOVE * vddio
+    low, high = vddio * STUB_RDN / (STUB_RDN + pull), vddio * pull / (STUB_RUP + pull)
+    hand = dict(
+        tpzh=STUB_RUP * total * math.log(2), tpzl=STUB_RDN * total * math.log(2),
+        tplz=pull * total * math.log((vddio - low) / (vddio - low - move)),
+        tphz=pull * total * math.log(high / (high - move)),
+    )
+    for key, value in hand.items():
+        print(f"  {key}: {found[key] * 1e9:.4f} ns, {value * 1e9:.4f} ns by hand")
+        assert found[key] == pytest.approx(value, rel=3e-3), key
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_disable_deck_against_hand_values(tmp_path, monkeypatch, edge):
+    print(f"second-look disable deck of the stand-in, {edge}")
+    monkeypatch.setattr(spice, "header", plain_header)
+    corner, vddio, pull = CORNERS["ss"], CORNERS["ss"]["vddio"], datasheet.PULL_OHMS
+    deck, expected = datasheet.disable_deck(TRI_STUB, TRI, corner, RATED, edge)
+    spice.run(deck, tmp_path)
+    found = datasheet.read_figures((tmp_path / "run.log").read_text(), expected)
+    total = (RATED + STUB_CPAD_PF) * 1e-12
+    move = datasheet.DISABLE_MOVE * vddio
+    if edge == "rise":
+        start = vddio * STUB_RDN / (STUB_RDN + pull)
+        hand = pull * total * math.log((vddio - start) / (vddio - start - move))
+    else:
+        start = vddio * pull / (STUB_RUP + pull)
+        hand = pull * total * math.log(start / (start - move))
+    assert found["output_at"] - found["input_at"] == pytest.approx(hand, rel=3e-3)
+
+
+def test_leakage_deck_against_hand_values(tmp_path, monkeypatch):
+    print("leakage of the stand-in, 100 Mohm to IOVDD and 400 Mohm to IOVSS")
+    monkeypatch.setattr(spice, "header", plain_header)
+    vddio = CORNERS["tt"]["vddio"]
+    deck, expected = datasheet.leakage_deck(TRI_STUB, TRI, CORNERS["tt"])
+    spice.run(deck, tmp_path)
+    leakage = datasheet.leakage(datasheet.read_figures((tmp_path / "run.log").read_text(), expected))
+    assert leakage["low"] == pytest.approx(vddio / 100e6 * 1e9, rel=1e-4)
+    assert leakage["high"] == pytest.approx(vddio / 400e6 * 1e9, rel=1e-4)
+
+
+# devices on PAD in the netlist under test
+
+def test_pad_devices_of_an_extracted_netlist(tmp_path):
+    print("final devices with extracted net names and either terminal on PAD")
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join([
+        f".subckt {TRI} A EN PAD IOVDD IOVSS VDD VSS",
+        "X0 PAD__label2xt7 gp IOVDD__label6xt13 IOVDD__label6xt9 sg13_hv_pmos ad=0.95p w=5u l=0.4u",
+        "X1 IOVSS__label3xt1 gn PAD__label2xt4 IOVSS__label3xt0 sg13_hv_nmos as=0.9p w=5u\n+ l=0.45u",
+        "X2 PAD__label2xt3 IOVSS IOVSS IOVSS sg13_hv_nmos w=20u l=0.6u",
+        "X3 gn pd1 IOVSS IOVSS sg13_hv_nmos w=1u l=0.45u",
+        f".ends {TRI}",
+    ]) + "\n")
+    devices = datasheet.pad_devices(path, TRI)
+    assert [device["pad_first"] for device in devices["pmos"]] == [True]
+    assert [device["pad_first"] for device in devices["nmos"]] == [False]
+    assert devices["nmos"][0]["params"] == "as=0.9p w=5u l=0.45u"
+    deck, _ = datasheet.off_devices_deck(devices, CORNERS["tt"])
+    assert "xn0 0 0 drain_n 0 sg13_hv_nmos as=0.9p w=5u l=0.45u" in deck
+    assert "xp0 drain_p iovdd iovdd iovdd sg13_hv_pmos ad=0.95p w=5u l=0.4u" in deck
+
+
+def test_pad_devices_missing_fail(tmp_path):
+    print("a netlist without a final PMOS on PAD")
+    path = tmp_path / "cell.spice"
+    path.write_text(f".subckt {TRI} A EN PAD IOVDD IOVSS VDD VSS\n"
+                    "X1 IOVSS gn PAD IOVSS sg13_hv_nmos w=30u l=0.45u\n.ends\n")
+    with pytest.raises(DatasheetError, match="no pmos with a driven gate on PAD"):
+        datasheet.pad_devices(path, TRI)
+
+
+# whole runs of the three-state cell, no datasheet written on failure
+
+def tri_netlist(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{TRI}.spice").write_text((ROOT / "cells" / f"{TRI}.spice").read_text())
+    return folder
+
+
+def assert_no_tri_datasheet(folder):
+    assert not (folder / f"{TRI}.rst").exists()
+    assert not (folder / f"{TRI}_delay.svg").exists()
+    assert not list(folder.glob("*.partial"))
+
+
+def test_tri_missing_netlist_writes_nothing(tmp_path):
+    print("adbank_tri_std without an extracted netlist")
+    with pytest.raises(SpiceError, match="no extracted netlist"):
+        datasheet.generate(TRI, tmp_path / "doc", extracted=tmp_path / "none", runs=tmp_path / "runs")
+    assert_no_tri_datasheet(tmp_path / "doc")
+
+
+def test_tri_failed_leakage_look_writes_nothing(tmp_path, monkeypatch):
+    print("adbank_tri_std runs whose PMOS alone leaks half of the cell")
+    results = made_up_tri_results()
+    results["tt"]["off_devices"]["off_p"] /= 2
+    monkeypatch.setattr(datasheet, "run_all", lambda work: results)
+    output = tmp_path / "doc"
+    with pytest.raises(DatasheetError, match="second look failed for Leakage at PAD 0 V"):
+        datasheet.generate(TRI, output, extracted=tri_netlist(tmp_path / "extracted"), runs=tmp_path / "runs")
+    assert_no_tri_datasheet(output)
+
+
+def test_tri_missing_run_writes_nothing(tmp_path, monkeypatch):
+    print("adbank_tri_std runs without the leakage of ss")
+    results = made_up_tri_results()
+    del results["ss"]["leakage"]["leak_a1_high"]
+    monkeypatch.setattr(datasheet, "run_all", lambda work: results)
+    output = tmp_path / "doc"
+    with pytest.raises(DatasheetError, match="no leak_a1_high"):
+        datasheet.generate(TRI, output, extracted=tri_netlist(tmp_path / "extracted"), runs=tmp_path / "runs")
+    assert_no_tri_datasheet(output)
+
+
+def test_tri_garbled_ngspice_output_writes_nothing(tmp_path, monkeypatch):
+    print("ngspice printing a garbled enable time for adbank_tri_std")
+    fake = fake_ngspice(tmp_path / "bin", "tpzh               =  3.1.2e-09 targ= 1e-9\n")
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    output = tmp_path / "doc"
+    with pytest.raises(SpiceError, match="unparsed line|no value printed"):
+        datasheet.generate(TRI, output, extracted=tri_netlist(tmp_path / "extracted"), runs=tmp_path / "runs")
+    assert_no_tri_datasheet(output)
+
+
+def test_tri_good_runs_write_the_datasheet(tmp_path, monkeypatch):
+    print("made-up adbank_tri_std runs that pass every check")
+    monkeypatch.setattr(datasheet, "run_all", lambda work: made_up_tri_results())
+    output = tmp_path / "doc"
+    datasheet.generate(TRI, output, extracted=tri_netlist(tmp_path / "extracted"), runs=tmp_path / "runs",
+                       arguments=[TRI, "build/doc"])
+    text = (output / f"{TRI}.rst").read_text()
+    assert "python -m adbank.datasheet adbank_tri_std build/doc" in text
+    assert "2 instances (1 NMOS, 1 PMOS) on PAD" in text
+    assert (output / f"{TRI}_delay.svg").is_file()
