@@ -335,14 +335,16 @@ def pilot_plan(slew_ns, loads_pf):
     return stops, [stop / PILOT_POINTS for stop in stops]
 
 
-def fine_plan(slew_ns, pilot, points=POINTS_PER_SLEW):
+def fine_plan(slew_ns, pilot, points=POINTS_PER_SLEW, early=False):
     """Stop and step for every load from the pilot at the largest input slew"""
     stops, steps = [], []
     for delay, slew in zip(pilot["delay"], pilot["slew"]):
         if delay <= 0 or slew <= 0:
             raise CharacteriseError(f"pilot gave delay {delay:g} ns and slew {slew:g} ns; both must be positive")
         stops.append(START_NS + ramp_ns(slew_ns) + DELAY_MARGIN * delay + SLEW_MARGIN * slew)
-        steps.append(slew / points)
+
+        # A disable delay ends early in a slow transition, so its step follows the shorter of the two.
+        steps.append((min(delay, slew) if early else slew) / points)
     return stops, steps
 
 
@@ -442,7 +444,7 @@ def characterise(cell, netlist, corners, jobs, folder, slews_ns=None, loads_pf=N
     runs = []
     for name, arc, case in keys:
         for number, slew in enumerate(slews_ns):
-            plan = fine_plan(slew, pilots[(name, arc, case)], points)
+            plan = fine_plan(slew, pilots[(name, arc, case)], points, early=arc.disable)
             runs.append(make_run(by_name[name], arc, case, slew, plan, f"slew{number}"))
     print(f"characterise: {cell.name}, {len(runs)} runs of {len(loads_pf)} loads", flush=True)
     results = run_all(runs, jobs)

@@ -163,6 +163,14 @@ def test_fine_plan_from_pilot():
     assert stops == [pytest.approx(characterise.START_NS + 1.0 + 1.25 * 2.0 + 1.5 * 4.0)]
 
 
+@pytest.mark.parametrize("delay, slew, step", [(2.0, 2.0 + 1e-9, 2.0), (2.0 + 1e-9, 2.0, 2.0), (1.0, 8.0, 1.0)])
+def test_disable_plan_steps_by_the_shorter_figure(delay, slew, step):
+    print(f"disable plan from pilot delay {delay} ns and slew {slew} ns")
+    stops, steps = characterise.fine_plan(0.2, dict(delay=[delay], slew=[slew]), early=True)
+    assert steps == [pytest.approx(step / characterise.POINTS_PER_SLEW)]
+    assert characterise.fine_plan(0.2, dict(delay=[delay], slew=[slew]))[1] == [slew / characterise.POINTS_PER_SLEW]
+
+
 @pytest.mark.parametrize("delay, slew", [(0.0, 1.0), (1.0, 0.0), (-1e-6, 1.0)])
 def test_fine_plan_needs_positive_pilot(delay, slew):
     print(f"pilot delay {delay} and slew {slew}")
