@@ -468,7 +468,7 @@ def characterise(cell, netlist, corners, jobs, folder, slews_ns=None, loads_pf=N
                 entry.setdefault(f"plan_{direction}", []).append(
                     dict(stop_ns=list(run.stops_ns), step_ns=list(run.steps_ns)))
                 # Take the enable's charge at the lightest load only. The heavy loads of the three-state
-                # runs allow steps of up to 2 ns, too coarse to integrate the input current over its edge.
+                # runs allow steps of several hundred ps, which misread the charge of the edge by up to 7 %.
                 charges[arc.related] += result["charge"][:1] if arc.three_state else result["charge"]
             for kind in TABLES:
                 check_table(f"{cell.name} {corner['name']} {arc.related} to {arc.pin} {arc.kind} {kind}",

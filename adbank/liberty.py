@@ -314,6 +314,14 @@ def values(attribute):
         raise LibertyError(f"unreadable table values {attribute}")
 
 
+def cell_names(path):
+    """Names of the cells in a Liberty file"""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}; run make lib first")
+    return [group[1] for group in children(parse(path.read_text()), "cell")]
+
+
 def arc_tables(path, cell, related, pin, kind="combinational"):
     """Tables of the arc of the given timing type from related to pin, with the template's indices"""
     path = Path(path)

@@ -70,7 +70,8 @@ def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else "build/verilog")
     library = liberty.typical_path()
     try:
-        texts = {name: model(name, library) for name in argv[2:] or list(MODELS)}
+        names = argv[2:] or [name for name in MODELS if name in liberty.cell_names(library)]
+        texts = {name: model(name, library) for name in names}
     except liberty.LibertyError as error:
         raise SystemExit(f"verilog: {error}")
     folder.mkdir(parents=True, exist_ok=True)

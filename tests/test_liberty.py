@@ -513,3 +513,23 @@ def test_out_std_model_is_unchanged_beside_the_tri_cell(tmp_path):
     alone = verilog.model("adbank_out_std", written(tmp_path, [result()]))
     beside = verilog.model("adbank_out_std", written(tmp_path, [result(), tri_result()]))
     assert alone == beside and "EN" not in alone
+
+
+def test_verilog_main_writes_the_cells_of_the_library(tmp_path, monkeypatch):
+    print("verilog main without names, adbank_out_std alone and beside adbank_tri_std")
+    monkeypatch.setattr(liberty, "typical_path", lambda: tmp_path / "typical.lib")
+    liberty.write(tmp_path / "typical.lib", liberty.library([result()]))
+    verilog.main(["verilog", str(tmp_path / "alone")])
+    assert sorted(path.name for path in (tmp_path / "alone").iterdir()) == ["adbank_out_std.v"]
+    liberty.write(tmp_path / "typical.lib", liberty.library([result(), tri_result()]))
+    verilog.main(["verilog", str(tmp_path / "both")])
+    assert sorted(path.name for path in (tmp_path / "both").iterdir()) == ["adbank_out_std.v", "adbank_tri_std.v"]
+
+
+def test_verilog_main_for_a_cell_missing_from_the_library_writes_nothing(tmp_path, monkeypatch):
+    print("verilog main asked for adbank_tri_std with a library of adbank_out_std")
+    monkeypatch.setattr(liberty, "typical_path", lambda: tmp_path / "typical.lib")
+    liberty.write(tmp_path / "typical.lib", liberty.library([result()]))
+    with pytest.raises(SystemExit, match="no cell adbank_tri_std"):
+        verilog.main(["verilog", str(tmp_path / "out"), "adbank_out_std", "adbank_tri_std"])
+    assert not (tmp_path / "out").exists()
