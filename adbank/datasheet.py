@@ -50,9 +50,12 @@ SECOND_STEP_SHARE = 0.25
 CHECKED_SL = 2
 
 # second look of a three-state cell
-ENABLE_TOLERANCE = 0.05
+ENABLE_TOLERANCE = 0.01
 DISABLE_TOLERANCE = 0.01
 LEAK_TOLERANCE = 0.10
+
+# Leakage at tt is a few pA, the size of ngspice's gmin current, so it is looked at where it binds.
+LEAK_CORNER = "ss"
 
 # Leakage is a few pA at tt, so currents are solved to 1 fA rather than the default 1 pA.
 LEAK_ABSTOL = 1e-15
@@ -216,7 +219,7 @@ def bench_lines(netlist_path, cell, corner):
         "vvdd vdd 0 {vdd}",
         "vio iovdd 0 {vddio}",
         # keep the listing of every node's initial value out of the log
-        ".option noinit klu",
+        ".option noinit",
     ]
 
 
@@ -371,6 +374,33 @@ def switching_deck(netlist_path, cell, corner, load_pf):
     return "\n".join(lines) + "\n", ["tpzh", "tpzl", "tplz", "tphz"]
 
 
+def enable_deck(netlist_path, cell, corner, load_pf, edge):
+    """One enable alone, PAD held at the other rail until EN rises, EN's threshold from a node, a finer step"""
+    rising = edge == "rise"
+    enable = CELLS[cell]["enable"]
+    data = "vdd" if rising else "0"
+    first = 2e-9
+    step = step_for(load_pf) * SECOND_STEP_SHARE
+    stop = first + window_for(load_pf)
+    lines = [
+        f"{cell} second look, enable to {'1' if rising else '0'} at {load_pf:g} pF, {corner['name']}",
+        *bench_lines(netlist_path, cell, corner),
+        instance(netlist_path, cell, "xcheck", nets_of(cell, A=data, PAD="pad", **{enable: "en"})),
+        "vhalf_core half_core 0 {vdd/2}",
+        "vhalf_io half_io 0 {vddio/2}",
+        f"ven en 0 pwl(0 0 {first:g} 0 {first + RAMP:.6g} {{vdd}})",
+        f"cload pad 0 {load_pf:g}p",
+        f".ic v(pad)={0 if rising else corner['vddio']:g}",
+        ".control",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "meas tran input_at when v(en)=v(half_core) rise=1",
+        f"meas tran output_at when v(pad)=v(half_io) {'rise' if rising else 'fall'}=1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["input_at", "output_at"]
+
+
 def disable_deck(netlist_path, cell, corner, load_pf, edge):
     """One disable alone, its driven level from the operating point, EN's threshold from a node, a finer step"""
     rising = edge == "rise"
@@ -494,6 +524,9 @@ def tasks(cell, netlist_path, devices, corners, folder, drawn=None):
             found.append(("leakage", name, *leakage_deck(netlist_path, cell, corner), folder / f"{name}_leakage"))
             found.append(("off_devices", name, *off_devices_deck(drawn, corner), folder / f"{name}_off_devices"))
             for edge in ("rise", "fall"):
+                deck, expected = enable_deck(netlist_path, cell, corner, load, edge)
+                found.append((f"second_enable_{edge}", name, deck, expected,
+                              folder / f"{name}_second_enable_{edge}"))
                 deck, expected = disable_deck(netlist_path, cell, corner, load, edge)
                 found.append((f"second_disable_{edge}", name, deck, expected,
                               folder / f"{name}_second_disable_{edge}"))
@@ -636,15 +669,15 @@ def delay_checks(figures, results):
     return checks
 
 
-def enable_checks(figures, rated_sl):
-    """Enable times against the delays from A on the same path, at the rated load of the same run"""
-    load = rated_sl * SL_PF
+def enable_checks(figures, results, rated_sl):
+    """Enable times against single-edge decks that hold PAD at the other rail until EN rises"""
     checks = []
     for name, data in figures.items():
-        for key, title, reference, other in (("tpzh", "tPZH", "tplh", "tPLH"), ("tpzl", "tPZL", "tphl", "tPHL")):
+        for key, edge, title in (("tpzh", "rise", "tPZH"), ("tpzl", "fall", "tPZL")):
+            run = results[name][f"second_enable_{edge}"]
             checks.append(compare(
-                f"{title} at {rated_sl} SL (ns)", name, data["switching"][key], data["delay"][load][reference],
-                ENABLE_TOLERANCE, f"{other} at {rated_sl} SL, same path from the gate on"))
+                f"{title} at {rated_sl} SL (ns)", name, data["switching"][key],
+                (run["output_at"] - run["input_at"]) * 1e9, ENABLE_TOLERANCE, "single-edge deck, step / 4"))
     return checks
 
 
@@ -661,9 +694,13 @@ def disable_checks(figures, results, rated_sl):
 
 
 def leakage_checks(figures, results):
-    """Leakage against the off-state drain current of the final devices alone"""
+    """Leakage against the off-state drain current of the final devices alone, at the corner where it binds"""
+    if LEAK_CORNER not in figures:
+        raise DatasheetError(f"the leakage look needs the {LEAK_CORNER} corner")
     checks = []
     for name, data in figures.items():
+        if name != LEAK_CORNER:
+            continue
         devices = results[name]["off_devices"]
         checks.append(compare("Leakage at PAD 0 V (nA)", name, data["leakage"]["low"], abs(devices["off_p"]) * 1e9,
                               LEAK_TOLERANCE, "final PMOS alone, off"))
@@ -675,7 +712,7 @@ def leakage_checks(figures, results):
 def second_look(figures, results, corners, rated_sl=CHECKED_SL):
     checks = level_checks(figures, results, corners) + delay_checks(figures, results)
     if all("switching" in data for data in figures.values()):
-        checks += enable_checks(figures, rated_sl) + disable_checks(figures, results, rated_sl)
+        checks += enable_checks(figures, results, rated_sl) + disable_checks(figures, results, rated_sl)
         checks += leakage_checks(figures, results)
     return checks
 
@@ -690,6 +727,8 @@ def exchange_seen(checks, first, second):
     for corner in dict.fromkeys(check["corner"] for check in checks):
         pair = [[check for check in checks if check["corner"] == corner and check["figure"].startswith(start)]
                 for start in (first, second)]
+        if not pair[0] and not pair[1]:
+            continue
         if any(len(found) != 1 for found in pair):
             raise DatasheetError(f"the second look needs one {first} and one {second} check at {corner}")
         one, other = pair[0][0], pair[1][0]
@@ -799,9 +838,11 @@ def three_state_second_look(cell, checks):
     enable = CELLS[cell]["enable"]
     seen = {pair: exchange_seen(checks, *pair) for pair in PAIRS}
     return [
-        f"tPZH and tPZL at {rated_sl} SL are compared with tPLH and tPHL at {rated_sl} SL of the same run. "
-        f"From the NAND and NOR gates on, an edge of {enable} takes the path of an edge of A, so the two differ "
-        f"only by the {enable} inverter and must agree within {ENABLE_TOLERANCE * 100:g} %. "
+        f"tPZH and tPZL at {rated_sl} SL are simulated again, each in a deck of its own that holds PAD at the "
+        f"other rail until {enable} rises, takes the threshold on {enable} from a reference node and uses a "
+        f"quarter of the time step. The two must agree within {ENABLE_TOLERANCE * 100:g} %. "
+        f"They are not compared with tPLH and tPHL, because an edge of A meets the other final device while it "
+        f"turns off and an edge of {enable} does not, which makes tPZH about 6 % shorter than tPLH at ss. "
         + exchange_text("tPZH and tPZL", seen[PAIRS[0]]),
         "",
         f"tPLZ and tPHZ at {rated_sl} SL are simulated again, each in a deck of its own that takes the driven level "
@@ -810,7 +851,9 @@ def three_state_second_look(cell, checks):
         "",
         "The leakage at PAD 0 V and at IOVDD is compared with the current of the final PMOS and NMOS alone, "
         "with the gate off and the whole supply across the device. Their instances are taken from the netlist "
-        "under test, so that they carry its junction areas, and run at the same corner. "
+        f"under test, so that they carry its junction areas, and run at {LEAK_CORNER}. The look is taken at "
+        f"{LEAK_CORNER} only, where the leakage binds, because at tt it is a few pA, the size of the current "
+        "that ngspice's gmin lets through. "
         f"The two must agree within {LEAK_TOLERANCE * 100:g} %, "
         "which allows for a gate that sits a few millivolts off its rail in the cell. "
         + exchange_text("the two leakage levels", seen[PAIRS[2]]),

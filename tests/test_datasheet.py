@@ -442,7 +442,7 @@ def test_plot_is_reproducible():
 # three-state cell
 
 TRI = "adbank_tri_std"
-TRI_STUB = CASES / "stub_tri_std.spice"
+TRI_STUB = CASES / "switched_tri_std.spice"
 RATED = datasheet.CELLS[TRI]["rated_sl"] * datasheet.SL_PF
 
 
@@ -458,6 +458,8 @@ def made_up_tri_results(corners=CORNERS):
             leakage=dict(leak_a0_low=16e-12 * slow, leak_a1_low=15e-12 * slow,
                          leak_a0_high=-2.5e-12 * slow, leak_a1_high=-2.6e-12 * slow),
             off_devices=dict(off_p=16e-12 * slow, off_n=-2.6e-12 * slow),
+            second_enable_rise=dict(input_at=2.08e-9, output_at=2.08e-9 + 1.01 * tplh * 1e-9),
+            second_enable_fall=dict(input_at=2.08e-9, output_at=2.08e-9 + 1.01 * tphl * 1e-9),
             second_disable_rise=dict(input_at=2.08e-9, output_at=2.08e-9 + tplz * 1e-9),
             second_disable_fall=dict(input_at=2.08e-9, output_at=2.08e-9 + tphz * 1e-9),
         )
@@ -477,17 +479,18 @@ def test_made_up_tri_runs_pass_every_check():
     print("three-state figures that agree with every second look")
     figures, results = made_up_tri_figures()
     checks = tri_checks(figures, results)
-    assert len(checks) == 20 and all(check["passed"] for check in checks)
+    assert len(checks) == 18 and all(check["passed"] for check in checks)
 
 
-@pytest.mark.parametrize("key, title, reference", [("tpzh", "tPZH", "tplh"), ("tpzl", "tPZL", "tphl")])
+@pytest.mark.parametrize("key, title, edge", [("tpzh", "tPZH", "rise"), ("tpzl", "tPZL", "fall")])
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
-def test_enable_tolerance_edges(key, title, reference, sign, margin, passes):
-    print(f"{title} off {reference} at 2 SL by {sign * (datasheet.ENABLE_TOLERANCE + margin):+.6f}")
+def test_enable_tolerance_edges(key, title, edge, sign, margin, passes):
+    print(f"{title} off its second run by {sign * (datasheet.ENABLE_TOLERANCE + margin):+.6f}")
     figures, results = made_up_tri_figures()
-    figures["tt"]["switching"][key] = figures["tt"]["delay"][RATED][reference] * (
-        1 + sign * (datasheet.ENABLE_TOLERANCE + margin))
+    run = results["tt"][f"second_enable_{edge}"]
+    reference = (run["output_at"] - run["input_at"]) * 1e9
+    figures["tt"]["switching"][key] = reference * (1 + sign * (datasheet.ENABLE_TOLERANCE + margin))
     assert by_figure(tri_checks(figures, results), title, "tt")["passed"] is passes
 
 
@@ -510,9 +513,9 @@ def test_disable_tolerance_edges(key, title, edge, sign, margin, passes):
 def test_leakage_tolerance_edges(pad, title, device, sign, margin, passes):
     print(f"{title} off the device alone by {sign * (datasheet.LEAK_TOLERANCE + margin):+.6f}")
     figures, results = made_up_tri_figures()
-    reference = abs(results["tt"]["off_devices"][device]) * 1e9
-    figures["tt"]["leakage"][pad] = reference * (1 + sign * (datasheet.LEAK_TOLERANCE + margin))
-    assert by_figure(tri_checks(figures, results), title, "tt")["passed"] is passes
+    reference = abs(results["ss"]["off_devices"][device]) * 1e9
+    figures["ss"]["leakage"][pad] = reference * (1 + sign * (datasheet.LEAK_TOLERANCE + margin))
+    assert by_figure(tri_checks(figures, results), title, "ss")["passed"] is passes
 
 
 @pytest.mark.parametrize("part, key, title", [
@@ -538,7 +541,8 @@ def test_exchanged_three_state_figures_fail(part, first, second, titles):
         data[first], data[second] = data[second], data[first]
     checks = tri_checks(figures, results)
     assert not all(check["passed"] for check in checks if check["figure"].startswith(titles))
-    assert datasheet.exchange_seen(tri_checks(*made_up_tri_figures()), *titles) == ["tt", "ss"]
+    corners = ["ss"] if part == "leakage" else ["tt", "ss"]
+    assert datasheet.exchange_seen(tri_checks(*made_up_tri_figures()), *titles) == corners
 
 
 def test_exchange_of_close_disable_times_is_not_seen():
@@ -602,7 +606,7 @@ def test_tri_datasheet_has_its_own_sections():
                devices="d", drawn="2 instances (1 NMOS, 1 PMOS)")
     text = datasheet.render(TRI, figures, checks, True, CORNERS, run)
     for part in ("Enable and disable\n---", "Leakage\n---", '"EN", "input"', "three-state output",
-                 "EN is held high for these delays", "within 5 %", "within 10 %", "500 ohm",
+                 "EN is held high for these delays", "within 1 %", "within 10 %", "about 6 % shorter", "500 ohm",
                  "Devices for the leakage"):
         assert part in text, part
     plain_figures, plain_results = made_up_figures()
@@ -725,7 +729,7 @@ def test_tri_missing_netlist_writes_nothing(tmp_path):
 def test_tri_failed_leakage_look_writes_nothing(tmp_path, monkeypatch):
     print("adbank_tri_std runs whose PMOS alone leaks half of the cell")
     results = made_up_tri_results()
-    results["tt"]["off_devices"]["off_p"] /= 2
+    results["ss"]["off_devices"]["off_p"] /= 2
     monkeypatch.setattr(datasheet, "run_all", lambda work: results)
     output = tmp_path / "doc"
     with pytest.raises(DatasheetError, match="second look failed for Leakage at PAD 0 V"):
