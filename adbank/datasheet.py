@@ -841,8 +841,9 @@ def three_state_second_look(cell, checks):
         f"tPZH and tPZL at {rated_sl} SL are simulated again, each in a deck of its own that holds PAD at the "
         f"other rail until {enable} rises, takes the threshold on {enable} from a reference node and uses a "
         f"quarter of the time step. The two must agree within {ENABLE_TOLERANCE * 100:g} %. "
-        f"They are not compared with tPLH and tPHL, because an edge of A meets the other final device while it "
-        f"turns off and an edge of {enable} does not, which makes tPZH about 6 % shorter than tPLH at ss. "
+        f"They are not compared with tPLH and tPHL, because an edge of {enable} starts with both final devices off "
+        "while an edge of A must also turn one off, and on the extracted cell tPZH came out about 6 % shorter "
+        "than tPLH at ss. "
         + exchange_text("tPZH and tPZL", seen[PAIRS[0]]),
         "",
         f"tPLZ and tPHZ at {rated_sl} SL are simulated again, each in a deck of its own that takes the driven level "

@@ -8,7 +8,7 @@ The plan went through a design review before design work started. This page list
 Current state
 -------------
 
-adbank_out_std is the only cell built so far. It passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. Its taper was sized against the bounce budgets with the bench of the Driver sizing page, and it meets the drive_std rows at both corners. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. Three faults are planted as patches under ``tests/faults/``: the pre-driver output contact removed and the driver inner node cut, which lvs catches, and the keeper device of one latch held off, which the power_out_std_pad row catches.
+adbank_out_std and adbank_tri_std are built. It passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets with the bench of the Driver sizing page, and it meets the drive_std rows at both corners. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. Three faults are planted as patches under ``tests/faults/``: the pre-driver output contact removed and the driver inner node cut, which lvs catches, and the keeper device of one latch held off, which the power_out_std_pad row catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -19,24 +19,24 @@ Findings of the plan's review
    :header: "No.", "Failing case", "Severity", "Fix", "Covering test and status"
    :widths: 4, 30, 8, 30, 28
 
-   1, "With the pull-down path on NOR(A, EN), an enabled driver floats PAD for A low and a disabled one pulls PAD low.", high, "NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off.", "signoff logic on adbank_tri_std over all four EN and A vectors, and the tristate_std_leak row. Pending with adbank_tri_std."
+   1, "With the pull-down path on NOR(A, EN), an enabled driver floats PAD for A low and a disabled one pulls PAD low.", high, "NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off.", "signoff logic on adbank_tri_std passes at tt and ss over every EN and A vector, and tristate_std_leak is met (0.0000084 uA at tt, 0.0013 uA at ss) in the sign-off run of .ci/run (see Tri-state driver)."
    2, "Output edges slow enough for a 0.40 V quiet spike could not meet a 5.0 ns delay at ss.", high, "Delay limits are 6.0 ns at tt and 10.0 ns at every corner, and the final pair is sized near its DC class.", "The drive_std rows of adbank_out_std, met at tt and ss (3.34 and 4.38 ns at tt, 7.09 and 8.33 ns at ss). The sizing bench prints the delays of the same run as its quiet spike (Driver sizing). The bank bench is pending."
    3, "A resistive standard load kept DC current in the IOVSS lead, and a fast NMOS turn-off released it as a negative spike whatever the turn-on edge.", high, "The standard load is 5 pF alone, both edges of both final gates are slewed, and the DC-sink case is a stretch row.", "Rising and falling windows of the bounce bench and the stretch row quiet_spike_dc_load. Pending with the bank."
    4, "At 100 ohm of coupling the analog ground bound first and was set by a pre-driver step that the planned fault patch could not move.", high, "The coupling is judged at 1 kohm with a 10 mV limit, every wide-pair stage is slope-limited, and the supply slices and spacer carry decoupling.", "The first taper stages of adbank_out_std use long devices, and the sizing bench compares the analog ground with 5 ps times the largest IOVSS slope of the same run (Driver sizing). With PAD0 held high and no decoupling the schematic reads 11.8 mV at tt. analog_ground_mv and the two just-past faults are pending with the bank."
    5, "With PADIN held at 0 V, input_false_edges could never fail.", medium, "PADIN is held at VIL (0.8 V) and at VIH (2.0 V) instead of 0 V.", "input_false_edges, with a case 0.1 V short of the switching point that must report edges. Pending with adbank_in and the bank."
    6, "adbank_out_npullup swings to only about 2.0 V at 4 mA, which signoff's rail rule for logic rejects.", medium, "Its high level is stated as 1.5 V, in the npullup_voh row and in the cell's levels.", "signoff logic on adbank_out_npullup and the npullup rows. Pending with the cell."
    7, "With VDD absent the level shifters settle by chance and can turn both final devices on.", medium, "The keeper holds both driver paths off, and the power rows limit IOVDD current to 10 uA and PAD current to 1 uA.", "benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The power benches of the other driver cells are pending."
-   8, "Swapping EN and A in the tri-state subcircuit line changes neither devices nor nets, so name-based checks pass it.", medium, "Each cell states its port order as ``ports`` in its ``[[cell]]``, and the fault entry names the lvs check alone.", "The EN/A swap fault of adbank_tri_std. Pending with the cell."
+   8, "Swapping EN and A in the tri-state subcircuit line changes neither devices nor nets, so name-based checks pass it.", medium, "Each cell states its port order as ``ports`` in its ``[[cell]]``, and the fault entry names the lvs check alone.", "tests/faults/tri_std_en_a_swapped.patch, whose [[fault]] entry names lvs:adbank_tri_std/port_order. A trial run of the patch on a copy failed that item alone, and the faults check of the sign-off run of .ci/run catches it."
    9, "Characterisation and signoff alone filled about an hour on 2 cores, and ngspice ran on several threads.", medium, "CI gets 100 core-minutes, every deck sets num_threads=1, tables stay near 4 by 6 and the driver count search bisects.", "CI prints wall time and core-minutes for each stage. Characterising adbank_out_std at tt and ss takes about 1.2 core-minutes, with one thread for each ngspice process. The benchmark of the first release is pending."
    10, "The supply rows need resistance, which Magic may fail to extract from a cell without MOS devices.", low, "The supply slices are extracted with RC parasitics, and a failure leaves the row pending with a 'tool:' reason and a via and square count in its place.", "The supply_dvdd, supply_dvss, supply_vdd and supply_vss rows. Pending with the supply slices."
    11, "adbank_dvdd cannot leave its pad on TopMetal2, because TM2.bR leaves 0.9 um of exit where Pad.fR needs 7 um.", low, "The pad joins TopMetal1 beneath it and crosses IOVSS on Metal3 to Metal5.", "DRC of adbank_dvdd. Pending with the cell."
    12, "With adbank_dvss placed left of adbank_dvdd, the output farthest from ground was the rightmost one, not PAD0.", low, "adbank_dvdd is placed before adbank_dvss, so PAD0 lies five pitches from adbank_dvss.", "The bank schematic and the bounce bench. Pending with the bank."
-   13, "The keeper lets go near 0.7 V of VDD, before a shifter can flip, and a latch left in a chance state could crowbar the driver while every power row held VDD at 0 V.", high, "The keeper forces both latches into the both-off state, and the power benches ramp VDD slowly up and down.", "For adbank_out_std, benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The ramp rows of the other driver cells are pending."
+   13, "The keeper lets go near 0.7 V of VDD, before a shifter can flip, and a latch left in a chance state could crowbar the driver while every power row held VDD at 0 V.", high, "The keeper forces both latches into the both-off state, and the power benches ramp VDD slowly up and down.", "For adbank_out_std and adbank_tri_std, benches/power_out_std.sp and benches/power_tri_std.sp (rows power_out_std_* and power_tri_std_*), met at tt and ss in the sign-off run of .ci/run. The ramp rows of the other driver cells are pending."
    14, "A low input was never present while the outputs fell, which is when IOVSS lifts under the level-down inverter.", high, "Both input levels are run in both windows, and the false edges of all four cases are summed.", "input_false_edges. Pending with adbank_in and the bank."
    15, "The driver count was judged on the quiet spike alone, so it could overrun the analog ground budget, and no mix of drives was simulated.", medium, "The count must meet both budgets and names the figure that limits it, and a table of standard and high mixes gives both figures.", "The drivers-per-pair run and the mix table. Pending with the bank and the high-drive cells."
-   16, "With VDD absent the keeper turned the source follower of adbank_out_npullup fully on, and an IOVDD row with PAD open could not see it.", high, "The keeper holds the follower gate at IOVSS, and every driver cell's power bench measures PAD current at 0 V and at IOVDD.", "For adbank_out_std, benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The power_npullup rows are pending with adbank_out_npullup."
+   16, "With VDD absent the keeper turned the source follower of adbank_out_npullup fully on, and an IOVDD row with PAD open could not see it.", high, "The keeper holds the follower gate at IOVSS, and every driver cell's power bench measures PAD current at 0 V and at IOVDD.", "For adbank_out_std and adbank_tri_std, the pad_ua rows of both power benches, met at tt and ss in the sign-off run of .ci/run. The power_npullup rows are pending with adbank_out_npullup."
    17, "Only a quiet low PAD0 was measured, although a quiet high output follows IOVDD down as seven outputs rise.", high, "The bounce bench also holds PAD0 high, and quiet_spike_high_v limits its excursion to 0.40 V.", "quiet_spike_high_v. Pending with the bank."
-   18, "Taken as a peak, ramp_iovdd_ua failed a working slice as soon as the time step resolved the driver's own 1 ns turn-on pulse.", medium, "The row takes the largest 1 us average at a fixed step and prints the peak beside it.", "benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The fault that leaves one latch unforced is planted, and pad_ua catches it (see Power-up)."
+   18, "Taken as a peak, ramp_iovdd_ua failed a working slice as soon as the time step resolved the driver's own 1 ns turn-on pulse.", medium, "The row takes the largest 1 us average at a fixed step and prints the peak beside it.", "benches/power_out_std.sp and benches/power_tri_std.sp, met at tt and ss. The keeper fault is planted for both cells and caught by power_out_std_pad and power_tri_std_pad (see Power-up and Tri-state driver)."
    19, "With two bounce runs, VIL never met a held-high PAD0, which is the quiet state that lifts IOVSS and the analog ground most.", high, "Four runs at each corner cross both quiet states with both input levels, and the rail and analog ground figures take the worst of the four.", "input_false_edges, analog_ground_mv and the drivers-per-pair run. Pending with the bank."
    20, "About 36 bounce runs at 3 core-minutes each would have spent more than the whole CI budget.", medium, "Each bounce item has its own run count and budget, the count search and mix table run at tt only, and a convergence check on analog_ground_mv sets the bench step.", "The per-stage core-minutes of CI and the measured budget table. The bounce items are pending with the bank."
 
@@ -51,10 +51,10 @@ The five cases filed from a second reading of the plan are the same faults as fi
    :header: "Case", "Finding", "Status"
    :widths: 8, 10, 82
 
-   1, 13, "Already handled for adbank_out_std: benches/power_out_std.sp (rows power_out_std_*) holds at tt and ss. Pending for the other driver cells."
+   1, 13, "Handled for adbank_out_std and adbank_tri_std: the ramp rows of power_out_std and power_tri_std hold at tt and ss. Pending for the other driver cells."
    2, 14, "Pending with adbank_in and the bank (input_false_edges)."
    3, 15, "Pending with the bank and the high-drive cells (the drivers-per-pair run and the mix table)."
-   4, 16, "Already handled for adbank_out_std: power_out_std_pad holds at tt and ss. Pending for adbank_out_npullup and adbank_out_high."
+   4, 16, "Handled for adbank_out_std and adbank_tri_std: power_out_std_pad and power_tri_std_pad hold at tt and ss. Pending for adbank_out_npullup and adbank_out_high."
    5, 17, "Pending with the bank (quiet_spike_high_v)."
 
 Power-up
@@ -95,3 +95,27 @@ The ramp figure is a steady current that grows to about 98 uA during the up ramp
 The ramp figure was computed a second way at tt. The deck was run outside signoff with the same models and netlist, once at its 100 ns step and once at a 20 ns step. ``adbank.power`` gave 96.4 uA and 96.9 uA, while the peak moved from 402 uA to 254 uA, so the average does not depend on the step and the peak does. In the first run, ngspice's own ``meas avg`` over the window that ``adbank.power`` picked (75.85 to 76.85 us) gave 96.3 uA.
 
 The fault ``tests/faults/keeper_latch_unforced.patch`` holds the keeper device of the pull-down latch off, in the schematic and in the layout. On a copy it gave pad_ua of 16,284 uA at tt and 10,632 uA at ss, and iovdd_ua of 102 uA at tt, while ramp_iovdd_ua stayed at 129 uA. The ramp row cannot see this fault. With the pull-up latch still forced off, the chance state of the other latch can turn on the final NMOS alone, and that draws nothing from IOVDD into an open PAD. The plan expects such a patch to fail the ramp row, but the fault entry names power_out_std_pad, which catches it.
+
+Tri-state driver
+----------------
+
+adbank_tri_std takes NAND(A, EN) into the pull-up shifter and NOR(A, EN inverted) into the pull-down shifter, so a disabled driver holds both final gates off (finding 1). The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone, on the extracted netlist with RC parasitics.
+
+.. csv-table::
+   :header: "Figure", "tt", "ss", "Limit"
+
+   "vol_v at 4 mA", 0.208, 0.335, "at most 0.4"
+   "voh_v at -4 mA", 3.011, 2.509, "at least 2.4"
+   "tplh_ns at 2 SL", 3.34, 7.03, "6.0 at tt, 10.0 at every corner"
+   "tphl_ns at 2 SL", 4.39, 8.28, "6.0 at tt, 10.0 at every corner"
+   "leak_ua, EN low, PAD at 0 V and at IOVDD", 0.0000084, 0.0013, "at most 1.0"
+   "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
+   "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
+   "ramp_iovdd_ua, EN low", 4.65, 2.65, "at most 1000"
+   "ramp_pad_ua, EN low", 0.00007, 0.0013, "at most 1.0"
+
+With EN low during the VDD ramp the core side never drives a latch against the keeper, so ramp_iovdd_ua of adbank_tri_std reads only the keeper's own load (about 4.7 uA at tt), where adbank_out_std reads 96 uA of shifter contention.
+
+The keeper fault of the Power-up section is shared by both cells, because both take the keeper from ``adbank/driver.py``. In a schematic run of power_tri_std with the keeper device of the pull-down latch held off, pad_ua read 16,486 uA at tt and 10,740 uA at ss, ramp_pad_ua the same, and iovdd_ua 19.9 uA and 10.4 uA, while ramp_iovdd_ua stayed within its limit. The [[fault]] entry keeper_latch_unforced_tri_std therefore names power_tri_std_pad.
+
+Swapping EN and A in the .subckt line of ``cells/adbank_tri_std.spice`` is caught by lvs, because the cell's [[cell]] table states its port order (finding 8). A trial run of the patch on a copy of the project failed adbank_tri_std/port_order and nothing else in lvs.

@@ -1,6 +1,6 @@
 # adbank
 
-adbank is a library of pitch-matched 3.3 V I/O slices for IHP SG13G2, with a 1.2 V core side. Each slice is 70 um wide and 240 um tall, with its bond pad at the die edge and its core-side pins on Metal2 at the top edge. The first cell is adbank_out_std, the standard-drive output.
+adbank is a library of pitch-matched 3.3 V I/O slices for IHP SG13G2, with a 1.2 V core side. Each slice is 70 um wide and 240 um tall, with its bond pad at the die edge and its core-side pins on Metal2 at the top edge. The cells built so far are adbank_out_std, the standard-drive output, and adbank_tri_std, the standard-drive tri-state output.
 
 ## Setting up
 
@@ -60,6 +60,7 @@ With VDD absent, a keeper on the wide pair forces both shifter latches into the 
 | Document | Contents |
 |---|---|
 | doc/adbank_out_std.rst | datasheet of adbank_out_std in the table form of Appendix B of the report Input/Output Buffers for ASP, generated |
+| doc/adbank_tri_std.rst | datasheet of adbank_tri_std in the same form, with its enable and disable times and leakage, generated |
 | doc/sizing.rst | the taper sizes of adbank_out_std and the bounce run that chose them |
 | doc/design_review.rst | the findings of the plan's review, the test that covers each, and the power-up figures |
 
@@ -71,7 +72,7 @@ With VDD absent, a keeper on the wide pair forces both shifter latches into the 
 | benches/power_tri_std.sp | iovdd_ua, pad_ua, ramp_iovdd_ua and ramp_pad_ua of adbank_tri_std, with EN low | signoff, through adbank.power |
 | benches/bounce_sizing.sp | quiet spike, analog ground and delays of eight drivers on one lead pair | `make sizing` |
 
-signoff runs a bench only on a cell of the library, so until adbank_tri_std has a layout you run its benches on the schematic yourself:
+You can run any bench on a schematic yourself, which is how a new cell is tried before its layout exists:
 
     .venv/bin/python -m adbank.bench benches/tristate_std.sp adbank_tri_std --schematic
     .venv/bin/python -m adbank.bench benches/power_tri_std.sp adbank_tri_std --schematic
