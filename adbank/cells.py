@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import core
 from .driver import driver
+from .receiver import receiver
 from .frame import HEIGHT, PAD_METAL, RAIL_NOTCH, RAILS, WIDTH, box, frame
 from .pcells import Canvas, LayoutError
 
@@ -37,7 +38,16 @@ def tri_std():
     return canvas
 
 
-CELLS = {"adbank_out_std": out_std, "adbank_tri_std": tri_std}
+def input_buffer():
+    canvas = Canvas("adbank_in")
+    frame(canvas)
+    pins, io_channel, rings = receiver(canvas)
+    io_channel.draw(canvas)
+    labels(canvas, pins)
+    return canvas
+
+
+CELLS = {"adbank_out_std": out_std, "adbank_tri_std": tri_std, "adbank_in": input_buffer}
 
 
 def write(name, folder):

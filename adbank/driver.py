@@ -71,6 +71,41 @@ ISO_NETS = ["dh", "dl", "uh", "ul", "ab", "an", "A"]
 RISER_X = {"VDD": 46000, "ul": 47000, "uh": 48000, "dl": 49000, "dh": 50000}
 
 
+def wide_rows(canvas, bottom, nmos, pmos, nets, start):
+    """An NMOS row in a ptap ring on IOVSS and a PMOS row in an ntap ring on IOVDD, with a channel between"""
+    rings = []
+
+    # NMOS row in a ptap ring on IOVSS
+    n_tall = max(device.finger for device in nmos)
+    n_outer = box(RING_X[0], bottom, RING_X[1], bottom + 1000 + 1000 + n_tall + 1500 + 1000)
+    ptap = tap_ring(n_outer, "ptap", 1000)
+    canvas.place(ptap)
+    rings.append(("IOVSS", ptap))
+    channel = Channel(nets, n_outer.top + 800)
+
+    # PMOS row in an NWell with an ntap ring on IOVDD
+    p_tall = max(device.finger for device in pmos)
+    p_bottom = channel.top + 800
+    p_outer = box(RING_X[0], p_bottom, RING_X[1], p_bottom + 1000 + 1500 + p_tall + 1000 + 1000)
+    ntap = tap_ring(p_outer, "ntap", 1000, 300)
+    canvas.place(ntap)
+    rings.append(("IOVDD", ntap))
+
+    n_y = ptap.ports["inner"].bottom + 1000
+    n_row = Row(nmos, False)
+    n_xs = pack(nmos, start)
+    bodies = n_row.place(canvas, channel, n_xs, n_y, ring_side(ptap, "bottom"))
+    thick_oxide(canvas, bodies)
+
+    p_y = ntap.ports["inner"].top - 1200
+    gate_root = p_y + 1500
+    p_xs = fit(pmos, channel, start, gate_root, "above")
+    p_row = Row(pmos, True)
+    bodies = p_row.place(canvas, channel, p_xs, p_y, ring_side(ntap, "top"))
+    thick_oxide(canvas, bodies)
+    return rings, channel, ptap
+
+
 def predriver(canvas, bottom):
     """Keeper, shifter latches and tapers on the wide pair"""
     nmos = [
@@ -93,36 +128,7 @@ def predriver(canvas, bottom):
         hv("pd2p", "p", 1, 1, 1, "pd1", "gn"),
         hv("kload", "p", 0.5, 10, 1, "IOVSS", "keep"),
     ]
-    rings = []
-
-    # NMOS row in a ptap ring on IOVSS
-    n_tall = max(device.finger for device in nmos)
-    n_outer = box(RING_X[0], bottom, RING_X[1], bottom + 1000 + 1000 + n_tall + 1500 + 1000)
-    ptap = tap_ring(n_outer, "ptap", 1000)
-    canvas.place(ptap)
-    rings.append(("IOVSS", ptap))
-    channel = Channel(IO_NETS, n_outer.top + 800)
-
-    # PMOS row in an NWell with an ntap ring on IOVDD
-    p_tall = max(device.finger for device in pmos)
-    p_bottom = channel.top + 800
-    p_outer = box(RING_X[0], p_bottom, RING_X[1], p_bottom + 1000 + 1500 + p_tall + 1000 + 1000)
-    ntap = tap_ring(p_outer, "ntap", 1000, 300)
-    canvas.place(ntap)
-    rings.append(("IOVDD", ntap))
-
-    n_y = ptap.ports["inner"].bottom + 1000
-    n_row = Row(nmos, False)
-    n_xs = pack(nmos, 12000)
-    bodies = n_row.place(canvas, channel, n_xs, n_y, ring_side(ptap, "bottom"))
-    thick_oxide(canvas, bodies)
-
-    p_y = ntap.ports["inner"].top - 1200
-    gate_root = p_y + 1500
-    p_xs = fit(pmos, channel, 12000, gate_root, "above")
-    p_row = Row(pmos, True)
-    bodies = p_row.place(canvas, channel, p_xs, p_y, ring_side(ntap, "top"))
-    thick_oxide(canvas, bodies)
+    rings, channel, ptap = wide_rows(canvas, bottom, nmos, pmos, IO_NETS, 12000)
 
     # IOVSS tap for the keeper load gate
     top_side = ring_side(ptap, "top")
@@ -152,7 +158,8 @@ def shifter_nmos(core):
 
 def iso_region(canvas, bottom, core):
     """Isolated p-well on VSS for the core-side logic and the shifter NMOS"""
-    nmos = core.nmos + shifter_nmos(core)
+    shifted = core.up is not None
+    nmos = core.nmos + (shifter_nmos(core) if shifted else [])
     pmos = core.pmos
     top = 235000
     buried = box(1000, bottom + 400, 69000, top - 400)
@@ -174,7 +181,7 @@ def iso_region(canvas, bottom, core):
     # channel and input pins, so that both rows keep clear of the pin stubs
     n_y = ptap.ports["inner"].bottom + 1000
     n_tall = max(device.finger for device in nmos)
-    channel = Channel(["dh", "dl", "uh", "ul"] + core.nets, n_y + n_tall + 1300)
+    channel = Channel((["dh", "dl", "uh", "ul"] if shifted else []) + core.nets, n_y + n_tall + 1300)
     p_y = ntap.ports["inner"].top - 1000
     pins = {}
     for name in core.pins:
@@ -195,14 +202,16 @@ def iso_region(canvas, bottom, core):
     else:
         fixed = {name: PINS[pin] + PIN_WIDTH // 2 - GATE_STUB_X for name, pin in core.under_pins.items()}
         p_xs = fit(pmos, channel, min(fixed.values(), default=core.start), p_y, "above", fixed)
-        p_row.place(canvas, channel, p_xs, p_y, p_root)
+        thick_oxide(canvas, p_row.place(canvas, channel, p_xs, p_y, p_root))
         n_xs = fit(nmos, channel, core.start, n_y + n_tall, "below")
         bodies = n_row.place(canvas, channel, n_xs, n_y, n_root)
     thick_oxide(canvas, bodies)
 
     # VDD tap for the keeper sense gate
-    bottom_side = ring_side(ntap, "bottom")
-    vdd_stack = gate_stack(canvas, RISER_X["VDD"], bottom_side.center().y)
+    vdd_stack = None
+    if shifted:
+        bottom_side = ring_side(ntap, "bottom")
+        vdd_stack = gate_stack(canvas, RISER_X["VDD"], bottom_side.center().y)
     return [("VDD", ntap), ("VSS", ptap)], channel, pins, vdd_stack
 
 
