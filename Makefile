@@ -1,9 +1,11 @@
 # adbank build
 
-CELLS := adbank_out_std adbank_tri_std
+DRIVERS := adbank_out_std adbank_tri_std
+CELLS := $(DRIVERS) adbank_in
 PORTS_adbank_out_std := A PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_tri_std := A EN PAD IOVDD IOVSS VDD VSS
-LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py frame.py placement.py pcells.py layers.py)
+PORTS_adbank_in := PAD Y IOVDD IOVSS VDD VSS
+LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py receiver.py frame.py placement.py pcells.py layers.py)
 
 # project environment
 BASE_PYTHON ?= python3
@@ -15,11 +17,11 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-CHARACTERISED := $(foreach cell,$(CELLS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
+CHARACTERISED := $(foreach cell,$(DRIVERS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 TYPICAL_LIB := build/lib/adbank_tt_1p20v_3p30v_25c.lib
 LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
-DATASHEETS := $(CELLS:%=build/doc/%.rst)
-PLOTS := $(CELLS:%=build/doc/%_delay.svg)
+DATASHEETS := $(DRIVERS:%=build/doc/%.rst)
+PLOTS := $(DRIVERS:%=build/doc/%_delay.svg)
 
 .PHONY: all env layout lef verilog views extract char lib datasheet sizing signoff test clean
 

@@ -15,6 +15,7 @@ MODELS = {
     "adbank_out_std": dict(inputs=["A"], outputs=["PAD"], body="  assign PAD = A;\n", paths=[("A", "PAD")]),
     "adbank_tri_std": dict(inputs=["A", "EN"], outputs=["PAD"], body="  assign PAD = EN ? A : 1'bz;\n",
                            paths=[("A", "PAD")], enables=[("EN", "PAD")]),
+    "adbank_in": dict(inputs=["PAD"], outputs=["Y"], body="  assign Y = PAD;\n", paths=[]),
 }
 SUPPLIES = ["IOVDD", "IOVSS", "VDD", "VSS"]
 
