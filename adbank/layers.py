@@ -22,6 +22,7 @@ LAYERS = {
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "Recog.diode": (99, 31),
     "EXTBlock": (111, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
@@ -59,6 +60,13 @@ RULES = {
     "Cnt.d": 70,
     "Cnt.e": 140,
     "Cnt.f": 110,
+    "Sal.c": 200,      # SalBlock past GatPoly
+    "Sal.e": 200,
+    "Rppd.a": 500,
+    "Rppd.b": 180,     # pSD enclosure of the resistor
+    "Rppd.c": 200,     # SalBlock to Cont, exactly
+    "Rppd.d": 180,     # EXTBlock enclosure of GatPoly
+    "Rppd.e": 500,
     "pSD.c": 180,      # P+ Activ in NWell
     "pSD.c1": 30,      # P+ Activ in PWell
     "pSD.i1": 400,     # PFET gate inside ThickGateOx

@@ -1,0 +1,135 @@
+"""Resistor and clamp diode PCells"""
+
+import klayout.db as db
+
+from .layers import RULES
+from .pcells import CUT, CUT_ENCLOSURE, LayoutError, Shapes, cut_positions, on_grid, tap_ring
+
+# kit limits of the models, nm
+MILLIMETRE = 1_000_000
+LIMITS = {
+    "rppd": dict(w=(500, MILLIMETRE), l=(500, MILLIMETRE)),
+    "dantenna": dict(w=(480, MILLIMETRE), l=(480, MILLIMETRE)),
+    "dpantenna": dict(w=(480, MILLIMETRE), l=(480, MILLIMETRE)),
+}
+
+# Metal1 past the contacts, so a single contact still meets M1.d
+METAL_OVER_CUT = 70
+
+
+def checked(model, name, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise LayoutError(f"{model} {name} = {value!r} is not a whole number of nm")
+    low, high = LIMITS[model][name]
+    if not low <= value <= high:
+        raise LayoutError(f"{model} {name} = {value} nm is outside {low} to {high} nm")
+    return on_grid(value)
+
+
+# p+ poly resistor
+
+HEAD = RULES["Rppd.c"] + CUT + RULES["Cnt.d"]
+IMPLANT_X = RULES["Sal.c"]
+IMPLANT_Y = RULES["Rppd.b"]
+
+
+class Rppd:
+    """Straight rppd along y with one contact row in each head"""
+
+    def __init__(self, w, l):
+        self.w = checked("rppd", "w", w)
+        self.l = checked("rppd", "l", l)
+        self.width = self.w + 2 * IMPLANT_X
+        self.height = self.l + 2 * (HEAD + IMPLANT_Y)
+
+    def shapes(self):
+        shapes = Shapes()
+        left, bottom = IMPLANT_X, HEAD + IMPLANT_Y
+        right, top = left + self.w, bottom + self.l
+
+        # draw the body under SalBlock
+        body = shapes.add("PolyRes", db.Box(left, bottom, right, top))
+        shapes.add("SalBlock", db.Box(left - RULES["Sal.c"], bottom, right + RULES["Sal.c"], top))
+
+        # draw both heads with a contact row each
+        xs = cut_positions(left + RULES["Cnt.d"], right - RULES["Cnt.d"], CUT, RULES["Cnt.b"])
+        heads = []
+        for low, high, cut_y in (
+            (bottom - HEAD, bottom, bottom - RULES["Rppd.c"] - CUT),
+            (top, top + HEAD, top + RULES["Rppd.c"]),
+        ):
+            shapes.add("GatPoly", db.Box(left, low, right, high))
+            for x in xs:
+                shapes.add("Cont", db.Box(x, cut_y, x + CUT, cut_y + CUT))
+            metal = db.Box(xs[0], cut_y, xs[-1] + CUT, cut_y + CUT).enlarged(METAL_OVER_CUT, METAL_OVER_CUT)
+            heads.append(shapes.add("Metal1", metal))
+
+        # cover all of the poly with pSD and EXTBlock
+        implant = db.Box(0, 0, self.width, self.height)
+        shapes.add("pSD", implant)
+        shapes.add("EXTBlock", implant)
+
+        shapes.ports = {"minus": heads[0], "plus": heads[1], "body": body, "outline": implant}
+        return shapes
+
+
+# clamp diodes in their own tap rings
+
+CLAMP_RING = 1000
+CLAMP_CLEARANCE = 500
+MARKER = 20
+WELL_MARGIN = 300
+CLAMPS = {"dantenna": "ptap", "dpantenna": "ntap"}
+
+
+class Clamp:
+    """Junction diode, n+ in the substrate or p+ in an NWell, inside a tap ring of the other side
+
+    Keep ThickGateOx off the clamp when it is placed, because Magic extracts no diode under it.
+    """
+
+    def __init__(self, kind, w, l):
+        if kind not in CLAMPS:
+            raise LayoutError(f"unknown clamp {kind!r}")
+        self.kind = kind
+        self.w = checked(kind, "w", w)
+        self.l = checked(kind, "l", l)
+        self.offset = CLAMP_RING + CLAMP_CLEARANCE
+        self.width = self.w + 2 * self.offset
+        self.height = self.l + 2 * self.offset
+
+    def shapes(self):
+        shapes = Shapes()
+        diffusion = db.Box(self.offset, self.offset, self.offset + self.w, self.offset + self.l)
+        shapes.add("Activ", diffusion)
+
+        # fill the diffusion with contacts under Metal1
+        inside = diffusion.enlarged(-CUT_ENCLOSURE, -CUT_ENCLOSURE)
+        xs = cut_positions(inside.left, inside.right, CUT, RULES["Cnt.b1"])
+        ys = cut_positions(inside.bottom, inside.top, CUT, RULES["Cnt.b1"])
+        for x in xs:
+            for y in ys:
+                shapes.add("Cont", db.Box(x, y, x + CUT, y + CUT))
+        cuts = db.Box(xs[0], ys[0], xs[-1] + CUT, ys[-1] + CUT)
+        inner = shapes.add("Metal1", cuts.enlarged(METAL_OVER_CUT, METAL_OVER_CUT))
+
+        # mark the diode, and implant it for dpantenna
+        shapes.add("Recog.diode", diffusion.enlarged(MARKER, MARKER))
+        if self.kind == "dpantenna":
+            shapes.add("pSD", diffusion.enlarged(RULES["pSD.c"], RULES["pSD.c"]))
+
+        # close the tap ring around it, over an NWell for dpantenna
+        outer = db.Box(0, 0, self.width, self.height)
+        margin = WELL_MARGIN if self.kind == "dpantenna" else None
+        ring = tap_ring(outer, CLAMPS[self.kind], CLAMP_RING, margin)
+        shapes.merge(ring)
+
+        # take the bottom side of the ring as its port
+        metal = ring.ports["metal"]
+        inset = metal.bottom - outer.bottom
+        ring_metal = db.Box(metal.left, metal.bottom, metal.right, ring.ports["inner"].bottom - inset)
+
+        shapes.ports = {"inner": inner, "ring": ring_metal, "diffusion": diffusion, "outline": outer}
+        if margin is not None:
+            shapes.ports["well"] = outer.enlarged(margin, margin)
+        return shapes
