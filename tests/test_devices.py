@@ -23,12 +23,12 @@ def test_rppd_ports_and_layers():
     salblock = shapes.region("SalBlock").bbox()
     assert (salblock.bottom, salblock.top) == (body.bottom, body.top)
 
-    # implants reach past all of the poly
+    # check that pSD and EXTBlock reach past all of the poly
     poly = shapes.bbox(["GatPoly", "PolyRes"])
     for layer in ("pSD", "EXTBlock"):
         assert covered(shapes, layer, poly.enlarged(RULES["Rppd.b"], RULES["Rppd.b"]))
 
-    # contacts sit exactly Rppd.c from the SalBlock, the same number in each head
+    # check that each head has the same contact row, exactly Rppd.c from the SalBlock
     cuts = shapes.boxes("Cont")
     below = [box for box in cuts if box.top <= body.bottom]
     above = [box for box in cuts if box.bottom >= body.top]

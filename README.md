@@ -52,8 +52,25 @@ Both cells are drawn by the same parts, so they differ only in their core-side l
 | adbank/core.py | the core-side logic of each cell: the buffer of adbank_out_std and the enable logic of adbank_tri_std |
 | adbank/cells.py | each cell from these parts, with its labels (`python -m adbank.cells build/gds CELL`) |
 | adbank/pcells.py | the own PCells: hv and lv MOSFET, tap ring, via stack, bond pad |
+| adbank/devices.py | the own rppd resistor and the dantenna and dpantenna clamps |
 
 With VDD absent, a keeper on the wide pair forces both shifter latches into the state that turns both final devices off, so PAD is in high impedance until the core side drives it. The power bench and its figures are described in doc/design_review.rst.
+
+### Resistor and clamp PCells
+
+The pad resistor and the clamp diodes of the input cell are drawn by adbank/devices.py. Sizes are given in nm, on the 5 nm grid and within the model's limits, or the generator raises LayoutError. Magic extracts each as the kit's device, and netgen matches it to schematic lines of these forms:
+
+| PCell | Schematic line | Ports | w and l |
+|---|---|---|---|
+| `Rppd(w, l)` | `XR_pad PAD pad_in IOVSS rppd w=2u l=3.6u` | plus, minus | 0.5 um to 1 mm |
+| `Clamp("dantenna", w, l)` | `XD_n IOVSS pad_in dantenna w=2u l=8u` | inner (cathode), ring (anode, ptap) | 0.48 um to 1 mm |
+| `Clamp("dpantenna", w, l)` | `XD_p pad_in IOVDD dpantenna w=2u l=8u` | inner (anode), ring (cathode, ntap over the NWell) | 0.48 um to 1 mm |
+
+The resistor is straight along y, with a head of one contact row at each end, and l is the length under SalBlock. Its third terminal is the substrate, so it goes to IOVSS. Magic gives no b and netgen ignores it, so b can be left out. At w = 2 um and l = 3.6 um the resistor is 500 ohm at tt (465 ohm of body at 260 ohm per square and 17.5 ohm in each head), 547 ohm at res_wcs and 454 ohm at res_bcs.
+
+A clamp's diffusion is w wide in x and l long in y, and is filled with contacts under its Metal1. A tap ring 1 um wide surrounds it 0.5 um away. LVS compares a diode's area, so it does not notice w and l exchanged. Keep ThickGateOx off a clamp, because Magic extracts no diode under it.
+
+Every device has its origin at the lower-left corner of its outline, which is the implant of the resistor and the outer edge of a clamp's ring, and its ports are boxes in that frame. The resistor takes w + 0.4 um by l + 1.22 um, and a clamp w + 3 um by l + 3 um, with 0.3 um of NWell around a dpantenna and 0.03 um of pSD around a dantenna.
 
 ### Documents and benches
 
