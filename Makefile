@@ -5,7 +5,7 @@ CELLS := $(DRIVERS) adbank_in
 PORTS_adbank_out_std := A PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_tri_std := A EN PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_in := PAD Y IOVDD IOVSS VDD VSS
-LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py receiver.py frame.py placement.py pcells.py layers.py)
+LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py receiver.py frame.py placement.py pcells.py devices.py layers.py)
 
 # project environment
 BASE_PYTHON ?= python3

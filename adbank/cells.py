@@ -41,9 +41,7 @@ def tri_std():
 def input_buffer():
     canvas = Canvas("adbank_in")
     frame(canvas)
-    pins, io_channel, rings = receiver(canvas)
-    io_channel.draw(canvas)
-    labels(canvas, pins)
+    labels(canvas, receiver(canvas))
     return canvas
 
 
