@@ -1,0 +1,32 @@
+* adbank_in schematic
+
+.subckt adbank_in PAD Y IOVDD IOVSS VDD VSS
+
+* series resistor and clamps
+* These three lines are placeholders until their form for LVS is settled. The rppd reads 584 ohm at tt.
+XR_pad PAD pad_in IOVSS rppd w=1u l=2u b=0
+XD_n IOVSS pad_in dantenna w=2u l=8u
+XD_p pad_in IOVDD dpantenna w=2u l=8u
+
+* ratioed input inverter
+* The n/p width ratio is 0.8 (1.6u against 2u), chosen with benches/input_threshold.sp on this
+* schematic over ratios 0.4 to 1.2. It switches at 1.39 V at tt and 1.32 V at ss, and Y reads
+* VIL 1.39 V and VIH 1.39 V at tt, 1.32 V and 1.32 V at ss, which centres the spread of tt, ss,
+* ff, sf and fs (1.32 V to 1.47 V) on the middle of the 0.8 V to 2.0 V window.
+XMN_in first pad_in IOVSS IOVSS sg13_hv_nmos w=1.6u l=0.45u ng=1
+XMP_in first pad_in IOVDD IOVDD sg13_hv_pmos w=2u l=0.4u ng=1
+
+* second inverter
+XMN_buf second first IOVSS IOVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP_buf second first IOVDD IOVDD sg13_hv_pmos w=2u l=0.4u ng=1
+
+* level-down inverter
+* The PMOS is four times the NMOS because its gate drive is only VDD, while the NMOS sees IOVDD.
+XMN_down core second VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP_down core second VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
+
+* core-side output inverter
+XMN_out Y core VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMP_out Y core VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+
+.ends adbank_in
