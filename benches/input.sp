@@ -19,6 +19,9 @@ vedge pad_edge 0 pwl(0 0 5n 0 5.1n {vddio} 25n {vddio} 25.1n 0)
 xedge pad_edge y_edge iovdd 0 vdd 0 adbank_in
 cload y_edge 0 0.2p
 
+* unbiased clamp, so that the diode model adjusted below always exists
+xclamp 0 0 dantenna w=2u l=8u
+
 .control
 set num_threads=1
 
