@@ -8,7 +8,7 @@ The plan went through a design review before design work started. This page list
 Current state
 -------------
 
-adbank_out_std and adbank_tri_std are built. It passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets with the bench of the Driver sizing page, and it meets the drive_std rows at both corners. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. Three faults are planted as patches under ``tests/faults/``: the pre-driver output contact removed and the driver inner node cut, which lvs catches, and the keeper device of one latch held off, which the power_out_std_pad row catches.
+adbank_out_std, adbank_tri_std and adbank_in are built. It passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets with the bench of the Driver sizing page, and it meets the drive_std rows at both corners. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. Three faults are planted as patches under ``tests/faults/``: the pre-driver output contact removed and the driver inner node cut, which lvs catches, and the keeper device of one latch held off, which the power_out_std_pad row catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -119,3 +119,10 @@ With EN low during the VDD ramp the core side never drives a latch against the k
 The keeper fault of the Power-up section is shared by both cells, because both take the keeper from ``adbank/driver.py``. In a schematic run of power_tri_std with the keeper device of the pull-down latch held off, pad_ua read 16,486 uA at tt and 10,740 uA at ss, ramp_pad_ua the same, and iovdd_ua 19.9 uA and 10.4 uA, while ramp_iovdd_ua stayed within its limit. The [[fault]] entry keeper_latch_unforced_tri_std therefore names power_tri_std_pad.
 
 Swapping EN and A in the .subckt line of ``cells/adbank_tri_std.spice`` is caught by lvs, because the cell's [[cell]] table states its port order (finding 8). A trial run of the patch on a copy of the project failed adbank_tri_std/port_order and nothing else in lvs.
+
+Input buffer
+------------
+
+adbank_in passes signoff's drc, lvs, pex, lef and original checks at tt and ss, and its lvs shows IOVSS and VSS as two of its six ports, so the isolated p-well keeps the grounds apart in this slice too. Its logic check passes at tt. At ss ngspice stops inside the kit's dantenna model (darea, whose transit time is 700 ns) with "Timestep too small" about 0.6 ns after signoff's PAD edge falls. The same deck runs once that clamp is removed, and changes of integration method, reltol, maxord, rshunt and abstol did not help. The item stands in ``signoff/pending`` with a 'tool:' reason. ``benches/input.sp`` stands in for it: it sets the transit time of darea to 0 for its own transient, with both clamps reverse-biased, and on the extracted cell it reads VIL 1.39 V and 1.32 V, VIH 1.39 V and 1.32 V and tp 0.63 ns and 0.98 ns at tt and ss (``signoff sim signoff/adbank.toml input``), so Y follows PAD at both corners.
+
+The n/p ratio of 0.8 was chosen with ``benches/input_threshold.sp`` on the schematic over ratios from 0.4 to 1.2. It switches at 1.39 V at tt and 1.32 V at ss. Y reads VIL and VIH within 2 mV of the switching point, because four inverting stages give so much gain, so these figures say little about the noise margin of the first stage alone.

@@ -147,3 +147,18 @@ def test_tri_std_pins_on_their_sites(tri_built):
     assert set(labels) >= {"A", "EN", "PAD", "IOVDD", "IOVSS", "VDD", "VSS"}
     assert 34700 <= labels["EN"].center().x <= 35300 and labels["EN"].center().y >= 238000
     assert 17200 <= labels["A"].center().x <= 17800 and labels["A"].center().y >= 238000
+
+
+def test_in_pins_on_their_sites(tmp_path):
+    print("adbank_in pin sites")
+    layout = db.Layout()
+    layout.read(str(cells.write("adbank_in", tmp_path)))
+    top = layout.top_cell()
+    labels = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = shape.bbox()
+    assert set(labels) >= {"Y", "PAD", "IOVDD", "IOVSS", "VDD", "VSS"}
+    assert "A" not in labels and "EN" not in labels
+    assert 52200 <= labels["Y"].center().x <= 52800 and labels["Y"].center().y >= 238000

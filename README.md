@@ -1,6 +1,6 @@
 # adbank
 
-adbank is a library of pitch-matched 3.3 V I/O slices for IHP SG13G2, with a 1.2 V core side. Each slice is 70 um wide and 240 um tall, with its bond pad at the die edge and its core-side pins on Metal2 at the top edge. The cells built so far are adbank_out_std, the standard-drive output, and adbank_tri_std, the standard-drive tri-state output.
+adbank is a library of pitch-matched 3.3 V I/O slices for IHP SG13G2, with a 1.2 V core side. Each slice is 70 um wide and 240 um tall, with its bond pad at the die edge and its core-side pins on Metal2 at the top edge. The cells built so far are adbank_out_std, the standard-drive output, adbank_tri_std, the standard-drive tri-state output, and adbank_in, the input buffer.
 
 ## Setting up
 
@@ -35,10 +35,13 @@ These commands do the rest:
 |---|---|---|
 | adbank_out_std | A (Metal2), PAD (TopMetal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 | adbank_tri_std | A and EN (Metal2), PAD (TopMetal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
+| adbank_in | PAD (TopMetal2), Y (Metal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 
 The rails run across the slice on both top metals: IOVSS at y = 73 to 103 um, IOVDD at 109 to 139 um, VSS at 200 to 210 um and VDD at 216 to 226 um, so slices connect by abutment. PAD leaves the pad on TopMetal2 through a notch in the IOVSS rail (x = 28.5 to 41.5 um, up to y = 78.5 um), because the kit's pad rules allow no TopVia2 within the pad. Only IOVSS taps the substrate. The core-side devices and the level-shifter NMOS sit in an nBuLay-isolated p-well on VSS, so IOVSS and VSS are two nets.
 
 adbank_tri_std is adbank_out_std with an enable. EN high enables the driver and EN low puts PAD in high impedance. On the core side NAND(A, EN) drives the pull-up path and NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off. EN sits on its Metal2 pin site at x = 34.7 to 35.3 um on the top edge.
+
+adbank_in passes PAD through a 500 ohm rppd resistor to an inner node with a dantenna clamp to IOVSS and a dpantenna clamp to IOVDD, both in their own tap rings beside the pad exit. A ratioed hv inverter (n/p width ratio 0.8, switching near 1.39 V at tt and 1.32 V at ss) and a second hv inverter follow on the wide pair. An hv inverter on VDD and VSS brings the signal down to 1.2 V, and an lv inverter drives Y, which sits on its Metal2 pin site at x = 52.2 to 52.8 um. The hv PMOS of the level-down inverter sits in the VDD-tied NWell of the isolated region, which is its own supply. adbank_in is extracted with capacitance only, because Magic's resistance extraction of it ends in a crash (signal 11), as signoff's manual warns for cells with diodes.
 
 ### Layout generator
 
@@ -50,6 +53,8 @@ Both cells are drawn by the same parts, so they differ only in their core-side l
 | adbank/placement.py | device rows, their gate, drain and source landings, and the Metal3 routing channels |
 | adbank/driver.py | the final pair in its guard rings, the keeper, the shifter latches and tapers on the wide pair, and the isolated p-well with the shifter NMOS |
 | adbank/core.py | the core-side logic of each cell: the buffer of adbank_out_std and the enable logic of adbank_tri_std |
+| adbank/receiver.py | the pad protection of adbank_in, its inverters on the wide pair and its level-down stage |
+| adbank/devices.py | the own rppd resistor and clamp diode PCells |
 | adbank/cells.py | each cell from these parts, with its labels (`python -m adbank.cells build/gds CELL`) |
 | adbank/pcells.py | the own PCells: hv and lv MOSFET, tap ring, via stack, bond pad |
 | adbank/devices.py | the own rppd resistor and the dantenna and dpantenna clamps |
@@ -87,6 +92,8 @@ Every device has its origin at the lower-left corner of its outline, which is th
 | benches/power_out_std.sp | iovdd_ua, pad_ua, ramp_iovdd_ua | signoff, through adbank.power |
 | benches/tristate_std.sp | vol_v, voh_v at 4 mA, tplh_ns, tphl_ns at 2 SL and leak_ua with EN low, of adbank_tri_std, and its enable and disable times (tpzh_ns, tpzl_ns, tphz_ns, tplz_ns) for the datasheet | signoff |
 | benches/power_tri_std.sp | iovdd_ua, pad_ua, ramp_iovdd_ua and ramp_pad_ua of adbank_tri_std, with EN low | signoff, through adbank.power |
+| benches/input.sp | vil_v, vih_v and tp_ns at 0.2 pF of adbank_in | signoff |
+| benches/input_threshold.sp | the switching point, VIL and VIH of adbank_in from a DC sweep, for choosing the n/p ratio | `python -m adbank.bench` |
 | benches/bounce_sizing.sp | quiet spike, analog ground and delays of eight drivers on one lead pair | `make sizing` |
 
 You can run any bench on a schematic yourself, which is how a new cell is tried before its layout exists:
