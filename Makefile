@@ -84,7 +84,7 @@ build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adb
 		signoff/adbank.limits.toml $(ENV_READY)
 	$(PYTHON) -m adbank.datasheet $* build/doc
 
-# bounce sizing run on the schematic and on the extracted netlist, by hand only
+# bounce sizing run on the schematic and on the extracted netlist, only when asked for
 sizing: $(ENV_READY) $(EXTRACTED)
 	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std --schematic
 	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std

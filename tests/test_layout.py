@@ -128,6 +128,19 @@ def test_stacked_device_gets_a_source_landing():
     assert pack([device, device], 0)[0] == device.lead > 0
 
 
+def labels_of(path):
+    """Every text label of a layout's top cell, by name"""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    labels = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = shape.bbox()
+    return labels
+
+
 @pytest.fixture(scope="module")
 def tri_built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
@@ -136,14 +149,7 @@ def tri_built(tmp_path_factory):
 
 def test_tri_std_pins_on_their_sites(tri_built):
     print("adbank_tri_std pin sites")
-    layout = db.Layout()
-    layout.read(str(tri_built))
-    top = layout.top_cell()
-    labels = {}
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text.string] = shape.bbox()
+    labels = labels_of(tri_built)
     assert set(labels) >= {"A", "EN", "PAD", "IOVDD", "IOVSS", "VDD", "VSS"}
     assert 34700 <= labels["EN"].center().x <= 35300 and labels["EN"].center().y >= 238000
     assert 17200 <= labels["A"].center().x <= 17800 and labels["A"].center().y >= 238000
@@ -151,14 +157,7 @@ def test_tri_std_pins_on_their_sites(tri_built):
 
 def test_in_pins_on_their_sites(tmp_path):
     print("adbank_in pin sites")
-    layout = db.Layout()
-    layout.read(str(cells.write("adbank_in", tmp_path)))
-    top = layout.top_cell()
-    labels = {}
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text.string] = shape.bbox()
+    labels = labels_of(cells.write("adbank_in", tmp_path))
     assert set(labels) >= {"Y", "PAD", "IOVDD", "IOVSS", "VDD", "VSS"}
     assert "A" not in labels and "EN" not in labels
     assert 52200 <= labels["Y"].center().x <= 52800 and labels["Y"].center().y >= 238000
