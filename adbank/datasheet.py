@@ -669,27 +669,23 @@ def delay_checks(figures, results):
     return checks
 
 
-def enable_checks(figures, results, rated_sl):
-    """Enable times against single-edge decks that hold PAD at the other rail until EN rises"""
-    checks = []
-    for name, data in figures.items():
-        for key, edge, title in (("tpzh", "rise", "tPZH"), ("tpzl", "fall", "tPZL")):
-            run = results[name][f"second_enable_{edge}"]
-            checks.append(compare(
-                f"{title} at {rated_sl} SL (ns)", name, data["switching"][key],
-                (run["output_at"] - run["input_at"]) * 1e9, ENABLE_TOLERANCE, "single-edge deck, step / 4"))
-    return checks
+# enable and disable times, each against its own single-edge deck
+SWITCHING = {
+    "enable": ((("tpzh", "rise", "tPZH"), ("tpzl", "fall", "tPZL")), ENABLE_TOLERANCE),
+    "disable": ((("tplz", "rise", "tPLZ"), ("tphz", "fall", "tPHZ")), DISABLE_TOLERANCE),
+}
 
 
-def disable_checks(figures, results, rated_sl):
-    """Disable times against single-edge decks with the driven level from the operating point"""
+def switching_checks(figures, results, rated_sl, kind):
+    """Enable or disable times against the single-edge decks of the same kind"""
+    keys, tolerance = SWITCHING[kind]
     checks = []
     for name, data in figures.items():
-        for key, edge, title in (("tplz", "rise", "tPLZ"), ("tphz", "fall", "tPHZ")):
-            run = results[name][f"second_disable_{edge}"]
+        for key, edge, title in keys:
+            run = results[name][f"second_{kind}_{edge}"]
             checks.append(compare(
                 f"{title} at {rated_sl} SL (ns)", name, data["switching"][key],
-                (run["output_at"] - run["input_at"]) * 1e9, DISABLE_TOLERANCE, "single-edge deck, step / 4"))
+                (run["output_at"] - run["input_at"]) * 1e9, tolerance, "single-edge deck, step / 4"))
     return checks
 
 
@@ -712,7 +708,8 @@ def leakage_checks(figures, results):
 def second_look(figures, results, corners, rated_sl=CHECKED_SL):
     checks = level_checks(figures, results, corners) + delay_checks(figures, results)
     if all("switching" in data for data in figures.values()):
-        checks += enable_checks(figures, results, rated_sl) + disable_checks(figures, results, rated_sl)
+        checks += switching_checks(figures, results, rated_sl, "enable")
+        checks += switching_checks(figures, results, rated_sl, "disable")
         checks += leakage_checks(figures, results)
     return checks
 
