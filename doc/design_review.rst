@@ -123,6 +123,6 @@ Swapping EN and A in the .subckt line of ``cells/adbank_tri_std.spice`` is caugh
 Input buffer
 ------------
 
-adbank_in passes signoff's drc, lvs, pex, lef and original checks at tt and ss, and its lvs shows IOVSS and VSS as two of its six ports, so the isolated p-well keeps the grounds apart in this slice too. Its logic check passes at tt. At ss ngspice stops inside the kit's dantenna model (darea, whose transit time is 700 ns) with "Timestep too small" about 0.6 ns after signoff's PAD edge falls. The same deck runs once that clamp is removed, and with a change of integration method, maxord, rshunt or abstol it stops the same way, while a tighter reltol or a smaller clamp ran for more than ten minutes on the first 20 ns and was stopped. The item stands in ``signoff/pending`` with a 'tool:' reason. ``benches/input.sp`` stands in for it: it sets the transit time of darea to 0 for its own transient, with both clamps reverse-biased, and on the extracted cell it reads VIL 1.39 V and 1.32 V, VIH 1.39 V and 1.32 V and tp 0.63 ns and 0.98 ns at tt and ss (``signoff sim signoff/adbank.toml input``), so Y follows PAD at both corners.
+adbank_in passes signoff's drc, lvs, pex, lef and original checks at tt and ss, and its lvs shows IOVSS and VSS as two of its six ports, so the isolated p-well keeps the grounds apart in this slice too. Its logic check passes at tt. At ss ngspice stops with "Timestep too small" at the internal node of the kit's dantenna model (darea) about 0.6 ns after signoff's PAD edge falls. The cause is in ngspice's diode equations: the current steps where the model changes from its forward to its reverse equation, at a reverse bias of 3 n kT/q, and the step goes when darea's breakdown current ibv is made negligible. ``tests/cases/darea_step.sp`` (run by ``tests/test_input.py``) sweeps darea at the clamp's area and finds the current rising by a factor of 615 across one 0.1 mV step at 103.9 mV at ss, and 449 at 77.8 mV at tt; with ibv made negligible the largest step is 1.0006. darea's transit time of 700 ns turns that into a step of charge. After PAD falls, the clamp's junction recovers through that bias through its series resistance, and the transient stops there at ss, where the breakdown current is larger. Changes of integration method, maxord, rshunt, abstol, chgtol, trtol, vntol, gmin and itl4 stop at the same time; a transit time of 100 ns or less, or no series resistance, runs. The item stands in ``signoff/pending`` with a 'tool:' reason. ``benches/input.sp`` stands in for it: it sets the transit time of darea to 0 for its own transient (a run of the same deck at tt on the extracted cell with that line removed moved tp by 0.008 ps), and on the extracted cell it reads VIL 1.39 V and 1.32 V, VIH 1.39 V and 1.32 V and tp 0.63 ns and 0.98 ns at tt and ss (``signoff sim signoff/adbank.toml input``), so Y follows PAD at both corners.
 
 The n/p ratio of 0.8 was chosen with ``benches/input_threshold.sp`` on the schematic over ratios from 0.4 to 1.2. It switches at 1.39 V at tt and 1.32 V at ss. Y reads VIL and VIH within 2 mV of the switching point, because four inverting stages give so much gain, so these figures say little about the noise margin of the first stage alone.

@@ -117,3 +117,33 @@ def test_input_delay_with_the_kit_clamp(tmp_path):
     netlist.write_text(text.replace(".ends", clamp))
     figures = run(INPUT, netlist, tmp_path)
     assert figures["tp_ns"] == pytest.approx(step_delay(1000) * 1e9, rel=0.02)
+
+
+STEP = ROOT / "tests" / "cases" / "darea_step.sp"
+BOLTZMANN_EV = 8.617333e-5
+DAREA_N = 1.009
+
+
+def darea_step(folder, corner, extra=""):
+    title, _, body = STEP.read_text().partition("\n")
+    assert "altermod darea rs=0" in body
+    if extra:
+        body = body.replace("altermod darea rs=0", f"altermod darea rs=0\naltermod darea {extra}")
+    deck = "\n".join([title, spice.header(corner), body])
+    return spice.run(deck, Path(folder), ("step", "step_mv"))
+
+
+def test_darea_current_steps_where_ngspice_changes_equation(tmp_path):
+    print("kit darea at ss: the current step behind the logic row of adbank_in at ss in signoff/pending")
+    corner = spice.corners()["ss"]
+    figures = darea_step(tmp_path, corner)
+    edge_mv = 3 * DAREA_N * BOLTZMANN_EV * (corner["temp"] + 273.15) * 1000
+    print(f"step {figures['step']:.0f} at {figures['step_mv']} mV; 3 n kT/q by hand {edge_mv:.2f} mV")
+    assert figures["step"] > 100
+    assert figures["step_mv"] == pytest.approx(edge_mv, abs=0.2)
+
+
+def test_darea_without_breakdown_current_is_smooth(tmp_path):
+    print("kit darea at ss with its breakdown current made negligible: no step")
+    figures = darea_step(tmp_path, spice.corners()["ss"], "ibv=1e-20")
+    assert figures["step"] < 1.01
