@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-CHARACTERISED := $(foreach cell,$(DRIVERS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
+CHARACTERISED := $(foreach cell,$(CELLS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 TYPICAL_LIB := build/lib/adbank_tt_1p20v_3p30v_25c.lib
 LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(DRIVERS:%=build/doc/%.rst)

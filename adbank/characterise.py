@@ -21,6 +21,7 @@ FOLDER = ROOT / "build" / "char"
 
 SLEWS_NS = (0.05, 0.2, 0.5, 1.0)
 LOADS_PF = (0.5, 5.0, 10.0, 20.0, 50.0, 100.0)
+CORE_LOADS_PF = (0.002, 0.01, 0.03, 0.1, 0.25)
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -105,6 +106,8 @@ class Cell:
     inputs: dict
     outputs: dict
     arcs: tuple
+    loads_pf: tuple = LOADS_PF
+    models: tuple = ()
 
     def power_of(self, pin):
         return (self.inputs.get(pin) or self.outputs[pin])["power"]
@@ -124,6 +127,19 @@ CELLS = {
         inputs={"A": dict(power="VDD", ground="VSS"), "EN": dict(power="VDD", ground="VSS")},
         outputs={"PAD": dict(power="IOVDD", ground="IOVSS", function="A", three_state="!EN", pad=True)},
         arcs=three_state_arcs("A", "EN", "PAD"),
+    ),
+
+    # The kit's darea clamp model carries a 700 ns transit time. ngspice's diode current steps at a
+    # reverse bias of 3 n kT/q, so its charge steps too and the transient stops at ss as the clamp
+    # recovers after PAD falls. The transit time is set to zero, which moves tp by 0.008 ps at tt.
+    "adbank_in": Cell(
+        name="adbank_in",
+        ports=("PAD", "Y", "IOVDD", "IOVSS", "VDD", "VSS"),
+        inputs={"PAD": dict(power="IOVDD", ground="IOVSS", pad=True)},
+        outputs={"Y": dict(power="VDD", ground="VSS", function="PAD")},
+        arcs=(Arc(related="PAD", pin="Y", sense="positive_unate"),),
+        loads_pf=CORE_LOADS_PF,
+        models=("altermod darea tt=0",),
     ),
 }
 
@@ -233,6 +249,7 @@ def deck(run):
         lines += [
             f"alterparam cload={load:g}p",
             "reset",
+            *cell.models,
             f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}",
         ]
         if arc.disable:
@@ -285,6 +302,7 @@ def off_deck(run):
 
     # one transient for each side state, with the charge of each edge
     lines.append(".control")
+    lines += list(cell.models)
     for index, side in enumerate(run.sides):
         lines += [f"alter v{name.lower()} dc={value * swing(cell, corner, name):g}" for name, value in side]
         lines += [
@@ -386,7 +404,7 @@ def digest(path):
 def pins_of(cell, loads_pf):
     pins = {}
     for pin, spec in cell.inputs.items():
-        pins[pin] = dict(direction="input", power=spec["power"], ground=spec["ground"])
+        pins[pin] = dict(direction="input", power=spec["power"], ground=spec["ground"], pad=spec.get("pad", False))
     for pin, spec in cell.outputs.items():
         pins[pin] = dict(direction="output", power=spec["power"], ground=spec["ground"], function=spec["function"],
                          pad=spec.get("pad", False), max_capacitance_pf=max(loads_pf))
@@ -410,7 +428,7 @@ def characterise(cell, netlist, corners, jobs, folder, slews_ns=None, loads_pf=N
     if not netlist.is_file():
         raise SpiceError(f"no extracted netlist {netlist}; run make extract first")
     slews_ns = tuple(SLEWS_NS if slews_ns is None else slews_ns)
-    loads_pf = tuple(LOADS_PF if loads_pf is None else loads_pf)
+    loads_pf = tuple(cell.loads_pf if loads_pf is None else loads_pf)
     check_axis("input slews", slews_ns)
     check_axis("loads", loads_pf)
     folder = Path(folder)

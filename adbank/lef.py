@@ -25,6 +25,14 @@ class LefError(ValueError):
     pass
 
 
+def pad_direction(ports):
+    """PAD as the core side sees it: read when the slice has Y, driven when it has A"""
+    reads, drives = "Y" in ports, "A" in ports
+    if reads and drives:
+        return "INOUT"
+    return "INPUT" if reads else "OUTPUT"
+
+
 def read(path, name):
     path = Path(path)
     if not path.is_file():
@@ -104,10 +112,13 @@ def write_lef(gds, name, ports, width, height):
         return f"        RECT {um(rect.left)} {um(rect.bottom)} {um(rect.right)} {um(rect.top)} ;\n"
 
     lines = [HEADER, "VERSION 5.8 ;\n", 'BUSBITCHARS "[]" ;\n', 'DIVIDERCHAR "/" ;\n\n']
-    lines += [f"MACRO {name}\n", "  CLASS PAD OUTPUT ;\n", f"  FOREIGN {name} 0 0 ;\n", "  ORIGIN 0 0 ;\n"]
+    pad = pad_direction(ports)
+    lines += [f"MACRO {name}\n", f"  CLASS PAD {pad} ;\n", f"  FOREIGN {name} 0 0 ;\n", "  ORIGIN 0 0 ;\n"]
     lines += [f"  SIZE {width:.3f} BY {height:.3f} ;\n", "  SYMMETRY X Y R90 ;\n"]
     for net in ports:
         direction, use = PORTS[net]
+        if net == "PAD":
+            direction = pad
         lines += [f"  PIN {net}\n", f"    DIRECTION {direction} ;\n", f"    USE {use} ;\n", "    PORT\n"]
         for metal in METALS:
             rects = sorted(rect for layer, rect in found[net] if layer == metal)

@@ -81,7 +81,18 @@ def check_shape(name, table, rows, columns):
 
 
 def template_name(slews, loads):
-    return f"delay_{len(slews)}x{len(loads)}"
+    return f"delay_{len(slews)}x{len(loads)}_{number(max(loads)).replace('.', 'p')}pf"
+
+
+def templates(results):
+    """One table template for each grid, by name; two grids may not share a name"""
+    found = {}
+    for result in sorted(results, key=lambda result: result["cell"]):
+        grid = (list(result["slews_ns"]), list(result["loads_pf"]))
+        name = template_name(*grid)
+        if found.setdefault(name, grid) != grid:
+            raise LibertyError(f"{result['cell']} has another table grid under the name {name}")
+    return found
 
 
 def table_group(kind, template, data, indent):
@@ -150,12 +161,9 @@ def library(results):
     if not results:
         raise LibertyError("no cells to write")
     corner = results[0]["corner"]
-    slews, loads = results[0]["slews_ns"], results[0]["loads_pf"]
     for result in results:
         if result["corner"] != corner:
             raise LibertyError(f"{result['cell']} was characterised at another corner than {corner['name']}")
-        if result["slews_ns"] != slews or result["loads_pf"] != loads:
-            raise LibertyError(f"{result['cell']} has another table grid than {results[0]['cell']}")
         thresholds = result["thresholds"]
         if (thresholds["delay"], thresholds["slew_lower"], thresholds["slew_upper"]) != (0.5, 0.2, 0.8):
             raise LibertyError(f"{result['cell']}: thresholds {thresholds} are not 50 % and 20 to 80 %")
@@ -212,14 +220,17 @@ def library(results):
         f"  voltage_map (IOVDD, {number(corner['vddio'])});",
         "  voltage_map (IOVSS, 0);",
         "",
-        f"  lu_table_template ({template_name(slews, loads)}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({index(slews)});",
-        f"    index_2 ({index(loads)});",
-        "  }",
-        "",
     ]
+    for template, (slews, loads) in templates(results).items():
+        lines += [
+            f"  lu_table_template ({template}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({index(slews)});",
+            f"    index_2 ({index(loads)});",
+            "  }",
+            "",
+        ]
     for result in sorted(results, key=lambda result: result["cell"]):
         lines += cell_lines(result)
     lines.append("}")

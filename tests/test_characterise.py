@@ -480,3 +480,36 @@ def test_tri_main_without_netlist_writes_nothing(tmp_path):
         characterise.main(["characterise", "adbank_tri_std", "--netlists", str(tmp_path / "none"),
                            "--out", str(tmp_path / "out")])
     assert not list((tmp_path / "out").glob("*.json"))
+
+
+# adbank_in
+
+def test_input_deck_swings_pad_and_drops_the_transit_time():
+    print("adbank_in deck at ss: PAD ramp to IOVDD, Y thresholds at VDD, transit time after every reset")
+    corner = spice.corners()["ss"]
+    cell = characterise.CELLS["adbank_in"]
+    run = Run(cell, "/netlist.spice", corner, cell.arcs[0], 0.3, True, (0.01, 0.1), (5.0, 6.0), (0.01, 0.02), "/tmp")
+    deck = characterise.deck(run)
+    assert "vin pad 0 pwl(0 0 1.000000e-10 0 6.000000e-10 3)" in deck
+    assert "trig v(pad) val=1.5 rise=1 targ v(y) val=0.54 rise=1" in deck
+    assert "viovdd iovdd 0 3" in deck and "vvdd vdd 0 1.08" in deck
+    lines = deck.splitlines()
+    resets = [number for number, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == 2
+    for number in resets:
+        assert lines[number + 1] == "altermod darea tt=0" and lines[number + 2].startswith("tran ")
+
+
+def test_input_loads_run_from_a_few_ff_past_the_core_load():
+    print("adbank_in load axis")
+    loads = characterise.CELLS["adbank_in"].loads_pf
+    assert loads[0] <= 0.005 and loads[-1] > 0.2
+    characterise.check_axis("adbank_in loads", loads)
+    assert characterise.CELLS["adbank_out_std"].loads_pf == characterise.LOADS_PF
+
+
+def test_input_pad_is_a_pad_pin():
+    print("adbank_in pins: PAD an input pad on IOVDD, Y an output on VDD")
+    pins = characterise.pins_of(characterise.CELLS["adbank_in"], (0.01, 0.25))
+    assert pins["PAD"] == dict(direction="input", power="IOVDD", ground="IOVSS", pad=True)
+    assert pins["Y"]["power"] == "VDD" and pins["Y"]["max_capacitance_pf"] == 0.25

@@ -66,6 +66,25 @@ def test_lef_on_built_cell(built):
     assert "PIN IOVSS" in text and "PIN VSS" in text
 
 
+@pytest.mark.parametrize("ports, direction", [
+    ("A PAD IOVDD IOVSS VDD VSS", "OUTPUT"),
+    ("A EN PAD IOVDD IOVSS VDD VSS", "OUTPUT"),
+    ("PAD Y IOVDD IOVSS VDD VSS", "INPUT"),
+    ("A EN PAD Y IOVDD IOVSS VDD VSS", "INOUT"),
+])
+def test_pad_direction_follows_the_core_side(ports, direction):
+    print(f"PAD direction with ports {ports}")
+    assert lef.pad_direction(ports.split()) == direction
+
+
+def test_lef_of_the_input_slice_reads_pad(tmp_path):
+    print("lef of adbank_in: PAD an input, Y an output")
+    path = cells.write("adbank_in", tmp_path)
+    text = lef.write_lef(path, "adbank_in", "PAD Y IOVDD IOVSS VDD VSS".split(), 70.0, 240.0)
+    assert "CLASS PAD INPUT ;" in text
+    assert "PIN PAD\n    DIRECTION INPUT ;" in text and "PIN Y\n    DIRECTION OUTPUT ;" in text
+
+
 def test_lef_missing_layout_fails(tmp_path):
     print("lef of a missing layout")
     with pytest.raises(lef.LefError, match="no such layout"):

@@ -147,12 +147,28 @@ def test_cells_of_two_corners_fail_in_either_order(first, second):
         liberty.library([result(first), result(second, cell="adbank_out_high")])
 
 
-def test_cells_of_two_grids_fail():
-    print("second cell with one more load")
+def test_cells_of_two_grids_get_two_templates():
+    print("second cell with its own load axis")
+    other = result(cell="adbank_in")
+    other["loads_pf"] = [load / 100 for load in LOADS]
+    text = liberty.library([result(), other])
+    names = [liberty.template_name(SLEWS, LOADS), liberty.template_name(SLEWS, other["loads_pf"])]
+    assert names[0] != names[1]
+    top = liberty.parse(text)
+    assert sorted(group[1] for group in liberty.children(top, "lu_table_template")) == sorted(names)
+    for cell, name in zip(("adbank_out_std", "adbank_in"), names):
+        timing = liberty.children(liberty.children(liberty.children(top, "cell", cell)[0], "pin", "PAD")[0], "timing")
+        assert {group[1] for group in timing[0][3] if group[0] in liberty.TABLES} == {name}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_grids_under_one_name_fail_in_either_order(order):
+    print("second cell whose loads differ inside the same count and end")
     other = result(cell="adbank_out_high")
-    other["loads_pf"] = LOADS + [200.0]
+    other["loads_pf"] = [LOADS[0], LOADS[1] * 1.5, *LOADS[2:]]
+    cells = [result(), other][::1 if order == 0 else -1]
     with pytest.raises(LibertyError, match="another table grid"):
-        liberty.library([result(), other])
+        liberty.library(cells)
 
 
 def test_other_thresholds_fail():
@@ -270,6 +286,61 @@ def test_specify_with_rise_and_fall_swapped(tmp_path):
     arc["cell_rise"], arc["cell_fall"] = arc["cell_fall"], arc["cell_rise"]
     text = verilog.model("adbank_out_std", written(tmp_path, [swapped]))
     assert "(A => PAD) = (2.780, 2.100);" in text
+
+
+CORE_LOADS = [0.002, 0.01, 0.1, 0.25]
+
+
+def input_result(corner=TT, loads=CORE_LOADS):
+    """adbank_in with tables linear in slew and load"""
+    def flat(offset, per_ns, per_pf):
+        return [[offset + per_ns * slew + per_pf * load for load in loads] for slew in SLEWS]
+    return dict(
+        cell="adbank_in",
+        corner=dict(corner),
+        thresholds=dict(delay=0.5, slew_lower=0.2, slew_upper=0.8),
+        slews_ns=list(SLEWS),
+        loads_pf=list(loads),
+        pins=dict(
+            PAD=dict(direction="input", power="IOVDD", ground="IOVSS", pad=True, capacitance_pf=0.07),
+            Y=dict(direction="output", power="VDD", ground="VSS", function="PAD", max_capacitance_pf=max(loads)),
+        ),
+        arcs=[dict(
+            related="PAD", pin="Y", sense="positive_unate", side={},
+            cell_rise=flat(0.3, 0.1, 1.2),
+            rise_transition=flat(0.04, 0.0, 1.1),
+            cell_fall=flat(0.6, 0.2, 1.5),
+            fall_transition=flat(0.08, 0.0, 0.9),
+        )],
+    )
+
+
+def test_input_pin_is_a_pad_with_capacitance():
+    print("adbank_in PAD as a pad input with its capacitance")
+    top = liberty.parse(liberty.library([input_result()]))
+    cell = liberty.children(top, "cell", "adbank_in")[0]
+    assert cell[2]["pad_cell"] == "true"
+    pad = liberty.children(cell, "pin", "PAD")[0][2]
+    assert (pad["direction"], pad["is_pad"], pad["capacitance"]) == ("input", "true", "0.07")
+    assert (pad["related_power_pin"], pad["related_ground_pin"]) == ("IOVDD", "IOVSS")
+    y = liberty.children(cell, "pin", "Y")[0][2]
+    assert (y["direction"], y["function"], y["related_power_pin"]) == ("output", "PAD", "VDD")
+
+
+def test_input_specify_reads_the_core_load(tmp_path):
+    print("adbank_in specify delays at 0.03 pF and 0.2 ns from a plane")
+    text = verilog.model("adbank_in", written(tmp_path, [input_result()]))
+    rise = 0.3 + 0.1 * verilog.SPECIFY_SLEW_NS + 1.2 * verilog.CORE_LOAD_PF
+    fall = 0.6 + 0.2 * verilog.SPECIFY_SLEW_NS + 1.5 * verilog.CORE_LOAD_PF
+    assert f"(PAD => Y) = ({rise:.3f}, {fall:.3f});" in text
+    assert "assign Y = PAD;" in text and "0.03 pF" in text.splitlines()[1]
+
+
+def test_input_specify_past_the_core_loads_fails(tmp_path):
+    print("adbank_in tables that end below the specify load")
+    path = written(tmp_path, [input_result(loads=[0.002, 0.01, 0.02])])
+    with pytest.raises(LibertyError, match="outside"):
+        verilog.model("adbank_in", path)
 
 
 def test_specify_outside_the_table_fails(tmp_path, monkeypatch):
