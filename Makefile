@@ -23,7 +23,7 @@ LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(DRIVERS:%=build/doc/%.rst)
 PLOTS := $(DRIVERS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout lef verilog views extract char lib datasheet sizing signoff test clean
+.PHONY: all env layout lef verilog views extract char lib datasheet sizing threshold signoff test clean
 
 # every target but views writes only under build/ and the environment
 all: layout lef extract lib verilog datasheet
@@ -88,6 +88,10 @@ build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adb
 sizing: $(ENV_READY) $(EXTRACTED)
 	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std --schematic
 	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std
+
+# threshold study of adbank_in over its n/p ratio and IOVDD, only when asked for, on JOBS processes at most
+threshold: $(ENV_READY) build/extracted/adbank_in.spice
+	$(PYTHON) -m adbank.threshold $(if $(JOBS),--jobs $(JOBS)) build/doc
 
 signoff: all
 	signoff run signoff/adbank.toml
