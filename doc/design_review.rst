@@ -23,7 +23,7 @@ Findings of the plan's review
    2, "Output edges slow enough for a 0.40 V quiet spike could not meet a 5.0 ns delay at ss.", high, "Delay limits are 6.0 ns at tt and 10.0 ns at every corner, and the final pair is sized near its DC class.", "The drive_std rows of adbank_out_std, met at tt and ss (3.34 and 4.38 ns at tt, 7.09 and 8.33 ns at ss). The sizing bench prints the delays of the same run as its quiet spike (Driver sizing). The bank bench is pending."
    3, "A resistive standard load kept DC current in the IOVSS lead, and a fast NMOS turn-off released it as a negative spike whatever the turn-on edge.", high, "The standard load is 5 pF alone, both edges of both final gates are slewed, and the DC-sink case is a stretch row.", "Rising and falling windows of the bounce bench and the stretch row quiet_spike_dc_load. Pending with the bank."
    4, "At 100 ohm of coupling the analog ground bound first and was set by a pre-driver step that the planned fault patch could not move.", high, "The coupling is judged at 1 kohm with a 10 mV limit, every wide-pair stage is slope-limited, and the supply slices and spacer carry decoupling.", "The first taper stages of adbank_out_std use long devices, and the sizing bench compares the analog ground with 5 ps times the largest IOVSS slope of the same run (Driver sizing). With PAD0 held high and no decoupling the schematic reads 11.8 mV at tt. analog_ground_mv and the two just-past faults are pending with the bank."
-   5, "With PADIN held at 0 V, input_false_edges could never fail.", medium, "PADIN is held at VIL (0.8 V) and at VIH (2.0 V) instead of 0 V.", "input_false_edges, with a case 0.1 V short of the switching point that must report edges. Pending with adbank_in and the bank."
+   5, "With PADIN held at 0 V, input_false_edges could never fail.", medium, "PADIN is held at VIL (0.8 V) and at VIH (2.0 V) instead of 0 V.", "For the cell, ``benches/input_bounce.sp`` on the extracted adbank_in: false_edges 0 at tt and ss, and 2 edges in each case held 0.1 V short of the switching point (see Input buffer). input_false_edges is pending with the bank."
    6, "adbank_out_npullup swings to only about 2.0 V at 4 mA, which signoff's rail rule for logic rejects.", medium, "Its high level is stated as 1.5 V, in the npullup_voh row and in the cell's levels.", "signoff logic on adbank_out_npullup and the npullup rows. Pending with the cell."
    7, "With VDD absent the level shifters settle by chance and can turn both final devices on.", medium, "The keeper holds both driver paths off, and the power rows limit IOVDD current to 10 uA and PAD current to 1 uA.", "benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The power benches of the other driver cells are pending."
    8, "Swapping EN and A in the tri-state subcircuit line changes neither devices nor nets, so name-based checks pass it.", medium, "Each cell states its port order as ``ports`` in its ``[[cell]]``, and the fault entry names the lvs check alone.", "tests/faults/tri_std_en_a_swapped.patch, whose [[fault]] entry names lvs:adbank_tri_std/port_order. A trial run of the patch on a copy failed that item alone, and the faults check of the sign-off run of .ci/run catches it."
@@ -32,7 +32,7 @@ Findings of the plan's review
    11, "adbank_dvdd cannot leave its pad on TopMetal2, because TM2.bR leaves 0.9 um of exit where Pad.fR needs 7 um.", low, "The pad joins TopMetal1 beneath it and crosses IOVSS on Metal3 to Metal5.", "DRC of adbank_dvdd. Pending with the cell."
    12, "With adbank_dvss placed left of adbank_dvdd, the output farthest from ground was the rightmost one, not PAD0.", low, "adbank_dvdd is placed before adbank_dvss, so PAD0 lies five pitches from adbank_dvss.", "The bank schematic and the bounce bench. Pending with the bank."
    13, "The keeper lets go near 0.7 V of VDD, before a shifter can flip, and a latch left in a chance state could crowbar the driver while every power row held VDD at 0 V.", high, "The keeper forces both latches into the both-off state, and the power benches ramp VDD slowly up and down.", "For adbank_out_std and adbank_tri_std, benches/power_out_std.sp and benches/power_tri_std.sp (rows power_out_std_* and power_tri_std_*), met at tt and ss in the sign-off run of .ci/run. The ramp rows of the other driver cells are pending."
-   14, "A low input was never present while the outputs fell, which is when IOVSS lifts under the level-down inverter.", high, "Both input levels are run in both windows, and the false edges of all four cases are summed.", "input_false_edges. Pending with adbank_in and the bank."
+   14, "A low input was never present while the outputs fell, which is when IOVSS lifts under the level-down inverter.", high, "Both input levels are run in both windows, and the false edges of all four cases are summed.", "For the cell, the same run of ``benches/input_bounce.sp``: PAD at 0.8 V with IOVSS lifted by 0.40 V gives no edge at tt or ss, and a static lift of 0.62 V at tt and 0.59 V at ss is needed to turn Y high. input_false_edges is pending with the bank."
    15, "The driver count was judged on the quiet spike alone, so it could overrun the analog ground budget, and no mix of drives was simulated.", medium, "The count must meet both budgets and names the figure that limits it, and a table of standard and high mixes gives both figures.", "The drivers-per-pair run and the mix table. Pending with the bank and the high-drive cells."
    16, "With VDD absent the keeper turned the source follower of adbank_out_npullup fully on, and an IOVDD row with PAD open could not see it.", high, "The keeper holds the follower gate at IOVSS, and every driver cell's power bench measures PAD current at 0 V and at IOVDD.", "For adbank_out_std and adbank_tri_std, the pad_ua rows of both power benches, met at tt and ss in the sign-off run of .ci/run. The power_npullup rows are pending with adbank_out_npullup."
    17, "Only a quiet low PAD0 was measured, although a quiet high output follows IOVDD down as seven outputs rise.", high, "The bounce bench also holds PAD0 high, and quiet_spike_high_v limits its excursion to 0.40 V.", "quiet_spike_high_v. Pending with the bank."
@@ -125,4 +125,6 @@ Input buffer
 
 adbank_in passes signoff's drc, lvs, pex, lef and original checks at tt and ss, and its lvs shows IOVSS and VSS as two of its six ports, so the isolated p-well keeps the grounds apart in this slice too. Its logic check passes at tt. At ss ngspice stops with "Timestep too small" at the internal node of the kit's dantenna model (darea) about 0.6 ns after signoff's PAD edge falls. The cause is in ngspice's diode equations: the current steps where the model changes from its forward to its reverse equation, at a reverse bias of 3 n kT/q, and the step goes when darea's breakdown current ibv is made negligible. ``tests/cases/darea_step.sp`` (run by ``tests/test_input.py``) sweeps darea at the clamp's area and finds the current rising by a factor of 615 across one 0.1 mV step at 103.9 mV at ss, and 449 at 77.8 mV at tt; with ibv made negligible the largest step is 1.0006. darea's transit time of 700 ns turns that into a step of charge. After PAD falls, the clamp's junction recovers through that bias through its series resistance, and the transient stops there at ss, where the breakdown current is larger. Changes of integration method, maxord, rshunt, abstol, chgtol, trtol, vntol, gmin and itl4 stop at the same time; a transit time of 100 ns or less, or no series resistance, runs. The item stands in ``signoff/pending`` with a 'tool:' reason. ``benches/input.sp`` stands in for it: it sets the transit time of darea to 0 for its own transient (a run of the same deck at tt on the extracted cell with that line removed moved tp by 0.008 ps), and on the extracted cell it reads VIL 1.39 V and 1.32 V, VIH 1.39 V and 1.32 V and tp 0.63 ns and 0.98 ns at tt and ss (``signoff sim signoff/adbank.toml input``), so Y follows PAD at both corners.
 
-The n/p ratio of 0.8 was chosen with ``benches/input_threshold.sp`` on the schematic over ratios from 0.4 to 1.2. It switches at 1.39 V at tt and 1.32 V at ss. Y reads VIL and VIH within 2 mV of the switching point, because four inverting stages give so much gain, so these figures say little about the noise margin of the first stage alone.
+The n/p ratio of 0.8 was chosen with ``benches/input_threshold.sp`` on the schematic over ratios from 0.4 to 1.2. It switches at 1.39 V at tt and 1.32 V at ss. Y reads VIL and VIH within 2 mV of the switching point, because four inverting stages give so much gain, so these figures say little about the noise margin of the first stage alone. The page adbank_in input threshold repeats the sweep on the extracted netlist with the first NMOS resized, and over IOVDD from 3.0 V to 3.6 V (``make threshold``). Every ratio from 0.4 to 1.2 keeps the thresholds inside the window of the input rows at both corners, and the smallest margin is 449 mV, VIH at ss with IOVDD at 3.6 V.
+
+The cell's own false-edge case is ``benches/input_bounce.sp`` (``python -m adbank.bench benches/input_bounce.sp adbank_in``, on the extracted netlist at tt and ss). It holds PAD at 0.8 V and at 2.0 V from the board while a 0.40 V triangle, 1 ns up and 2 ns down, lifts the cell's IOVSS or pulls its IOVDD down, and counts crossings of VDD/2 on Y. All four cases gave no edge at either corner. Two more cases hold PAD 0.1 V short of the switching point, on the side that each window pushes towards, and the run fails unless both show edges. Each gave 2 edges at both corners, so the count can see a false edge. A static sweep in the same deck finds that IOVSS must lift by 0.62 V at tt and 0.59 V at ss before a low PAD turns Y high, about 0.2 V above the quiet-spike budget, although the second hv inverter hands the lift to the level-down inverter. The bank-level count, input_false_edges, is pending with the bank.
