@@ -20,8 +20,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHARACTERISED := $(foreach cell,$(DRIVERS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 TYPICAL_LIB := build/lib/adbank_tt_1p20v_3p30v_25c.lib
 LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
-DATASHEETS := $(DRIVERS:%=build/doc/%.rst)
-PLOTS := $(DRIVERS:%=build/doc/%_delay.svg)
+DATASHEETS := $(CELLS:%=build/doc/%.rst)
+PLOTS := $(CELLS:%=build/doc/%_delay.svg)
 
 .PHONY: all env layout lef verilog views extract char lib datasheet sizing signoff test clean
 
@@ -80,8 +80,8 @@ $(LIBS) &: $(CHARACTERISED) adbank/liberty.py adbank/frame.py
 datasheet: $(DATASHEETS)
 
 # one run writes both the datasheet and its delay plot
-build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adbank/datasheet.py adbank/spice.py \
-		signoff/adbank.limits.toml $(ENV_READY)
+build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adbank/datasheet.py \
+		adbank/input_datasheet.py adbank/spice.py signoff/adbank.limits.toml $(ENV_READY)
 	$(PYTHON) -m adbank.datasheet $* build/doc
 
 # bounce sizing run on the schematic and on the extracted netlist, only when asked for

@@ -534,8 +534,8 @@ def tasks(cell, netlist_path, devices, corners, folder, drawn=None):
 
 
 def run_all(work):
-    """Run every task on a process pool, one ngspice process per worker"""
-    workers = max(1, min(len(work), os.cpu_count() or 1))
+    """Run every task on a process pool, one ngspice process for each core that this process may use"""
+    workers = max(1, min(len(work), len(os.sched_getaffinity(0))))
     pool = multiprocessing.get_context("fork").Pool(workers)
     try:
         done = pool.map(simulate, work, chunksize=1)
@@ -1061,8 +1061,14 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
     extracted = extracted or spice.EXTRACTED
     schematics = schematics or SCHEMATICS
     runs = runs or RUNS
+
+    # hand an input cell to its own generator
+    from adbank import input_datasheet
+    if cell in input_datasheet.CELLS:
+        return input_datasheet.generate(cell, output, extracted, schematics, runs, arguments)
     if cell not in CELLS:
-        raise DatasheetError(f"no datasheet set up for {cell}; known cells: {', '.join(CELLS)}")
+        known = [*CELLS, *input_datasheet.CELLS]
+        raise DatasheetError(f"no datasheet set up for {cell}; known cells: {', '.join(known)}")
     output = Path(output)
     rst, svg = output / f"{cell}.rst", output / f"{cell}_delay.svg"
 

@@ -1,0 +1,676 @@
+"""Input buffer datasheet"""
+
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from adbank import datasheet, input_datasheet as sheet, spice
+from adbank.datasheet import DatasheetError
+from adbank.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CELL = "adbank_in"
+SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+STUB = CASES / "stub_in.spice"
+CHARGED = CASES / "charged_in.spice"
+
+CORNERS = {
+    "tt": dict(name="tt", process="tt", vdd=1.2, vddio=3.3, temp=25.0, res="typical", cap="typical"),
+    "ss": dict(name="ss", process="ss", vdd=1.08, vddio=3.0, temp=125.0, res="wcs", cap="wcs"),
+}
+RATED = sheet.RATED_PF
+
+
+def delays(name, load):
+    """Made-up delays in ns that grow with load, tPHL 40 % above tPLH"""
+    slow = 1.5 if name == "ss" else 1.0
+    tplh = slow * (0.3 + 0.7 * load)
+    return tplh, 1.4 * tplh
+
+
+def made_up_results(corners=CORNERS):
+    """Raw run results as the pool returns them, every second look in agreement"""
+    results = {}
+    for name, corner in corners.items():
+        vdd, vddio = corner["vdd"], corner["vddio"]
+        switch = 1.39 if name == "tt" else 1.32
+        delay = {}
+        for load in sheet.LOADS_PF:
+            tag = sheet.label(load)
+            tplh, tphl = delays(name, load)
+            delay.update({f"tplh_{tag}": tplh * 1e-9, f"tphl_{tag}": tphl * 1e-9,
+                          f"high_{tag}": vdd - 1e-5, f"low_{tag}": 1e-5})
+        tplh, tphl = delays(name, RATED)
+        results[name] = dict(
+            thresholds=dict(vil_up=switch - 0.002, vil_down=switch - 0.001, vih_up=switch + 0.001,
+                            vih_down=switch + 0.002, switch_up=switch, switch_down=switch),
+            delay=delay,
+            charge=dict(charge_rise=-70e-15 * vddio, charge_fall=69e-15 * vddio),
+            inverter=dict(switch_alone=switch),
+            second_rise=dict(input_at=2.08e-9, output_at=2.08e-9 + tplh * 1e-9),
+            second_fall=dict(input_at=2.08e-9, output_at=2.08e-9 + tphl * 1e-9),
+        )
+    return results
+
+
+def made_up_parts(corners=CORNERS):
+    return {name: dict(dantenna=11e-15, dpantenna=10e-15, rppd=1e-15, gates=7e-15, wiring=41e-15) for name in corners}
+
+
+def made_up_figures():
+    results = made_up_results()
+    return sheet.tables(results, CORNERS), results, made_up_parts()
+
+
+def by_figure(checks, start, corner):
+    found = [check for check in checks if check["figure"].startswith(start) and check["corner"] == corner]
+    assert len(found) == 1
+    return found[0]
+
+
+def fake_ngspice(folder, text):
+    """An ngspice on PATH that prints the given text and exits cleanly"""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "output.txt").write_text(text)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat '{folder / 'output.txt'}'\nexit 0\n")
+    script.chmod(0o755)
+    return folder
+
+
+def extracted(folder, text=None):
+    """A folder with the cell's netlist, unless text is given the schematic with 41 fF of wiring on PAD, so that
+    the made-up charge of 70 fF meets the hand value"""
+    if text is None:
+        text = SCHEMATIC.read_text().replace(".ends adbank_in", "Cw0 IOVSS PAD 41f\n.ends adbank_in")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{CELL}.spice").write_text(text)
+    return folder
+
+
+def test_made_up_runs_pass_every_check():
+    print("made-up figures that agree with every second look")
+    figures, results, parts = made_up_figures()
+    checks = sheet.second_look(figures, results, parts)
+    assert len(checks) == 8 and all(check["passed"] for check in checks)
+
+
+# second look, switching point
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_switch_tolerance_edges(sign, margin, passes):
+    print(f"switching point off the inverter alone by {sign * (sheet.SWITCH_TOLERANCE + margin):+.6f}")
+    figures, results, parts = made_up_figures()
+    reference = results["ss"]["inverter"]["switch_alone"]
+    figures["ss"]["switch"] = reference * (1 + sign * (sheet.SWITCH_TOLERANCE + margin))
+    assert by_figure(sheet.second_look(figures, results, parts), "Switching", "ss")["passed"] is passes
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_switch_off_by_two_fails(factor):
+    print(f"switching point of the inverter alone scaled by {factor}")
+    figures, results, parts = made_up_figures()
+    results["tt"]["inverter"]["switch_alone"] *= factor
+    assert not by_figure(sheet.second_look(figures, results, parts), "Switching", "tt")["passed"]
+
+
+@pytest.mark.parametrize("up, down", [(1.30, 1.40), (1.40, 1.30)])
+def test_switching_point_is_the_mean_of_both_sweeps(up, down):
+    print(f"switching point from sweeps at {up} and {down} V")
+    results = made_up_results()
+    results["tt"]["thresholds"].update(switch_up=up, switch_down=down)
+    assert sheet.tables(results, CORNERS)["tt"]["switch"] == pytest.approx(1.35)
+
+
+# second look, PAD capacitance
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_capacitance_tolerance_edges(sign, margin, passes):
+    print(f"PAD capacitance off its hand value by {sign * (sheet.CAPACITANCE_TOLERANCE + margin):+.6f}")
+    figures, results, parts = made_up_figures()
+    reference = sum(parts["tt"].values())
+    figures["tt"]["capacitance"] = reference * (1 + sign * (sheet.CAPACITANCE_TOLERANCE + margin))
+    assert by_figure(sheet.second_look(figures, results, parts), "PAD capacitance", "tt")["passed"] is passes
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_capacitance_off_by_two_fails(factor):
+    print(f"charge of both PAD edges scaled by {factor}")
+    results = made_up_results()
+    for key in ("charge_rise", "charge_fall"):
+        results["ss"]["charge"][key] *= factor
+    checks = sheet.second_look(sheet.tables(results, CORNERS), results, made_up_parts())
+    assert not by_figure(checks, "PAD capacitance", "ss")["passed"]
+
+
+@pytest.mark.parametrize("rise, fall", [(-70e-15, 60e-15), (-60e-15, 70e-15)])
+def test_capacitance_takes_the_larger_edge(rise, fall):
+    print(f"charges of {rise:g} C rising and {fall:g} C falling over 1 V")
+    found = dict(charge_rise=rise, charge_fall=fall)
+    assert sheet.capacitance(found, 1.0) == pytest.approx(70e-15)
+    assert sheet.capacitance(found, 2.0) == pytest.approx(35e-15)
+
+
+def test_capacitance_without_swing_fails():
+    print("PAD capacitance over a swing of 0 V")
+    with pytest.raises(DatasheetError, match="swing"):
+        sheet.capacitance(dict(charge_rise=1e-15, charge_fall=1e-15), 0.0)
+
+
+def test_capacitance_with_an_unusable_hand_value_fails():
+    print("hand value of zero")
+    figures, results, parts = made_up_figures()
+    parts["tt"] = {key: 0.0 for key in parts["tt"]}
+    with pytest.raises(DatasheetError, match="not usable"):
+        sheet.second_look(figures, results, parts)
+
+
+# second look, delays
+
+@pytest.mark.parametrize("key, edge, title", [("tplh", "rise", "tPLH"), ("tphl", "fall", "tPHL")])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+def test_delay_tolerance_edges(key, edge, title, sign, margin, passes):
+    print(f"{title} at {RATED} pF off its single-edge run by {sign * (sheet.DELAY_TOLERANCE + margin):+.6f}")
+    figures, results, parts = made_up_figures()
+    run = results["tt"][f"second_{edge}"]
+    reference = (run["output_at"] - run["input_at"]) * 1e9
+    figures["tt"]["delay"][RATED][key] = reference * (1 + sign * (sheet.DELAY_TOLERANCE + margin))
+    assert by_figure(sheet.second_look(figures, results, parts), title, "tt")["passed"] is passes
+
+
+@pytest.mark.parametrize("key, title", [("tplh", "tPLH"), ("tphl", "tPHL")])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_delay_off_by_two_fails(key, title, factor):
+    print(f"{title} at {RATED} pF scaled by {factor}")
+    figures, results, parts = made_up_figures()
+    figures["ss"]["delay"][RATED][key] *= factor
+    assert not by_figure(sheet.second_look(figures, results, parts), title, "ss")["passed"]
+
+
+def test_swapped_edges_fail():
+    print("tPLH and tPHL exchanged in the delay run")
+    results = made_up_results()
+    for name in CORNERS:
+        delay = results[name]["delay"]
+        for load in sheet.LOADS_PF:
+            tag = sheet.label(load)
+            delay[f"tplh_{tag}"], delay[f"tphl_{tag}"] = delay[f"tphl_{tag}"], delay[f"tplh_{tag}"]
+    checks = sheet.second_look(sheet.tables(results, CORNERS), results, made_up_parts())
+    for name in CORNERS:
+        assert not by_figure(checks, "tPLH", name)["passed"]
+        assert not by_figure(checks, "tPHL", name)["passed"]
+    assert sheet.swap_seen(sheet.second_look(*made_up_figures())) == ["tt", "ss"]
+
+
+def test_swap_unseen_when_edges_are_close():
+    print("tPLH and tPHL 0.5 % apart")
+    figures, results, parts = made_up_figures()
+    for name in CORNERS:
+        rise = results[name]["second_rise"]
+        tplh = (rise["output_at"] - rise["input_at"]) * 1e9
+        results[name]["second_fall"]["output_at"] = rise["input_at"] + 1.005 * tplh * 1e-9
+        figures[name]["delay"][RATED].update(tplh=tplh, tphl=1.005 * tplh)
+    checks = sheet.second_look(figures, results, parts)
+    assert all(check["passed"] for check in checks)
+    assert sheet.swap_seen(checks) == []
+
+
+# worst values
+
+@pytest.mark.parametrize("up, down", [(1.30, 1.35), (1.35, 1.30)])
+def test_vil_is_the_lower_sweep(up, down):
+    print(f"VIL of {up} V up and {down} V down")
+    found = dict(vil_up=up, vil_down=down, vih_up=2.0, vih_down=2.0, switch_up=1.5, switch_down=1.5)
+    assert sheet.levels(found)["vil"] == 1.30
+
+
+@pytest.mark.parametrize("up, down", [(1.40, 1.45), (1.45, 1.40)])
+def test_vih_is_the_higher_sweep(up, down):
+    print(f"VIH of {up} V up and {down} V down")
+    found = dict(vil_up=1.0, vil_down=1.0, vih_up=up, vih_down=down, switch_up=1.2, switch_down=1.2)
+    assert sheet.levels(found)["vih"] == 1.45
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_worst_over_the_corners(first, second):
+    print(f"figures of {first} at tt and {second} at ss")
+    figures, _, _ = made_up_figures()
+    for name, value in (("tt", first), ("ss", second)):
+        figures[name].update(vil=value, vih=value, capacitance=value * 1e-15)
+        figures[name]["delay"][RATED].update(tplh=value, tphl=value, tp=value)
+    worst = {title: extreme for title, _, extreme, _ in sheet.rated(figures)}
+    assert worst["VIL (V)"] == 1.0
+    assert worst["VIH (V)"] == 2.0
+    assert worst["PAD capacitance (fF)"] == pytest.approx(2.0)
+    assert worst[f"tPLH at {RATED:g} pF (ns)"] == 2.0
+    assert worst[f"tPHL at {RATED:g} pF (ns)"] == 2.0
+    assert worst[f"tp at {RATED:g} pF (ns)"] == 2.0
+
+
+def test_tp_is_the_mean_of_both_edges():
+    print("tp from tPLH and tPHL")
+    figures, _, _ = made_up_figures()
+    tplh, tphl = delays("ss", 0.05)
+    assert figures["ss"]["delay"][0.05]["tp"] == pytest.approx((tplh + tphl) / 2)
+
+
+# figures from the runs
+
+@pytest.mark.parametrize("margin, passes", [(-1e-6, True), (1e-6, False)])
+@pytest.mark.parametrize("rail", ["low", "high"])
+def test_settling_limit(rail, margin, passes):
+    print(f"Y {rail} short of its rail by {sheet.SETTLED + margin:.6f} of VDD")
+    results = made_up_results()
+    vdd = CORNERS["tt"]["vdd"]
+    residual = (sheet.SETTLED + margin) * vdd
+    results["tt"]["delay"][f"{rail}_0p3"] = residual if rail == "low" else vdd - residual
+    if passes:
+        sheet.tables(results, CORNERS)
+    else:
+        with pytest.raises(DatasheetError, match="settles only"):
+            sheet.tables(results, CORNERS)
+
+
+@pytest.mark.parametrize("delay, passes", [(1e-15, True), (0.0, False), (-1e-12, False)])
+def test_delay_must_be_positive(delay, passes):
+    print(f"tPHL of {delay} s")
+    results = made_up_results()
+    results["ss"]["delay"]["tphl_0p05"] = delay
+    if passes:
+        sheet.tables(results, CORNERS)
+    else:
+        with pytest.raises(DatasheetError, match="not a delay"):
+            sheet.tables(results, CORNERS)
+
+
+@pytest.mark.parametrize("kind, key", [("thresholds", "switch_down"), ("thresholds", "vil_up"),
+                                       ("charge", "charge_fall"), ("delay", "tplh_0p2")])
+def test_missing_figure_fails(kind, key):
+    print(f"runs without {key}")
+    results = made_up_results()
+    del results["ss"][kind][key]
+    with pytest.raises(DatasheetError, match=f"no {key}"):
+        sheet.tables(results, CORNERS)
+
+
+@pytest.mark.parametrize("kind, key", [("inverter", "switch_alone"), ("second_fall", "output_at")])
+def test_missing_check_figure_fails(kind, key):
+    print(f"second-look runs without {key}")
+    figures, results, parts = made_up_figures()
+    del results["tt"][kind][key]
+    with pytest.raises(DatasheetError, match=f"no {key}"):
+        sheet.second_look(figures, results, parts)
+
+
+def test_missing_run_fails():
+    print("runs without the charge run at tt, without the inverter run at ss, and without ss")
+    results = made_up_results()
+    del results["tt"]["charge"]
+    with pytest.raises(DatasheetError, match="no charge run at tt"):
+        sheet.tables(results, CORNERS)
+    figures, results, parts = made_up_figures()
+    del results["ss"]["inverter"]
+    with pytest.raises(DatasheetError, match="no inverter run at ss"):
+        sheet.second_look(figures, results, parts)
+    results = made_up_results()
+    del results["ss"]
+    with pytest.raises(DatasheetError, match="no runs at ss"):
+        sheet.tables(results, CORNERS)
+
+
+# netlists
+
+def test_front_end_of_the_schematic():
+    print("rppd, clamps and first inverter read from the schematic")
+    front = sheet.front_end(SCHEMATIC, CELL)
+    assert (front["inner"], front["output"]) == ("pad_in", "first")
+    assert [clamp["name"] for clamp in front["clamps"]] == ["XD_n", "XD_p"]
+    assert (front["nmos"]["name"], front["pmos"]["name"]) == ("XMN_in", "XMP_in")
+    assert front["nmos"]["params"] == "w=1.6u l=0.45u ng=1"
+    deck, _ = sheet.inverter_deck(front, CORNERS["tt"])
+    assert "xnmos out in 0 0 sg13_hv_nmos w=1.6u l=0.45u ng=1" in deck
+    assert "xpmos out in iovdd iovdd sg13_hv_pmos w=2u l=0.4u ng=1" in deck
+
+
+def schematic(folder, drop=None, add=()):
+    lines = [line for line in SCHEMATIC.read_text().splitlines() if not (drop and line.startswith(drop))]
+    at = lines.index(".ends adbank_in")
+    lines[at:at] = list(add)
+    path = folder / "cell.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("drop, add, message", [
+    ("XR_pad", (), "0 rppd resistors on PAD"),
+    (None, ("XR_two PAD pad_in IOVSS rppd w=2u l=3.6u",), "2 rppd resistors on PAD"),
+    ("XD_p", (), "0 dpantenna clamps on pad_in"),
+    ("XD_n", (), "0 dantenna clamps on pad_in"),
+    ("XMP_in", (), "0 pmos devices gated by pad_in"),
+    (None, ("XMN_two first pad_in IOVSS IOVSS sg13_hv_nmos w=1u l=0.45u",), "2 nmos devices gated by pad_in"),
+    ("XMP_in", ("XMP_in other pad_in IOVDD IOVDD sg13_hv_pmos w=2u l=0.4u",), "drains are on two nets"),
+])
+def test_unusable_front_end_fails(tmp_path, drop, add, message):
+    print(f"schematic with {drop or 'nothing'} removed and {len(add)} lines added")
+    with pytest.raises(DatasheetError, match=message):
+        sheet.front_end(schematic(tmp_path, drop, add), CELL)
+
+
+def test_missing_and_garbled_schematic_fail(tmp_path):
+    print("no schematic, and one cut off before .ends")
+    with pytest.raises(DatasheetError, match="no netlist"):
+        sheet.front_end(tmp_path / "none.spice", CELL)
+    cut = tmp_path / "cut.spice"
+    cut.write_text(SCHEMATIC.read_text().split("* second inverter")[0])
+    with pytest.raises(DatasheetError, match="no complete .subckt"):
+        sheet.front_end(cut, CELL)
+
+
+def test_wiring_on_pad_and_the_inner_node(tmp_path):
+    print("extracted capacitors: PAD and pad_in to other nets, between the two, and elsewhere")
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join([
+        ".subckt adbank_in PAD Y IOVDD IOVSS VDD VSS",
+        "C0 IOVSS PAD__label2 2.5e-14",
+        "C1 pad_in IOVDD 3f",
+        "C2 PAD pad_in 1e-15",
+        "C3 first second 7e-15",
+        "C4 first pad_in\n+ 0.5f",
+        ".ends adbank_in",
+    ]) + "\n")
+    total, count = sheet.wiring(path, CELL, dict(inner="pad_in"))
+    assert total == pytest.approx(28.5e-15) and count == 3
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    print("an extracted capacitor whose value does not parse")
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt adbank_in PAD Y IOVDD IOVSS VDD VSS\nC0 IOVSS PAD 2.5.1e-14\n.ends adbank_in\n")
+    with pytest.raises(DatasheetError, match="not a number"):
+        sheet.wiring(path, CELL, dict(inner="pad_in"))
+
+
+@pytest.mark.parametrize("text, value", [("2u", 2e-6), ("3.6U", 3.6e-6), ("1e-15", 1e-15), ("5meg", 5e6),
+                                         ("25f", 25e-15), ("'7.5p'", 7.5e-12)])
+def test_spice_numbers(text, value):
+    print(f"{text} read as {value:g}")
+    assert sheet.number(text) == pytest.approx(value)
+
+
+# hand values from the kit
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    print("kit files looked for under a kit that is not installed, nokit")
+    monkeypatch.setattr(spice, "models_dir", lambda: tmp_path / "nokit" / "libs.tech" / "ngspice")
+    front = sheet.front_end(SCHEMATIC, CELL)
+    with pytest.raises(DatasheetError, match="no kit model file"):
+        sheet.capacitance_parts(front, CORNERS["tt"], 0.0)
+
+
+def test_unknown_kit_models_fail():
+    print("a diode model and an hv device that the kit lacks")
+    with pytest.raises(DatasheetError, match="no model dnothing"):
+        sheet.diode_model("dnothing")
+    with pytest.raises(DatasheetError, match="no toxo"):
+        sheet.oxide("sg13_xv_nmos", "tt")
+    with pytest.raises(DatasheetError, match="no sg13g2_hv_nmos_toxo"):
+        sheet.oxide("sg13_hv_nmos", "nocorner")
+
+
+def test_bent_resistor_is_refused():
+    print("an rppd with a bend")
+    resistor = dict(name="XR_pad", given=dict(w="2u", l="3.6u", b="1"))
+    with pytest.raises(DatasheetError, match="without bends"):
+        sheet.resistor_capacitance(resistor)
+
+
+def test_gate_capacitance_from_the_oxide():
+    print("Cox W L of the first inverter at tt and ss")
+    front = sheet.front_end(SCHEMATIC, CELL)
+    for process, factor in (("tt", 1.0), ("ss", 1.04)):
+        nmos = sheet.gate_capacitance(front["nmos"], process)
+        assert nmos == pytest.approx(3.9 * 8.8541878128e-12 / (7.4256e-9 * factor) * 1.6e-6 * 0.45e-6)
+
+
+def clamp_alone(folder, clamp, swing):
+    """Charge drawn by one clamp alone over a ramp of PAD at tt, darea's transit time zero"""
+    node = "0 pad" if clamp["model"] == "dantenna" else "pad iovdd"
+    deck = "\n".join([
+        "clamp alone",
+        spice.header(dict(CORNERS["tt"], vddio=swing)),
+        "vio iovdd 0 {vddio}",
+        "vpad pad 0 pwl(0 0 1n 0 2n {vddio})",
+        f"xclamp {node} {clamp['model']} {clamp['params']}",
+        sheet.SPARE_CLAMP,
+        ".control",
+        sheet.TRANSIT,
+        "tran 1p 5n 0 1p",
+        "meas tran charge integ i(vpad) from=0.5n to=5n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return abs(spice.run(deck, folder, ["charge"])["charge"]) / swing
+
+
+@pytest.mark.parametrize("index", [0, 1], ids=["dantenna", "dpantenna"])
+def test_clamp_hand_value_against_the_clamp_alone(tmp_path, index):
+    front = sheet.front_end(SCHEMATIC, CELL)
+    clamp = front["clamps"][index]
+    hand = sheet.clamp_capacitance(clamp, 3.3)
+    simulated = clamp_alone(tmp_path, clamp, 3.3)
+    print(f"{clamp['model']}: {hand * 1e15:.3f} fF by hand, {simulated * 1e15:.3f} fF simulated")
+    assert hand == pytest.approx(simulated, rel=0.01)
+
+
+def test_rppd_hand_value_against_the_resistor_alone(tmp_path):
+    front = sheet.front_end(SCHEMATIC, CELL)
+    deck = "\n".join([
+        "rppd alone",
+        spice.header(CORNERS["tt"]),
+        "vpad pad 0 pwl(0 0 1n 0 2n 3.3)",
+        f"xr pad inner 0 rppd {front['resistor']['params']}",
+        ".control",
+        "tran 1p 5n 0 1p",
+        "meas tran charge integ i(vpad) from=0.5n to=5n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    simulated = abs(spice.run(deck, tmp_path, ["charge"])["charge"]) / 3.3
+    hand = sheet.resistor_capacitance(front["resistor"])
+    print(f"rppd: {hand * 1e15:.3f} fF by hand, {simulated * 1e15:.3f} fF simulated")
+    assert hand == pytest.approx(simulated, rel=0.01)
+
+
+# decks on stand-ins
+
+def stub(folder, **values):
+    defaults = dict(threshold=1.4, width=0.2, low=0, high=1, rup="1k", rdn="1k")
+    line = " ".join(f"{name}={value}" for name, value in defaults.items())
+    text = STUB.read_text()
+    assert line in text
+    defaults.update(values)
+    path = Path(folder) / f"{CELL}.spice"
+    path.write_text(text.replace(line, " ".join(f"{name}={value}" for name, value in defaults.items())))
+    return path
+
+
+def run_deck(deck_and_expected, folder):
+    deck, expected = deck_and_expected
+    spice.run(deck, folder)
+    return datasheet.read_figures((Path(folder) / "run.log").read_text(), expected)
+
+
+@pytest.mark.parametrize("threshold", [1.2, 1.6])
+def test_threshold_deck_against_hand_values(tmp_path, threshold):
+    print(f"thresholds of a stand-in that switches at {threshold} V over 0.2 V")
+    corner = spice.corners()["tt"]
+    front = sheet.front_end(SCHEMATIC, CELL)
+    found = run_deck(sheet.threshold_deck(stub(tmp_path, threshold=threshold), CELL, corner, front), tmp_path / "run")
+    figures = sheet.levels(found)
+    assert figures["switch"] == pytest.approx(threshold, abs=1e-4)
+    assert figures["vil"] == pytest.approx(threshold - 0.2 * 0.4, abs=1e-4)
+    assert figures["vih"] == pytest.approx(threshold + 0.2 * 0.4, abs=1e-4)
+
+
+def test_threshold_deck_without_the_first_node_fails(tmp_path):
+    print("thresholds of a stand-in without the first inverter's node")
+    corner = spice.corners()["tt"]
+    front = dict(sheet.front_end(SCHEMATIC, CELL), output="missing")
+    with pytest.raises(SpiceError):
+        run_deck(sheet.threshold_deck(stub(tmp_path), CELL, corner, front), tmp_path / "run")
+
+
+def test_delay_deck_against_hand_values(tmp_path):
+    print("delays of a stand-in with 1 kohm up and 3 kohm down, switching at IOVDD/2")
+    corner = spice.corners()["tt"]
+    netlist = stub(tmp_path, threshold=corner["vddio"] / 2, width=0.001, rup="1k", rdn="3k")
+    found = run_deck(sheet.delay_deck(netlist, CELL, corner), tmp_path / "run")
+    for load in (0.1, 0.2, 0.3):
+        tag = sheet.label(load)
+        for key, ohms in (("tplh", 1e3), ("tphl", 3e3)):
+            hand = ohms * load * 1e-12 * math.log(2)
+            print(f"  {key} at {load} pF: {found[f'{key}_{tag}'] * 1e9:.4f} ns, {hand * 1e9:.4f} ns by hand")
+            assert found[f"{key}_{tag}"] == pytest.approx(hand, rel=0.02)
+
+
+@pytest.mark.parametrize("edge, ohms", [("rise", 1e3), ("fall", 3e3)])
+def test_edge_deck_against_hand_values(tmp_path, edge, ohms):
+    print(f"single {edge} of the stand-in at {RATED} pF")
+    corner = spice.corners()["ss"]
+    netlist = stub(tmp_path, threshold=corner["vddio"] / 2, width=0.001, rup="1k", rdn="3k")
+    found = run_deck(sheet.edge_deck(netlist, CELL, corner, RATED, edge), tmp_path / "run")
+    hand = ohms * RATED * 1e-12 * math.log(2)
+    assert found["output_at"] - found["input_at"] == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_charge_deck_against_hand_values(tmp_path, name):
+    print(f"PAD capacitance of a stand-in with 70 fF on PAD and its inner node, {name}")
+    corner = spice.corners()[name]
+    found = run_deck(sheet.charge_deck(CHARGED, CELL, corner), tmp_path / "run")
+    assert sheet.capacitance(found, corner["vddio"]) == pytest.approx(70e-15, rel=1e-3)
+    assert abs(found["charge_rise"]) == pytest.approx(abs(found["charge_fall"]), rel=1e-3)
+
+
+def test_inverter_alone_matches_the_schematic(tmp_path):
+    print("first inverter alone against the schematic of the whole cell at tt")
+    corner = spice.corners()["tt"]
+    front = sheet.front_end(SCHEMATIC, CELL)
+    alone = run_deck(sheet.inverter_deck(front, corner), tmp_path / "alone")["switch_alone"]
+    cell = sheet.levels(run_deck(sheet.threshold_deck(SCHEMATIC, CELL, corner, front), tmp_path / "cell"))["switch"]
+    print(f"  {alone:.4f} V alone, {cell:.4f} V in the cell")
+    assert cell == pytest.approx(alone, rel=1e-3)
+
+
+# whole runs, no datasheet written on failure
+
+def assert_nothing_written(folder):
+    assert not (folder / f"{CELL}.rst").exists()
+    assert not (folder / f"{CELL}_delay.svg").exists()
+    assert not list(folder.glob("*.partial"))
+
+
+def stale_outputs(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (f"{CELL}.rst", f"{CELL}_delay.svg"):
+        (folder / name).write_text("from an earlier run\n")
+
+
+def generate(tmp_path, netlists):
+    return datasheet.generate(CELL, tmp_path / "doc", extracted=netlists, runs=tmp_path / "runs",
+                              arguments=[CELL, "build/doc"])
+
+
+def test_missing_netlist_writes_nothing(tmp_path):
+    print("no extracted netlist of adbank_in")
+    stale_outputs(tmp_path / "doc")
+    with pytest.raises(SpiceError, match="no extracted netlist"):
+        generate(tmp_path, tmp_path / "none")
+    assert_nothing_written(tmp_path / "doc")
+
+
+def test_garbled_netlist_writes_nothing(tmp_path):
+    print("an extracted netlist cut off before .ends")
+    stale_outputs(tmp_path / "doc")
+    netlists = extracted(tmp_path / "extracted", SCHEMATIC.read_text().split("* second inverter")[0])
+    with pytest.raises(DatasheetError, match="no complete .subckt"):
+        generate(tmp_path, netlists)
+    assert_nothing_written(tmp_path / "doc")
+
+
+def test_failed_second_look_writes_nothing(tmp_path, monkeypatch):
+    print("runs whose inverter alone switches at twice the cell's level")
+    results = made_up_results()
+    results["ss"]["inverter"]["switch_alone"] *= 2
+    monkeypatch.setattr(datasheet, "run_all", lambda work: results)
+    stale_outputs(tmp_path / "doc")
+    with pytest.raises(DatasheetError, match="second look failed for Switching point"):
+        generate(tmp_path, extracted(tmp_path / "extracted"))
+    assert_nothing_written(tmp_path / "doc")
+
+
+def test_missing_figure_writes_nothing(tmp_path, monkeypatch):
+    print("runs without the falling charge at ss")
+    results = made_up_results()
+    del results["ss"]["charge"]["charge_fall"]
+    monkeypatch.setattr(datasheet, "run_all", lambda work: results)
+    with pytest.raises(DatasheetError, match="no charge_fall"):
+        generate(tmp_path, extracted(tmp_path / "extracted"))
+    assert_nothing_written(tmp_path / "doc")
+
+
+def test_garbled_ngspice_output_writes_nothing(tmp_path, monkeypatch):
+    print("ngspice printing a garbled switching point")
+    fake = fake_ngspice(tmp_path / "bin", "switch_up          =  1.3.9e+00\n")
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(SpiceError, match="unparsed line|no value printed"):
+        generate(tmp_path, extracted(tmp_path / "extracted"))
+    assert_nothing_written(tmp_path / "doc")
+
+
+def test_good_runs_write_the_datasheet(tmp_path, monkeypatch):
+    print("made-up runs that pass every check, on the schematic with wiring as the netlist")
+    monkeypatch.setattr(datasheet, "run_all", lambda work: made_up_results())
+    netlists = extracted(tmp_path / "extracted")
+    generate(tmp_path, netlists)
+    text = (tmp_path / "doc" / f"{CELL}.rst").read_text()
+    assert text.startswith(".. Generated by adbank/input_datasheet.py")
+    assert "Do not edit" in text.splitlines()[0]
+    assert "python -m adbank.datasheet adbank_in build/doc" in text
+    assert datasheet.sha256(netlists / f"{CELL}.spice")[:12] in text
+    assert "1 extracted capacitors on PAD and pad_in" in text
+    assert "altermod" not in text and "(darea) to zero" in text
+    for part in ("Levels and capacitance\n---", "Delay over load\n---", "Second look\n---", "Run\n---",
+                 '"VIL (V)", "1.388", "1.318", "1.318"',
+                 "so an exchange of the two edges fails the check at tt and ss"):
+        assert part in text, part
+    assert (tmp_path / "doc" / f"{CELL}_delay.svg").read_bytes().startswith(b"<?xml")
+
+
+def test_plot_is_reproducible():
+    print("the delay plot drawn twice")
+    figures, _, _ = made_up_figures()
+    picture = sheet.plot(CELL, figures)
+    assert picture == sheet.plot(CELL, figures)
+    assert picture.splitlines()[1].startswith(b"<!-- Generated by adbank/input_datasheet.py")
+
+
+def test_unknown_cell_lists_the_input_cell(tmp_path):
+    print("a cell without a datasheet set-up")
+    with pytest.raises(SystemExit) as stop:
+        datasheet.main(["datasheet", "adbank_nothing", str(tmp_path)])
+    assert "adbank_in" in str(stop.value.code)
+
+
+def test_clamp_without_a_size_fails(tmp_path):
+    print("a dantenna clamp without w")
+    path = schematic(tmp_path, "XD_n", ("XD_n IOVSS pad_in dantenna l=8u",))
+    front = sheet.front_end(path, CELL)
+    with pytest.raises(DatasheetError, match="XD_n has no w"):
+        sheet.capacitance_parts(front, CORNERS["tt"], 0.0)
