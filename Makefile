@@ -84,6 +84,9 @@ build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adb
 		adbank/input_datasheet.py adbank/spice.py signoff/adbank.limits.toml $(ENV_READY)
 	$(PYTHON) -m adbank.datasheet $* build/doc
 
+# the input sheet reads its Liberty tables back
+build/doc/adbank_in.rst build/doc/adbank_in_delay.svg: $(LIBS)
+
 # bounce sizing run on the schematic and on the extracted netlist, only when asked for
 sizing: $(ENV_READY) $(EXTRACTED)
 	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std --schematic

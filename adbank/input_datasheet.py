@@ -4,7 +4,7 @@ import io
 import re
 from pathlib import Path
 
-from adbank import datasheet, spice
+from adbank import datasheet, liberty, spice
 from adbank.datasheet import DatasheetError, csv_table, compare, relative, sha256, write_atomic
 
 CELLS = ("adbank_in",)
@@ -35,6 +35,12 @@ SWITCH_TOLERANCE = 0.02
 CAPACITANCE_TOLERANCE = 0.15
 DELAY_TOLERANCE = 0.01
 SECOND_STEP_SHARE = 0.25
+
+# Liberty tables read back at this sheet's PAD edge, with the tolerance of signoff's arcs check,
+# which cannot simulate this cell
+LIBERTY_TOLERANCE = 0.05
+LIBERTY_LOADS_PF = (0.01, 0.2)
+LIBRARIES = liberty.FOLDER
 
 # The kit's darea model carries a 700 ns transit time. ngspice's diode current steps where it changes
 # equation, and the charge steps with it, which stops the transient at ss as the clamp's junction
@@ -520,8 +526,26 @@ def delay_checks(figures, results):
     return checks
 
 
-def second_look(figures, results, parts):
-    return switch_checks(figures, results) + capacitance_checks(figures, parts) + delay_checks(figures, results)
+def liberty_checks(cell, figures, corners, folder):
+    """Delays of each corner's Liberty file at this sheet's PAD edge against this sheet's own runs"""
+    checks = []
+    for name, data in figures.items():
+        path = Path(folder) / f"{liberty.library_name(corners[name])}.lib"
+        try:
+            tables = liberty.arc_tables(path, cell, "PAD", "Y")
+            for load in LIBERTY_LOADS_PF:
+                for key, kind, title in (("tplh", "cell_rise", "tPLH"), ("tphl", "cell_fall", "tPHL")):
+                    value = liberty.interpolate(*tables[kind], EDGE * 1e9, load)
+                    checks.append(compare(f"Liberty {title} at {load:g} pF (ns)", name, value,
+                                          data["delay"][load][key], LIBERTY_TOLERANCE, "this sheet's delay run"))
+        except liberty.LibertyError as error:
+            raise DatasheetError(f"Liberty check at {name}: {error}")
+    return checks
+
+
+def second_look(figures, results, parts, libraries=()):
+    return (switch_checks(figures, results) + capacitance_checks(figures, parts) + delay_checks(figures, results)
+            + list(libraries))
 
 
 def swap_seen(checks):
@@ -624,9 +648,9 @@ def render(cell, figures, checks, parts, corners, run):
         "Second look",
         "-----------",
         "",
-        "The switching point, the PAD capacitance and the delays at "
-        f"{RATED_PF:g} pF are each compared with a separate calculation, and the datasheet is written only when "
-        "every comparison holds.",
+        "The switching point, the PAD capacitance, the delays at "
+        f"{RATED_PF:g} pF and the Liberty tables are each compared with a separate calculation, and the datasheet "
+        "is written only when every comparison holds.",
         "",
         "The switching point is compared with a DC sweep of the first inverter alone, its two devices taken from "
         f"the schematic with the kit's models and its output open. The two must agree within "
@@ -657,6 +681,11 @@ def render(cell, figures, checks, parts, corners, run):
         + (f"so an exchange of the two edges fails the check at {' and '.join(seen)}." if seen else
            "which is too little for the check to see an exchange of the two edges."),
         "",
+        f"The Liberty tables of PAD to Y at each corner are read at this sheet's PAD edge of {EDGE * 1e9:g} ns and at "
+        f"{' and '.join(f'{load:g}' for load in LIBERTY_LOADS_PF)} pF, and compared with the delays above. The two "
+        f"must agree within {LIBERTY_TOLERANCE * 100:g} %, the tolerance of signoff's arcs check, whose own decks "
+        "stop in the clamp model before they reach this cell's delays.",
+        "",
         *csv_table(("Figure", "Corner", "Datasheet", "Check", "Deviation (%)", "Tolerance (%)", "Basis"), [
             (check["figure"], check["corner"], f"{check['value']:.4g}", f"{check['reference']:.4g}",
              f"{check['deviation'] * 100:+.2f}", f"{check['tolerance'] * 100:g}", check["basis"])
@@ -675,6 +704,7 @@ def render(cell, figures, checks, parts, corners, run):
                                "resistors_mod.lib, toxo from sg13g2_moshv_parm.lib with its factor from "
                                "cornerMOShv.lib"),
             ("PAD edge", f"{EDGE * 1e9:g} ns from 20 % to 80 % of IOVDD, straight ramp"),
+            ("Liberty", ", ".join(run["libraries"])),
             ("Time step", f"{STEP * 1e12:g} ps fixed, {CHARGE_STEP * 1e12:g} ps for the capacitance"),
         ]),
         "",
@@ -756,6 +786,7 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
         inner=front["inner"],
         capacitors=capacitors,
         runs=relative(runs),
+        libraries=[relative(Path(LIBRARIES) / f"{liberty.library_name(corner)}.lib") for corner in corners.values()],
     )
 
     # simulate
@@ -765,7 +796,7 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
 
     # check
     figures = tables(results, corners)
-    checks = second_look(figures, results, parts)
+    checks = second_look(figures, results, parts, liberty_checks(cell, figures, corners, LIBRARIES))
     print("second look:")
     for line in datasheet.second_look_lines(checks):
         print("  " + line)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from adbank import datasheet, input_datasheet as sheet, spice
+from adbank import datasheet, input_datasheet as sheet, liberty, spice
 from adbank.datasheet import DatasheetError
 from adbank.spice import SpiceError
 
@@ -89,6 +89,73 @@ def extracted(folder, text=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{CELL}.spice").write_text(text)
     return folder
+
+
+def made_up_libraries(folder, scale=1.0, swap=False):
+    """Liberty files of adbank_in whose delays follow delays() exactly, times scale"""
+    slews, loads = [0.05, 0.2, 0.5], [0.002, 0.01, 0.1, 0.25]
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, corner in CORNERS.items():
+        rise = [[scale * delays(name, load)[0] for load in loads] for _ in slews]
+        fall = [[scale * delays(name, load)[1] for load in loads] for _ in slews]
+        if swap:
+            rise, fall = fall, rise
+        slew = [[0.05 + load for load in loads] for _ in slews]
+        result = dict(
+            cell=CELL, corner=dict(corner), thresholds=dict(delay=0.5, slew_lower=0.2, slew_upper=0.8),
+            slews_ns=slews, loads_pf=loads,
+            pins=dict(PAD=dict(direction="input", power="IOVDD", ground="IOVSS", pad=True, capacitance_pf=0.07),
+                      Y=dict(direction="output", power="VDD", ground="VSS", function="PAD", max_capacitance_pf=0.25)),
+            arcs=[dict(related="PAD", pin="Y", sense="positive_unate", side={}, cell_rise=rise,
+                       rise_transition=slew, cell_fall=fall, fall_transition=slew)],
+        )
+        liberty.write(folder / f"{liberty.library_name(corner)}.lib", liberty.library([result]))
+    return folder
+
+
+def liberty_checks(folder):
+    figures, _, _ = made_up_figures()
+    return sheet.liberty_checks(CELL, figures, CORNERS, folder)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_liberty_tolerance_edges(tmp_path, scale, passes):
+    print(f"Liberty delays {scale:g} times the sheet's")
+    checks = liberty_checks(made_up_libraries(tmp_path, scale))
+    assert len(checks) == 8
+    assert all(check["passed"] == passes for check in checks)
+
+
+def test_liberty_with_rise_and_fall_swapped_fails(tmp_path):
+    print("Liberty with cell_rise and cell_fall exchanged")
+    checks = liberty_checks(made_up_libraries(tmp_path, swap=True))
+    assert not any(check["passed"] for check in checks)
+
+
+def test_missing_liberty_fails(tmp_path):
+    print("no Liberty file at ss")
+    folder = made_up_libraries(tmp_path)
+    (folder / f"{liberty.library_name(CORNERS['ss'])}.lib").unlink()
+    with pytest.raises(DatasheetError, match="Liberty check at ss: no Liberty file"):
+        liberty_checks(folder)
+
+
+def test_garbled_liberty_fails(tmp_path):
+    print("a Liberty file cut off in the middle")
+    folder = made_up_libraries(tmp_path)
+    path = folder / f"{liberty.library_name(CORNERS['tt'])}.lib"
+    path.write_text(path.read_text()[:2000])
+    with pytest.raises(DatasheetError, match="Liberty check at tt"):
+        liberty_checks(folder)
+
+
+def test_liberty_without_the_cell_fails(tmp_path):
+    print("a Liberty file of another cell")
+    folder = made_up_libraries(tmp_path)
+    path = folder / f"{liberty.library_name(CORNERS['tt'])}.lib"
+    path.write_text(path.read_text().replace("cell (adbank_in)", "cell (adbank_other)"))
+    with pytest.raises(DatasheetError, match="no cell adbank_in"):
+        liberty_checks(folder)
 
 
 def test_made_up_runs_pass_every_check():
@@ -604,11 +671,22 @@ def test_garbled_netlist_writes_nothing(tmp_path):
     assert_nothing_written(tmp_path / "doc")
 
 
+def test_liberty_past_its_tolerance_writes_nothing(tmp_path, monkeypatch):
+    print("made-up runs with Liberty delays 6 % above them")
+    monkeypatch.setattr(datasheet, "run_all", lambda work: made_up_results())
+    monkeypatch.setattr(sheet, "LIBRARIES", made_up_libraries(tmp_path / "lib", 1.06))
+    stale_outputs(tmp_path / "doc")
+    with pytest.raises(DatasheetError, match="second look failed for Liberty tPLH"):
+        generate(tmp_path, extracted(tmp_path / "extracted"))
+    assert_nothing_written(tmp_path / "doc")
+
+
 def test_failed_second_look_writes_nothing(tmp_path, monkeypatch):
     print("runs whose inverter alone switches at twice the cell's level")
     results = made_up_results()
     results["ss"]["inverter"]["switch_alone"] *= 2
     monkeypatch.setattr(datasheet, "run_all", lambda work: results)
+    monkeypatch.setattr(sheet, "LIBRARIES", made_up_libraries(tmp_path / "lib"))
     stale_outputs(tmp_path / "doc")
     with pytest.raises(DatasheetError, match="second look failed for Switching point"):
         generate(tmp_path, extracted(tmp_path / "extracted"))
@@ -637,6 +715,7 @@ def test_garbled_ngspice_output_writes_nothing(tmp_path, monkeypatch):
 def test_good_runs_write_the_datasheet(tmp_path, monkeypatch):
     print("made-up runs that pass every check, on the schematic with wiring as the netlist")
     monkeypatch.setattr(datasheet, "run_all", lambda work: made_up_results())
+    monkeypatch.setattr(sheet, "LIBRARIES", made_up_libraries(tmp_path / "lib"))
     netlists = extracted(tmp_path / "extracted")
     generate(tmp_path, netlists)
     text = (tmp_path / "doc" / f"{CELL}.rst").read_text()
