@@ -1,11 +1,15 @@
 # adbank build
 
 DRIVERS := adbank_out_std adbank_tri_std
-CELLS := $(DRIVERS) adbank_in
+SIGNAL_CELLS := $(DRIVERS) adbank_in
+SUPPLY_CELLS := adbank_dvss adbank_dvdd
+CELLS := $(SIGNAL_CELLS) $(SUPPLY_CELLS)
 PORTS_adbank_out_std := A PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_tri_std := A EN PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_in := PAD Y IOVDD IOVSS VDD VSS
-LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py receiver.py frame.py placement.py pcells.py devices.py layers.py)
+PORTS_adbank_dvss := IOVDD IOVSS VDD VSS
+PORTS_adbank_dvdd := IOVDD IOVSS VDD VSS
+LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py receiver.py supply.py frame.py placement.py pcells.py devices.py layers.py)
 
 # project environment
 BASE_PYTHON ?= python3
@@ -15,13 +19,13 @@ ENV_READY := $(VENV)/.requirements
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(SIGNAL_CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-CHARACTERISED := $(foreach cell,$(CELLS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
+CHARACTERISED := $(foreach cell,$(SIGNAL_CELLS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 TYPICAL_LIB := build/lib/adbank_tt_1p20v_3p30v_25c.lib
 LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
-DATASHEETS := $(CELLS:%=build/doc/%.rst)
-PLOTS := $(CELLS:%=build/doc/%_delay.svg)
+DATASHEETS := $(SIGNAL_CELLS:%=build/doc/%.rst)
+PLOTS := $(SIGNAL_CELLS:%=build/doc/%_delay.svg)
 
 .PHONY: all env layout lef verilog views extract char lib datasheet sizing threshold signoff test clean
 

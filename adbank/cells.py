@@ -6,7 +6,8 @@ from pathlib import Path
 from . import core
 from .driver import driver
 from .receiver import receiver
-from .frame import HEIGHT, PAD_METAL, RAIL_NOTCH, RAILS, WIDTH, box, frame
+from . import supply
+from .frame import HEIGHT, PAD_METAL, RAIL_NOTCH, RAILS, WIDTH, box, frame, rail
 from .pcells import Canvas, LayoutError
 
 
@@ -45,7 +46,50 @@ def input_buffer():
     return canvas
 
 
-CELLS = {"adbank_out_std": out_std, "adbank_tri_std": tri_std, "adbank_in": input_buffer}
+def supply_labels(canvas, pad_net):
+    """The pad as part of its rail's net, and the four whole rails, on TopMetal2"""
+    canvas.label("TopMetal2", pad_net, PAD_METAL)
+    for net, (low, high) in RAILS.items():
+        canvas.label("TopMetal2", net, box(0, low, WIDTH, high))
+
+
+def supply_frame(canvas):
+    for net in RAILS:
+        rail(canvas, net)
+    canvas.add("prBoundary", box(0, 0, WIDTH, HEIGHT))
+
+
+def driver_ground():
+    canvas = Canvas("adbank_dvss")
+    supply_frame(canvas)
+    supply.ground_pad(canvas)
+    rings, _ = supply.cap_rows(canvas)
+    supply.lanes(canvas, rings)
+    supply.mim_plate(canvas, "IOVSS")
+    supply.mim_plate(canvas, "IOVDD")
+    supply_labels(canvas, "IOVSS")
+    return canvas
+
+
+def driver_power():
+    canvas = Canvas("adbank_dvdd")
+    supply_frame(canvas)
+    supply.power_pad(canvas)
+    rings, _ = supply.cap_rows(canvas)
+    supply.lanes(canvas, rings)
+    for strip in supply.CROSSING_X:
+        supply.mim_plate(canvas, "IOVSS", strip, link=False)
+    supply_labels(canvas, "IOVDD")
+    return canvas
+
+
+CELLS = {
+    "adbank_out_std": out_std,
+    "adbank_tri_std": tri_std,
+    "adbank_in": input_buffer,
+    "adbank_dvss": driver_ground,
+    "adbank_dvdd": driver_power,
+}
 
 
 def write(name, folder):

@@ -1,4 +1,4 @@
-"""Resistor and clamp diode PCells"""
+"""Resistor, clamp diode and MIM capacitor PCells"""
 
 import klayout.db as db
 
@@ -11,6 +11,7 @@ LIMITS = {
     "rppd": dict(w=(500, MILLIMETRE), l=(500, MILLIMETRE)),
     "dantenna": dict(w=(480, MILLIMETRE), l=(480, MILLIMETRE)),
     "dpantenna": dict(w=(480, MILLIMETRE), l=(480, MILLIMETRE)),
+    "cap_cmim": dict(w=(RULES["MIM.a"], MILLIMETRE), l=(RULES["MIM.a"], MILLIMETRE)),
 }
 
 # Metal1 past the contacts, so a single contact still meets M1.d
@@ -132,4 +133,54 @@ class Clamp:
         shapes.ports = {"inner": inner, "ring": ring_metal, "diffusion": diffusion, "outline": outer}
         if margin is not None:
             shapes.ports["well"] = outer.enlarged(margin, margin)
+        return shapes
+
+
+# MIM capacitor between Metal5 and TopMetal1
+
+VMIM = RULES["TV1.a"]
+VMIM_SPACE = 840
+AREA_CAP = 1.5e-15       # F/um2, cap_carea of the kit's cmim model at typical
+PERIMETER_CAP = 40e-18   # F/um, CJSW of the same model
+
+
+class Cmim:
+    """cap_cmim with the MIM plate w along x and l along y, its vias on Vmim under a TopMetal1 plate"""
+
+    def __init__(self, w, l):
+        self.w = checked("cap_cmim", "w", w)
+        self.l = checked("cap_cmim", "l", l)
+        area = self.w * self.l
+        if area < RULES["MIM.f"]:
+            raise LayoutError(f"cap_cmim area {area / 1e6:.4f} um2 is below {RULES['MIM.f'] / 1e6} um2")
+        if area > RULES["MIM.g"]:
+            raise LayoutError(f"cap_cmim area {area / 1e6:.1f} um2 is above {RULES['MIM.g'] / 1e6:.0f} um2")
+        self.margin = RULES["MIM.c"]
+        self.width = self.w + 2 * self.margin
+        self.height = self.l + 2 * self.margin
+
+    def capacitance(self):
+        """Plate and edge capacitance at typical, in F"""
+        w, l = self.w / 1000, self.l / 1000
+        return w * l * AREA_CAP + 2 * (w + l) * PERIMETER_CAP
+
+    def shapes(self):
+        shapes = Shapes()
+        plate = db.Box(self.margin, self.margin, self.margin + self.w, self.margin + self.l)
+        shapes.add("MIM", plate)
+        bottom = shapes.add("Metal5", db.Box(0, 0, self.width, self.height))
+
+        # fill the plate with vias at the kit's pitch
+        inside = plate.enlarged(-RULES["MIM.d"], -RULES["MIM.d"])
+        xs = cut_positions(inside.left, inside.right, VMIM, VMIM_SPACE)
+        ys = cut_positions(inside.bottom, inside.top, VMIM, VMIM_SPACE)
+        if not xs or not ys:
+            raise LayoutError(f"no via fits on a {self.w} by {self.l} nm MIM plate")
+        for x in xs:
+            for y in ys:
+                shapes.add("Vmim", db.Box(x, y, x + VMIM, y + VMIM))
+        vias = db.Box(xs[0], ys[0], xs[-1] + VMIM, ys[-1] + VMIM)
+        top = shapes.add("TopMetal1", vias.enlarged(RULES["TV1.d"], RULES["TV1.d"]))
+
+        shapes.ports = {"plus": top, "minus": bottom, "plate": plate, "outline": bottom}
         return shapes

@@ -65,9 +65,9 @@ def ring_side(ring, side):
 
 # supply spines and stacks
 
-def spine(canvas, net, y_bottom, y_top, rings):
+def spine(canvas, net, y_bottom, y_top, rings, lane=None):
     """Metal2 to Metal5 strap in a side lane, tapping every ring of its net"""
-    left, right = LANES[net]
+    left, right = lane or LANES[net]
     strap = box(left, y_bottom, right, y_top)
     via_stack(canvas, strap, "Metal2", "Metal5")
     for ring_net, ring in rings:

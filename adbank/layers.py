@@ -15,6 +15,7 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "nBuLay": (32, 0),
     "dfpad": (41, 0),
     "ThickGateOx": (44, 0),
@@ -26,6 +27,7 @@ LAYERS = {
     "EXTBlock": (111, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
     "PolyRes": (128, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
@@ -96,6 +98,13 @@ RULES = {
     "TM2.b": 2000,
     "TM2.bR": 5000,    # recommended, between wide lines
     "Pas.c": 2100,
+    "MIM.a": 1140,
+    "MIM.b": 600,
+    "MIM.c": 600,      # Metal5 enclosure of MIM
+    "MIM.d": 360,      # MIM enclosure of its vias
+    "MIM.e": 600,
+    "MIM.f": 1300000,  # least area of one device, nm2
+    "MIM.g": 5625000000,  # greatest area of one device, nm2
     "Pad.fR": 7000,
     "NW.a": 620,
     "NW.b": 620,

@@ -5,6 +5,9 @@ import klayout.db as db
 from .layers import GRID, LAYERS, METALS, PIN_DATATYPE, RULES, TEXT_DATATYPE, VIAS
 
 
+HTRAPEZOIDS = db.TrapezoidDecompositionMode.TD_htrapezoids.to_i()
+
+
 class LayoutError(ValueError):
     pass
 
@@ -381,8 +384,11 @@ def ring_box(shapes_box, clearance, width=RING):
 
 # pad and rails
 
-def bond_pad(metal_box, opening_box, stack_bottom="Metal2", ring=True):
-    """TopMetal2 pad with its opening, stacked down to stack_bottom through a via ring"""
+def bond_pad(metal_box, opening_box, stack_bottom="Metal2", ring=True, keep_out=None):
+    """TopMetal2 pad with its opening, stacked down to stack_bottom through a via ring
+
+    keep_out is a region that the ring's vias stay out of.
+    """
     if not metal_box.contains(opening_box.p1) or not metal_box.contains(opening_box.p2):
         raise LayoutError("pad opening outside the pad metal")
     border = min(
@@ -418,7 +424,15 @@ def bond_pad(metal_box, opening_box, stack_bottom="Metal2", ring=True):
             if index >= 2:
                 gap = CUTS[via]["space"]
                 box = db.Box(box.left, box.bottom + gap, box.right, box.top - gap)
-            cut_array(shapes, via, box)
+            if keep_out is None:
+                cut_array(shapes, via, box)
+                continue
+            free = db.Region(box) - keep_out
+            size = CUTS[via]["size"]
+            for part in free.decompose_trapezoids_to_region(HTRAPEZOIDS).each():
+                part = part.bbox()
+                if part.width() >= size and part.height() >= size:
+                    cut_array(shapes, via, part)
     shapes.ports = {"pad": metal_box, "opening": opening_box}
     return shapes
 
