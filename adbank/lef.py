@@ -25,6 +25,11 @@ class LefError(ValueError):
     pass
 
 
+def pad_class(ports):
+    """CLASS PAD subtype: POWER for a supply slice, else the direction of PAD"""
+    return pad_direction(ports) if "PAD" in ports else "POWER"
+
+
 def pad_direction(ports):
     """PAD as the core side sees it: read when the slice has Y, driven when it has A"""
     reads, drives = "Y" in ports, "A" in ports
@@ -113,7 +118,7 @@ def write_lef(gds, name, ports, width, height):
 
     lines = [HEADER, "VERSION 5.8 ;\n", 'BUSBITCHARS "[]" ;\n', 'DIVIDERCHAR "/" ;\n\n']
     pad = pad_direction(ports)
-    lines += [f"MACRO {name}\n", f"  CLASS PAD {pad} ;\n", f"  FOREIGN {name} 0 0 ;\n", "  ORIGIN 0 0 ;\n"]
+    lines += [f"MACRO {name}\n", f"  CLASS PAD {pad_class(ports)} ;\n", f"  FOREIGN {name} 0 0 ;\n", "  ORIGIN 0 0 ;\n"]
     lines += [f"  SIZE {width:.3f} BY {height:.3f} ;\n", "  SYMMETRY X Y R90 ;\n"]
     for net in ports:
         direction, use = PORTS[net]

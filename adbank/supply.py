@@ -95,6 +95,8 @@ def lanes(canvas, rings):
 
 def mim_plate(canvas, rail_net, x_range=PLATE_X, link=True):
     """cap_cmim under a rail with its top plate on that rail, and its Metal5 joined to the other lane"""
+    if rail_net not in ("IOVSS", "IOVDD"):
+        raise LayoutError(f"no MIM plate under rail {rail_net!r}")
     low, high = RAILS[rail_net]
     left, right = x_range
     cap = Cmim(right - left - 2 * PLATE_INSET, high - low - 2 * PLATE_INSET)

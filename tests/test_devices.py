@@ -1,9 +1,9 @@
-"""Resistor and clamp diode PCells"""
+"""Resistor, clamp diode and MIM capacitor PCells"""
 
 import klayout.db as db
 import pytest
 
-from adbank.devices import Clamp, Rppd
+from adbank.devices import Clamp, Cmim, Rppd
 from adbank.layers import LAYERS, RULES
 from adbank.pcells import Canvas, LayoutError
 
@@ -123,3 +123,76 @@ def test_unknown_clamp_fails(kind):
     print(f"unknown clamp {kind!r}")
     with pytest.raises(LayoutError, match="unknown clamp"):
         Clamp(kind, 2000, 2000)
+
+
+def test_cmim_plates_and_vias():
+    print("cmim plates and vias")
+    cap = Cmim(10000, 6000)
+    shapes = cap.shapes()
+    plate = shapes.ports["plate"]
+    assert (plate.width(), plate.height()) == (10000, 6000)
+    assert shapes.boxes("MIM") == [plate]
+    assert shapes.ports["minus"] == plate.enlarged(RULES["MIM.c"], RULES["MIM.c"])
+    assert shapes.ports["outline"] == db.Box(0, 0, cap.width, cap.height)
+
+    # check every via for size, MIM enclosure and cover by the top plate
+    vias = shapes.boxes("Vmim")
+    assert len(vias) == 8 * 4
+    inside = plate.enlarged(-RULES["MIM.d"], -RULES["MIM.d"])
+    for via in vias:
+        assert (via.width(), via.height()) == (420, 420)
+        assert inside.contains(via.p1) and inside.contains(via.p2)
+    assert covered(shapes, "TopMetal1", db.Box(min(v.left for v in vias), min(v.bottom for v in vias),
+                                               max(v.right for v in vias), max(v.top for v in vias)).enlarged(420, 420))
+    lefts = sorted({via.left for via in vias})
+    assert {b - a for a, b in zip(lefts, lefts[1:])} == {420 + 840}
+
+
+def test_cmim_capacitance():
+    print("cmim capacitance at typical")
+    cap = Cmim(58800, 28800)
+    assert cap.capacitance() == pytest.approx(58.8 * 28.8 * 1.5e-15 + 2 * (58.8 + 28.8) * 40e-18)
+
+
+def test_cmim_layer_numbers():
+    print("MIM and Vmim in the written layout")
+    canvas = Canvas("cap")
+    canvas.place(Cmim(2000, 2000).shapes())
+    layout, cell = canvas.layout()
+    assert LAYERS["MIM"] == (36, 0) and LAYERS["Vmim"] == (129, 0)
+    for number in ((36, 0), (129, 0)):
+        index = layout.find_layer(*number)
+        assert index is not None and not cell.shapes(index).is_empty()
+
+
+@pytest.mark.parametrize("name", ["w", "l"])
+def test_cmim_side_limits(name):
+    print(f"cmim {name} limits")
+    other = "l" if name == "w" else "w"
+    Cmim(**{name: 1140, other: 1145})
+    with pytest.raises(LayoutError):
+        Cmim(**{name: 1135, other: 2000})
+    Cmim(**{name: 1_000_000, other: 1140})
+    with pytest.raises(LayoutError):
+        Cmim(**{name: 1_000_005, other: 1140})
+
+
+def test_cmim_area_limits():
+    print("cmim area limits")
+    Cmim(1140, 1145)
+    with pytest.raises(LayoutError, match="below"):
+        Cmim(1140, 1140)
+    Cmim(75000, 75000)
+    with pytest.raises(LayoutError, match="above"):
+        Cmim(75000, 75005)
+    with pytest.raises(LayoutError, match="above"):
+        Cmim(75005, 75000)
+
+
+@pytest.mark.parametrize("value", [0, -2000, 2002, 2000.0, "2u", None, True])
+def test_cmim_bad_sizes_fail(value):
+    print(f"cmim bad size {value!r}")
+    with pytest.raises(LayoutError):
+        Cmim(value, 2000)
+    with pytest.raises(LayoutError):
+        Cmim(2000, value)
