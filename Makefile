@@ -5,6 +5,9 @@ CELLS := $(DRIVERS) adbank_in
 PORTS_adbank_out_std := A PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_tri_std := A EN PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_in := PAD Y IOVDD IOVSS VDD VSS
+# abutted array of slices, left to right; the final one is adbank_dvdd adbank_dvss adbank_out_std
+ARRAY := adbank_trial
+ARRAY_CELLS := adbank_out_std adbank_in adbank_tri_std
 LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py receiver.py frame.py placement.py pcells.py devices.py layers.py)
 
 # project environment
@@ -23,10 +26,10 @@ LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(CELLS:%=build/doc/%.rst)
 PLOTS := $(CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout lef verilog views extract char lib datasheet sizing threshold signoff test clean
+.PHONY: all env layout abut lef verilog views extract char lib datasheet sizing threshold signoff test clean
 
 # every target but views writes only under build/ and the environment
-all: layout lef extract lib verilog datasheet
+all: layout abut lef extract lib verilog datasheet
 
 env: $(ENV_READY)
 
@@ -41,6 +44,13 @@ layout: $(GDS)
 
 build/gds/%.gds: $(LAYOUT_SOURCES) $(ENV_READY)
 	$(PYTHON) -m adbank.cells build/gds $*
+
+# signoff judges the array too, so all builds it
+abut: build/gds/$(ARRAY).gds build/cells/$(ARRAY).spice
+
+build/gds/$(ARRAY).gds build/cells/$(ARRAY).spice &: $(ARRAY_CELLS:%=build/gds/%.gds) $(ARRAY_CELLS:%=cells/%.spice) \
+		adbank/bank.py adbank/frame.py $(ENV_READY)
+	$(PYTHON) -m adbank.bank build/gds $(ARRAY) $(ARRAY_CELLS)
 
 lef: $(LEF)
 
