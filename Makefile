@@ -11,6 +11,10 @@ PORTS_adbank_dvss := IOVDD IOVSS VDD VSS
 PORTS_adbank_dvdd := IOVDD IOVSS VDD VSS
 LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py receiver.py supply.py frame.py placement.py pcells.py devices.py layers.py)
 
+# abutted array of slices, left to right
+ARRAY := adbank_trio
+ARRAY_CELLS := adbank_dvdd adbank_dvss adbank_out_std
+
 # project environment
 BASE_PYTHON ?= python3
 VENV ?= .venv
@@ -27,10 +31,10 @@ LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(SIGNAL_CELLS:%=build/doc/%.rst)
 PLOTS := $(SIGNAL_CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout lef verilog views extract char lib datasheet sizing threshold signoff test clean
+.PHONY: all env layout abut lef verilog views extract char lib datasheet sizing threshold signoff test clean
 
 # every target but views writes only under build/ and the environment
-all: layout lef extract lib verilog datasheet
+all: layout abut lef extract lib verilog datasheet
 
 env: $(ENV_READY)
 
@@ -45,6 +49,13 @@ layout: $(GDS)
 
 build/gds/%.gds: $(LAYOUT_SOURCES) $(ENV_READY)
 	$(PYTHON) -m adbank.cells build/gds $*
+
+# signoff judges the array too, so all builds it
+abut: build/gds/$(ARRAY).gds build/cells/$(ARRAY).spice build/cells/$(ARRAY).v
+
+build/gds/$(ARRAY).gds build/cells/$(ARRAY).spice build/cells/$(ARRAY).v &: $(ARRAY_CELLS:%=build/gds/%.gds) $(ARRAY_CELLS:%=cells/%.spice) \
+		adbank/bank.py adbank/frame.py adbank/verilog.py $(ENV_READY)
+	$(PYTHON) -m adbank.bank build/gds $(ARRAY) $(ARRAY_CELLS)
 
 lef: $(LEF)
 

@@ -1,0 +1,381 @@
+"""Abutted array: placement, labels, schematic and junctions"""
+
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from adbank import bank, cells, verilog
+from adbank.bank import BankError
+from adbank.frame import HEIGHT, PAD_METAL, PIN_DEPTH, PIN_WIDTH, PINS, RAILS, WIDTH
+from adbank.layers import LAYERS, PIN_DATATYPE, TEXT_DATATYPE
+from adbank.pcells import Canvas
+
+ROOT = Path(__file__).resolve().parents[1]
+SUPPLIES = ["IOVDD", "IOVSS", "VDD", "VSS"]
+
+
+def stand_in(folder, name, signals, rails=None, taps=(), outline=(WIDTH, HEIGHT), labels=None, metal2=None):
+    """A slice with the rails, PAD and Metal2 pins only, and its schematic; rails maps (net, metal) to its boxes"""
+    canvas = Canvas(name)
+    canvas.add("prBoundary", db.Box(0, 0, *outline))
+    for net, (low, high) in RAILS.items():
+        for metal in ("TopMetal1", "TopMetal2"):
+            for piece in (rails or {}).get((net, metal), [db.Box(0, low, WIDTH, high)]):
+                canvas.add(metal, piece)
+        canvas.label("TopMetal2", net, db.Box(30000, low, 40000, high))
+    for signal in signals if labels is None else labels:
+        if signal == "PAD":
+            canvas.label("TopMetal2", "PAD", PAD_METAL)
+        else:
+            x = PINS[signal]
+            canvas.label("Metal2", signal, db.Box(x, HEIGHT - PIN_DEPTH, x + PIN_WIDTH, HEIGHT))
+    for layer, box in taps:
+        canvas.add(layer, box)
+    layout, cell = canvas.layout()
+    if metal2 is not None:
+        shapes = cell.shapes(layout.find_layer(*LAYERS["Metal2"]))
+        shapes.clear()
+        shapes.insert(metal2)
+    (folder / "gds").mkdir(exist_ok=True)
+    (folder / "cells").mkdir(exist_ok=True)
+    layout.write(str(folder / "gds" / f"{name}.gds"))
+    ports = " ".join([*signals, *SUPPLIES])
+    (folder / "cells" / f"{name}.spice").write_text(f"* {name} stand-in\n\n.subckt {name} {ports}\n.ends {name}\n")
+
+
+def make(folder, name, cells_list):
+    return bank.build(name, cells_list, folder / "gds", folder / "cells")
+
+
+def top_texts(path, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(name)
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text.string, info.layer, info.datatype, shape.text.trans.disp.x, shape.text.trans.disp.y))
+    return layout, top, found
+
+
+@pytest.fixture
+def pair(tmp_path):
+    stand_in(tmp_path, "stub_out", ["A", "PAD"])
+    stand_in(tmp_path, "stub_in", ["PAD", "Y"])
+    return tmp_path
+
+
+# placement, labels and schematic
+
+@pytest.fixture
+def models(monkeypatch):
+    """Verilog models for the stand-in slices, as those of the output and input slices"""
+    monkeypatch.setitem(verilog.MODELS, "stub_out", verilog.MODELS["adbank_out_std"])
+    monkeypatch.setitem(verilog.MODELS, "stub_in", verilog.MODELS["adbank_in"])
+
+
+def test_placement_and_labels(pair, models, capsys):
+    print("array of stub_out, stub_in, stub_out: placement and labels")
+    result = make(pair, "trial", ["stub_out", "stub_in", "stub_out"])
+    assert result.ports == ["A0", "PAD0", "PAD1", "Y", "A1", "PAD2", *SUPPLIES]
+    gds, spice, model = bank.write(result, pair / "gds", pair / "cells" / "trial.spice", "test")
+    layout, top, texts = top_texts(gds, "trial")
+
+    # check the instances and the outline
+    placed = sorted((layout.cell(one.cell_index).name, one.trans.disp.x, one.trans.disp.y) for one in top.each_inst())
+    assert placed == [("stub_in", WIDTH, 0), ("stub_out", 0, 0), ("stub_out", 2 * WIDTH, 0)]
+    boundary = db.Region(top.shapes(layout.find_layer(*LAYERS["prBoundary"])))
+    assert boundary.bbox() == db.Box(0, 0, 3 * WIDTH, HEIGHT)
+
+    # check each label: once on each text datatype, on the metal and slice it belongs to
+    for datatype in (PIN_DATATYPE, TEXT_DATATYPE):
+        names = sorted(text for text, _, kind, _, _ in texts if kind == datatype)
+        assert names == sorted(result.ports)
+    where = {text: (layer, x, y) for text, layer, kind, x, y in texts if kind == TEXT_DATATYPE}
+    metal2, top2 = LAYERS["Metal2"][0], LAYERS["TopMetal2"][0]
+    assert where["A0"] == (metal2, PINS["A"] + PIN_WIDTH // 2, HEIGHT - PIN_DEPTH // 2)
+    assert where["A1"] == (metal2, 2 * WIDTH + PINS["A"] + PIN_WIDTH // 2, HEIGHT - PIN_DEPTH // 2)
+    assert where["Y"] == (metal2, WIDTH + PINS["Y"] + PIN_WIDTH // 2, HEIGHT - PIN_DEPTH // 2)
+    assert [where[f"PAD{n}"] for n in range(3)] == [(top2, n * WIDTH + PAD_METAL.center().x, PAD_METAL.center().y) for n in range(3)]
+    for net, (low, high) in RAILS.items():
+        assert where[net] == (top2, 35000, (low + high) // 2)
+
+    # check the schematic
+    text = spice.read_text()
+    assert text.startswith("* trial schematic\n* generated by test")
+    assert ".subckt trial A0 PAD0 PAD1 Y A1 PAD2 IOVDD IOVSS VDD VSS" in text
+    assert "Xslice0 A0 PAD0 IOVDD IOVSS VDD VSS stub_out" in text
+    assert "Xslice1 PAD1 Y IOVDD IOVSS VDD VSS stub_in" in text
+    assert "Xslice2 A1 PAD2 IOVDD IOVSS VDD VSS stub_out" in text
+    assert " m=" not in text
+
+    # check the model
+    text = model.read_text()
+    assert text.startswith("// Generated by test; do not edit.")
+    assert "  input A0,\n  input PAD1,\n  input A1,\n  output PAD0,\n  output Y,\n  output PAD2\n);" in text
+    assert "  assign PAD0 = A0;\n  assign Y = PAD1;\n  assign PAD2 = A1;\n" in text
+
+
+def test_signal_slice_without_model_fails(pair):
+    print("array of stub_out with no Verilog model for it")
+    result = make(pair, "trial", ["stub_out"])
+    with pytest.raises(bank.BankError, match="stub_out has signal pins A PAD but no Verilog model"):
+        bank.model(result, "test")
+
+
+def test_array_without_signals_has_no_model(tmp_path):
+    print("array of supply-only stand-ins")
+    stand_in(tmp_path, "stub_supply", [])
+    result = make(tmp_path, "supplies", ["stub_supply", "stub_supply"])
+    with pytest.raises(bank.BankError, match="no signal pins"):
+        bank.model(result, "test")
+
+
+def test_single_slice_keeps_its_names(pair):
+    print("array of one slice keeps its port names")
+    result = make(pair, "one", ["stub_in"])
+    assert result.ports == ["PAD", "Y", *SUPPLIES]
+    assert bank.junction_misses(result) == []
+
+
+def test_renamed_port_that_clashes_fails(tmp_path):
+    print("array whose indexed names clash with a port")
+    stand_in(tmp_path, "stub_a", ["A"])
+    stand_in(tmp_path, "stub_a0", ["A0"], labels=[])
+    with pytest.raises(BankError):
+        make(tmp_path, "trial", ["stub_a", "stub_a0", "stub_a"])
+
+
+def test_port_names_from_ports_alone():
+    print("port names: repeats take an index, single names stay")
+    slices = [bank.Slice(name, None, None, ports, []) for name, ports in (
+        ("first", ["A", "PAD", *SUPPLIES]), ("second", ["EN", "PAD", *SUPPLIES]), ("third", ["A", *SUPPLIES]))]
+    maps, order = bank.port_names(slices)
+    assert order == ["A0", "PAD0", "EN", "PAD1", "A1", *SUPPLIES]
+    assert maps[2] == {"A": "A1", **{net: net for net in SUPPLIES}}
+
+
+def test_subckt_with_continuation(tmp_path):
+    print("subcircuit ports over a continuation line")
+    path = tmp_path / "cont.spice"
+    path.write_text("* cont\n.subckt cont A PAD\n+ IOVDD IOVSS VDD VSS\n.ends cont\n")
+    assert bank.subckt_ports(path, "cont") == ["A", "PAD", *SUPPLIES]
+    with pytest.raises(BankError, match="no .subckt other"):
+        bank.subckt_ports(path, "other")
+
+
+# rail junctions
+
+def test_junctions_pass_on_good_slices(pair):
+    print("junctions of good stand-ins")
+    assert bank.junction_misses(make(pair, "trial", ["stub_out", "stub_in", "stub_out"])) == []
+
+
+@pytest.mark.parametrize("cut, passes", [
+    ((0, 0, WIDTH, 0), True),
+    ((0, 0, WIDTH - 5, 0), False),
+    ((5, 0, WIDTH, 0), False),
+    ((0, 5, WIDTH, 0), False),
+    ((0, 0, WIDTH, -5), False),
+])
+@pytest.mark.parametrize("position", [0, 1])
+def test_rail_cut_short_fails(tmp_path, cut, passes, position):
+    print(f"VDD on TopMetal1 drawn from {cut[:2]} to {cut[2:]} in slice {position}")
+    low, high = RAILS["VDD"]
+    rail = db.Box(cut[0], low + cut[1], cut[2], high + cut[3])
+    stand_in(tmp_path, "stub_out", ["A", "PAD"])
+    stand_in(tmp_path, "stub_cut", ["A", "PAD"], rails={("VDD", "TopMetal1"): [rail]})
+    order = ["stub_out", "stub_out"]
+    order[position] = "stub_cut"
+    misses = bank.junction_misses(make(tmp_path, "trial", order))
+    print("\n".join(misses))
+    assert (misses == []) == passes
+    assert all("VDD on TopMetal1" in miss for miss in misses)
+    if not passes:
+        assert any("(stub_cut)" in miss for miss in misses)
+
+
+def test_rail_gap_inside_a_slice_fails(tmp_path):
+    print("VSS on TopMetal2 in two pieces inside a slice")
+    low, high = RAILS["VSS"]
+    pieces = [db.Box(0, low, 50000, high), db.Box(50005, low, WIDTH, high)]
+    stand_in(tmp_path, "stub_gap", ["A"], rails={("VSS", "TopMetal2"): pieces})
+    misses = bank.junction_misses(make(tmp_path, "trial", ["stub_gap"]))
+    assert misses == ["VSS on TopMetal2 does not run in one piece from x = 0 to 70 um"]
+
+
+def test_cut_rail_fails_the_command(tmp_path):
+    print("command on an array with a cut rail")
+    low, high = RAILS["IOVDD"]
+    stand_in(tmp_path, "stub_out", ["A", "PAD"])
+    stand_in(tmp_path, "stub_cut", ["A", "PAD"], rails={("IOVDD", "TopMetal2"): [db.Box(0, low, WIDTH - 5, high)]})
+    result = run(tmp_path, "trial", "stub_cut", "stub_out")
+    assert result.returncode != 0
+    assert "edge x = 70 um, left side (stub_cut): IOVDD on TopMetal2 missing over y = 109 to 139 um" in result.stdout
+    assert not (tmp_path / "gds" / "trial.gds").exists()
+    assert not (tmp_path / "cells" / "trial.spice").exists()
+
+
+# guard rings at the edges
+
+def ptap(x0, x1, y0=80000, y1=90000):
+    return [("Activ", db.Box(x0, y0, x1, y1)), ("pSD", db.Box(x0, y0, x1, y1))]
+
+
+@pytest.mark.parametrize("left_taps, right_taps, gaps, meets", [
+    (ptap(60000, 66000) + ptap(67000, 68000), ptap(2000, 3000) + ptap(4000, 9000), (2000, 2000), False),
+    (ptap(67000, 68000) + ptap(60000, 66000), ptap(4000, 9000) + ptap(2000, 3000), (2000, 2000), False),
+    (ptap(67000, 70000), ptap(0, 1000), (0, 0), True),
+    (ptap(67000, 70000), ptap(5, 1000), (0, 5), False),
+    (ptap(67000, 69995), ptap(0, 1000), (5, 0), False),
+    (ptap(55000, 60005), ptap(9995, 12000), (9995, 9995), False),
+    (ptap(67000, 70000), ptap(0, 1000, 90000, 95000), (0, 0), False),
+])
+def test_ring_gap_at_the_edge(tmp_path, left_taps, right_taps, gaps, meets):
+    print(f"P+ taps at the edge: gaps {gaps}, meet {meets}")
+    stand_in(tmp_path, "stub_left", ["A"], taps=left_taps)
+    stand_in(tmp_path, "stub_right", ["A"], taps=right_taps)
+    result = make(tmp_path, "trial", ["stub_left", "stub_right"])
+    ring, = [one for one in result.rings if one["kind"] == "P+"]
+    print(bank.ring_lines([ring])[0])
+    assert (ring["left"], ring["right"]) == gaps
+    assert ring["meets"] == meets
+
+
+@pytest.mark.parametrize("right_taps", [[], ptap(10000, 12000)])
+def test_ring_missing_on_one_side(tmp_path, right_taps):
+    print(f"P+ taps on one side of the edge only, right taps {right_taps}")
+    stand_in(tmp_path, "stub_left", ["A"], taps=ptap(60000, 68000))
+    stand_in(tmp_path, "stub_right", ["A"], taps=right_taps)
+    ring, = [one for one in make(tmp_path, "trial", ["stub_left", "stub_right"]).rings if one["kind"] == "P+"]
+    assert (ring["left"], ring["right"], ring["meets"]) == (2000, None, False)
+    assert "none within 10 um on the right" in bank.ring_lines([ring])[0]
+
+
+# bad inputs
+
+def run(folder, *words):
+    command = [sys.executable, "-m", "adbank.bank", str(folder / "gds"), *words, "--schematics", str(folder / "cells")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_empty_list_fails(pair):
+    print("array of no slices")
+    with pytest.raises(BankError, match="no slices"):
+        make(pair, "trial", [])
+    assert run(pair, "trial").returncode != 0
+
+
+def test_unknown_cell_fails(pair):
+    print("array with an unknown cell")
+    with pytest.raises(BankError, match="unknown cell nokit_slice"):
+        make(pair, "trial", ["stub_out", "nokit_slice"])
+    assert run(pair, "trial", "stub_out", "nokit_slice").returncode != 0
+
+
+def test_missing_layout_fails(pair):
+    print("array with a slice whose layout is missing")
+    (pair / "gds" / "stub_in.gds").unlink()
+    with pytest.raises(BankError, match="no layout"):
+        make(pair, "trial", ["stub_out", "stub_in"])
+    assert run(pair, "trial", "stub_out", "stub_in").returncode != 0
+
+
+def test_garbled_layout_fails(pair):
+    print("array with a garbled slice layout")
+    (pair / "gds" / "stub_in.gds").write_bytes(b"\x00\x06\x00\x02garbage" * 10)
+    with pytest.raises(BankError, match="can't read"):
+        make(pair, "trial", ["stub_out", "stub_in"])
+    assert run(pair, "trial", "stub_out", "stub_in").returncode != 0
+
+
+def test_layout_of_another_cell_fails(pair):
+    print("slice layout whose cell has another name")
+    (pair / "gds" / "stub_out.gds").rename(pair / "gds" / "stub_in.gds")
+    with pytest.raises(BankError, match="holds no cell stub_in"):
+        make(pair, "trial", ["stub_in"])
+
+
+@pytest.mark.parametrize("outline, passes", [((WIDTH, HEIGHT), True), ((WIDTH - 5, HEIGHT), False), ((WIDTH, HEIGHT + 5), False)])
+def test_frame_of_another_size_fails(tmp_path, outline, passes):
+    print(f"slice with a prBoundary of {outline}")
+    stand_in(tmp_path, "stub_odd", ["A"], outline=outline)
+    if passes:
+        make(tmp_path, "trial", ["stub_odd"])
+        return
+    with pytest.raises(BankError, match="prBoundary|spill"):
+        make(tmp_path, "trial", ["stub_odd"])
+
+
+def test_unlabelled_port_fails(tmp_path):
+    print("slice with a port that has no label")
+    stand_in(tmp_path, "stub_bare", ["A", "PAD"], labels=["PAD"])
+    with pytest.raises(BankError, match="no labelled pin for A"):
+        make(tmp_path, "trial", ["stub_bare"])
+
+
+def test_label_that_is_no_port_fails(tmp_path):
+    print("slice with a label that is no port")
+    stand_in(tmp_path, "stub_extra", ["PAD"], labels=["PAD", "EN"])
+    with pytest.raises(BankError, match="labels EN are no ports"):
+        make(tmp_path, "trial", ["stub_extra"])
+
+
+@pytest.mark.parametrize("shrink, passes", [(0, True), (5, False)])
+def test_label_off_its_metal_fails(tmp_path, shrink, passes):
+    print(f"pin A with its Metal2 {shrink} nm short of the pin box")
+    x = PINS["A"]
+    metal = db.Box(x, HEIGHT - PIN_DEPTH + shrink, x + PIN_WIDTH, HEIGHT)
+    stand_in(tmp_path, "stub_short", ["A"], metal2=metal)
+    if passes:
+        make(tmp_path, "trial", ["stub_short"])
+        return
+    with pytest.raises(BankError, match="labels off their metal: A on Metal2"):
+        make(tmp_path, "trial", ["stub_short"])
+
+
+@pytest.mark.parametrize("name", ["stub_out", "2trial", "tri al", ""])
+def test_bad_array_name_fails(pair, name):
+    print(f"array named {name!r}")
+    with pytest.raises(BankError):
+        make(pair, name, ["stub_out"])
+
+
+# the project's slices and configuration
+
+def test_trial_of_the_built_slices(tmp_path):
+    print("array of adbank_out_std, adbank_in and adbank_tri_std")
+    names = ["adbank_out_std", "adbank_in", "adbank_tri_std"]
+    for name in names:
+        cells.write(name, tmp_path)
+    result = bank.build("adbank_trial", names, tmp_path, ROOT / "cells")
+    assert result.ports == ["A0", "PAD0", "PAD1", "Y", "A1", "EN", "PAD2", *SUPPLIES]
+    assert bank.junction_misses(result) == []
+    for line in bank.ring_lines(result.rings):
+        print(line)
+    ptaps = [one for one in result.rings if one["kind"] == "P+"]
+    assert [(one["left"], one["right"], one["meets"]) for one in ptaps] == [(2000, 2000, False)] * 2
+
+
+def test_configuration_follows_the_makefile():
+    print("signoff configuration against the Makefile's array")
+    text = (ROOT / "Makefile").read_text()
+    name = re.search(r"^ARRAY := (\S+)$", text, re.M)[1]
+    slices = re.search(r"^ARRAY_CELLS := (.+)$", text, re.M)[1].split()
+    config = tomllib.loads((ROOT / "signoff/adbank.toml").read_text())
+    assert name in config["library"]["cells"]
+    entry, = [one for one in config["cell"] if one["name"] == name]
+    found = [bank.Slice(cell, None, None, bank.subckt_ports(ROOT / "cells" / f"{cell}.spice", cell), []) for cell in slices]
+    _, order = bank.port_names(found)
+    print(f"{name}: {' '.join(order)}")
+    assert entry["ports"].split() == order
+    assert (entry["row"], entry["parasitics"]) == (False, "c")
