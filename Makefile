@@ -23,7 +23,7 @@ ENV_READY := $(VENV)/.requirements
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
-VERILOG := $(SIGNAL_CELLS:%=build/verilog/%.v)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHARACTERISED := $(foreach cell,$(SIGNAL_CELLS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 TYPICAL_LIB := build/lib/adbank_tt_1p20v_3p30v_25c.lib

@@ -18,6 +18,8 @@ MODELS = {
                            paths=[("A", "PAD")], enables=[("EN", "PAD")]),
     "adbank_in": dict(inputs=["PAD"], outputs=["Y"], body="  assign Y = PAD;\n", paths=[("PAD", "Y")],
                       load_pf=CORE_LOAD_PF),
+    "adbank_dvss": dict(inputs=[], outputs=[], body="", paths=[]),
+    "adbank_dvdd": dict(inputs=[], outputs=[], body="", paths=[]),
 }
 SUPPLIES = ["IOVDD", "IOVSS", "VDD", "VSS"]
 
@@ -64,11 +66,11 @@ def model(name, library):
         lines.append(f"// ({related} => {pin}) gives 0z and 1z from its three_state_disable tables, z1 and z0 from its\n"
                      f"// three_state_enable tables, and 01 and 10 the same as z1 and z0.\n")
     lines += ["`timescale 1ns / 1ps\n\n", f"module {name} (\n"]
-    lines.append("`ifdef USE_POWER_PINS\n")
-    lines += [f"  inout {supply},\n" for supply in SUPPLIES]
-    lines.append("`endif\n")
     declared = [f"  input {port}" for port in spec["inputs"]] + [f"  output {port}" for port in spec["outputs"]]
-    lines.append(",\n".join(declared) + "\n);\n\n")
+    lines.append("`ifdef USE_POWER_PINS\n")
+    lines.append(",\n".join(f"  inout {supply}" for supply in SUPPLIES) + (",\n" if declared else "\n"))
+    lines.append("`endif\n")
+    lines.append(",\n".join(declared) + "\n);\n\n" if declared else ");\n\n")
     lines.append(spec["body"])
     if spec["paths"]:
         lines += specify(name, library)

@@ -604,3 +604,11 @@ def test_verilog_main_for_a_cell_missing_from_the_library_writes_nothing(tmp_pat
     with pytest.raises(SystemExit, match="no cell adbank_tri_std"):
         verilog.main(["verilog", str(tmp_path / "out"), "adbank_out_std", "adbank_tri_std"])
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name", ["adbank_dvss", "adbank_dvdd"])
+def test_supply_slice_model_has_only_supplies(name, tmp_path):
+    print(f"{name} model: supplies only, no trailing comma")
+    text = verilog.model(name, tmp_path / "unused.lib")
+    assert "  inout VSS\n`endif\n);\n" in text
+    assert "input" not in text and "output" not in text and "specify" not in text
