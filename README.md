@@ -1,6 +1,6 @@
 # adbank
 
-adbank is a library of pitch-matched 3.3 V I/O slices for IHP SG13G2, with a 1.2 V core side. Each slice is 70 um wide and 240 um tall, with its bond pad at the die edge and its core-side pins on Metal2 at the top edge. The cells built so far are adbank_out_std, the standard-drive output, adbank_tri_std, the standard-drive tri-state output, and adbank_in, the input buffer.
+adbank is a library of pitch-matched 3.3 V I/O slices for IHP SG13G2, with a 1.2 V core side. Each slice is 70 um wide and 240 um tall, with its bond pad at the die edge and its core-side pins on Metal2 at the top edge. The cells built so far are adbank_out_std, the standard-drive output, adbank_tri_std, the standard-drive tri-state output, adbank_in, the input buffer, and adbank_dvdd and adbank_dvss, the driver supply pads. adbank_trio is an array of adbank_dvdd, adbank_dvss and adbank_out_std, abutted by the script that will build the bank.
 
 ## Setting up
 
@@ -19,7 +19,8 @@ These commands do the rest:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment in `.venv` from requirements.txt when it is missing, then builds every cell's layout, LEF, extracted netlist, Liberty and Verilog views and datasheet under build/ |
+| `make` | creates the Python environment in `.venv` from requirements.txt when it is missing, then builds every cell's layout, LEF, extracted netlist, Liberty and Verilog views and datasheet under build/, and the abutted array adbank_trio |
+| `make abut` | abuts the slices of ARRAY_CELLS into build/gds/adbank_trio.gds, with its schematic and Verilog in build/cells/ |
 | `make lib` | characterises every cell on its extracted netlist at tt and ss and writes one Liberty file for each corner into build/lib/ |
 | `make datasheet` | simulates every extracted cell at tt and ss and writes its datasheet, for example build/doc/adbank_out_std.rst, with a delay plot beside it |
 | `make test` | runs the tests in that environment |
@@ -37,12 +38,25 @@ These commands do the rest:
 | adbank_out_std | A (Metal2), PAD (TopMetal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 | adbank_tri_std | A and EN (Metal2), PAD (TopMetal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 | adbank_in | PAD (TopMetal2), Y (Metal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
+| adbank_dvss | none; the pad is IOVSS | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
+| adbank_dvdd | none; the pad is IOVDD | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 
 The rails run across the slice on both top metals: IOVSS at y = 73 to 103 um, IOVDD at 109 to 139 um, VSS at 200 to 210 um and VDD at 216 to 226 um, so slices connect by abutment. PAD leaves the pad on TopMetal2 through a notch in the IOVSS rail (x = 28.5 to 41.5 um, up to y = 78.5 um), because the kit's pad rules allow no TopVia2 within the pad. Only IOVSS taps the substrate. The core-side devices and the level-shifter NMOS sit in an nBuLay-isolated p-well on VSS, so IOVSS and VSS are two nets.
 
 adbank_tri_std is adbank_out_std with an enable. EN high enables the driver and EN low puts PAD in high impedance. On the core side NAND(A, EN) drives the pull-up path and NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off. EN sits on its Metal2 pin site at x = 34.7 to 35.3 um on the top edge.
 
 adbank_in passes PAD through a 500 ohm rppd resistor to an inner node with a dantenna clamp to IOVSS and a dpantenna clamp to IOVDD, both in their own tap rings beside the pad exit. A ratioed hv inverter (n/p width ratio 0.8, switching near 1.39 V at tt and 1.32 V at ss) and a second hv inverter follow on the wide pair. An hv inverter on VDD and VSS brings the signal down to 1.2 V, and an lv inverter drives Y, which sits on its Metal2 pin site at x = 52.2 to 52.8 um. The hv PMOS of the level-down inverter sits in the VDD-tied NWell of the isolated region, which is its own supply. adbank_in is extracted with capacitance only, because Magic's resistance extraction of it ends in a crash (signal 11), as signoff's manual warns for cells with diodes.
+
+adbank_dvss joins its pad to the IOVSS rail through three 20 um fingers of TopMetal2 and TopMetal1 with 90 TopVia2 between them. One solid exit would be a plate 35.9 um tall, past the slit rule of the wide top metals. adbank_dvdd cannot leave its pad on the top metals towards IOVDD, because the IOVSS rail lies between and Pad.fR asks for 7 um of exit where TM2.bR leaves 0.9 um. Its pad is stacked down to Metal3 under the opening, crosses under the IOVSS rail in two 29 um strips of Metal3 to Metal5, and stacks up into the IOVDD rail. Both slices fill their free area with IOVDD to IOVSS decoupling:
+
+| Slice | hv MOS capacitors | cmim | Total at tt |
+|---|---|---|---|
+| adbank_dvss | 11 rows of sg13_hv_nmos, 11 fingers of 9.6 um by 5 um each, gate on IOVDD, 27.0 pF | one under each wide rail, 5.1 pF | 32.1 pF |
+| adbank_dvdd | the same, 27.0 pF | one on each crossing strip under IOVSS, 2.4 pF | 29.4 pF |
+
+The MOS figures take Cox W L with the kit's hv oxide (4.65 fF/um2), and the cmim figures its 1.5 fF/um2. Each row of MOS capacitors sits in its own P+ ring on IOVSS. The supply slices have LEF (CLASS PAD POWER, with the pad in its rail's pin) and Verilog models with supplies only, but no Liberty and no datasheet.
+
+adbank_trio is abutted by adbank/bank.py from the slices' own layouts, placed 70 um apart as instances. The script labels the merged ports in the top cell, writes a schematic and a Verilog model made of the slices' own, and fails unless every rail crosses every slice edge on TopMetal1 and TopMetal2. signoff judges adbank_trio as a cell of its own in drc, lvs, pex and logic. Signal pins that repeat in an array get an index from the left (PAD0, PAD1), and pins that occur once keep their names. The guard rings do not meet at the slice edges: each slice closes its own P+ and N+ rings 1.2 to 2 um inside its edges, so the rings of adjacent slices stay 2.4 to 4 um apart, which the script reports.
 
 ### Layout generator
 
@@ -55,6 +69,8 @@ Both cells are drawn by the same parts, so they differ only in their core-side l
 | adbank/driver.py | the final pair in its guard rings, the keeper, the shifter latches and tapers on the wide pair, and the isolated p-well with the shifter NMOS |
 | adbank/core.py | the core-side logic of each cell: the buffer of adbank_out_std and the enable logic of adbank_tri_std |
 | adbank/receiver.py | the pad protection of adbank_in, its inverters on the wide pair and its level-down stage |
+| adbank/supply.py | the pad connections and decoupling of adbank_dvss and adbank_dvdd |
+| adbank/bank.py | arrays of slices by abutment, with their schematic and Verilog (`python -m adbank.bank build/gds NAME CELL ...`) |
 | adbank/cells.py | each cell from these parts, with its labels (`python -m adbank.cells build/gds CELL`) |
 | adbank/pcells.py | the own PCells: hv and lv MOSFET, tap ring, via stack, bond pad |
 | adbank/devices.py | the own rppd resistor and the dantenna and dpantenna clamps |
@@ -70,6 +86,7 @@ The pad resistor and the clamp diodes of the input cell are drawn by adbank/devi
 | `Rppd(w, l)` | `XR_pad PAD pad_in IOVSS rppd w=2u l=3.6u` | plus, minus | 0.5 um to 1 mm |
 | `Clamp("dantenna", w, l)` | `XD_n IOVSS pad_in dantenna w=2u l=8u` | inner (cathode), ring (anode, ptap) | 0.48 um to 1 mm |
 | `Clamp("dpantenna", w, l)` | `XD_p pad_in IOVDD dpantenna w=2u l=8u` | inner (anode), ring (cathode, ntap over the NWell) | 0.48 um to 1 mm |
+| `Cmim(w, l)` | `XC_left IOVSS IOVDD cap_cmim w=27.8u l=28.8u` | plus (the top plate, to TopMetal1 through Vmim), minus (the Metal5 bottom plate) | 1.14 um to 1 mm, 1.3 to 5625 um2 of area |
 
 The resistor is straight along y, with a head of one contact row at each end, and l is the length under SalBlock. Its third terminal is the substrate, so it goes to IOVSS. Magic gives no b and netgen ignores it, so b can be left out. At w = 2 um and l = 3.6 um the resistor is 500 ohm at tt (465 ohm of body at 260 ohm per square and 17.5 ohm in each head), 547 ohm at res_wcs and 454 ohm at res_bcs.
 
