@@ -29,7 +29,7 @@ Findings of the plan's review
    8, "Swapping EN and A in the tri-state subcircuit line changes neither devices nor nets, so name-based checks pass it.", medium, "Each cell states its port order as ``ports`` in its ``[[cell]]``, and the fault entry names the lvs check alone.", "tests/faults/tri_std_en_a_swapped.patch, whose [[fault]] entry names lvs:adbank_tri_std/port_order. A trial run of the patch on a copy failed that item alone, and the faults check of the sign-off run of .ci/run catches it."
    9, "Characterisation and signoff alone filled about an hour on 2 cores, and ngspice ran on several threads.", medium, "CI gets 100 core-minutes, every deck sets num_threads=1, tables stay near 4 by 6 and the driver count search bisects.", "CI prints wall time and core-minutes for each stage. Characterising adbank_out_std at tt and ss takes about 1.2 core-minutes, with one thread for each ngspice process. The benchmark of the first release is pending."
    10, "The supply rows need resistance, which Magic may fail to extract from a cell without MOS devices.", low, "The supply slices are extracted with RC parasitics, and a failure leaves the row pending with a 'tool:' reason and a via and square count in its place.", "The supply_dvdd, supply_dvss, supply_vdd and supply_vss rows. Pending with the supply slices."
-   11, "adbank_dvdd cannot leave its pad on TopMetal2, because TM2.bR leaves 0.9 um of exit where Pad.fR needs 7 um.", low, "The pad joins TopMetal1 beneath it and crosses IOVSS on Metal3 to Metal5.", "DRC of adbank_dvdd. Pending with the cell."
+   11, "adbank_dvdd cannot leave its pad on TopMetal2, because TM2.bR leaves 0.9 um of exit where Pad.fR needs 7 um.", low, "The pad joins TopMetal1 beneath it and crosses IOVSS on Metal3 to Metal5.", "signoff's drc of adbank_dvdd, clean: its pad is stacked down to Metal3 under the opening and crosses the IOVSS rail in two strips of Metal3 to Metal5 (sign-off run of .ci/run)."
    12, "With adbank_dvss placed left of adbank_dvdd, the output farthest from ground was the rightmost one, not PAD0.", low, "adbank_dvdd is placed before adbank_dvss, so PAD0 lies five pitches from adbank_dvss.", "The bank schematic and the bounce bench. Pending with the bank."
    13, "The keeper lets go near 0.7 V of VDD, before a shifter can flip, and a latch left in a chance state could crowbar the driver while every power row held VDD at 0 V.", high, "The keeper forces both latches into the both-off state, and the power benches ramp VDD slowly up and down.", "For adbank_out_std and adbank_tri_std, benches/power_out_std.sp and benches/power_tri_std.sp (rows power_out_std_* and power_tri_std_*), met at tt and ss in the sign-off run of .ci/run. The ramp rows of the other driver cells are pending."
    14, "A low input was never present while the outputs fell, which is when IOVSS lifts under the level-down inverter.", high, "Both input levels are run in both windows, and the false edges of all four cases are summed.", "For the cell, the same run of ``benches/input_bounce.sp``: PAD at 0.8 V with IOVSS lifted by 0.40 V gives no edge at tt or ss, and a static lift of 0.62 V at tt and 0.59 V at ss is needed to turn Y high. input_false_edges is pending with the bank."
