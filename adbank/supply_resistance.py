@@ -345,6 +345,13 @@ def measure(cell, netlist=None, res_ext=None, folder=None, edge=EDGE_UM):
                 cases.append((f"{prefix}{side}_mohm", "signoff_net", [netlist_name(net, label, n) for n in nodes[side]]))
             else:
                 misses.append(f"pick {name} finds no node of {net} on the {side} side")
+    band_nodes = [name for name, (x, y) in sorted(rnodes.items()) if name.split(".")[0] == label
+                  and band[0] <= y <= band[1] and LANE_UM[0] <= x <= LANE_UM[1]]
+    if band_nodes:
+        sinks = [netlist_name(net, label, n) for n in band_nodes]
+        cases += [("rail_band_mohm", "signoff_net", sinks), ("magic_band_mohm", "magic_net", sinks)]
+    else:
+        misses.append(f"no node of {net} on the rail band")
     both = picks["all"]["left"] + picks["all"]["right"]
     if picks["all"]["left"] and picks["all"]["right"]:
         cases.append(("magic_mohm", "magic_net", [netlist_name(net, label, n) for n, _ in both]))
@@ -365,10 +372,11 @@ def measure(cell, netlist=None, res_ext=None, folder=None, edge=EDGE_UM):
     for text, value in segments:
         print(f"hand: {text}: {value:.3f} mohm", flush=True)
     one_side = sum(value for _, value in hand_count(cell, sides=1))
+    to_rail = sum(value for text, value in segments if "rail to the edges" not in text)
 
     # figures
     result = {name: figures[name] for name in figures if not name.startswith(("kept", "full"))}
-    result["hand_mohm"], result["hand_side_mohm"] = hand, one_side
+    result["hand_mohm"], result["hand_side_mohm"], result["hand_band_mohm"] = hand, one_side, to_rail
     for name, value in result.items():
         print(f"{name} = {value:.4g}", flush=True)
     if "pad_rail_mohm" in result:
@@ -379,6 +387,9 @@ def measure(cell, netlist=None, res_ext=None, folder=None, edge=EDGE_UM):
             misses.append(f"pad_rail_mohm {result['pad_rail_mohm']:.4g} is over {LIMIT_MOHM:g} mohm")
     else:
         misses.append("no pad_rail_mohm")
+    if "rail_band_mohm" in result and not agrees(result["rail_band_mohm"], to_rail):
+        misses.append(f"rail_band_mohm {result['rail_band_mohm']:.4g} and the hand count to the rail {to_rail:.4g} mohm "
+                      f"differ by more than a factor of {HAND_RATIO:g}")
     for miss in misses:
         print(f"miss: {miss}", flush=True)
     return result, misses
