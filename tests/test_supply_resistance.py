@@ -1,0 +1,241 @@
+"""Pad to rail resistance of the supply slices"""
+
+import pytest
+
+from adbank import supply_resistance as resistance
+from adbank.supply_resistance import SupplyError
+
+OFFSET = resistance.EXT2SPICE_OFFSET_OHM
+FILLER = 20
+
+
+def rnode(name, x_um, y_um):
+    return f'rnode "{name}" 0 0 {round(x_um * 200)} {round(y_um * 200)} 0'
+
+
+def write_case(folder, left_ohm, right_ohm, left_x=5.0, right_x=65.0, cell="adbank_dvss", netlist_offset=OFFSET):
+    """A made-up extraction: the port at the pad centre, one node at each rail end, a dangling chain of filler nodes"""
+    lines = ["scale 1000 1 0.5", rnode("label0x", 35, 35)]
+    ends = []
+    if left_ohm is not None:
+        lines.append(rnode("label0x.n1", left_x, 88))
+        ends.append(("label0x", "label0x.n1", left_ohm))
+    if right_ohm is not None:
+        lines.append(rnode("label0x.n2", right_x, 88))
+        ends.append(("label0x", "label0x.n2", right_ohm))
+    resists = list(ends)
+    previous = "label0x"
+    for index in range(FILLER):
+        name = f"label0x.n{index + 10}"
+        lines.append(rnode(name, 35, 36 + index))
+        resists.append((previous, name, 0.01))
+        previous = name
+    lines += [f'resist "{a}" "{b}" {ohms}' for a, b, ohms in resists]
+    res_ext = folder / "flat.res.ext"
+    res_ext.write_text("\n".join(lines) + "\n")
+
+    netlist = folder / "cell.spice"
+    body = [f"Rw{index} IOVSS IOVSS__{b.replace('.', '')} {ohms + netlist_offset:.9g}" for index, (_, b, ohms) in enumerate(ends)]
+    netlist.write_text("\n".join([f"* {cell}, made up", f".subckt {cell} IOVDD IOVSS VDD VSS", *body,
+                                  "Cw0 IOVSS VSS 1e-15", f".ends {cell}", ""]))
+    return netlist, res_ext
+
+
+def run(folder, netlist, res_ext):
+    return resistance.measure("adbank_dvss", netlist, res_ext, folder / "run")
+
+
+# node pick
+
+def test_pick_keeps_nodes_just_inside_the_edge_distance_and_the_rail_band():
+    print("pick at 6 um from the edges on the IOVSS band")
+    nodes = {
+        "label0x.a": (6.0, 88), "label0x.b": (6.005, 88),
+        "label0x.c": (64.0, 88), "label0x.d": (63.995, 88),
+        "label0x.e": (2.0, 73.0), "label0x.f": (2.0, 72.995),
+        "label0x.g": (68.0, 103.0), "label0x.h": (68.0, 103.005),
+        "label1x.a": (1.0, 88),
+    }
+    sides = resistance.pick(nodes, "label0x", (73, 103), 6.0, 70.0)
+    assert [name for name, _ in sides["left"]] == ["label0x.a", "label0x.e"]
+    assert [name for name, _ in sides["right"]] == ["label0x.c", "label0x.g"]
+
+
+def test_pick_clear_of_the_lanes_drops_lane_nodes():
+    print("pick clear of the lanes at 4 and 66 um")
+    nodes = {"label0x.a": (3.995, 88), "label0x.b": (4.0, 88), "label0x.c": (66.0, 88), "label0x.d": (66.005, 88)}
+    sides = resistance.pick(nodes, "label0x", (73, 103), 6.0, 70.0, lanes=(4.0, 66.0))
+    assert [name for name, _ in sides["left"]] == ["label0x.b"]
+    assert [name for name, _ in sides["right"]] == ["label0x.c"]
+
+
+def test_res_ext_coordinates_are_read_in_5_nm_units(tmp_path):
+    print("rnode at 7000 7000 is 35 um")
+    _, res_ext = write_case(tmp_path, 1.0, 2.0)
+    nodes, resistors = resistance.read_res_ext(res_ext)
+    assert nodes["label0x"] == pytest.approx((35.0, 35.0))
+    assert nodes["label0x.n1"] == pytest.approx((5.0, 88.0))
+    assert ("label0x", "label0x.n1", 1.0) in resistors
+
+
+# network with a known answer
+
+@pytest.mark.parametrize("left, right", [(1.0, 2.0), (2.0, 1.0)])
+def test_known_network_gives_both_sides_and_each_side(tmp_path, left, right):
+    print(f"left {left} ohm, right {right} ohm")
+    netlist, res_ext = write_case(tmp_path, left, right)
+    result, _ = run(tmp_path, netlist, res_ext)
+    left_mohm, right_mohm = (left + OFFSET) * 1000, (right + OFFSET) * 1000
+    assert result["left_mohm"] == pytest.approx(left_mohm, rel=1e-6)
+    assert result["right_mohm"] == pytest.approx(right_mohm, rel=1e-6)
+    assert result["pad_rail_mohm"] == pytest.approx(left_mohm * right_mohm / (left_mohm + right_mohm), rel=1e-6)
+    assert result["magic_mohm"] == pytest.approx(left * right / (left + right) * 1000, rel=1e-6)
+
+
+@pytest.mark.parametrize("ohms, over", [(0.2, True), (0.199, False)])
+def test_limit_of_100_mohm(tmp_path, ohms, over):
+    print(f"{ohms} ohm to each end")
+    netlist, res_ext = write_case(tmp_path, ohms, ohms)
+    result, misses = run(tmp_path, netlist, res_ext)
+    print(f"pad_rail_mohm {result['pad_rail_mohm']:.3f}")
+    assert any("over 100 mohm" in miss for miss in misses) == over
+
+
+@pytest.mark.parametrize("missing", ["left", "right"])
+def test_no_node_on_one_side_is_a_miss(tmp_path, missing):
+    print(f"no node on the {missing}")
+    netlist, res_ext = write_case(tmp_path, None if missing == "left" else 1.0, None if missing == "right" else 1.0)
+    result, misses = run(tmp_path, netlist, res_ext)
+    assert "pad_rail_mohm" not in result
+    assert f"pick all finds no node of IOVSS on the {missing} side" in misses
+    assert "no pad_rail_mohm" in misses
+
+
+def test_node_just_past_the_edge_distance_is_not_picked(tmp_path):
+    print("left node at 6.005 um")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0, left_x=6.005)
+    result, misses = run(tmp_path, netlist, res_ext)
+    assert "pick all finds no node of IOVSS on the left side" in misses
+    assert "left_mohm" not in result and "right_mohm" in result
+
+
+# hand count
+
+def test_hand_count_of_dvss():
+    print("dvss: pad, three fingers, rail")
+    both = 18 * 11 / 29
+    expected = 32.1 / 64.2 * 11 + 5.9 / 20 * both / 3 + 35 / 30 * both / 2
+    assert sum(value for _, value in resistance.hand_count("adbank_dvss")) == pytest.approx(expected, rel=1e-9)
+    one_side = expected - 35 / 30 * both / 2 + 35 / 30 * both
+    assert sum(value for _, value in resistance.hand_count("adbank_dvss", sides=1)) == pytest.approx(one_side, rel=1e-9)
+
+
+def test_hand_count_of_dvdd_strips_and_ring():
+    print("dvdd: strips and pad via ring")
+    segments = dict(resistance.hand_count("adbank_dvdd"))
+    lower = 88 / 3
+    assert segments["2 strips, Metal3 to Metal5"] == pytest.approx((109 - 65 + 30 / 3) / 58 * lower, rel=1e-9)
+    ring = [text for text in segments if text.startswith("pad via ring")]
+    count = int(ring[0].split(", ")[1].split()[0])
+    assert count > 50
+    assert segments[ring[0]] == pytest.approx(1100 / count)
+
+
+@pytest.mark.parametrize("extracted, hand, expected", [
+    (150.0, 100.0, True), (150.1, 100.0, False), (100.0, 150.0, True), (100.0, 150.1, False),
+    (200.0, 100.0, False), (100.0, 200.0, False),
+])
+def test_agreement_within_a_factor_of_1_5(extracted, hand, expected):
+    print(f"extracted {extracted}, hand {hand}")
+    assert resistance.agrees(extracted, hand) == expected
+
+
+def test_agreement_of_zero_fails():
+    print("zero resistance")
+    with pytest.raises(SupplyError):
+        resistance.agrees(0.0, 10.0)
+
+
+def test_unknown_cell_has_no_hand_count():
+    print("nokit_cell")
+    with pytest.raises(SupplyError):
+        resistance.hand_count("nokit_cell")
+
+
+# broken inputs
+
+def test_missing_res_ext_fails(tmp_path):
+    print("no .res.ext")
+    netlist, _ = write_case(tmp_path, 1.0, 1.0)
+    with pytest.raises(SupplyError, match="no .res.ext"):
+        run(tmp_path, netlist, tmp_path / "absent.res.ext")
+
+
+def test_garbled_res_ext_fails(tmp_path):
+    print("rnode without coordinates")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0)
+    res_ext.write_text(res_ext.read_text().replace(rnode("label0x.n1", 5, 88), 'rnode "label0x.n1" 0 0'))
+    with pytest.raises(SupplyError, match="unreadable rnode"):
+        run(tmp_path, netlist, res_ext)
+
+
+def test_resistor_on_an_unplaced_node_fails(tmp_path):
+    print("resist line on a node with no rnode")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0)
+    res_ext.write_text(res_ext.read_text() + 'resist "label0x" "label0x.n99" 1\n')
+    with pytest.raises(SupplyError, match="no rnode line places"):
+        run(tmp_path, netlist, res_ext)
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("no netlist")
+    _, res_ext = write_case(tmp_path, 1.0, 1.0)
+    with pytest.raises(SupplyError, match="no extracted netlist"):
+        run(tmp_path, tmp_path / "absent.spice", res_ext)
+
+
+def test_garbled_netlist_fails(tmp_path):
+    print("resistor value that is no number")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0)
+    netlist.write_text(netlist.read_text().replace("Rw0 IOVSS IOVSS__label0xn1 1.0005", "Rw0 IOVSS IOVSS__label0xn1 one"))
+    with pytest.raises(SupplyError, match="unreadable resistor value"):
+        run(tmp_path, netlist, res_ext)
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    print("adbank_dvdd netlist given for adbank_dvss")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0, cell="adbank_dvdd")
+    with pytest.raises(SupplyError, match="not adbank_dvss"):
+        run(tmp_path, netlist, res_ext)
+
+
+def test_netlist_node_missing_from_res_ext_fails(tmp_path):
+    print("netlist node that the .res.ext lacks")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0)
+    netlist.write_text(netlist.read_text().replace("IOVSS__label0xn2", "IOVSS__label0xn777"))
+    with pytest.raises(SupplyError, match="different extractions"):
+        run(tmp_path, netlist, res_ext)
+
+
+@pytest.mark.parametrize("offset", [OFFSET + 0.0102, OFFSET - 0.0102])
+def test_netlist_values_from_another_extraction_fail(tmp_path, offset):
+    print(f"netlist resistors {offset * 1000:+.1f} mohm off the .res.ext")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0, netlist_offset=offset)
+    with pytest.raises(SupplyError, match="different extractions"):
+        run(tmp_path, netlist, res_ext)
+
+
+def test_netlist_values_just_within_the_check_pass(tmp_path):
+    print("netlist resistors 9.8 mohm off the .res.ext")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0, netlist_offset=OFFSET + 0.0098)
+    result, _ = run(tmp_path, netlist, res_ext)
+    assert "pad_rail_mohm" in result
+
+
+def test_too_few_nodes_fail(tmp_path):
+    print("a .res.ext with too few nodes of the net")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0)
+    lines = [line for line in res_ext.read_text().splitlines() if not any(f"n{index}\"" in line for index in range(20, 30))]
+    res_ext.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SupplyError, match="fewer than"):
+        run(tmp_path, netlist, res_ext)
