@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from adbank import spice
+from adbank import cells, spice
 
 from .frame import PAD_METAL, PAD_OPENING, RAILS, WIDTH, box
 from .supply import CROSSING_X, LANES, exit_fingers
@@ -268,7 +268,6 @@ HAND = {"adbank_dvss": hand_ground, "adbank_dvdd": hand_power}
 
 
 def hand_count(cell, sides=2):
-    from . import cells
     if cell not in HAND:
         raise SupplyError(f"no hand count for {cell}")
     canvas = cells.CELLS[cell]()
