@@ -28,7 +28,7 @@ Findings of the plan's review
    7, "With VDD absent the level shifters settle by chance and can turn both final devices on.", medium, "The keeper holds both driver paths off, and the power rows limit IOVDD current to 10 uA and PAD current to 1 uA.", "benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The power benches of the other driver cells are pending."
    8, "Swapping EN and A in the tri-state subcircuit line changes neither devices nor nets, so name-based checks pass it.", medium, "Each cell states its port order as ``ports`` in its ``[[cell]]``, and the fault entry names the lvs check alone.", "tests/faults/tri_std_en_a_swapped.patch, whose [[fault]] entry names lvs:adbank_tri_std/port_order. A trial run of the patch on a copy failed that item alone, and the faults check of the sign-off run of .ci/run catches it."
    9, "Characterisation and signoff alone filled about an hour on 2 cores, and ngspice ran on several threads.", medium, "CI gets 100 core-minutes, every deck sets num_threads=1, tables stay near 4 by 6 and the driver count search bisects.", "CI prints wall time and core-minutes for each stage. Characterising adbank_out_std at tt and ss takes about 1.2 core-minutes, with one thread for each ngspice process. The benchmark of the first release is pending."
-   10, "The supply rows need resistance, which Magic may fail to extract from a cell without MOS devices.", low, "The supply slices are extracted with RC parasitics, and a failure leaves the row pending with a 'tool:' reason and a via and square count in its place.", "The supply_dvdd, supply_dvss, supply_vdd and supply_vss rows. Pending with the supply slices."
+   10, "The supply rows need resistance, which Magic may fail to extract from a cell without MOS devices.", low, "The supply slices are extracted with RC parasitics, and a failure leaves the row pending with a 'tool:' reason and a via and square count in its place.", "adbank_dvss and adbank_dvdd extract with RC parasitics (they carry MOS decoupling), but signoff's netlist keeps no node at the rail ends, so the supply_dvss and supply_dvdd rows stand pending with a 'tool:' reason. ``python -m adbank.supply_resistance CELL`` and its count of squares and cuts stand in (see Supply slices). The supply_vdd and supply_vss rows are pending with their cells."
    11, "adbank_dvdd cannot leave its pad on TopMetal2, because TM2.bR leaves 0.9 um of exit where Pad.fR needs 7 um.", low, "The pad joins TopMetal1 beneath it and crosses IOVSS on Metal3 to Metal5.", "signoff's drc of adbank_dvdd, clean: its pad is stacked down to Metal3 under the opening and crosses the IOVSS rail in two strips of Metal3 to Metal5 (sign-off run of .ci/run)."
    12, "With adbank_dvss placed left of adbank_dvdd, the output farthest from ground was the rightmost one, not PAD0.", low, "adbank_dvdd is placed before adbank_dvss, so PAD0 lies five pitches from adbank_dvss.", "The bank schematic and the bounce bench. Pending with the bank."
    13, "The keeper lets go near 0.7 V of VDD, before a shifter can flip, and a latch left in a chance state could crowbar the driver while every power row held VDD at 0 V.", high, "The keeper forces both latches into the both-off state, and the power benches ramp VDD slowly up and down.", "For adbank_out_std and adbank_tri_std, benches/power_out_std.sp and benches/power_tri_std.sp (rows power_out_std_* and power_tri_std_*), met at tt and ss in the sign-off run of .ci/run. The ramp rows of the other driver cells are pending."
@@ -128,3 +128,20 @@ adbank_in passes signoff's drc, lvs, pex, lef and original checks at tt and ss, 
 The n/p ratio of 0.8 was chosen with ``benches/input_threshold.sp`` on the schematic over ratios from 0.4 to 1.2. It switches at 1.39 V at tt and 1.32 V at ss. Y reads VIL and VIH within 2 mV of the switching point, because four inverting stages give so much gain, so these figures say little about the noise margin of the first stage alone. The page adbank_in input threshold repeats the sweep on the extracted netlist with the first NMOS resized, and over IOVDD from 3.0 V to 3.6 V (``make threshold``). Every ratio from 0.4 to 1.2 keeps the thresholds inside the window of the input rows at both corners, and the smallest margin is 449 mV, VIH at ss with IOVDD at 3.6 V.
 
 The cell's own false-edge case is ``benches/input_bounce.sp`` (``python -m adbank.bench benches/input_bounce.sp adbank_in``, on the extracted netlist at tt and ss). It holds PAD at 0.8 V and at 2.0 V from the board while a 0.40 V triangle, 1 ns up and 2 ns down, lifts the cell's IOVSS or pulls its IOVDD down, and counts crossings of VDD/2 on Y. All four cases gave no edge at either corner. Two more cases hold PAD 0.1 V short of the switching point, on the side that each window pushes towards, and the run fails unless both show edges. Each gave 2 edges at both corners, so the count can see a false edge. A static sweep in the same deck finds that IOVSS must lift by 0.62 V at tt and 0.59 V at ss before a low PAD turns Y high, about 0.2 V above the quiet-spike budget, although the second hv inverter hands the lift to the level-down inverter. The bank-level count, input_false_edges, is pending with the bank.
+
+Supply slices
+-------------
+
+adbank_dvss and adbank_dvdd pass signoff's drc, lvs, pex, lef and original checks, with IOVSS and VSS as two nets. Their decoupling is 32.1 pF and 29.4 pF at tt, from 11 rows of hv MOS capacitors and two cmim each.
+
+The pad to rail resistance is measured on the resistor network that Magic extracts for the pad's net. ``python -m adbank.supply_resistance CELL`` (after ``make build/extracted/CELL.spice``) checks that the netlist and Magic's node file come from the same extraction, takes every node of the pad's net on the rail band within 6 um of each slice edge, holds them at 0 V and drives 1 A into the pad centre in an ngspice operating point. It gives each side alone, repeats the pick without the supply lanes (x = 4 to 66 um), and adds the 0.5 mohm that Magic's netlist writer puts on every resistor, because signoff's netlist carries it. A count of squares and cuts along the same path, with the sheet and cut resistances of the typical section of the kit's Magic extraction file, stands beside each figure and must agree within a factor of 1.5.
+
+.. csv-table::
+   :header: "Slice", "Extracted (mohm)", "Left, right alone (mohm)", "Count (mohm)"
+
+   "adbank_dvss", "48.6", "48.6, 271", "10.2"
+   "adbank_dvdd", "72.9", "82.8, 81.0", "55.1"
+
+Both slices are under the 100 mohm limit. In adbank_dvdd the two figures agree within the factor of 1.5. In adbank_dvss they do not, which is a listed miss: Magic keeps no node on the IOVSS rail beyond x = 57 um, so its path to the edges runs through the lane's via stack and the decoupling rings. From the pad to the whole rail band adbank_dvss reads 10.7 mohm, against 6.2 mohm by count. signoff's own netlist keeps only the nodes that carry a net name, a device terminal or a capacitor, so a signoff bench cannot hold the rail ends, and both rows stand pending with a 'tool:' reason.
+
+adbank_trio abuts adbank_dvdd, adbank_dvss and adbank_out_std with ``python -m adbank.bank`` (``make abut``), and signoff's drc and lvs pass on it. Every rail crosses every slice edge on both top metals. The guard rings do not meet at the edges, because each slice closes its own rings 1.2 to 2 um inside its frame.
