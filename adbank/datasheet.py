@@ -776,6 +776,14 @@ def csv_table(header, rows, indent="   "):
     return lines
 
 
+def check_table(checks):
+    """The second look as a table, one row for each comparison"""
+    return csv_table(("Figure", "Corner", "Datasheet", "Check", "Deviation (%)", "Tolerance (%)", "Basis"), [
+        (check["figure"], check["corner"], f"{check['value']:.4g}", f"{check['reference']:.4g}",
+         f"{check['deviation'] * 100:+.2f}", f"{check['tolerance'] * 100:g}", check["basis"])
+        for check in checks])
+
+
 def ns(value):
     return f"{value:.2f}"
 
@@ -977,10 +985,7 @@ def render(cell, figures, checks, caught, corners, run):
            "Such an exchange moves neither delay by more than that difference."),
         "",
         *(three_state_second_look(cell, checks) if tri else []),
-        *csv_table(("Figure", "Corner", "Datasheet", "Check", "Deviation (%)", "Tolerance (%)", "Basis"), [
-            (check["figure"], check["corner"], f"{check['value']:.4g}", f"{check['reference']:.4g}",
-             f"{check['deviation'] * 100:+.2f}", f"{check['tolerance'] * 100:g}", check["basis"])
-            for check in checks]),
+        *check_table(checks),
         "",
         "Run",
         "---",

@@ -686,10 +686,7 @@ def render(cell, figures, checks, parts, corners, run):
         f"must agree within {LIBERTY_TOLERANCE * 100:g} %, the tolerance of signoff's arcs check, whose own decks "
         "stop in the clamp model before they reach this cell's delays.",
         "",
-        *csv_table(("Figure", "Corner", "Datasheet", "Check", "Deviation (%)", "Tolerance (%)", "Basis"), [
-            (check["figure"], check["corner"], f"{check['value']:.4g}", f"{check['reference']:.4g}",
-             f"{check['deviation'] * 100:+.2f}", f"{check['tolerance'] * 100:g}", check["basis"])
-            for check in checks]),
+        *datasheet.check_table(checks),
         "",
         "Run",
         "---",

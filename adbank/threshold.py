@@ -12,6 +12,7 @@ import tomllib
 from pathlib import Path
 
 from adbank import bench, spice
+from adbank.datasheet import relative, write_atomic
 from adbank.spice import SpiceError
 
 ROOT = spice.ROOT
@@ -473,21 +474,6 @@ def plot(results, corners, window):
     figure.savefig(buffer, format="svg", metadata={"Date": None, "Creator": None})
     pyplot.close(figure)
     return buffer.getvalue()
-
-
-def write_atomic(path, data):
-    path = Path(path)
-    temporary = path.with_name(path.name + ".partial")
-    temporary.write_bytes(data if isinstance(data, bytes) else data.encode())
-    os.replace(temporary, path)
-
-
-def relative(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 # command line
