@@ -119,7 +119,7 @@ def main(argv=None):
         simulation = simulated(cell, spice.netlist(cell), corner, RUNS)
         result = compare(cell, hand, simulation)
         print(f"{cell}: decap_pf = {result['simulated_pf']:.2f} on the extracted netlist at tt, "
-              f"{result['hand_pf']:.2f} by hand, {result['deviation'] * 100:+.1f} % "
+              f"{result['hand_pf']:.2f} as a hand calculation, {result['deviation'] * 100:+.1f} % "
               f"({'within' if result['passed'] else 'past'} {TOLERANCE * 100:g} %)")
         failed |= not result["passed"]
     return 1 if failed else 0

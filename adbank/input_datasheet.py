@@ -257,7 +257,7 @@ def gate_capacitance(device, process):
 
 
 def capacitance_parts(front, corner, wired):
-    """The parts of the PAD capacitance by hand, in F"""
+    """The parts of the PAD capacitance as a hand calculation, in F"""
     swing = corner["vddio"]
     return {
         "dantenna": clamp_capacitance(front["clamps"][0], swing),
@@ -511,7 +511,7 @@ def capacitance_checks(figures, parts):
     for name, data in figures.items():
         checks.append(compare("PAD capacitance (fF)", name, data["capacitance"] * 1e15,
                               sum(parts[name].values()) * 1e15, CAPACITANCE_TOLERANCE,
-                              "clamps, rppd, gates and wiring by hand"))
+                              "hand calculation of clamps, rppd, gates and wiring"))
     return checks
 
 
@@ -798,7 +798,7 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
     for line in datasheet.second_look_lines(checks):
         print("  " + line)
     for name in corners:
-        print(f"  PAD capacitance by hand at {name}: "
+        print(f"  PAD capacitance parts at {name}: "
               + ", ".join(f"{key} {value * 1e15:.2f} fF" for key, value in parts[name].items()))
     seen = swap_seen(checks)
     print(f"  an exchange of tPLH and tPHL would {'fail at ' + ', '.join(seen) if seen else 'pass unseen'}")

@@ -132,7 +132,7 @@ The cell's own false-edge case is ``benches/input_bounce.sp`` (``python -m adban
 Supply slices
 -------------
 
-adbank_dvss and adbank_dvdd pass signoff's drc, lvs, pex, lef and original checks, with IOVSS and VSS as two nets. Their decoupling is 32.1 pF and 29.4 pF at tt by hand, from 11 rows of hv MOS capacitors (Cox W L with the kit's hv oxide) and two cmim each (1.5 fF/um2 and 40 aF/um of edge). An AC run at 1 MHz of the extracted netlists at tt with IOVDD at 3.3 V reads 31.84 pF and 29.30 pF, 0.8 % and 0.4 % below (``python -m adbank.decoupling``, which fails past 10 %).
+adbank_dvss and adbank_dvdd pass signoff's drc, lvs, pex, lef and original checks, with IOVSS and VSS as two nets. Their decoupling is 32.1 pF and 29.4 pF at tt in a hand calculation, from 11 rows of hv MOS capacitors (Cox W L with the kit's hv oxide) and two cmim each (1.5 fF/um2 and 40 aF/um of edge). An AC run at 1 MHz of the extracted netlists at tt with IOVDD at 3.3 V reads 31.84 pF and 29.30 pF, 0.8 % and 0.4 % below (``python -m adbank.decoupling``, which fails past 10 %).
 
 The pad to rail resistance is measured on the resistor network that Magic extracts for the pad's net. ``python -m adbank.supply_resistance CELL`` (after ``make build/extracted/CELL.spice``) checks that the netlist and Magic's node file come from the same extraction, takes every node of the pad's net on the rail band within 6 um of each slice edge, holds them at 0 V and drives 1 A into the pad centre in an ngspice operating point. It gives each side alone, repeats the pick without the supply lanes (x = 4 to 66 um), and adds the 0.5 mohm that Magic's netlist writer puts on every resistor, because signoff's netlist carries it. A count of squares and cuts along the same path, with the sheet and cut resistances of the typical section of the kit's Magic extraction file, stands beside each figure and must agree within a factor of 1.5.
 
@@ -142,6 +142,6 @@ The pad to rail resistance is measured on the resistor network that Magic extrac
    "adbank_dvss", "48.6", "48.6, 271", "10.2"
    "adbank_dvdd", "72.9", "82.8, 81.0", "55.1"
 
-Both slices are under the 100 mohm limit. In adbank_dvdd the two figures agree within the factor of 1.5. In adbank_dvss they do not, which is a listed miss: Magic keeps no node on the IOVSS rail beyond x = 57 um, so its path to the edges runs through the lane's via stack and the decoupling rings. From the pad to the whole rail band adbank_dvss reads 10.7 mohm, against 6.2 mohm by count. signoff's own netlist keeps only the nodes that carry a net name, a device terminal or a capacitor, so a signoff bench cannot hold the rail ends, and both rows stand pending with a 'tool:' reason.
+Both slices are under the 100 mohm limit. In adbank_dvdd the two figures agree within the factor of 1.5. In adbank_dvss they do not, which is a listed miss: Magic keeps no node on the IOVSS rail beyond x = 57 um, so its path to the edges runs through the lane's via stack and the decoupling rings. From the pad to the whole rail band adbank_dvss reads 10.7 mohm, against 6.2 mohm from the count. signoff's own netlist keeps only the nodes that carry a net name, a device terminal or a capacitor, so a signoff bench cannot hold the rail ends, and both rows stand pending with a 'tool:' reason.
 
 adbank_trio abuts adbank_dvdd, adbank_dvss and adbank_out_std with ``python -m adbank.bank`` (``make abut``), and signoff's drc and lvs pass on it. Every rail crosses every slice edge on both top metals. The guard rings do not meet at the edges, because each slice closes its own rings 1.2 to 2 um inside its frame.

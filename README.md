@@ -115,7 +115,7 @@ Every device has its origin at the lower-left corner of its outline, which is th
 | benches/input_threshold.sp | the switching point, VIL and VIH of adbank_in from a DC sweep, for choosing the n/p ratio | `python -m adbank.bench`, `make threshold` |
 | benches/input_bounce.sp | false_edges on Y of adbank_in with PAD held at 0.8 V and 2.0 V while its IOVSS lifts or its IOVDD drops by 0.40 V, near_edges with PAD 0.1 V short of the switching point (which must show edges), and lift_limit_v, the static IOVSS lift that turns a low PAD into a high Y | `python -m adbank.bench` |
 | adbank/supply_resistance.py | pad_rail_mohm of adbank_dvss and adbank_dvdd on Magic's whole resistor network, each side alone, and its count of squares and cuts | `python -m adbank.supply_resistance CELL` |
-| adbank/decoupling.py | IOVDD to IOVSS capacitance of adbank_dvss and adbank_dvdd, by hand from the schematic and by an AC run of the extracted netlist at tt, within 10 % | `python -m adbank.decoupling` |
+| adbank/decoupling.py | IOVDD to IOVSS capacitance of adbank_dvss and adbank_dvdd, as a hand calculation from the schematic and by an AC run of the extracted netlist at tt, within 10 % | `python -m adbank.decoupling` |
 | benches/bounce_sizing.sp | quiet spike, analog ground and delays of eight drivers on one lead pair | `make sizing` |
 
 You can run any bench on a schematic yourself, which is how a new cell is tried before its layout exists:
