@@ -776,6 +776,13 @@ def csv_table(header, rows, indent="   "):
     return lines
 
 
+def corner_table(corners):
+    """The corners of a run as a table"""
+    return csv_table(("Corner", "Process", "VDD (V)", "IOVDD (V)", "Temperature (C)", "Resistors, capacitors"), [
+        (name, corner["process"], f"{corner['vdd']:.2f}", f"{corner['vddio']:.2f}", f"{corner['temp']:g}",
+         corner["res"]) for name, corner in corners.items()])
+
+
 def check_table(checks):
     """The second look as a table, one row for each comparison"""
     return csv_table(("Figure", "Corner", "Datasheet", "Check", "Deviation (%)", "Tolerance (%)", "Basis"), [
@@ -911,9 +918,7 @@ def render(cell, figures, checks, caught, corners, run):
         "",
         "Every figure comes from ngspice on the extracted netlist with RC parasitics, at these corners:",
         "",
-        *csv_table(("Corner", "Process", "VDD (V)", "IOVDD (V)", "Temperature (C)", "Resistors, capacitors"), [
-            (name, corner["process"], f"{corner['vdd']:.2f}", f"{corner['vddio']:.2f}", f"{corner['temp']:g}",
-             corner["res"]) for name, corner in corners.items()]),
+        *corner_table(corners),
         "",
         f"A standard load (SL) is {SL_PF:g} pF to ground. "
         "Delays are taken from 50 % of VDD on A to 50 % of IOVDD on PAD. "

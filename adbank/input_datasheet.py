@@ -598,9 +598,7 @@ def render(cell, figures, checks, parts, corners, run):
         "Every figure comes from ngspice on the extracted netlist at these corners. The cell is extracted with its "
         "wiring capacitance and without wiring resistance.",
         "",
-        *csv_table(("Corner", "Process", "VDD (V)", "IOVDD (V)", "Temperature (C)", "Resistors, capacitors"), [
-            (name, corner["process"], f"{corner['vdd']:.2f}", f"{corner['vddio']:.2f}", f"{corner['temp']:g}",
-             corner["res"]) for name, corner in corners.items()]),
+        *datasheet.corner_table(corners),
         "",
         f"VIL and VIH come from DC sweeps of PAD from 0 V to IOVDD and back in {SWEEP_STEP * 1e3:g} mV steps with Y "
         f"open. VIL is the PAD level at which Y leaves {LOW_SHARE * 100:g} % of VDD and VIH the level at which it "

@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from adbank import bench, spice
-from adbank.datasheet import relative, write_atomic
+from adbank.datasheet import corner_table, csv_table, relative, write_atomic
 from adbank.spice import SpiceError
 
 ROOT = spice.ROOT
@@ -299,14 +299,6 @@ def supply_slope(sweeps):
 
 # document
 
-def csv_table(header, rows, indent="   "):
-    def quote(value):
-        return '"' + str(value).replace('"', '""') + '"'
-    lines = [".. csv-table::", f"{indent}:header: {', '.join(quote(title) for title in header)}", ""]
-    lines += [indent + ", ".join(quote(value) for value in row) for row in rows]
-    return lines
-
-
 def volts(value):
     return f"{value:.3f}"
 
@@ -355,9 +347,7 @@ def render(results, corners, run, window):
         "Every figure comes from ngspice on the extracted netlist, which carries capacitance parasitics only, "
         "at these corners:",
         "",
-        *csv_table(("Corner", "Process", "VDD (V)", "IOVDD (V)", "Temperature (C)", "Resistors, capacitors"), [
-            (name, corner["process"], f"{corner['vdd']:.2f}", f"{corner['vddio']:.2f}", f"{corner['temp']:g}",
-             corner["res"]) for name, corner in corners.items()]),
+        *corner_table(corners),
         "",
         "The input threshold bench sweeps PAD in 1 mV steps from 0 V to IOVDD and back, with Y open. "
         "VIL is the PAD level at which Y reaches 10 % of VDD and VIH the level at which it reaches 90 %, "
