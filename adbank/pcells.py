@@ -198,7 +198,7 @@ MIN_FINGER = 400
 class Mosfet:
     """Gate comb on top on Metal1, source bar below on Metal1, drains strapped on Metal2"""
 
-    def __init__(self, model, w, l, nf=1, thick_oxide=True, strap=STRAP):
+    def __init__(self, model, w, l, nf=1, thick_oxide=True, strap=STRAP, drain_length=None):
         if model not in DEVICES:
             raise LayoutError(f"unknown device {model}")
         device = DEVICES[model]
@@ -218,15 +218,37 @@ class Mosfet:
         self.thick_oxide = thick_oxide and self.thick
         self.strap = strap
         self.pitch = self.l + INNER_DIFFUSION
-        self.length = 2 * END_DIFFUSION + nf * self.l + (nf - 1) * INNER_DIFFUSION
+
+        # A long drain lies between two gates, so only an even comb can have one.
+        if drain_length is not None:
+            if nf % 2:
+                raise LayoutError(f"a long drain needs an even number of fingers, not {nf}")
+            if on_grid(drain_length) < INNER_DIFFUSION:
+                raise LayoutError(f"drain length {drain_length} nm is below {INNER_DIFFUSION} nm")
+        self.drain_length = drain_length
+        self.diffusions = [END_DIFFUSION] + [self.inner(index) for index in range(1, nf)] + [END_DIFFUSION]
+        self.length = sum(self.diffusions) + nf * self.l
+
+    def inner(self, index):
+        if index % 2 and self.drain_length is not None:
+            return self.drain_length
+        return INNER_DIFFUSION
 
     def gate_x(self, index):
-        return END_DIFFUSION + index * self.pitch
+        return sum(self.diffusions[:index + 1]) + index * self.l
 
     def column_x(self, index):
         if index == 0:
             return CUT_ENCLOSURE + CUT // 2
         return self.gate_x(index - 1) + self.l + CUT_TO_GATE + CUT // 2
+
+    def columns(self, index):
+        """Contact columns of one diffusion, as centres"""
+        if index == 0 or index == self.nf or self.diffusions[index] == INNER_DIFFUSION:
+            return [self.column_x(index)]
+        low = self.gate_x(index - 1) + self.l + CUT_TO_GATE
+        high = self.gate_x(index) - CUT_TO_GATE
+        return [x + CUT // 2 for x in cut_positions(low, high, CUT, RULES["Cnt.b1"])]
 
     def shapes(self):
         shapes = Shapes()
@@ -265,9 +287,11 @@ class Mosfet:
         source_bottom = source_top - COLUMN
         drains, sources = [], []
         for index in range(self.nf + 1):
-            x = self.column_x(index)
-            for y in ys:
-                shapes.add("Cont", db.Box(x - CUT // 2, y, x + CUT // 2, y + CUT))
+            xs = self.columns(index)
+            for x in xs:
+                for y in ys:
+                    shapes.add("Cont", db.Box(x - CUT // 2, y, x + CUT // 2, y + CUT))
+            x = xs[0]
             low, high = column_low, column_high
             if index % 2 == 0:
                 low = source_bottom
@@ -276,8 +300,8 @@ class Mosfet:
                 half = max(STRAP // 2, 175)
                 low = min(low, middle - half)
                 high = max(high, middle + half)
-                drains.append(x)
-            shapes.add("Metal1", db.Box(x - COLUMN // 2, low, x + COLUMN // 2, high))
+                drains.append(xs)
+            shapes.add("Metal1", db.Box(xs[0] - COLUMN // 2, low, xs[-1] + COLUMN // 2, high))
         source = shapes.add(
             "Metal1",
             db.Box(sources[0] - COLUMN // 2, source_bottom, sources[-1] + COLUMN // 2, source_top),
@@ -288,11 +312,11 @@ class Mosfet:
         strap_high = strap_low + self.strap
         if strap_low < column_low or strap_high > column_high:
             strap_low, strap_high = middle - STRAP // 2, middle - STRAP // 2 + STRAP
-        drain_left = drains[0] - STRAP // 2
-        drain_right = max(drains[-1] + STRAP // 2, drain_left + 500)
+        drain_left = drains[0][0] - STRAP // 2
+        drain_right = max(drains[-1][-1] + STRAP // 2, drain_left + 500)
         drain = shapes.add("Metal2", db.Box(drain_left, strap_low, drain_right, strap_high))
-        for x in drains:
-            via_box = db.Box(x - COLUMN // 2, strap_low, x + COLUMN // 2, strap_high)
+        for xs in drains:
+            via_box = db.Box(xs[0] - COLUMN // 2, strap_low, xs[-1] + COLUMN // 2, strap_high)
             cut_array(shapes, "Via1", via_box, 35)
 
         # implants and oxide

@@ -2,11 +2,17 @@
 
 .subckt adbank_in PAD Y IOVDD IOVSS VDD VSS
 
-* series resistor and clamps
-* The rppd is 500 ohm at tt (w 2 um, l 3.6 um). All three lines take the form that the kit's LVS extracts.
+* series resistor
+* The rppd is 500 ohm at tt (w 2 um, l 3.6 um), in the form that the kit's LVS extracts.
 XR_pad PAD pad_in IOVSS rppd w=2u l=3.6u
-XD_n IOVSS pad_in dantenna w=2u l=8u
-XD_p pad_in IOVDD dpantenna w=2u l=8u
+
+* gate-off clamps
+* Each clamp is two 8 um fingers around one drain drawn 2 um long, so its drain junction is
+* 16 um2 with a 20 um perimeter, as large as a 2 um by 8 um antenna diode. The areas and
+* perimeters are those of the layout, given here because the model's default for ng=2 assumes a
+* minimum drain and would leave the schematic with a fifth of the drawn junction.
+XMN_clamp pad_in IOVSS IOVSS IOVSS sg13_hv_nmos w=16u l=0.45u ng=2 ad=16p pd=20u as=5.44p ps=33.36u
+XMP_clamp pad_in IOVDD IOVDD IOVDD sg13_hv_pmos w=16u l=0.4u ng=2 ad=16p pd=20u as=5.44p ps=33.36u
 
 * ratioed input inverter
 * The n/p width ratio is 0.8 (1.6u against 2u), chosen with benches/input_threshold.sp on this
