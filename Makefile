@@ -114,8 +114,9 @@ threshold: $(ENV_READY) build/extracted/adbank_in.spice
 signoff: all
 	signoff run signoff/adbank.toml
 
+# list the slowest tests, so that a growing one is seen before the stage outgrows its budget
 test: $(ENV_READY)
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v --durations=10 tests
 
 clean:
 	rm -rf build

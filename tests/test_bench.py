@@ -59,12 +59,20 @@ ORDERS = {
 }
 
 
-@pytest.mark.parametrize("case", sorted(ORDERS))
-def test_sizing_bench_takes_the_worse_window_and_state(tmp_path, case):
+@pytest.fixture(scope="module", params=sorted(ORDERS))
+def sizing(request, tmp_path_factory):
+    """One sizing run for each order, shared by the tests that read it"""
+    case = request.param
+    folder = tmp_path_factory.mktemp(case)
     print(f"bounce sizing bench, {case}")
-    figures = run(SIZING, stub(tmp_path, **ORDERS[case]), tmp_path)
-    spike_rise, spike_fall = measured(tmp_path, "spike_rise"), measured(tmp_path, "spike_fall")
-    ground_rise, ground_fall = measured(tmp_path, "ground_rise"), measured(tmp_path, "ground_fall")
+    return case, folder, run(SIZING, stub(folder, **ORDERS[case]), folder)
+
+
+def test_sizing_bench_takes_the_worse_window_and_state(sizing):
+    case, folder, figures = sizing
+    print(f"worse window and state, {case}")
+    spike_rise, spike_fall = measured(folder, "spike_rise"), measured(folder, "spike_fall")
+    ground_rise, ground_fall = measured(folder, "ground_rise"), measured(folder, "ground_fall")
     assert len(spike_rise) == len(ground_fall) == 2
 
     # each state keeps its larger window
@@ -83,10 +91,9 @@ def test_sizing_bench_takes_the_worse_window_and_state(tmp_path, case):
         assert ground_fall[0] > ground_rise[0] and high > low
 
 
-@pytest.mark.parametrize("case", sorted(ORDERS))
-def test_sizing_bench_ground_against_its_slope(tmp_path, case):
+def test_sizing_bench_ground_against_its_slope(sizing):
+    case, _, figures = sizing
     print(f"analog ground against 5 ps times the IOVSS slope, {case}")
-    figures = run(SIZING, stub(tmp_path, **ORDERS[case]), tmp_path)
     for state in ("low", "high"):
         assert figures[f"analog_ground_from_slope_{state}_mv"] == pytest.approx(
             figures[f"analog_ground_{state}_mv"], rel=0.05)
