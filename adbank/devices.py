@@ -1,16 +1,14 @@
-"""Resistor, clamp diode and MIM capacitor PCells"""
+"""Resistor, clamp and MIM capacitor PCells"""
 
 import klayout.db as db
 
 from .layers import RULES
-from .pcells import CUT, CUT_ENCLOSURE, LayoutError, Shapes, cut_positions, on_grid, tap_ring
+from .pcells import CUT, LayoutError, Mosfet, Shapes, cut_positions, on_grid, tap_ring
 
 # kit limits of the models, nm
 MILLIMETRE = 1_000_000
 LIMITS = {
     "rppd": dict(w=(500, MILLIMETRE), l=(500, MILLIMETRE)),
-    "dantenna": dict(w=(480, MILLIMETRE), l=(480, MILLIMETRE)),
-    "dpantenna": dict(w=(480, MILLIMETRE), l=(480, MILLIMETRE)),
     "cap_cmim": dict(w=(RULES["MIM.a"], MILLIMETRE), l=(RULES["MIM.a"], MILLIMETRE)),
 }
 
@@ -74,63 +72,57 @@ class Rppd:
         return shapes
 
 
-# clamp diodes in their own tap rings
+# gate-off MOS clamps in their own tap rings
 
 CLAMP_RING = 1000
-CLAMP_CLEARANCE = 500
-MARKER = 20
+CLAMP_CLEARANCE = 800
 WELL_MARGIN = 300
-CLAMPS = {"dantenna": "ptap", "dpantenna": "ntap"}
+CLAMPS = {"n": ("sg13_hv_nmos", "ptap"), "p": ("sg13_hv_pmos", "ntap")}
 
 
 class Clamp:
-    """Junction diode, n+ in the substrate or p+ in an NWell, inside a tap ring of the other side
+    """hv MOS with its gate and source tied to a tap ring of its body, and long drains on Metal2
 
-    Keep ThickGateOx off the clamp when it is placed, because Magic extracts no diode under it.
+    An n clamp sits in a ptap ring and a p clamp in an ntap ring over its NWell, so the drain
+    junction clamps the drain net to the ring's rail.
     """
 
-    def __init__(self, kind, w, l):
-        if kind not in CLAMPS:
-            raise LayoutError(f"unknown clamp {kind!r}")
-        self.kind = kind
-        self.w = checked(kind, "w", w)
-        self.l = checked(kind, "l", l)
-        self.offset = CLAMP_RING + CLAMP_CLEARANCE
-        self.width = self.w + 2 * self.offset
-        self.height = self.l + 2 * self.offset
+    def __init__(self, polarity, w, l, nf, drain_length):
+        if polarity not in CLAMPS:
+            raise LayoutError(f"unknown clamp polarity {polarity!r}")
+        for name, value in (("w", w), ("l", l), ("nf", nf), ("drain_length", drain_length)):
+            if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+                raise LayoutError(f"clamp {name} = {value!r} is not a positive whole number")
+        self.polarity = polarity
+        self.model, self.ring_kind = CLAMPS[polarity]
+        self.mos = Mosfet(self.model, w, l, nf, drain_length=drain_length)
 
     def shapes(self):
         shapes = Shapes()
-        diffusion = db.Box(self.offset, self.offset, self.offset + self.w, self.offset + self.l)
-        shapes.add("Activ", diffusion)
+        device = self.mos.shapes()
+        extent = device.bbox()
+        offset = CLAMP_RING + CLAMP_CLEARANCE
+        trans = db.Trans(db.Vector(offset - extent.left, offset - extent.bottom))
+        shapes.merge(device, trans)
+        ports = {key: box.transformed(trans) for key, box in device.ports.items()}
 
-        # fill the diffusion with contacts under Metal1
-        inside = diffusion.enlarged(-CUT_ENCLOSURE, -CUT_ENCLOSURE)
-        xs = cut_positions(inside.left, inside.right, CUT, RULES["Cnt.b1"])
-        ys = cut_positions(inside.bottom, inside.top, CUT, RULES["Cnt.b1"])
-        for x in xs:
-            for y in ys:
-                shapes.add("Cont", db.Box(x, y, x + CUT, y + CUT))
-        cuts = db.Box(xs[0], ys[0], xs[-1] + CUT, ys[-1] + CUT)
-        inner = shapes.add("Metal1", cuts.enlarged(METAL_OVER_CUT, METAL_OVER_CUT))
-
-        # mark the diode, and implant it for dpantenna
-        shapes.add("Recog.diode", diffusion.enlarged(MARKER, MARKER))
-        if self.kind == "dpantenna":
-            shapes.add("pSD", diffusion.enlarged(RULES["pSD.c"], RULES["pSD.c"]))
-
-        # close the tap ring around it, over an NWell for dpantenna
-        outer = db.Box(0, 0, self.width, self.height)
-        margin = WELL_MARGIN if self.kind == "dpantenna" else None
-        ring = tap_ring(outer, CLAMPS[self.kind], CLAMP_RING, margin)
+        # close the tap ring around it, over an NWell for a p clamp
+        outer = db.Box(0, 0, extent.width() + 2 * offset, extent.height() + 2 * offset)
+        margin = WELL_MARGIN if self.polarity == "p" else None
+        ring = tap_ring(outer, self.ring_kind, CLAMP_RING, margin)
         shapes.merge(ring)
-
-        # take the bottom side of the ring as its port
         metal = ring.ports["metal"]
         inset = metal.bottom - outer.bottom
-        ring_metal = db.Box(metal.left, metal.bottom, metal.right, ring.ports["inner"].bottom - inset)
+        inner = ring.ports["inner"]
+        bottom = db.Box(metal.left, metal.bottom, metal.right, inner.bottom - inset)
+        top = db.Box(metal.left, inner.top + inset, metal.right, metal.top)
 
-        shapes.ports = {"inner": inner, "ring": ring_metal, "diffusion": diffusion, "outline": outer}
+        # tie the source bar down and the gate comb up to the ring
+        source, gate = ports["s"], ports["g"]
+        shapes.add("Metal1", db.Box(source.left, bottom.bottom, source.right, source.top))
+        shapes.add("Metal1", db.Box(gate.left, gate.bottom, gate.right, top.top))
+
+        shapes.ports = {"drain": ports["d"], "ring": bottom, "activ": ports["activ"], "outline": outer}
         if margin is not None:
             shapes.ports["well"] = outer.enlarged(margin, margin)
         return shapes

@@ -16,10 +16,11 @@ RISER_X = {"second": 47000, "pad_in": 35000}
 
 # protection, um and nm
 RESISTOR = dict(w=2, l=3.6)
-CLAMP = dict(w=2, l=8)
+CLAMP = {"n": dict(w=16, l=0.45, nf=2, drain=2), "p": dict(w=16, l=0.4, nf=2, drain=2)}
 PROTECTION_Y = 78000
 RESISTOR_X = 33800
-CLAMP_X = {"dantenna": 26000, "dpantenna": 40000}
+CLAMP_X = {"n": 21000, "p": 41000}
+CLAMP_NET = {"n": "IOVSS", "p": "IOVDD"}
 LANDING = 600
 
 
@@ -106,16 +107,17 @@ def protection(canvas):
     pad_end = landing_on(canvas, placed["minus"], "Metal3")
     canvas.add("Metal3", box(pad_end.left, PAD_EXIT.top - 2000, pad_end.right, pad_end.top))
 
-    # pad_in from the upper head to both clamps on Metal2
+    # pad_in from the upper head across both clamp drains on Metal2
     inner_end = landing_on(canvas, placed["plus"], "Metal4")
-    inners = []
-    for kind, net in (("dantenna", "IOVSS"), ("dpantenna", "IOVDD")):
-        clamp = Clamp(kind, nm(CLAMP["w"]), nm(CLAMP["l"]))
-        shapes = canvas.place(clamp.shapes(), db.Trans(db.Vector(CLAMP_X[kind], PROTECTION_Y)))
-        inner = shapes["inner"]
-        tap = box(inner.left, inner_end.bottom, inner.right, inner_end.top)
-        via_stack(canvas, tap, "Metal1", "Metal2")
-        inners.append(tap)
-        to_lane(canvas, shapes["ring"], net)
-    canvas.add("Metal2", box(inners[0].left, inner_end.bottom, inners[1].right, inner_end.top))
+    drains = []
+    for polarity in ("n", "p"):
+        size = CLAMP[polarity]
+        clamp = Clamp(polarity, nm(size["w"]), nm(size["l"]), size["nf"], nm(size["drain"]))
+        shapes = canvas.place(clamp.shapes(), db.Trans(db.Vector(CLAMP_X[polarity], PROTECTION_Y)))
+        drain = shapes["drain"]
+        canvas.add("Metal2", box(drain.left, min(drain.bottom, inner_end.bottom), drain.right,
+                                 max(drain.top, inner_end.top)))
+        drains.append(drain)
+        to_lane(canvas, shapes["ring"], CLAMP_NET[polarity])
+    canvas.add("Metal2", box(drains[0].left, inner_end.bottom, drains[1].right, inner_end.top))
     return inner_end

@@ -1,4 +1,4 @@
-"""Resistor, clamp diode and MIM capacitor PCells"""
+"""Resistor, clamp and MIM capacitor PCells"""
 
 import klayout.db as db
 import pytest
@@ -37,48 +37,61 @@ def test_rppd_ports_and_layers():
     assert {box.bottom - body.top for box in above} == {RULES["Rppd.c"]}
 
 
-@pytest.mark.parametrize("kind", ["dantenna", "dpantenna"])
-def test_clamp_ports_and_layers(kind):
-    print(f"{kind} ports and layers")
-    clamp = Clamp(kind, 2000, 8000)
-    shapes = clamp.shapes()
-    diffusion = shapes.ports["diffusion"]
-    assert (diffusion.width(), diffusion.height()) == (2000, 8000)
-    assert shapes.ports["inner"] in shapes.boxes("Metal1")
-    assert diffusion.contains(shapes.ports["inner"].p1) and diffusion.contains(shapes.ports["inner"].p2)
+CLAMP = dict(w=16000, l=450, nf=2, drain_length=2000)
+
+
+def drain_junction(shapes):
+    """The diffusion piece under the drain strap, between the gates"""
+    diffusion = shapes.region("Activ") - shapes.region("GatPoly")
+    centre = shapes.ports["drain"].center()
+    pieces = [piece for piece in diffusion.each() if piece.inside(centre)]
+    assert len(pieces) == 1
+    return pieces[0]
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_clamp_drain_matches_the_antenna_diode(polarity):
+    print(f"{polarity} clamp: drain junction of 16 um2 with a 20 um perimeter")
+    shapes = Clamp(polarity, **{**CLAMP, "l": 450 if polarity == "n" else 400}).shapes()
+    junction = drain_junction(shapes)
+    assert junction.area() == 16_000_000
+    assert junction.perimeter() == 20_000
+    assert shapes.ports["drain"] in shapes.boxes("Metal2")
     assert covered(shapes, "Metal1", shapes.ports["ring"])
-    assert covered(shapes, "Recog.diode", diffusion.enlarged(20, 20))
-    assert shapes.ports["outline"] == db.Box(0, 0, clamp.width, clamp.height)
-    if kind == "dpantenna":
-        assert covered(shapes, "pSD", diffusion.enlarged(RULES["pSD.c"], RULES["pSD.c"]))
+    assert covered(shapes, "ThickGateOx", shapes.ports["activ"])
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_clamp_implants_and_well(polarity):
+    print(f"{polarity} clamp implants and well")
+    shapes = Clamp(polarity, **CLAMP).shapes()
+    device = db.Region(shapes.ports["activ"])
+    ring = shapes.region("Activ") - device
+    if polarity == "p":
         assert covered(shapes, "NWell", shapes.ports["outline"])
+        assert (device - shapes.region("pSD")).is_empty()
+        assert (ring & shapes.region("pSD")).is_empty()
     else:
         assert not shapes.boxes("NWell")
-        assert (shapes.region("pSD") & db.Region(diffusion)).is_empty()
-        ring = shapes.region("Activ") - db.Region(diffusion)
+        assert (device & shapes.region("pSD")).is_empty()
         assert (ring - shapes.region("pSD")).is_empty()
 
 
-@pytest.mark.parametrize("kind", ["dantenna", "dpantenna"])
-def test_clamp_ring_closes(kind):
-    print(f"{kind} ring closure")
-    shapes = Clamp(kind, 480, 480).shapes()
-    ring = shapes.region("Activ") - db.Region(shapes.ports["diffusion"])
-    assert ring.count() == 1
-    assert next(ring.each()).holes() == 1
-    metal = shapes.region("Metal1") - db.Region(shapes.ports["inner"])
-    assert metal.count() == 1
-    assert next(metal.each()).holes() == 1
-
-
-def test_marker_layer_number():
-    print("diode marker in the written layout")
-    canvas = Canvas("clamp")
-    canvas.place(Clamp("dantenna", 1000, 1000).shapes(), db.Trans(db.Vector(5000, 5000)))
-    layout, cell = canvas.layout()
-    index = layout.find_layer(99, 31)
-    assert LAYERS["Recog.diode"] == (99, 31)
-    assert index is not None and not cell.shapes(index).is_empty()
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_clamp_gate_and_source_on_the_ring(polarity):
+    print(f"{polarity} clamp: gate comb, source bar and ring in one Metal1 piece, drain apart")
+    shapes = Clamp(polarity, **CLAMP).shapes()
+    ring = shapes.region("Activ") - db.Region(shapes.ports["activ"])
+    assert ring.count() == 1 and next(ring.each()).holes() == 1
+    metal = shapes.region("Metal1")
+    tied = [piece for piece in metal.each() if piece.bbox().contains(shapes.ports["ring"].center())]
+    assert len(tied) == 1
+    tied = db.Region(tied[0])
+    gate = shapes.region("GatPoly") & shapes.region("Cont")
+    assert not gate.is_empty() and (gate - tied).is_empty()
+    drain = db.Region(drain_junction(shapes))
+    assert not (metal.interacting(drain) - tied).is_empty()
+    assert (tied & drain).is_empty()
 
 
 @pytest.mark.parametrize("name", ["w", "l"])
@@ -92,16 +105,18 @@ def test_rppd_limits(name):
             Rppd(**{**sizes, name: outside})
 
 
-@pytest.mark.parametrize("kind", ["dantenna", "dpantenna"])
-@pytest.mark.parametrize("name", ["w", "l"])
-def test_clamp_limits(kind, name):
-    print(f"{kind} {name} limits")
-    sizes = dict(w=2000, l=2000)
-    for inside in (480, 1_000_000):
-        Clamp(kind, **{**sizes, name: inside})
-    for outside in (475, 1_000_005):
-        with pytest.raises(LayoutError):
-            Clamp(kind, **{**sizes, name: outside})
+@pytest.mark.parametrize("change, message", [
+    (dict(w=15000, nf=3), "even number of fingers"),
+    (dict(drain_length=375), "drain length"),
+    (dict(drain_length=2002), "grid"),
+    (dict(l=445), "below 450 nm"),
+    (dict(w=16005), "fingers on grid"),
+])
+def test_clamp_limits(change, message):
+    print(f"n clamp with {change}")
+    Clamp("n", **{**CLAMP, "drain_length": 380})
+    with pytest.raises(LayoutError, match=message):
+        Clamp("n", **{**CLAMP, **change})
 
 
 @pytest.mark.parametrize("value", [0, -2000, 2002, 2000.0, "2u", None, True])
@@ -111,18 +126,16 @@ def test_bad_sizes_fail(value):
         Rppd(value, 2000)
     with pytest.raises(LayoutError):
         Rppd(2000, value)
-    for kind in ("dantenna", "dpantenna"):
+    for name in CLAMP:
         with pytest.raises(LayoutError):
-            Clamp(kind, value, 2000)
-        with pytest.raises(LayoutError):
-            Clamp(kind, 2000, value)
+            Clamp("n", **{**CLAMP, name: value})
 
 
-@pytest.mark.parametrize("kind", ["ndiode", "", "DANTENNA", "rppd"])
-def test_unknown_clamp_fails(kind):
-    print(f"unknown clamp {kind!r}")
+@pytest.mark.parametrize("polarity", ["N", "", "dantenna", "nmos"])
+def test_unknown_clamp_fails(polarity):
+    print(f"unknown clamp {polarity!r}")
     with pytest.raises(LayoutError, match="unknown clamp"):
-        Clamp(kind, 2000, 2000)
+        Clamp(polarity, **CLAMP)
 
 
 def test_cmim_plates_and_vias():
