@@ -22,6 +22,35 @@ def test_finger_count_and_pitch():
     assert all(b - a == mos.pitch for a, b in zip(lefts, lefts[1:]))
 
 
+def test_long_drains_widen_every_second_diffusion():
+    print("mosfet with 2 um drains: gates, contact columns and one Via1 row on each drain")
+    plain = Mosfet("sg13_hv_nmos", 16000, 450, 4)
+    long = Mosfet("sg13_hv_nmos", 16000, 450, 4, drain_length=2000)
+    assert long.length == plain.length + 2 * (2000 - pcells.INNER_DIFFUSION)
+    gates = sorted(box.left for box in long.shapes().boxes("GatPoly") if box.bottom < 0)
+    steps = [b - a for a, b in zip(gates, gates[1:])]
+    assert steps == [2000 + 450, pcells.INNER_DIFFUSION + 450, 2000 + 450]
+    for index in (1, 3):
+        columns = long.columns(index)
+        assert len(columns) == 5
+        assert columns[0] - pcells.CUT // 2 - (gates[index - 1] + 450) >= pcells.CUT_TO_GATE
+        assert gates[index] - (columns[-1] + pcells.CUT // 2) >= pcells.CUT_TO_GATE
+    assert long.columns(2) == [long.column_x(2)]
+    shapes = long.shapes()
+    strap = shapes.ports["d"]
+    vias = [box for box in shapes.boxes("Via1") if strap.contains(box.center())]
+    assert len(vias) > 2 * len(plain.shapes().boxes("Via1"))
+
+
+def test_long_drain_needs_an_even_comb():
+    print("long drain on an odd comb, or shorter than a plain one")
+    with pytest.raises(LayoutError, match="even number"):
+        Mosfet("sg13_hv_nmos", 3000, 450, 3, drain_length=2000)
+    Mosfet("sg13_hv_nmos", 2000, 450, 2, drain_length=pcells.INNER_DIFFUSION)
+    with pytest.raises(LayoutError, match="below"):
+        Mosfet("sg13_hv_nmos", 2000, 450, 2, drain_length=pcells.INNER_DIFFUSION - 5)
+
+
 def test_finger_just_under_minimum_fails():
     print("finger width limit")
     Mosfet("sg13_hv_nmos", 400, 450, 1)
