@@ -45,7 +45,7 @@ The rails run across the slice on both top metals: IOVSS at y = 73 to 103 um, IO
 
 adbank_tri_std is adbank_out_std with an enable. EN high enables the driver and EN low puts PAD in high impedance. On the core side NAND(A, EN) drives the pull-up path and NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off. EN sits on its Metal2 pin site at x = 34.7 to 35.3 um on the top edge.
 
-adbank_in passes PAD through a 500 ohm rppd resistor to an inner node with a dantenna clamp to IOVSS and a dpantenna clamp to IOVDD, both in their own tap rings beside the pad exit. A ratioed hv inverter (n/p width ratio 0.8, switching near 1.39 V at tt and 1.32 V at ss) and a second hv inverter follow on the wide pair. An hv inverter on VDD and VSS brings the signal down to 1.2 V, and an lv inverter drives Y, which sits on its Metal2 pin site at x = 52.2 to 52.8 um. The hv PMOS of the level-down inverter sits in the VDD-tied NWell of the isolated region, which is its own supply. adbank_in is extracted with capacitance only, because Magic's resistance extraction of it ends in a crash (signal 11), as signoff's manual warns for cells with diodes.
+adbank_in passes PAD through a 500 ohm rppd resistor to an inner node, pad_in, which two gate-off hv MOS clamp to the wide pair: an sg13_hv_nmos with gate, source and body on IOVSS inside a ptap ring, and an sg13_hv_pmos with gate, source and body on IOVDD inside an ntap ring over its NWell. Section 3.2 of the report Input/Output Buffers for ASP allows transistors in place of its clamp diodes. Each clamp has two 8 um fingers around one drain drawn 2 um long, so its drain junction (16 um2 with 20 um of edge) is as large as the 2 um by 8 um antenna diode that it replaces. The clamps sit beside the pad exit, left and right of the resistor. A ratioed hv inverter (n/p width ratio 0.8, switching near 1.39 V at tt and 1.32 V at ss) and a second hv inverter follow on the wide pair. An hv inverter on VDD and VSS brings the signal down to 1.2 V, and an lv inverter drives Y, which sits on its Metal2 pin site at x = 52.2 to 52.8 um. The hv PMOS of the level-down inverter sits in the VDD-tied NWell of the isolated region, which is its own supply. adbank_in is extracted with capacitance only, because Magic's resistance extraction of it ends in a crash (signal 11), as signoff's manual warns for cells with diodes.
 
 adbank_dvss joins its pad to the IOVSS rail through three 20 um fingers of TopMetal2 and TopMetal1 with 90 TopVia2 between them. One solid exit would be a plate 35.9 um tall, past the slit rule of the wide top metals. adbank_dvdd cannot leave its pad on the top metals towards IOVDD, because the IOVSS rail lies between and Pad.fR asks for 7 um of exit where TM2.bR leaves 0.9 um. Its pad is stacked down to Metal3 under the opening, crosses under the IOVSS rail in two 29 um strips of Metal3 to Metal5, and stacks up into the IOVDD rail. Both slices fill their free area with IOVDD to IOVSS decoupling:
 
@@ -73,26 +73,26 @@ Both cells are drawn by the same parts, so they differ only in their core-side l
 | adbank/bank.py | arrays of slices by abutment, with their schematic and Verilog (`python -m adbank.bank build/gds NAME CELL ...`) |
 | adbank/cells.py | each cell from these parts, with its labels (`python -m adbank.cells build/gds CELL`) |
 | adbank/pcells.py | the own PCells: hv and lv MOSFET, tap ring, via stack, bond pad |
-| adbank/devices.py | the own rppd resistor and the dantenna and dpantenna clamps |
+| adbank/devices.py | the own rppd resistor, gate-off MOS clamp and cmim |
 
 With VDD absent, a keeper on the wide pair forces both shifter latches into the state that turns both final devices off, so PAD is in high impedance until the core side drives it. The power bench and its figures are described in doc/design_review.rst.
 
 ### Resistor and clamp PCells
 
-The pad resistor and the clamp diodes of the input cell are drawn by adbank/devices.py. Sizes are given in nm, on the 5 nm grid and within the model's limits, or the generator raises LayoutError. Magic extracts each as the kit's device, and netgen matches it to schematic lines of these forms:
+The pad resistor and the clamps of the input cell and the MIM capacitors of the supply slices are drawn by adbank/devices.py. Sizes are given in nm, on the 5 nm grid and within the model's limits, or the generator raises LayoutError. Magic extracts each as the kit's device, and netgen matches it to schematic lines of these forms:
 
 | PCell | Schematic line | Ports | w and l |
 |---|---|---|---|
 | `Rppd(w, l)` | `XR_pad PAD pad_in IOVSS rppd w=2u l=3.6u` | plus, minus | 0.5 um to 1 mm |
-| `Clamp("dantenna", w, l)` | `XD_n IOVSS pad_in dantenna w=2u l=8u` | inner (cathode), ring (anode, ptap) | 0.48 um to 1 mm |
-| `Clamp("dpantenna", w, l)` | `XD_p pad_in IOVDD dpantenna w=2u l=8u` | inner (anode), ring (cathode, ntap over the NWell) | 0.48 um to 1 mm |
+| `Clamp("n", w, l, nf, drain_length)` | `XMN_clamp pad_in IOVSS IOVSS IOVSS sg13_hv_nmos w=16u l=0.45u ng=2 ad=16p pd=20u as=5.44p ps=33.36u` | drain (the Metal2 strap), ring (the bottom side of the ptap ring, Metal1) | as the kit's hv MOS, with an even nf |
+| `Clamp("p", w, l, nf, drain_length)` | `XMP_clamp pad_in IOVDD IOVDD IOVDD sg13_hv_pmos w=16u l=0.4u ng=2 ad=16p pd=20u as=5.44p ps=33.36u` | drain, ring (the bottom side of the ntap ring over the NWell) | as the kit's hv MOS, with an even nf |
 | `Cmim(w, l)` | `XC_left IOVSS IOVDD cap_cmim w=27.8u l=28.8u` | plus (the top plate, to TopMetal1 through Vmim), minus (the Metal5 bottom plate) | 1.14 um to 1 mm, 1.3 to 5625 um2 of area |
 
 The resistor is straight along y, with a head of one contact row at each end, and l is the length under SalBlock. Its third terminal is the substrate, so it goes to IOVSS. Magic gives no b and netgen ignores it, so b can be left out. At w = 2 um and l = 3.6 um the resistor is 500 ohm at tt (465 ohm of body at 260 ohm per square and 17.5 ohm in each head), 547 ohm at res_wcs and 454 ohm at res_bcs.
 
-A clamp's diffusion is w wide in x and l long in y, and is filled with contacts under its Metal1. A tap ring 1 um wide surrounds it 0.5 um away. LVS compares a diode's area, so it does not notice w and l exchanged. Keep ThickGateOx off a clamp, because Magic extracts no diode under it.
+A clamp is the project's hv Mosfet with every drain drawn drain_length long and filled with contact columns, so nf must be even and every drain lies between two gates. The gate comb is tied up and the source bar down to a tap ring 1 um wide, 0.8 um clear of the device, ThickGateOx and implants included. Magic splits the shared drain between the two fingers (ad = 8p and pd = 10u each), and the sum equals the schematic's ad and pd. netgen does not compare ad, pd, as and ps, so the schematic states them to make its own runs see the drawn junction, because the model's default for ng = 2 assumes a minimum drain of 0.38 um.
 
-Every device has its origin at the lower-left corner of its outline, which is the implant of the resistor and the outer edge of a clamp's ring, and its ports are boxes in that frame. The resistor takes w + 0.4 um by l + 1.22 um, and a clamp w + 3 um by l + 3 um, with 0.3 um of NWell around a dpantenna and 0.03 um of pSD around a dantenna.
+Every device has its origin at the lower-left corner of its outline, which is the implant of the resistor and the outer edge of a clamp's ring, and its ports are boxes in that frame. The resistor takes w + 0.4 um by l + 1.22 um. The clamps of adbank_in take 7.86 um (n) and 7.76 um (p) by 12.94 um, with 0.3 um of NWell around the p clamp's ring.
 
 ### Documents and benches
 
@@ -149,7 +149,7 @@ adbank_tri_std has three timing groups on PAD, each over the same grid, with EN 
 
 A disable delay ends when PAD has moved 10 % of IOVDD from its driven level, and its transition runs from 20 % to 80 % of the way from that level to the opposite rail. cell_rise is 0 to Z and cell_fall is 1 to Z, as Liberty defines them. Disable runs take their step from the shorter of their delay and transition. signoff's arcs check simulates the enable tables from the opposite rail as here, but it does not simulate the disable tables, so tests/test_characterise.py checks them against closed forms on an ideal stand-in (tests/cases/stub_tri_std.spice).
 
-adbank_in has one combinational group, PAD to Y (positive_unate), over the same 4 slews on PAD by 5 loads on Y (0.002, 0.01, 0.03, 0.1 and 0.25 pF). PAD swings from IOVSS to IOVDD and Y from VSS to VDD, and delays run from 50 % of IOVDD to 50 % of VDD. PAD carries its capacitance, with the resistor, both clamps and the pad metal, taken as for A but divided by IOVDD, and is marked `is_pad`. Each table grid has its own template, named by its size and its largest load (delay_4x6_100pf, delay_4x5_0p25pf). The characteriser sets the 700 ns transit time of the kit's darea clamp model to zero after every reset, because ngspice's diode current steps at a reverse bias of 3 n kT/q and, with that transit time, the transient stops after a falling PAD edge (see the Input buffer section of doc/design_review.rst). signoff's arcs check stops there too and stands in signoff/pending.
+adbank_in has one combinational group, PAD to Y (positive_unate), over the same 4 slews on PAD by 5 loads on Y (0.002, 0.01, 0.03, 0.1 and 0.25 pF). PAD swings from IOVSS to IOVDD and Y from VSS to VDD, and delays run from 50 % of IOVDD to 50 % of VDD. PAD carries its capacitance, with the resistor, both clamps and the pad metal, taken as for A but divided by IOVDD, and is marked `is_pad`. Each table grid has its own template, named by its size and its largest load (delay_4x6_100pf, delay_4x5_0p25pf).
 
 The capacitance of EN is taken in the same way as that of A, but from the lightest load of the enable and disable runs only, because their heavy loads allow steps too coarse to integrate the input current. PAD carries its capacitance with EN low: the larger charge drawn from a source that ramps PAD between the rails in 1 ns, over both edges and both levels of A, divided by IOVDD.
 
