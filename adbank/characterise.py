@@ -107,7 +107,6 @@ class Cell:
     outputs: dict
     arcs: tuple
     loads_pf: tuple = LOADS_PF
-    models: tuple = ()
 
     def power_of(self, pin):
         return (self.inputs.get(pin) or self.outputs[pin])["power"]
@@ -129,9 +128,6 @@ CELLS = {
         arcs=three_state_arcs("A", "EN", "PAD"),
     ),
 
-    # The kit's darea clamp model carries a 700 ns transit time. ngspice's diode current steps at a
-    # reverse bias of 3 n kT/q, so its charge steps too and the transient stops at ss as the clamp
-    # recovers after PAD falls. The transit time is set to zero, which moves tp by 0.008 ps at tt.
     "adbank_in": Cell(
         name="adbank_in",
         ports=("PAD", "Y", "IOVDD", "IOVSS", "VDD", "VSS"),
@@ -139,7 +135,6 @@ CELLS = {
         outputs={"Y": dict(power="VDD", ground="VSS", function="PAD")},
         arcs=(Arc(related="PAD", pin="Y", sense="positive_unate"),),
         loads_pf=CORE_LOADS_PF,
-        models=("altermod darea tt=0",),
     ),
 }
 
@@ -249,7 +244,6 @@ def deck(run):
         lines += [
             f"alterparam cload={load:g}p",
             "reset",
-            *cell.models,
             f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}",
         ]
         if arc.disable:
@@ -302,7 +296,6 @@ def off_deck(run):
 
     # one transient for each side state, with the charge of each edge
     lines.append(".control")
-    lines += list(cell.models)
     for index, side in enumerate(run.sides):
         lines += [f"alter v{name.lower()} dc={value * swing(cell, corner, name):g}" for name, value in side]
         lines += [

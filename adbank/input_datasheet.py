@@ -1,6 +1,8 @@
 """Input buffer datasheet"""
 
+import ast
 import io
+import operator
 import re
 from pathlib import Path
 
@@ -42,16 +44,19 @@ LIBERTY_TOLERANCE = 0.05
 LIBERTY_LOADS_PF = (0.01, 0.2)
 LIBRARIES = liberty.FOLDER
 
-# The kit's darea model carries a 700 ns transit time. ngspice's diode current steps where it changes
-# equation, and the charge steps with it, which stops the transient at ss as the clamp's junction
-# recovers after PAD falls. Every transient deck sets the transit time to zero for that reason.
-TRANSIT = "altermod darea tt=0"
-
-# A clamp with both terminals grounded keeps the darea model in the deck, so that the line above
-# always finds it, also on a stand-in without clamps.
-SPARE_CLAMP = "xspare 0 0 dantenna w=2u l=8u"
-
 EPSILON_OXIDE = 3.9 * 8.8541878128e-12
+EPSILON_ZERO = 8.8541878128e-12
+
+# clamps and their rails
+RAILS = {"nmos": "IOVSS", "pmos": "IOVDD"}
+PARAMETERS = "sg13g2_moshv_parm.lib"
+SUBCIRCUITS = "sg13g2_moshv_mod.lib"
+PROCESS_FACTORS = "cornerMOShv.lib"
+JUNCTION_PARTS = ("bot", "sti", "gat")
+
+# The kit's PSP instances run with swjuncap=3, where pd is the whole junction perimeter and the
+# model itself takes w of it as the gate edge. The hand calculation follows that rule only.
+PERIMETER_RULE = 3
 
 NETS = dict(PAD="pad", Y="y", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -102,7 +107,7 @@ def split_instance(fields):
 
 def front_end(schematic_path, cell):
     """PAD resistor, clamps and first inverter of the schematic"""
-    resistors, clamps, devices = [], [], []
+    resistors, devices = [], []
     for fields in subckt_lines(schematic_path, cell):
         if not fields[0].lower().startswith("x"):
             continue
@@ -111,8 +116,6 @@ def front_end(schematic_path, cell):
                      params=" ".join(field for field in fields[1:] if "=" in field))
         if model == "rppd" and "PAD" in nodes[:2]:
             resistors.append(entry)
-        elif model in ("dantenna", "dpantenna"):
-            clamps.append(entry)
         elif model.endswith(("_nmos", "_pmos")):
             devices.append(entry)
     if len(resistors) != 1:
@@ -120,14 +123,8 @@ def front_end(schematic_path, cell):
     resistor = resistors[0]
     inner = [node for node in resistor["nodes"][:2] if node != "PAD"][0]
 
-    # clamps on the inner node, one of each kind
-    found = {}
-    for clamp in clamps:
-        if clamp["nodes"][1 if clamp["model"] == "dantenna" else 0] == inner:
-            found.setdefault(clamp["model"], []).append(clamp)
-    for kind in ("dantenna", "dpantenna"):
-        if len(found.get(kind, [])) != 1:
-            raise DatasheetError(f"{schematic_path}: {len(found.get(kind, []))} {kind} clamps on {inner}, not one")
+    # clamps on the inner node
+    clamps = find_clamps(devices, inner, f"{schematic_path}: {cell}")
 
     # first inverter, the devices gated by the inner node
     gated = [device for device in devices if device["nodes"][1] == inner]
@@ -138,8 +135,93 @@ def front_end(schematic_path, cell):
     output = first["nmos"][0]["nodes"][0]
     if first["pmos"][0]["nodes"][0] != output:
         raise DatasheetError(f"{schematic_path}: the first inverter's drains are on two nets")
-    return dict(inner=inner, output=output, resistor=resistor, clamps=[found["dantenna"][0], found["dpantenna"][0]],
-                nmos=first["nmos"][0], pmos=first["pmos"][0])
+    return dict(inner=inner, output=output, resistor=resistor, clamps=clamps, nmos=first["nmos"][0],
+                pmos=first["pmos"][0])
+
+
+def find_clamps(devices, inner, where):
+    """Gate-off MOS clamps on the inner node by kind, each read for its junction on that node
+
+    A device with a source or drain on the inner node and its gate elsewhere counts as a clamp, and
+    must have its gate, other terminal and body on the rail of its kind."""
+    found = {kind: [] for kind in RAILS}
+    for device in devices:
+        if len(device["nodes"]) != 4:
+            raise DatasheetError(f"{where}: {device['name']} has {len(device['nodes'])} terminals, not four")
+        drain, gate, source, body = device["nodes"]
+        if gate == inner or inner not in (drain, source):
+            continue
+        kind = device["model"][-4:]
+        rail = RAILS[kind]
+        outer = source if drain == inner else drain
+        if not gate == outer == body == rail:
+            raise DatasheetError(f"{where}: {device['name']} on {inner} is no gate-off clamp, with its gate on {gate}, "
+                                 f"its other terminal on {outer} and its body on {body}, where a {kind} clamp has "
+                                 f"all three on {rail}")
+        found[kind].append(dict(device, kind=kind, rail=rail, side="drain" if drain == inner else "source",
+                                **clamp_geometry(device, "drain" if drain == inner else "source")))
+    for kind, listed in found.items():
+        if not listed:
+            raise DatasheetError(f"{where}: no {kind} clamp on {inner} with its gate, source and body on "
+                                 f"{RAILS[kind]}")
+
+        # A square holds the most area for its perimeter. The test is made on the sums because
+        # extraction can split a shared drain between the lines of its fingers.
+        area = sum(clamp["area"] * clamp["count"] for clamp in listed)
+        perimeter = sum(clamp["perimeter"] * clamp["count"] for clamp in listed)
+        if area > (perimeter / 4) ** 2 * (1 + 1e-9):
+            names = ", ".join(clamp["name"] for clamp in listed)
+            raise DatasheetError(f"{where}: {names} on {inner} give {area * 1e12:.6g} um2 of junction, more than "
+                                 f"{perimeter * 1e6:.6g} um of perimeter can enclose")
+    return found
+
+
+def clamp_geometry(device, side):
+    """Width, fingers, multiplier and the junction area and perimeter on the inner node, in SI units"""
+    area_key, perimeter_key = ("ad", "pd") if side == "drain" else ("as", "ps")
+    values = {}
+    for key, default in (("w", None), ("ng", "1"), ("m", "1"), ("as", None), (area_key, None),
+                         (perimeter_key, None)):
+        text = device["given"].get(key, default)
+        if text is None and key == "as":
+            raise DatasheetError(f"{device['name']} has no as, and without it the kit puts its own ad and pd in "
+                                 "place of the given ones")
+        if text is None:
+            raise DatasheetError(f"{device['name']} has no {key}")
+        try:
+            values[key] = number(text)
+        except DatasheetError:
+            raise DatasheetError(f"{device['name']}: {key}={text} is not a number") from None
+        if not values[key] > 0:
+            raise DatasheetError(f"{device['name']}: {key}={text} is not positive")
+    if values["ng"] != round(values["ng"]):
+        raise DatasheetError(f"{device['name']}: ng={device['given']['ng']} is not a whole number of fingers")
+    return dict(width=values["w"], fingers=round(values["ng"]), count=values["m"], area=values[area_key],
+                perimeter=values[perimeter_key])
+
+
+def netlist_clamps(netlist_path, cell, inner):
+    """The clamps of an extracted netlist, found as in the schematic"""
+    devices = []
+    for fields in subckt_lines(netlist_path, cell):
+        if not fields[0].lower().startswith("x"):
+            continue
+        name, nodes, model, given = split_instance(fields)
+        if model.endswith(("_nmos", "_pmos")):
+            devices.append(dict(name=name, nodes=[datasheet.base(node) for node in nodes], model=model, given=given,
+                                params=" ".join(field for field in fields[1:] if "=" in field)))
+    return find_clamps(devices, inner, f"{netlist_path}: {cell}")
+
+
+def describe_clamps(clamps):
+    """Count, area and perimeter on the inner node of each kind of clamp"""
+    parts = []
+    for kind, listed in clamps.items():
+        area = sum(clamp["area"] * clamp["count"] for clamp in listed) * 1e12
+        perimeter = sum(clamp["perimeter"] * clamp["count"] for clamp in listed) * 1e6
+        lines = "line" if len(listed) == 1 else "lines"
+        parts.append(f"{kind}, {len(listed)} {lines} with {area:.4g} um2 and {perimeter:.4g} um on the inner node")
+    return "; ".join(parts)
 
 
 def wiring(netlist_path, cell, front):
@@ -165,7 +247,7 @@ def size(entry, key, default=None):
 
 
 def describe_front(front):
-    parts = [front["resistor"], *front["clamps"], front["nmos"], front["pmos"]]
+    parts = [front["resistor"], *front["clamps"]["nmos"], *front["clamps"]["pmos"], front["nmos"], front["pmos"]]
     return ", ".join(f"{part['name']} {part['model']} {part['params']}" for part in parts)
 
 
@@ -182,17 +264,73 @@ def assignments(text):
     return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s)]+)", text)}
 
 
-def diode_model(name):
-    """Junction capacitance parameters of one of the kit's diode models"""
-    match = re.search(rf"^\.model\s+{name}\s+d\s*\((.*?)\)", kit_text("diodes.lib"),
+def expression(text, names):
+    """Value of a parameter expression of the kit: numbers, names, + - * / and parentheses"""
+    binary = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+    unary = {ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in names:
+                raise DatasheetError(f"the kit's expression {text} names {node.id}, which has no value here")
+            return names[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in binary:
+            return binary[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in unary:
+            return unary[type(node.op)](value(node.operand))
+        raise DatasheetError(f"the kit's expression {text} is beyond this reader")
+
+    try:
+        tree = ast.parse(text.strip().strip("'"), mode="eval")
+    except SyntaxError:
+        raise DatasheetError(f"the kit's expression {text} does not parse") from None
+    return value(tree.body)
+
+
+def process_factors(process):
+    """The .param values of one process section of the kit's hv corner file"""
+    section = re.search(rf"^\.lib\s+mos_{process}\s*$(.*?)^\.endl", kit_text(PROCESS_FACTORS),
+                        re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not section:
+        raise DatasheetError(f"the kit's {PROCESS_FACTORS} has no section mos_{process}")
+    return {name.lower(): float(value)
+            for name, value in re.findall(r"\.param\s+(\w+)\s*=\s*([-+\d.eE]+)", section.group(1))}
+
+
+def instance_defaults(model):
+    """Parameters of the kit's subcircuit of an hv device, with their default values"""
+    match = re.search(rf"^\.subckt\s+{model}\s[^\n]*\n((?:\+[^\n]*\n)*)", kit_text(SUBCIRCUITS),
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"the kit's {SUBCIRCUITS} has no subcircuit {model}")
+    return assignments(match.group(1).replace("+", " "))
+
+
+def device_parameters(device, process):
+    """The kit's PSP parameters of an hv device instance at a process corner, as a function of their names"""
+    kit_model = device["model"].replace("sg13_", "sg13g2_", 1) + "_psp"
+    match = re.search(rf"^\.model\s+{kit_model}\s+\w+(.*?)(?=^\.model|^\.endl|\Z)", kit_text(PARAMETERS),
                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
-        raise DatasheetError(f"the kit's diodes.lib has no model {name}")
-    found = assignments(match.group(1))
-    zero_bias = found.get("cj0", found.get("cjo", found.get("cj")))
-    if zero_bias is None or "m" not in found or "vj" not in found:
-        raise DatasheetError(f"the kit's diode model {name} lacks cj0, m or vj")
-    return dict(cj0=number(zero_bias), m=number(found["m"]), vj=number(found["vj"]))
+        raise DatasheetError(f"the kit's {PARAMETERS} has no model {kit_model}")
+    raw = assignments(match.group(1))
+
+    # the instance's own values where it gives them, then the subcircuit's defaults and the corner's factors
+    names = process_factors(process)
+    for key, text in instance_defaults(device["model"]).items():
+        text = device["given"].get(key, text)
+        try:
+            names[key] = number(text)
+        except DatasheetError:
+            raise DatasheetError(f"{device['name']}: {key}={text} is not a number") from None
+
+    def parameter(key):
+        if key not in raw:
+            raise DatasheetError(f"the kit's {kit_model} has no {key}")
+        return expression(raw[key], names)
+    return parameter
 
 
 def rppd_model():
@@ -225,19 +363,40 @@ def oxide(model, process):
 
 # hand calculation of the PAD capacitance
 
-def junction_charge(model, bias):
-    """Depletion charge of one unit of a diode model from 0 V to a reverse bias, in C"""
-    cj0, m, vj = model["cj0"], model["m"], model["vj"]
-    return cj0 * vj / (1 - m) * ((1 + bias / vj) ** (1 - m) - 1)
+def junction_charge(capacitance, built_in, grading, bias):
+    """Depletion charge of a unit of junction from 0 V to a reverse bias, in C"""
+    return capacitance * built_in / (1 - grading) * ((1 + bias / built_in) ** (1 - grading) - 1)
 
 
-def clamp_capacitance(clamp, swing):
-    """Mean capacitance of a clamp over a full swing, area and perimeter, with the kit's units of um"""
-    width, length = size(clamp, "w") * 1e6, size(clamp, "l") * 1e6
-    prefix = "d" if clamp["model"] == "dantenna" else "dp"
-    area, perimeter = diode_model(f"{prefix}area"), diode_model(f"{prefix}perim")
-    charge = width * length * junction_charge(area, swing) + 2 * (width + length) * junction_charge(perimeter, swing)
-    return charge / swing
+def edges(clamp):
+    """Gate edge and STI edge of a clamp's junction on the inner node, in m
+
+    With the kit's perimeter rule the model takes the gate edge as w, one edge of w/ng on each of
+    its ng fingers, and the STI edge as the rest of the perimeter."""
+    gate, sti = clamp["width"], clamp["perimeter"] - clamp["width"]
+    if sti < 0:
+        key = "pd" if clamp["side"] == "drain" else "ps"
+        raise DatasheetError(f"{clamp['name']}: {key} of {clamp['perimeter'] * 1e6:g} um is shorter than its gate "
+                             f"edge of {gate * 1e6:g} um")
+    return gate, sti
+
+
+def clamp_capacitance(clamp, process, swing):
+    """Junction and gate overlap of one clamp on the inner node, each its mean capacitance over a full swing"""
+    kit = device_parameters(clamp, process)
+    if kit("swjuncap") != PERIMETER_RULE:
+        raise DatasheetError(f"{clamp['model']}: the kit sets swjuncap={kit('swjuncap'):g}, and the hand calculation "
+                             f"follows swjuncap={PERIMETER_RULE} only")
+    gate, sti = edges(clamp)
+    charge = sum(size * junction_charge(kit(f"cjor{part}"), kit(f"vbir{part}"), kit(f"p{part}"), swing)
+                 for part, size in zip(JUNCTION_PARTS, (clamp["area"], sti, gate)))
+    overlap = EPSILON_ZERO * kit("epsroxo") / kit("toxovo") * kit("lov") * clamp["width"]
+    return dict(junction=clamp["count"] * charge / swing, overlap=clamp["count"] * overlap)
+
+
+def reference_temperature(clamp):
+    """Temperature in C at which the kit's junction parameters hold"""
+    return device_parameters(clamp, "tt")("trj")
 
 
 def resistor_capacitance(resistor):
@@ -256,16 +415,30 @@ def gate_capacitance(device, process):
     return EPSILON_OXIDE / oxide(device["model"], process) * area
 
 
+def clamp_rows(front):
+    """Name, area, perimeter and the two edges of each clamp of the schematic, in um2 and um"""
+    rows = []
+    for clamp in (*front["clamps"]["nmos"], *front["clamps"]["pmos"]):
+        gate, sti = edges(clamp)
+        rows.append((clamp["name"], f"{clamp['area'] * 1e12:.4g}", f"{clamp['perimeter'] * 1e6:.4g}",
+                     f"{gate * 1e6:.4g}", f"{sti * 1e6:.4g}"))
+    return rows
+
+
 def capacitance_parts(front, corner, wired):
     """The parts of the PAD capacitance as a hand calculation, in F"""
     swing = corner["vddio"]
-    return {
-        "dantenna": clamp_capacitance(front["clamps"][0], swing),
-        "dpantenna": clamp_capacitance(front["clamps"][1], swing),
-        "rppd": resistor_capacitance(front["resistor"]),
-        "gates": sum(gate_capacitance(front[kind], corner["process"]) for kind in ("nmos", "pmos")),
-        "wiring": wired,
-    }
+    parts = {}
+    for kind, clamps in front["clamps"].items():
+        found = [clamp_capacitance(clamp, corner["process"], swing) for clamp in clamps]
+        for key in ("junction", "overlap"):
+            parts[f"{kind}_{key}"] = sum(entry[key] for entry in found)
+    parts.update(
+        rppd=resistor_capacitance(front["resistor"]),
+        gates=sum(gate_capacitance(front[kind], corner["process"]) for kind in ("nmos", "pmos")),
+        wiring=wired,
+    )
+    return parts
 
 
 # decks
@@ -276,7 +449,6 @@ def bench_lines(netlist_path, corner):
         f".include {netlist_path}",
         "vvdd vdd 0 {vdd}",
         "vio iovdd 0 {vddio}",
-        SPARE_CLAMP,
         # keep the listing of every node's initial value out of the log
         ".option noinit",
     ]
@@ -321,7 +493,7 @@ def delay_deck(netlist_path, cell, corner):
         tag = label(load)
         lines += [datasheet.instance(netlist_path, cell, f"x{tag}", dict(NETS, Y=f"y_{tag}")),
                   f"cload_{tag} y_{tag} 0 {load:g}p"]
-    lines += [".control", TRANSIT, f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}"]
+    lines += [".control", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}"]
     expected = []
     for load in LOADS_PF:
         tag = label(load)
@@ -349,7 +521,6 @@ def charge_deck(netlist_path, cell, corner):
         f"vpad pad 0 pwl(0 0 {rise_at:g} 0 {rise_at + CHARGE_RAMP:.6g} {{vddio}} {fall_at:.6g} {{vddio}} "
         f"{fall_at + CHARGE_RAMP:.6g} 0)",
         ".control",
-        TRANSIT,
         f"tran {CHARGE_STEP:.6g} {stop:.6g} 0 {CHARGE_STEP:.6g}",
         f"meas tran charge_rise integ i(vpad) from={rise_at / 2:.6g} to={middle:.6g}",
         f"meas tran charge_fall integ i(vpad) from={middle:.6g} to={stop:.6g}",
@@ -396,7 +567,6 @@ def edge_deck(netlist_path, cell, corner, load_pf, edge):
         f"vpad pad 0 pwl(0 {begin} {first:g} {begin} {first + RAMP:.6g} {end})",
         f"cload y 0 {load_pf:g}p",
         ".control",
-        TRANSIT,
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         f"meas tran input_at when v(pad)=v(half_io) {edge}=1",
         f"meas tran output_at when v(y)=v(half_core) {edge}=1",
@@ -566,8 +736,10 @@ def render(cell, figures, checks, parts, corners, run):
     seen = swap_seen(checks)
     apart = datasheet.separations(checks)
     part_titles = (
-        ("dantenna", "dantenna clamp, mean over the swing"),
-        ("dpantenna", "dpantenna clamp, mean over the swing"),
+        ("nmos_junction", "NMOS clamp junction, mean over the swing"),
+        ("nmos_overlap", "NMOS clamp gate-drain overlap"),
+        ("pmos_junction", "PMOS clamp junction, mean over the swing"),
+        ("pmos_overlap", "PMOS clamp gate-drain overlap"),
         ("rppd", "rppd, fixed capacitance of both ends"),
         ("gates", "first inverter gates, Cox W L"),
         ("wiring", "extracted wiring on PAD and the inner node"),
@@ -580,10 +752,11 @@ def render(cell, figures, checks, parts, corners, run):
         "=" * len(title),
         "",
         f"{cell} is the input slice of adbank. Y follows PAD. PAD swings between IOVSS and IOVDD, and Y is a core-side "
-        "output that swings between VSS and VDD. PAD passes through a 500 ohm rppd resistor to an inner node with a "
-        "dantenna clamp to IOVSS and a dpantenna clamp to IOVDD. A ratioed hv inverter with an n/p width ratio of 0.8 "
-        "and a second hv inverter follow on IOVDD, then an hv inverter on VDD brings the signal down to the core "
-        "supply, and an lv inverter drives Y.",
+        "output that swings between VSS and VDD. PAD passes through a 500 ohm rppd resistor to an inner node with two "
+        "gate-off hv MOS clamps, an NMOS with its gate, source and body on IOVSS and a PMOS with its gate, source and "
+        "body on IOVDD, whose drain junctions clamp the node to the rails. A ratioed hv inverter with an n/p width "
+        "ratio of 0.8 and a second hv inverter follow on IOVDD, then an hv inverter on VDD brings the signal down to "
+        "the core supply, and an lv inverter drives Y.",
         "",
         *csv_table(("Pin", "Direction", "Swing or voltage", "Function"), [
             ("PAD", "input", "IOVSS to IOVDD", "bond pad"),
@@ -610,11 +783,6 @@ def render(cell, figures, checks, parts, corners, run):
         "",
         f"Delays run from 50 % of IOVDD on PAD to 50 % of VDD on Y. PAD is driven by a straight ramp that takes "
         f"{EDGE * 1e9:g} ns from 20 % to 80 % of IOVDD, between 0 V and IOVDD, and tp is the mean of tPLH and tPHL.",
-        "",
-        "Every transient run sets the transit time of the kit's dantenna area diode (darea) to zero. Its 700 ns "
-        "transit time stops the transient at ss as the clamp recovers after PAD falls, and a run of benches/input.sp "
-        "at tt with it kept moved tp by 0.008 ps. A reverse-biased clamp carries no diffusion charge, so the clamps "
-        "add only their junction charge to the PAD capacitance.",
         "",
         "Levels and capacitance",
         "----------------------",
@@ -657,20 +825,36 @@ def render(cell, figures, checks, parts, corners, run):
         "the 1 mV steps of the sweeps and still fails a factor of 2.",
         "",
         "The PAD capacitance is compared with a sum of parts taken from the kit's model parameters. Each clamp "
-        "contributes its depletion charge over the swing divided by the swing, with the area and perimeter terms of "
-        "darea and dperim or dparea and dpperim at the w and l of the schematic and their values at 27 C. The rppd "
-        "contributes the fixed capacitance of its model at both ends. The gates of the first inverter are taken as "
-        "Cox W L of both devices with the kit's hv oxide thickness (toxo), which leaves out the overlap and Miller "
-        "charge. The extracted wiring capacitance from PAD and the inner node to other nets is added as extracted. "
-        f"The two must agree within {CAPACITANCE_TOLERANCE * 100:g} %. The gate estimate may be off by half its value, "
-        "about 5 % of the sum, the junction capacitance rises with temperature above its 27 C value, and the wiring "
-        "to the first inverter's output is charged twice because that node swings against PAD. A factor of 2 in "
-        "either direction fails.",
+        "contributes the depletion charge of its junction on the inner node over the swing, divided by the swing. "
+        "The charge is the sum of the bottom, STI-edge and gate-edge terms of the kit's JUNCAP2 parameters (cjorbot, "
+        "vbirbot and pbot, and the same for sti and gat), with the corner's factors on cjorbot, cjorsti and cjorgat, "
+        f"at their reference temperature of {run['reference_c']:g} C (trj). The kit's hv devices set swjuncap=3, "
+        "where pd is the whole junction perimeter and the model takes w of it as the gate edge, one edge of w/ng on "
+        "each finger, so the STI edge is pd minus w. The table below gives that split for the clamps of the "
+        "schematic, whose drain is one strip between two fingers, with a gate edge on each long side and an STI "
+        "edge at each end.",
+        "",
+        *csv_table(("Clamp", "ad (um2)", "pd (um)", "Gate edge (um)", "STI edge (um)"), run["clamp_rows"]),
+        "",
+        "Each clamp also contributes its gate-drain overlap, the oxide capacitance of lov by w with toxovo and its "
+        "corner factor, at the schematic's pre_layout of 1. The rppd contributes the fixed capacitance of its model "
+        "at both ends. The gates of the first inverter are taken as Cox W L of both devices with the kit's hv oxide "
+        "thickness (toxo), which leaves out the overlap and Miller charge. The extracted wiring capacitance from PAD "
+        "and the inner node to other nets is added as extracted.",
         "",
         *csv_table(("Part", *(f"{name} (fF)" for name in names)), [
             *((part_title, *(f"{parts[name][key] * 1e15:.2f}" for name in names)) for key, part_title in part_titles),
             ("Sum", *(f"{sum(parts[name].values()) * 1e15:.2f}" for name in names)),
         ]),
+        "",
+        f"The two must agree within {CAPACITANCE_TOLERANCE * 100:g} %. The gate estimate may be off by half its "
+        "value, about 5 % of the sum. The junction terms rise with temperature above their reference values, so a "
+        "clamp alone draws about 3 % more than its hand figure at 125 C. The overlap is taken at its full oxide "
+        "capacitance, although the NMOS overlap depletes as its drain rises, and the outer fringe term of the NMOS "
+        "(cfrw) is left out. At 25 C these differences nearly cancel, and each clamp alone draws within 1 % of its "
+        "hand figure. "
+        "The wiring to the first inverter's output is charged twice because that node swings against PAD. A factor "
+        "of 2 in either direction fails.",
         "",
         f"Both delays at {RATED_PF:g} pF are simulated again at each corner in a deck of their own. It runs one edge "
         "at a time from the operating point, with a quarter of the time step and with the thresholds taken from "
@@ -681,8 +865,7 @@ def render(cell, figures, checks, parts, corners, run):
         "",
         f"The Liberty tables of PAD to Y at each corner are read at this sheet's PAD edge of {EDGE * 1e9:g} ns and at "
         f"{' and '.join(f'{load:g}' for load in LIBERTY_LOADS_PF)} pF, and compared with the delays above. The two "
-        f"must agree within {LIBERTY_TOLERANCE * 100:g} %, the tolerance of signoff's arcs check, whose own decks "
-        "stop in the clamp model before they reach this cell's delays.",
+        f"must agree within {LIBERTY_TOLERANCE * 100:g} %, the tolerance of signoff's arcs check.",
         "",
         *datasheet.check_table(checks),
         "",
@@ -694,10 +877,11 @@ def render(cell, figures, checks, parts, corners, run):
             ("Corners", ", ".join(names)),
             ("Netlist", f"{run['netlist']} (sha256 {run['sha256'][:12]})"),
             ("Front end", f"{run['front']}, from {run['schematic']}"),
+            ("Clamps in the netlist", run["netlist_clamps"]),
             ("Wiring", f"{run['capacitors']} extracted capacitors on PAD and {run['inner']}"),
-            ("Kit parameters", "darea, dperim, dparea and dpperim from diodes.lib, cax, cpx and lhead of rppd from "
-                               "resistors_mod.lib, toxo from sg13g2_moshv_parm.lib with its factor from "
-                               "cornerMOShv.lib"),
+            ("Kit parameters", f"the JUNCAP2 parameters, swjuncap, trj, lov, toxovo, epsroxo and toxo from {PARAMETERS} "
+                               f"with their factors from {PROCESS_FACTORS} and pre_layout from {SUBCIRCUITS}, cax, "
+                               "cpx and lhead of rppd from resistors_mod.lib"),
             ("PAD edge", f"{EDGE * 1e9:g} ns from 20 % to 80 % of IOVDD, straight ramp"),
             ("Liberty", ", ".join(run["libraries"])),
             ("Time step", f"{STEP * 1e12:g} ps fixed, {CHARGE_STEP * 1e12:g} ps for the capacitance"),
@@ -770,6 +954,7 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
     schematic_path = Path(schematics) / f"{cell}.spice"
     corners = spice.corners()
     front = front_end(schematic_path, cell)
+    drawn = netlist_clamps(netlist_path, cell, front["inner"])
     wired, capacitors = wiring(netlist_path, cell, front)
     parts = {name: capacitance_parts(front, corner, wired) for name, corner in corners.items()}
     run = dict(
@@ -780,6 +965,9 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
         front=describe_front(front),
         inner=front["inner"],
         capacitors=capacitors,
+        clamp_rows=clamp_rows(front),
+        netlist_clamps=describe_clamps(drawn),
+        reference_c=reference_temperature(front["clamps"]["nmos"][0]),
         runs=relative(runs),
         libraries=[relative(Path(LIBRARIES) / f"{liberty.library_name(corner)}.lib") for corner in corners.values()],
     )

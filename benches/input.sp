@@ -19,9 +19,6 @@ vedge pad_edge 0 pwl(0 0 5n 0 5.1n {vddio} 25n {vddio} 25.1n 0)
 xedge pad_edge y_edge iovdd 0 vdd 0 adbank_in
 cload y_edge 0 0.2p
 
-* unbiased clamp, so that the diode model adjusted below always exists
-xclamp 0 0 dantenna w=2u l=8u
-
 .control
 set num_threads=1
 
@@ -52,12 +49,6 @@ echo "vil_v = $&vil_v"
 echo "vih_v = $&vih_v"
 
 * delays from 50 % of PAD to 50 % of Y
-* The kit's antenna diode model (darea) carries a 700 ns transit time. ngspice's diode current
-* steps where it changes equation, at a reverse bias of 3 n kT/q (tests/cases/darea_step.sp), and
-* the charge, transit time times current, steps with it; at 125 C that stops the transient with
-* timestep too small as the clamp's junction recovers after PAD falls. The transit time is set to
-* zero for the transient. At tt, a run of this deck with the line below removed moved tp by 0.008 ps.
-altermod darea tt=0
 tran 5p 45n 0 5p
 meas tran tplh trig v(pad_edge) val=half_io rise=1 targ v(y_edge) val=half_core rise=1
 meas tran tphl trig v(pad_edge) val=half_io fall=1 targ v(y_edge) val=half_core fall=1

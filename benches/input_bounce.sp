@@ -49,9 +49,6 @@ xlow_rise pad_low y_low_rise iovdd_dropped 0 vdd 0 adbank_in
 xhigh_rise pad_high y_high_rise iovdd_dropped 0 vdd 0 adbank_in
 xnear_rise pad_near_rise y_near_rise iovdd_dropped 0 vdd 0 adbank_in
 
-* unbiased clamp, so that the diode model adjusted below always exists
-xclamp 0 0 dantenna w=2u l=8u
-
 .control
 set num_threads=1
 
@@ -80,9 +77,7 @@ alter @vnear_rise[dc] = near_low
 echo "near_fall_pad_v = $&near_high"
 echo "near_rise_pad_v = $&near_low"
 
-* The kit's antenna diode model (darea) carries a 700 ns transit time that stops transients at ss
-* (see benches/input.sp), so it is set to zero for the windows.
-altermod darea tt=0
+* run both windows
 tran 5p 15n 0 5p
 
 * check that each Y starts at the level of its PAD

@@ -484,8 +484,8 @@ def test_tri_main_without_netlist_writes_nothing(tmp_path):
 
 # adbank_in
 
-def test_input_deck_swings_pad_and_drops_the_transit_time():
-    print("adbank_in deck at ss: PAD ramp to IOVDD, Y thresholds at VDD, transit time after every reset")
+def test_input_deck_swings_pad_and_alters_no_model():
+    print("adbank_in deck at ss: PAD ramp to IOVDD, Y thresholds at VDD, each reset straight into its transient")
     corner = spice.corners()["ss"]
     cell = characterise.CELLS["adbank_in"]
     run = Run(cell, "/netlist.spice", corner, cell.arcs[0], 0.3, True, (0.01, 0.1), (5.0, 6.0), (0.01, 0.02), "/tmp")
@@ -497,7 +497,8 @@ def test_input_deck_swings_pad_and_drops_the_transit_time():
     resets = [number for number, line in enumerate(lines) if line == "reset"]
     assert len(resets) == 2
     for number in resets:
-        assert lines[number + 1] == "altermod darea tt=0" and lines[number + 2].startswith("tran ")
+        assert lines[number + 1].startswith("tran ")
+    assert not [line for line in lines if line.lower().startswith(("altermod", "alter ", ".model"))]
 
 
 def test_input_loads_run_from_a_few_ff_past_the_core_load():

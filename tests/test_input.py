@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "stub_in.spice"
 INPUT = ROOT / "benches" / "input.sp"
 THRESHOLD = ROOT / "benches" / "input_threshold.sp"
+SCHEMATIC = ROOT / "cells" / "adbank_in.spice"
 TYPICAL = spice.corners()["tt"]
 VDDIO = TYPICAL["vddio"]
 
@@ -109,41 +110,28 @@ def test_first_node_missing_fails(tmp_path):
         run(THRESHOLD, netlist, tmp_path)
 
 
-def test_input_delay_with_the_kit_clamp(tmp_path):
-    print("input delays with the kit's rppd and dantenna on PAD, as in the schematic")
-    text = stub(tmp_path, threshold=VDDIO / 2, width=0.001).read_text()
-    clamp = "XR_pad PAD pad_in IOVSS rppd w=1u l=2u b=0\nXD_n IOVSS pad_in dantenna w=2u l=8u\n.ends"
+def kit_front_end():
+    """The schematic's pad resistor and both clamps, as they stand in cells/adbank_in.spice"""
+    lines = [line for line in SCHEMATIC.read_text().splitlines() if line.startswith(("XR_pad ", "XMN_clamp ", "XMP_clamp "))]
+    assert len(lines) == 3
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_input_delay_with_the_kit_clamps(tmp_path, name):
+    print(f"input delays at {name} with the schematic's rppd and gate-off MOS clamps on PAD")
+    corner = spice.corners()[name]
+    text = stub(tmp_path, threshold=corner["vddio"] / 2, width=0.001).read_text()
     netlist = tmp_path / "clamped.spice"
-    netlist.write_text(text.replace(".ends", clamp))
-    figures = run(INPUT, netlist, tmp_path)
+    netlist.write_text(text.replace(".ends", f"{kit_front_end()}\n.ends"))
+    figures = spice.run(bench.deck_text(INPUT, netlist, corner), tmp_path / "run")
     assert figures["tp_ns"] == pytest.approx(step_delay(1000) * 1e9, rel=0.02)
 
 
-STEP = ROOT / "tests" / "cases" / "darea_step.sp"
-BOLTZMANN_EV = 8.617333e-5
-DAREA_N = 1.009
-
-
-def darea_step(folder, corner, extra=""):
-    title, _, body = STEP.read_text().partition("\n")
-    assert "altermod darea rs=0" in body
-    if extra:
-        body = body.replace("altermod darea rs=0", f"altermod darea rs=0\naltermod darea {extra}")
-    deck = "\n".join([title, spice.header(corner), body])
-    return spice.run(deck, Path(folder), ("step", "step_mv"))
-
-
-def test_darea_current_steps_where_ngspice_changes_equation(tmp_path):
-    print("kit darea at ss: the current step behind the logic row of adbank_in at ss in signoff/pending")
-    corner = spice.corners()["ss"]
-    figures = darea_step(tmp_path, corner)
-    edge_mv = 3 * DAREA_N * BOLTZMANN_EV * (corner["temp"] + 273.15) * 1000
-    print(f"step {figures['step']:.0f} at {figures['step_mv']} mV; 3 n kT/q by hand {edge_mv:.2f} mV")
-    assert figures["step"] > 100
-    assert figures["step_mv"] == pytest.approx(edge_mv, abs=0.2)
-
-
-def test_darea_without_breakdown_current_is_smooth(tmp_path):
-    print("kit darea at ss with its breakdown current made negligible: no step")
-    figures = darea_step(tmp_path, spice.corners()["ss"], "ibv=1e-20")
-    assert figures["step"] < 1.01
+def test_input_bench_on_the_schematic_at_ss(tmp_path):
+    print("benches/input.sp on the schematic of adbank_in at ss, no kit model altered")
+    assert "altermod" not in INPUT.read_text()
+    figures = spice.run(bench.deck_text(INPUT, SCHEMATIC, spice.corners()["ss"]), tmp_path / "run")
+    print(f"  tp {figures['tp_ns']:.3f} ns, VIL {figures['vil_v']:.3f} V, VIH {figures['vih_v']:.3f} V")
+    assert 0 < figures["tplh_ns"] < 5 and 0 < figures["tphl_ns"] < 5
+    assert 1.0 < figures["vil_v"] <= figures["vih_v"] < 2.0

@@ -57,7 +57,8 @@ def made_up_results(corners=CORNERS):
 
 
 def made_up_parts(corners=CORNERS):
-    return {name: dict(dantenna=11e-15, dpantenna=10e-15, rppd=1e-15, gates=7e-15, wiring=41e-15) for name in corners}
+    return {name: dict(nmos_junction=10.5e-15, nmos_overlap=4.5e-15, pmos_junction=9.5e-15, pmos_overlap=2.5e-15,
+                       rppd=1e-15, gates=7e-15, wiring=35e-15) for name in corners}
 
 
 def made_up_figures():
@@ -82,10 +83,10 @@ def fake_ngspice(folder, text):
 
 
 def extracted(folder, text=None):
-    """A folder with the cell's netlist, unless text is given the schematic with 41 fF of wiring on PAD, so that
+    """A folder with the cell's netlist, unless text is given the schematic with 34 fF of wiring on PAD, so that
     the made-up charge of 70 fF meets the hand value"""
     if text is None:
-        text = SCHEMATIC.read_text().replace(".ends adbank_in", "Cw0 IOVSS PAD 41f\n.ends adbank_in")
+        text = SCHEMATIC.read_text().replace(".ends adbank_in", "Cw0 IOVSS PAD 34f\n.ends adbank_in")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{CELL}.spice").write_text(text)
     return folder
@@ -397,7 +398,12 @@ def test_front_end_of_the_schematic():
     print("rppd, clamps and first inverter read from the schematic")
     front = sheet.front_end(SCHEMATIC, CELL)
     assert (front["inner"], front["output"]) == ("pad_in", "first")
-    assert [clamp["name"] for clamp in front["clamps"]] == ["XD_n", "XD_p"]
+    assert [clamp["name"] for clamp in front["clamps"]["nmos"]] == ["XMN_clamp"]
+    assert [clamp["name"] for clamp in front["clamps"]["pmos"]] == ["XMP_clamp"]
+    for clamp in (front["clamps"]["nmos"][0], front["clamps"]["pmos"][0]):
+        assert clamp["side"] == "drain"
+        assert (clamp["width"], clamp["fingers"], clamp["count"]) == pytest.approx((16e-6, 2, 1))
+        assert (clamp["area"], clamp["perimeter"]) == pytest.approx((16e-12, 20e-6))
     assert (front["nmos"]["name"], front["pmos"]["name"]) == ("XMN_in", "XMP_in")
     assert front["nmos"]["params"] == "w=1.6u l=0.45u ng=1"
     deck, _ = sheet.inverter_deck(front, CORNERS["tt"])
@@ -417,8 +423,14 @@ def schematic(folder, drop=None, add=()):
 @pytest.mark.parametrize("drop, add, message", [
     ("XR_pad", (), "0 rppd resistors on PAD"),
     (None, ("XR_two PAD pad_in IOVSS rppd w=2u l=3.6u",), "2 rppd resistors on PAD"),
-    ("XD_p", (), "0 dpantenna clamps on pad_in"),
-    ("XD_n", (), "0 dantenna clamps on pad_in"),
+    ("XMP_clamp", (), "no pmos clamp on pad_in"),
+    ("XMN_clamp", (), "no nmos clamp on pad_in"),
+    ("XMN_clamp", ("XMN_clamp pad_in IOVDD IOVSS IOVSS sg13_hv_nmos w=16u l=0.45u ng=2 ad=16p pd=20u as=5.44p ps=33.36u",),
+     "XMN_clamp on pad_in is no gate-off clamp, with its gate on IOVDD"),
+    ("XMP_clamp", ("XMP_clamp pad_in IOVDD IOVDD VDD sg13_hv_pmos w=16u l=0.4u ng=2 ad=16p pd=20u as=5.44p ps=33.36u",),
+     "XMP_clamp on pad_in is no gate-off clamp, .* its body on VDD"),
+    ("XMN_clamp", ("XMN_clamp pad_in IOVDD IOVDD IOVDD sg13_hv_nmos w=16u l=0.45u ng=2 ad=16p pd=20u as=5.44p ps=33.36u",),
+     "where a nmos clamp has all three on IOVSS"),
     ("XMP_in", (), "0 pmos devices gated by pad_in"),
     (None, ("XMN_two first pad_in IOVSS IOVSS sg13_hv_nmos w=1u l=0.45u",), "2 nmos devices gated by pad_in"),
     ("XMP_in", ("XMP_in other pad_in IOVDD IOVDD sg13_hv_pmos w=2u l=0.4u",), "drains are on two nets"),
@@ -481,13 +493,73 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 
 
 def test_unknown_kit_models_fail():
-    print("a diode model and an hv device that the kit lacks")
-    with pytest.raises(DatasheetError, match="no model dnothing"):
-        sheet.diode_model("dnothing")
+    print("an hv device and a process corner that the kit lacks")
     with pytest.raises(DatasheetError, match="no toxo"):
         sheet.oxide("sg13_xv_nmos", "tt")
     with pytest.raises(DatasheetError, match="no sg13g2_hv_nmos_toxo"):
         sheet.oxide("sg13_hv_nmos", "nocorner")
+    clamp = sheet.front_end(SCHEMATIC, CELL)["clamps"]["nmos"][0]
+    with pytest.raises(DatasheetError, match="no model sg13g2_xv_nmos_psp"):
+        sheet.device_parameters(dict(clamp, model="sg13_xv_nmos"), "tt")
+    with pytest.raises(DatasheetError, match="no section mos_nocorner"):
+        sheet.device_parameters(clamp, "nocorner")
+    with pytest.raises(DatasheetError, match="has no cjornothing"):
+        sheet.device_parameters(clamp, "tt")("cjornothing")
+
+
+@pytest.mark.parametrize("text, value", [("7.4256e-09*factor", 7.4256e-09 * 1.04), ("'6.3866e-08 -((1-pre_layout)*1e-08 )'",
+                                         6.3866e-08), ("-(2+4)/3", -2.0), ("3.0", 3.0)])
+def test_kit_expressions(text, value):
+    print(f"kit expression {text}")
+    assert sheet.expression(text, dict(factor=1.04, pre_layout=1.0)) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, message", [("1e-8*nothing", "names nothing"), ("pow(2, 3)", "beyond this reader"),
+                                           ("2 ** 3", "beyond this reader"), ("1e-8*(2", "does not parse")])
+def test_unreadable_kit_expressions_fail(text, message):
+    print(f"kit expression {text}")
+    with pytest.raises(DatasheetError, match=message):
+        sheet.expression(text, dict(factor=1.0))
+
+
+def test_clamp_parameters_follow_the_corner_and_the_instance():
+    print("cjorbot, toxovo and lov of the NMOS clamp at tt and ss, and lov with pre_layout=0")
+    clamp = sheet.front_end(SCHEMATIC, CELL)["clamps"]["nmos"][0]
+    typical, slow = sheet.device_parameters(clamp, "tt"), sheet.device_parameters(clamp, "ss")
+    assert typical("cjorbot") == pytest.approx(0.00085856) and slow("cjorbot") == pytest.approx(0.00085856 * 1.08)
+    assert typical("toxovo") == pytest.approx(7.4256e-09) and slow("toxovo") == pytest.approx(7.4256e-09 * 1.04)
+    assert typical("lov") == pytest.approx(6.3866e-08) and typical("swjuncap") == 3
+    extracted_clamp = dict(clamp, given=dict(clamp["given"], pre_layout="0"))
+    assert sheet.device_parameters(extracted_clamp, "tt")("lov") == pytest.approx(5.3866e-08)
+
+
+def test_clamp_by_hand():
+    print("NMOS clamp at tt: bottom, STI edge of pd minus w, gate edge of w, and overlap, from the kit's numbers")
+    clamp = sheet.front_end(SCHEMATIC, CELL)["clamps"]["nmos"][0]
+
+    def charge(capacitance, built_in, grading):
+        return capacitance * built_in / (1 - grading) * ((1 + 3.3 / built_in) ** (1 - grading) - 1)
+    junction = (16e-12 * charge(0.00085856, 0.74373, 0.27424) + 4e-6 * charge(2.4557e-11, 1.597, 0.16571)
+                + 16e-6 * charge(1.3846e-11, 0.6629, 0.1451)) / 3.3
+    overlap = 3.9 * 8.8541878128e-12 / 7.4256e-09 * 6.3866e-08 * 16e-6
+    found = sheet.clamp_capacitance(clamp, "tt", 3.3)
+    print(f"  junction {found['junction'] * 1e15:.3f} fF, overlap {found['overlap'] * 1e15:.3f} fF")
+    assert found["junction"] == pytest.approx(junction, rel=1e-9)
+    assert found["overlap"] == pytest.approx(overlap, rel=1e-9)
+    doubled = sheet.clamp_capacitance(dict(clamp, count=2.0), "tt", 3.3)
+    assert doubled["junction"] == pytest.approx(2 * junction) and doubled["overlap"] == pytest.approx(2 * overlap)
+
+
+def test_clamp_with_another_perimeter_rule_fails(monkeypatch):
+    print("a kit whose hv NMOS sets swjuncap=2, where pd leaves out the gate edge")
+    text = sheet.kit_text(sheet.PARAMETERS)
+    assert text.count("swjuncap      =  3.0") >= 4
+    original = sheet.kit_text
+    monkeypatch.setattr(sheet, "kit_text", lambda name: text.replace("swjuncap      =  3.0", "swjuncap      =  2.0")
+                        if name == sheet.PARAMETERS else original(name))
+    clamp = sheet.front_end(SCHEMATIC, CELL)["clamps"]["nmos"][0]
+    with pytest.raises(DatasheetError, match="swjuncap=2, and the hand calculation follows swjuncap=3 only"):
+        sheet.clamp_capacitance(clamp, "tt", 3.3)
 
 
 def test_bent_resistor_is_refused():
@@ -505,34 +577,49 @@ def test_gate_capacitance_from_the_oxide():
         assert nmos == pytest.approx(3.9 * 8.8541878128e-12 / (7.4256e-9 * factor) * 1.6e-6 * 0.45e-6)
 
 
-def clamp_alone(folder, clamp, swing):
-    """Charge drawn by one clamp alone over a ramp of PAD at tt, darea's transit time zero"""
-    node = "0 pad" if clamp["model"] == "dantenna" else "pad iovdd"
+def clamp_alone(folder, clamp, corner):
+    """Charge drawn by one clamp alone over a ramp of PAD from 0 V to IOVDD, split by terminal"""
+    rail = "0" if clamp["kind"] == "nmos" else "iovdd"
     deck = "\n".join([
         "clamp alone",
-        spice.header(dict(CORNERS["tt"], vddio=swing)),
+        spice.header(corner),
         "vio iovdd 0 {vddio}",
         "vpad pad 0 pwl(0 0 1n 0 2n {vddio})",
-        f"xclamp {node} {clamp['model']} {clamp['params']}",
-        sheet.SPARE_CLAMP,
+        f"vgate gate {rail} 0",
+        f"vbody body {rail} 0",
+        f"xclamp pad gate {rail} body {clamp['model']} {clamp['params']}",
         ".control",
-        sheet.TRANSIT,
         "tran 1p 5n 0 1p",
         "meas tran charge integ i(vpad) from=0.5n to=5n",
+        "meas tran gate integ i(vgate) from=0.5n to=5n",
+        "meas tran body integ i(vbody) from=0.5n to=5n",
         ".endc",
         ".end",
     ]) + "\n"
-    return abs(spice.run(deck, folder, ["charge"])["charge"]) / swing
+    figures = spice.run(deck, folder, ["charge", "gate", "body"])
+    return {key: abs(value) / corner["vddio"] for key, value in figures.items()}
 
 
-@pytest.mark.parametrize("index", [0, 1], ids=["dantenna", "dpantenna"])
-def test_clamp_hand_value_against_the_clamp_alone(tmp_path, index):
-    front = sheet.front_end(SCHEMATIC, CELL)
-    clamp = front["clamps"][index]
-    hand = sheet.clamp_capacitance(clamp, 3.3)
-    simulated = clamp_alone(tmp_path, clamp, 3.3)
-    print(f"{clamp['model']}: {hand * 1e15:.3f} fF by hand, {simulated * 1e15:.3f} fF simulated")
-    assert hand == pytest.approx(simulated, rel=0.01)
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_clamp_hand_value_against_the_clamp_alone(tmp_path, kind):
+    corner = spice.corners()["tt"]
+    clamp = sheet.front_end(SCHEMATIC, CELL)["clamps"][kind][0]
+    hand = sheet.clamp_capacitance(clamp, corner["process"], corner["vddio"])
+    simulated = clamp_alone(tmp_path, clamp, corner)
+    print(f"{clamp['name']} at tt: {sum(hand.values()) * 1e15:.3f} fF by hand, {simulated['charge'] * 1e15:.3f} fF "
+          f"simulated; junction {hand['junction'] * 1e15:.3f} fF by hand, {simulated['body'] * 1e15:.3f} fF through "
+          f"the body; overlap {hand['overlap'] * 1e15:.3f} fF by hand, {simulated['gate'] * 1e15:.3f} fF through the gate")
+    assert sum(hand.values()) == pytest.approx(simulated["charge"], rel=0.01)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_clamp_hand_value_falls_short_at_125c(tmp_path, kind):
+    corner = spice.corners()["ss"]
+    clamp = sheet.front_end(SCHEMATIC, CELL)["clamps"][kind][0]
+    hand = sum(sheet.clamp_capacitance(clamp, corner["process"], corner["vddio"]).values())
+    simulated = clamp_alone(tmp_path, clamp, corner)["charge"]
+    print(f"{clamp['name']} at ss: {hand * 1e15:.3f} fF by hand, {simulated * 1e15:.3f} fF simulated")
+    assert hand < simulated < 1.04 * hand
 
 
 def test_rppd_hand_value_against_the_resistor_alone(tmp_path):
@@ -724,7 +811,10 @@ def test_good_runs_write_the_datasheet(tmp_path, monkeypatch):
     assert "python -m adbank.datasheet adbank_in build/doc" in text
     assert datasheet.sha256(netlists / f"{CELL}.spice")[:12] in text
     assert "1 extracted capacitors on PAD and pad_in" in text
-    assert "altermod" not in text and "(darea) to zero" in text
+    assert "altermod" not in text and "darea" not in text and "transit" not in text
+    assert '"XMN_clamp", "16", "20", "16", "4"' in text and '"XMP_clamp", "16", "20", "16", "4"' in text
+    assert "swjuncap=3" in text and "reference temperature of 21 C (trj)" in text
+    assert "nmos, 1 line with 16 um2 and 20 um on the inner node" in text
     for part in ("Levels and capacitance\n---", "Delay over load\n---", "Second look\n---", "Run\n---",
                  '"VIL (V)", "1.388", "1.318", "1.318"',
                  "so an exchange of the two edges fails the check at tt and ss"):
@@ -747,9 +837,93 @@ def test_unknown_cell_lists_the_input_cell(tmp_path):
     assert "adbank_in" in str(stop.value.code)
 
 
-def test_clamp_without_a_size_fails(tmp_path):
-    print("a dantenna clamp without w")
-    path = schematic(tmp_path, "XD_n", ("XD_n IOVSS pad_in dantenna l=8u",))
+def clamp_line(name, **values):
+    """A clamp line of the schematic with parameters replaced, or dropped where the value is None"""
+    line = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(f"{name} "))
+    fields = [field for field in line.split() if field.split("=")[0] not in values]
+    return " ".join(fields + [f"{key}={value}" for key, value in values.items() if value is not None])
+
+
+@pytest.mark.parametrize("name, values, message", [
+    ("XMN_clamp", dict(w=None), "XMN_clamp has no w"),
+    ("XMN_clamp", dict(ad=None), "XMN_clamp has no ad"),
+    ("XMP_clamp", dict(pd=None), "XMP_clamp has no pd"),
+    ("XMP_clamp", dict(**{"as": None}), "XMP_clamp has no as, and without it the kit puts its own ad and pd"),
+    ("XMN_clamp", dict(ad="1.6.0p"), "XMN_clamp: ad=1.6.0p is not a number"),
+    ("XMN_clamp", dict(pd=""), "XMN_clamp: pd= is not a number"),
+    ("XMP_clamp", dict(pd="u20"), "XMP_clamp: pd=u20 is not a number"),
+    ("XMP_clamp", dict(ad="0"), "XMP_clamp: ad=0 is not positive"),
+    ("XMN_clamp", dict(ng="1.5"), "ng=1.5 is not a whole number"),
+    ("XMN_clamp", dict(ad="16"), "XMN_clamp on pad_in give 1.6e\\+13 um2 of junction, more than 20 um"),
+    ("XMN_clamp", dict(ad="25.01p"), "XMN_clamp on pad_in give 25.01 um2 of junction, more than 20 um of perimeter"),
+])
+def test_unreadable_clamp_fails(tmp_path, name, values, message):
+    print(f"{name} with {values}")
+    with pytest.raises(DatasheetError, match=message):
+        sheet.front_end(schematic(tmp_path, name, (clamp_line(name, **values),)), CELL)
+
+
+def test_clamp_area_at_the_square_limit_passes(tmp_path):
+    print("XMN_clamp with 25 um2 inside a 20 um perimeter, a 5 um square")
+    front = sheet.front_end(schematic(tmp_path, "XMN_clamp", (clamp_line("XMN_clamp", ad="25p"),)), CELL)
+    assert front["clamps"]["nmos"][0]["area"] == pytest.approx(25e-12)
+
+
+@pytest.mark.parametrize("perimeter, passes", [("16u", True), ("15.99u", False)])
+def test_clamp_perimeter_against_its_gate_edge(tmp_path, perimeter, passes):
+    print(f"XMN_clamp with pd={perimeter} against its 16 um gate edge")
+    path = schematic(tmp_path, "XMN_clamp", (clamp_line("XMN_clamp", pd=perimeter, ad="4p"),))
     front = sheet.front_end(path, CELL)
-    with pytest.raises(DatasheetError, match="XD_n has no w"):
-        sheet.capacitance_parts(front, CORNERS["tt"], 0.0)
+    if passes:
+        parts = sheet.capacitance_parts(front, CORNERS["tt"], 0.0)
+        assert parts["nmos_junction"] > 0
+    else:
+        with pytest.raises(DatasheetError, match="XMN_clamp: pd of 15.99 um is shorter than its gate edge of 16 um"):
+            sheet.capacitance_parts(front, CORNERS["tt"], 0.0)
+
+
+def test_clamps_of_an_extracted_netlist(tmp_path):
+    print("clamps drawn as one line per finger, the NMOS with its source on pad_in, pieces of nets suffixed")
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join([
+        ".subckt adbank_in PAD Y IOVDD IOVSS VDD VSS",
+        "X0 IOVSS IOVSS pad_in__2 IOVSS sg13_hv_nmos w=8u l=0.45u ad=2.72p pd=16.68u as=8p ps=10u",
+        "X1 pad_in IOVSS IOVSS IOVSS sg13_hv_nmos w=8u l=0.45u ad=8p pd=10u as=2.72p ps=16.68u",
+        "X2 pad_in IOVDD IOVDD IOVDD sg13_hv_pmos w=16u l=0.4u ng=2 ad=16p pd=20u as=5.44p ps=33.36u",
+        "X3 first pad_in IOVSS IOVSS sg13_hv_nmos w=1.6u l=0.45u ad=0.544p pd=3.88u as=0.544p ps=3.88u",
+        ".ends adbank_in",
+    ]) + "\n")
+    clamps = sheet.netlist_clamps(path, CELL, "pad_in")
+    assert [clamp["side"] for clamp in clamps["nmos"]] == ["source", "drain"]
+    assert sheet.describe_clamps(clamps) == ("nmos, 2 lines with 16 um2 and 20 um on the inner node; "
+                                             "pmos, 1 line with 16 um2 and 20 um on the inner node")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X2 pad_in VDD IOVDD IOVDD sg13_hv_pmos w=16u l=0.4u ad=16p pd=20u as=5.44p ps=33.36u", "X2 on pad_in is no gate-off"),
+    ("X2 pad_in IOVDD IOVDD IOVDD sg13_hv_pmos w=16u l=0.4u ad=16p pd=2.0.0u as=5.44p ps=33.36u", "X2: pd=2.0.0u"),
+    ("X2 pad IOVDD IOVDD IOVDD sg13_hv_pmos w=16u l=0.4u ad=16p pd=20u as=5.44p ps=33.36u", "no pmos clamp on pad_in"),
+])
+def test_unusable_netlist_clamps_fail(tmp_path, line, message):
+    print(f"netlist with {line}")
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join([
+        ".subckt adbank_in PAD Y IOVDD IOVSS VDD VSS",
+        "X1 pad_in IOVSS IOVSS IOVSS sg13_hv_nmos w=16u l=0.45u ad=16p pd=20u as=5.44p ps=33.36u",
+        line,
+        ".ends adbank_in",
+    ]) + "\n")
+    with pytest.raises(DatasheetError, match=message):
+        sheet.netlist_clamps(path, CELL, "pad_in")
+
+
+def test_netlist_without_a_clamp_writes_nothing(tmp_path, monkeypatch):
+    print("made-up runs on a netlist that lacks the PMOS clamp")
+    monkeypatch.setattr(datasheet, "run_all", lambda work: made_up_results())
+    monkeypatch.setattr(sheet, "LIBRARIES", made_up_libraries(tmp_path / "lib"))
+    text = "\n".join(line for line in extracted(tmp_path / "full").joinpath(f"{CELL}.spice").read_text().splitlines()
+                     if not line.startswith("XMP_clamp ")) + "\n"
+    stale_outputs(tmp_path / "doc")
+    with pytest.raises(DatasheetError, match="no pmos clamp on pad_in"):
+        generate(tmp_path, extracted(tmp_path / "extracted", text))
+    assert_nothing_written(tmp_path / "doc")
