@@ -44,8 +44,8 @@ LIBERTY_TOLERANCE = 0.05
 LIBERTY_LOADS_PF = (0.01, 0.2)
 LIBRARIES = liberty.FOLDER
 
-EPSILON_OXIDE = 3.9 * 8.8541878128e-12
 EPSILON_ZERO = 8.8541878128e-12
+EPSILON_OXIDE = 3.9 * EPSILON_ZERO
 
 # clamps and their rails
 RAILS = {"nmos": "IOVSS", "pmos": "IOVDD"}
@@ -213,17 +213,6 @@ def netlist_clamps(netlist_path, cell, inner):
     return find_clamps(devices, inner, f"{netlist_path}: {cell}")
 
 
-def describe_clamps(clamps):
-    """Count, area and perimeter on the inner node of each kind of clamp"""
-    parts = []
-    for kind, listed in clamps.items():
-        area = sum(clamp["area"] * clamp["count"] for clamp in listed) * 1e12
-        perimeter = sum(clamp["perimeter"] * clamp["count"] for clamp in listed) * 1e6
-        lines = "line" if len(listed) == 1 else "lines"
-        parts.append(f"{kind}, {len(listed)} {lines} with {area:.4g} um2 and {perimeter:.4g} um on the inner node")
-    return "; ".join(parts)
-
-
 def wiring(netlist_path, cell, front):
     """Extracted capacitors from PAD or the inner node to any other net, in F, and their count"""
     ends = {"PAD", front["inner"]}
@@ -388,8 +377,8 @@ def clamp_capacitance(clamp, process, swing):
         raise DatasheetError(f"{clamp['model']}: the kit sets swjuncap={kit('swjuncap'):g}, and the hand calculation "
                              f"follows swjuncap={PERIMETER_RULE} only")
     gate, sti = edges(clamp)
-    charge = sum(size * junction_charge(kit(f"cjor{part}"), kit(f"vbir{part}"), kit(f"p{part}"), swing)
-                 for part, size in zip(JUNCTION_PARTS, (clamp["area"], sti, gate)))
+    charge = sum(extent * junction_charge(kit(f"cjor{part}"), kit(f"vbir{part}"), kit(f"p{part}"), swing)
+                 for part, extent in zip(JUNCTION_PARTS, (clamp["area"], sti, gate)))
     overlap = EPSILON_ZERO * kit("epsroxo") / kit("toxovo") * kit("lov") * clamp["width"]
     return dict(junction=clamp["count"] * charge / swing, overlap=clamp["count"] * overlap)
 
@@ -415,13 +404,26 @@ def gate_capacitance(device, process):
     return EPSILON_OXIDE / oxide(device["model"], process) * area
 
 
-def clamp_rows(front):
-    """Name, area, perimeter and the two edges of each clamp of the schematic, in um2 and um"""
+def pre_layout(clamp):
+    """The instance's pre_layout, or the default of the kit's subcircuit"""
+    text = clamp["given"].get("pre_layout", instance_defaults(clamp["model"]).get("pre_layout"))
+    if text is None:
+        raise DatasheetError(f"the kit's {clamp['model']} has no pre_layout")
+    return number(text)
+
+
+def clamp_rows(front, drawn, corners):
+    """Each clamp line of the schematic and of the netlist with its junction on the inner node, its pre_layout and
+    its overlap at each corner"""
     rows = []
-    for clamp in (*front["clamps"]["nmos"], *front["clamps"]["pmos"]):
-        gate, sti = edges(clamp)
-        rows.append((clamp["name"], f"{clamp['area'] * 1e12:.4g}", f"{clamp['perimeter'] * 1e6:.4g}",
-                     f"{gate * 1e6:.4g}", f"{sti * 1e6:.4g}"))
+    for origin, clamps in (("schematic", front["clamps"]), ("netlist", drawn)):
+        for clamp in (*clamps["nmos"], *clamps["pmos"]):
+            gate, sti = edges(clamp)
+            overlaps = [clamp_capacitance(clamp, corner["process"], corner["vddio"])["overlap"]
+                        for corner in corners.values()]
+            rows.append((clamp["name"], origin, f"{clamp['area'] * 1e12:.4g}", f"{clamp['perimeter'] * 1e6:.4g}",
+                         f"{gate * 1e6:.4g}", f"{sti * 1e6:.4g}", f"{pre_layout(clamp):g}",
+                         *(f"{overlap * 1e15:.2f}" for overlap in overlaps)))
     return rows
 
 
@@ -830,14 +832,19 @@ def render(cell, figures, checks, parts, corners, run):
         "vbirbot and pbot, and the same for sti and gat), with the corner's factors on cjorbot, cjorsti and cjorgat, "
         f"at their reference temperature of {run['reference_c']:g} C (trj). The kit's hv devices set swjuncap=3, "
         "where pd is the whole junction perimeter and the model takes w of it as the gate edge, one edge of w/ng on "
-        "each finger, so the STI edge is pd minus w. The table below gives that split for the clamps of the "
-        "schematic, whose drain is one strip between two fingers, with a gate edge on each long side and an STI "
-        "edge at each end.",
-        "",
-        *csv_table(("Clamp", "ad (um2)", "pd (um)", "Gate edge (um)", "STI edge (um)"), run["clamp_rows"]),
+        "each finger, so the STI edge is pd minus w. Each clamp of the schematic has one drain between two fingers, "
+        "with a gate edge on each long side and an STI edge at each end. Extraction writes one line for each "
+        "finger, with half of the shared drain each, and may put the inner node on the source (as and ps).",
         "",
         "Each clamp also contributes its gate-drain overlap, the oxide capacitance of lov by w with toxovo and its "
-        "corner factor, at the schematic's pre_layout of 1. The rppd contributes the fixed capacitance of its model "
+        "corner factor. The hand calculation takes the clamps of the schematic at their own pre_layout. Extraction "
+        "writes pre_layout=0, with which the kit shortens lov and drops the outer fringe term (cfrw), so the "
+        "extracted clamps have less overlap than the schematic's, as the table shows.",
+        "",
+        *csv_table(("Clamp", "From", "Area (um2)", "Perimeter (um)", "Gate edge (um)", "STI edge (um)", "pre_layout",
+                    *(f"Overlap {name} (fF)" for name in names)), run["clamp_rows"]),
+        "",
+        "The rppd contributes the fixed capacitance of its model "
         "at both ends. The gates of the first inverter are taken as Cox W L of both devices with the kit's hv oxide "
         "thickness (toxo), which leaves out the overlap and Miller charge. The extracted wiring capacitance from PAD "
         "and the inner node to other nets is added as extracted.",
@@ -852,7 +859,7 @@ def render(cell, figures, checks, parts, corners, run):
         "clamp alone draws about 3 % more than its hand figure at 125 C. The overlap is taken at its full oxide "
         "capacitance, although the NMOS overlap depletes as its drain rises, and the outer fringe term of the NMOS "
         "(cfrw) is left out. At 25 C these differences nearly cancel, and each clamp alone draws within 1 % of its "
-        "hand figure. "
+        "hand figure. The extracted clamps' smaller overlap lowers the simulated capacitance against the sum. "
         "The wiring to the first inverter's output is charged twice because that node swings against PAD. A factor "
         "of 2 in either direction fails.",
         "",
@@ -877,7 +884,6 @@ def render(cell, figures, checks, parts, corners, run):
             ("Corners", ", ".join(names)),
             ("Netlist", f"{run['netlist']} (sha256 {run['sha256'][:12]})"),
             ("Front end", f"{run['front']}, from {run['schematic']}"),
-            ("Clamps in the netlist", run["netlist_clamps"]),
             ("Wiring", f"{run['capacitors']} extracted capacitors on PAD and {run['inner']}"),
             ("Kit parameters", f"the JUNCAP2 parameters, swjuncap, trj, lov, toxovo, epsroxo and toxo from {PARAMETERS} "
                                f"with their factors from {PROCESS_FACTORS} and pre_layout from {SUBCIRCUITS}, cax, "
@@ -965,8 +971,7 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
         front=describe_front(front),
         inner=front["inner"],
         capacitors=capacitors,
-        clamp_rows=clamp_rows(front),
-        netlist_clamps=describe_clamps(drawn),
+        clamp_rows=clamp_rows(front, drawn, corners),
         reference_c=reference_temperature(front["clamps"]["nmos"][0]),
         runs=relative(runs),
         libraries=[relative(Path(LIBRARIES) / f"{liberty.library_name(corner)}.lib") for corner in corners.values()],

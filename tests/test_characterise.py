@@ -498,7 +498,8 @@ def test_input_deck_swings_pad_and_alters_no_model():
     assert len(resets) == 2
     for number in resets:
         assert lines[number + 1].startswith("tran ")
-    assert not [line for line in lines if line.lower().startswith(("altermod", "alter ", ".model"))]
+    assert [line for line in lines if line.lower().startswith(("alter", ".model"))] == ["alterparam cload=0.01p",
+                                                                                       "alterparam cload=0.1p"]
 
 
 def test_input_loads_run_from_a_few_ff_past_the_core_load():

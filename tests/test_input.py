@@ -130,7 +130,7 @@ def test_input_delay_with_the_kit_clamps(tmp_path, name):
 
 def test_input_bench_on_the_schematic_at_ss(tmp_path):
     print("benches/input.sp on the schematic of adbank_in at ss, no kit model altered")
-    assert "altermod" not in INPUT.read_text()
+    assert not [line for line in INPUT.read_text().splitlines() if line.lower().startswith(("alter", ".model"))]
     figures = spice.run(bench.deck_text(INPUT, SCHEMATIC, spice.corners()["ss"]), tmp_path / "run")
     print(f"  tp {figures['tp_ns']:.3f} ns, VIL {figures['vil_v']:.3f} V, VIH {figures['vih_v']:.3f} V")
     assert 0 < figures["tplh_ns"] < 5 and 0 < figures["tphl_ns"] < 5

@@ -712,6 +712,16 @@ def test_charge_deck_against_hand_values(tmp_path, name):
     assert abs(found["charge_rise"]) == pytest.approx(abs(found["charge_fall"]), rel=1e-3)
 
 
+def test_no_deck_alters_a_kit_model():
+    print("every deck of the sheet at tt and ss uses the kit's models as they stand")
+    front = sheet.front_end(SCHEMATIC, CELL)
+    work = sheet.tasks(CELL, SCHEMATIC, front, spice.corners(), Path("/tmp"))
+    assert len(work) == 12
+    for kind, name, deck, _, _ in work:
+        changed = [line for line in deck.splitlines() if line.lower().startswith(("alter", ".model"))]
+        assert not changed, (kind, name, changed)
+
+
 def test_inverter_alone_matches_the_schematic(tmp_path):
     print("first inverter alone against the schematic of the whole cell at tt")
     corner = spice.corners()["tt"]
@@ -811,10 +821,10 @@ def test_good_runs_write_the_datasheet(tmp_path, monkeypatch):
     assert "python -m adbank.datasheet adbank_in build/doc" in text
     assert datasheet.sha256(netlists / f"{CELL}.spice")[:12] in text
     assert "1 extracted capacitors on PAD and pad_in" in text
-    assert "altermod" not in text and "darea" not in text and "transit" not in text
-    assert '"XMN_clamp", "16", "20", "16", "4"' in text and '"XMP_clamp", "16", "20", "16", "4"' in text
+    assert "darea" not in text and "transit" not in text
+    assert '"XMN_clamp", "schematic", "16", "20", "16", "4", "1", "4.75", "4.57"' in text
+    assert '"XMP_clamp", "netlist", "16", "20", "16", "4", "1", "2.76", "2.66"' in text
     assert "swjuncap=3" in text and "reference temperature of 21 C (trj)" in text
-    assert "nmos, 1 line with 16 um2 and 20 um on the inner node" in text
     for part in ("Levels and capacitance\n---", "Delay over load\n---", "Second look\n---", "Run\n---",
                  '"VIL (V)", "1.388", "1.318", "1.318"',
                  "so an exchange of the two edges fails the check at tt and ss"):
@@ -887,16 +897,24 @@ def test_clamps_of_an_extracted_netlist(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text("\n".join([
         ".subckt adbank_in PAD Y IOVDD IOVSS VDD VSS",
-        "X0 IOVSS IOVSS pad_in__2 IOVSS sg13_hv_nmos w=8u l=0.45u ad=2.72p pd=16.68u as=8p ps=10u",
-        "X1 pad_in IOVSS IOVSS IOVSS sg13_hv_nmos w=8u l=0.45u ad=8p pd=10u as=2.72p ps=16.68u",
+        "X0 IOVSS IOVSS pad_in__2 IOVSS sg13_hv_nmos w=8u l=0.45u ad=2.72p pd=16.68u as=8p ps=10u pre_layout=0",
+        "X1 pad_in IOVSS IOVSS IOVSS sg13_hv_nmos w=8u l=0.45u ad=8p pd=10u as=2.72p ps=16.68u pre_layout=0",
         "X2 pad_in IOVDD IOVDD IOVDD sg13_hv_pmos w=16u l=0.4u ng=2 ad=16p pd=20u as=5.44p ps=33.36u",
         "X3 first pad_in IOVSS IOVSS sg13_hv_nmos w=1.6u l=0.45u ad=0.544p pd=3.88u as=0.544p ps=3.88u",
         ".ends adbank_in",
     ]) + "\n")
     clamps = sheet.netlist_clamps(path, CELL, "pad_in")
     assert [clamp["side"] for clamp in clamps["nmos"]] == ["source", "drain"]
-    assert sheet.describe_clamps(clamps) == ("nmos, 2 lines with 16 um2 and 20 um on the inner node; "
-                                             "pmos, 1 line with 16 um2 and 20 um on the inner node")
+    assert [clamp["name"] for clamp in clamps["nmos"]] == ["X0", "X1"]
+    assert [clamp["name"] for clamp in clamps["pmos"]] == ["X2"]
+
+    # the extracted NMOS fingers keep the schematic's junction but lose overlap with pre_layout=0
+    rows = sheet.clamp_rows(sheet.front_end(SCHEMATIC, CELL), clamps, CORNERS)
+    assert [row[:7] for row in rows[2:]] == [("X0", "netlist", "8", "10", "8", "2", "0"),
+                                             ("X1", "netlist", "8", "10", "8", "2", "0"),
+                                             ("X2", "netlist", "16", "20", "16", "4", "1")]
+    overlap = 3.9 * 8.8541878128e-12 / 7.4256e-09 * 5.3866e-08 * 8e-6 * 1e15
+    assert float(rows[2][7]) == pytest.approx(overlap, abs=0.005) and float(rows[0][7]) > 2 * overlap
 
 
 @pytest.mark.parametrize("line, message", [
