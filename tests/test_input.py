@@ -1,4 +1,4 @@
-"""input and input_threshold benches on a stand-in input buffer"""
+"""input and input_threshold benches of adbank_in, on stand-ins and on its schematic"""
 
 import math
 from pathlib import Path
