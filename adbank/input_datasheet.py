@@ -53,6 +53,7 @@ PARAMETERS = "sg13g2_moshv_parm.lib"
 SUBCIRCUITS = "sg13g2_moshv_mod.lib"
 PROCESS_FACTORS = "cornerMOShv.lib"
 JUNCTION_PARTS = ("bot", "sti", "gat")
+NARROWEST = 0.34e-6
 
 # The kit's PSP instances run with swjuncap=3, where pd is the whole junction perimeter and the
 # model itself takes w of it as the gate edge. The hand calculation follows that rule only.
@@ -169,10 +170,18 @@ def find_clamps(devices, inner, where):
         # extraction can split a shared drain between the lines of its fingers.
         area = sum(clamp["area"] * clamp["count"] for clamp in listed)
         perimeter = sum(clamp["perimeter"] * clamp["count"] for clamp in listed)
+        names = ", ".join(clamp["name"] for clamp in listed)
         if area > (perimeter / 4) ** 2 * (1 + 1e-9):
-            names = ", ".join(clamp["name"] for clamp in listed)
             raise DatasheetError(f"{where}: {names} on {inner} give {area * 1e12:.6g} um2 of junction, more than "
                                  f"{perimeter * 1e6:.6g} um of perimeter can enclose")
+
+        # A strip no narrower than the kit's shortest source or drain bounds the perimeter from
+        # above, which catches a pd written without its unit.
+        pieces = sum(clamp["count"] for clamp in listed)
+        longest = 2 * (area / NARROWEST + pieces * NARROWEST)
+        if perimeter > longest * (1 + 1e-9):
+            raise DatasheetError(f"{where}: {names} on {inner} give {perimeter * 1e6:.6g} um of perimeter, more than "
+                                 f"{area * 1e12:.6g} um2 of junction can have at {NARROWEST * 1e6:g} um wide")
     return found
 
 

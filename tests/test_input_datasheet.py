@@ -866,11 +866,19 @@ def clamp_line(name, **values):
     ("XMN_clamp", dict(ng="1.5"), "ng=1.5 is not a whole number"),
     ("XMN_clamp", dict(ad="16"), "XMN_clamp on pad_in give 1.6e\\+13 um2 of junction, more than 20 um"),
     ("XMN_clamp", dict(ad="25.01p"), "XMN_clamp on pad_in give 25.01 um2 of junction, more than 20 um of perimeter"),
+    ("XMP_clamp", dict(pd="20"), "XMP_clamp on pad_in give 2e\\+07 um of perimeter, more than 16 um2"),
+    ("XMN_clamp", dict(pd="94.81u"), "XMN_clamp on pad_in give 94.81 um of perimeter, more than 16 um2 of junction"),
 ])
 def test_unreadable_clamp_fails(tmp_path, name, values, message):
     print(f"{name} with {values}")
     with pytest.raises(DatasheetError, match=message):
         sheet.front_end(schematic(tmp_path, name, (clamp_line(name, **values),)), CELL)
+
+
+def test_clamp_perimeter_at_the_strip_limit_passes(tmp_path):
+    print("XMN_clamp with 16 um2 in a strip 0.34 um wide, 94.79 um of perimeter")
+    front = sheet.front_end(schematic(tmp_path, "XMN_clamp", (clamp_line("XMN_clamp", pd="94.79u"),)), CELL)
+    assert front["clamps"]["nmos"][0]["perimeter"] == pytest.approx(94.79e-6)
 
 
 def test_clamp_area_at_the_square_limit_passes(tmp_path):
