@@ -779,8 +779,7 @@ def render(cell, figures, checks, parts, corners, run):
         "Conditions",
         "----------",
         "",
-        "Every figure comes from ngspice on the extracted netlist at these corners. The cell is extracted with its "
-        "wiring capacitance and without wiring resistance.",
+        "Every figure comes from ngspice on the extracted netlist with RC parasitics, at these corners.",
         "",
         *datasheet.corner_table(corners),
         "",

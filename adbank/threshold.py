@@ -344,8 +344,7 @@ def render(results, corners, run, window):
         "Conditions",
         "----------",
         "",
-        "Every figure comes from ngspice on the extracted netlist, which carries capacitance parasitics only, "
-        "at these corners:",
+        "Every figure comes from ngspice on the extracted netlist with RC parasitics, at these corners:",
         "",
         *corner_table(corners),
         "",

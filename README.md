@@ -45,7 +45,7 @@ The rails run across the slice on both top metals: IOVSS at y = 73 to 103 um, IO
 
 adbank_tri_std is adbank_out_std with an enable. EN high enables the driver and EN low puts PAD in high impedance. On the core side NAND(A, EN) drives the pull-up path and NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off. EN sits on its Metal2 pin site at x = 34.7 to 35.3 um on the top edge.
 
-adbank_in passes PAD through a 500 ohm rppd resistor to an inner node, pad_in, which two gate-off hv MOS clamp to the wide pair: an sg13_hv_nmos with gate, source and body on IOVSS inside a ptap ring, and an sg13_hv_pmos with gate, source and body on IOVDD inside an ntap ring over its NWell. Section 3.2 of the report Input/Output Buffers for ASP allows transistors in place of its clamp diodes. Each clamp has two 8 um fingers around one drain drawn 2 um long, so its drain junction (16 um2 with 20 um of edge) is as large as the 2 um by 8 um antenna diode that it replaces. The clamps sit beside the pad exit, left and right of the resistor. A ratioed hv inverter (n/p width ratio 0.8, switching near 1.39 V at tt and 1.32 V at ss) and a second hv inverter follow on the wide pair. An hv inverter on VDD and VSS brings the signal down to 1.2 V, and an lv inverter drives Y, which sits on its Metal2 pin site at x = 52.2 to 52.8 um. The hv PMOS of the level-down inverter sits in the VDD-tied NWell of the isolated region, which is its own supply. adbank_in is extracted with capacitance only, because Magic's resistance extraction of it ends in a crash (signal 11), as signoff's manual warns for cells with diodes.
+adbank_in passes PAD through a 500 ohm rppd resistor to an inner node, pad_in, which two gate-off hv MOS clamp to the wide pair: an sg13_hv_nmos with gate, source and body on IOVSS inside a ptap ring, and an sg13_hv_pmos with gate, source and body on IOVDD inside an ntap ring over its NWell. Section 3.2 of the report Input/Output Buffers for ASP allows transistors in place of its clamp diodes. Each clamp has two 8 um fingers around one drain drawn 2 um long, so its drain junction (16 um2 with 20 um of edge) is as large as the 2 um by 8 um antenna diode that it replaces. The clamps sit beside the pad exit, left and right of the resistor. A ratioed hv inverter (n/p width ratio 0.8, switching near 1.39 V at tt and 1.32 V at ss) and a second hv inverter follow on the wide pair. An hv inverter on VDD and VSS brings the signal down to 1.2 V, and an lv inverter drives Y, which sits on its Metal2 pin site at x = 52.2 to 52.8 um. The hv PMOS of the level-down inverter sits in the VDD-tied NWell of the isolated region, which is its own supply. adbank_in is extracted with RC parasitics, as the drivers are. Magic's resistance extraction crashed (signal 11) on the antenna diodes of the first cut, as signoff's manual warns for cells with diodes, and it runs on the MOS clamps.
 
 adbank_dvss joins its pad to the IOVSS rail through three 20 um fingers of TopMetal2 and TopMetal1 with 90 TopVia2 between them. One solid exit would be a plate 35.9 um tall, past the slit rule of the wide top metals. adbank_dvdd cannot leave its pad on the top metals towards IOVDD, because the IOVSS rail lies between and Pad.fR asks for 7 um of exit where TM2.bR leaves 0.9 um. Its pad is stacked down to Metal3 under the opening, crosses under the IOVSS rail in two 29 um strips of Metal3 to Metal5, and stacks up into the IOVDD rail. Both slices fill their free area with IOVDD to IOVSS decoupling:
 
@@ -157,7 +157,7 @@ The capacitance of EN is taken in the same way as that of A, but from the lighte
 
 The specify block of each Verilog model takes its delays from the typical Liberty file at 0.2 ns of input slew, and at 10 pF (2 standard loads) for a PAD output or 0.03 pF for Y. In adbank_tri_std, `(EN => PAD)` has six delays in the order 01, 10, 0z, z1, 1z and z0. 0z and 1z come from the disable tables, z1 and z0 from the enable tables, and 01 and 10 repeat z1 and z0.
 
-The datasheet of adbank_in compares its switching point with the first inverter alone within 2 %, its PAD capacitance with the clamps, resistor, gates and extracted wiring summed from the kit's model parameters within 15 %, its delays at 0.2 pF with single-edge decks within 1 %, and the Liberty delays at its own PAD edge with its delay runs within 5 %, which stands in for signoff's arcs check of that cell.
+The datasheet of adbank_in compares its switching point with the first inverter alone within 2 %, its PAD capacitance with the clamps, resistor, gates and extracted wiring summed from the kit's model parameters within 15 %, its delays at 0.2 pF with single-edge decks within 1 %, and the Liberty delays at its own PAD edge with its delay runs within 5 %, the tolerance of signoff's arcs check.
 
 The generators take a cell by name, so you can run them on a cell before it joins `CELLS` in the Makefile:
 
