@@ -49,14 +49,16 @@ vio_io_fast iovdd_io_fast 0 pwl(0 0 1u 0 2u {vddio})
 xio_slow a_off en_off pad_io_slow iovdd_io_slow 0 vdd_off 0 adbank_tri_std
 vio_io_slow iovdd_io_slow 0 pwl(0 0 1u 0 101u {vddio})
 
-* IOVDD up and EN low while VDD ramps to its corner value and back in 100 us each way, A held low and high, PAD open
+* IOVDD up and EN high while VDD ramps to its corner value and back in 100 us each way, A held low and high, PAD open
+* EN follows the ramp so that the core side drives one latch out of its forced state in each copy,
+* the pull-down latch with A low and the pull-up latch with A high.
 vvdd_ramp vdd_ramp 0 pwl(0 0 5u 0 105u {vdd} 110u {vdd} 210u 0 215u 0)
-xramp_low 0 0 pad_ramp_low iovdd_ramp_low 0 vdd_ramp 0 adbank_tri_std
+xramp_low 0 vdd_ramp pad_ramp_low iovdd_ramp_low 0 vdd_ramp 0 adbank_tri_std
 vio_ramp_low iovdd_ramp_low 0 dc {vddio}
-xramp_high vdd_ramp 0 pad_ramp_high iovdd_ramp_high 0 vdd_ramp 0 adbank_tri_std
+xramp_high vdd_ramp vdd_ramp pad_ramp_high iovdd_ramp_high 0 vdd_ramp 0 adbank_tri_std
 vio_ramp_high iovdd_ramp_high 0 dc {vddio}
 
-* the same ramp with PAD held at 0 V and at IOVDD, A held low and high
+* the same ramp with EN low and PAD held at 0 V and at IOVDD, A held low and high
 vio_ramp_pad iovdd_ramp_pad 0 dc {vddio}
 xramp_pad_low_a_low 0 0 pad_ramp_low_a_low iovdd_ramp_pad 0 vdd_ramp 0 adbank_tri_std
 vpad_ramp_low_a_low pad_ramp_low_a_low 0 dc 0

@@ -44,20 +44,25 @@ def pulse(times, start, stop, level):
     return [level if start <= time < stop else 0.0 for time in times]
 
 
-def test_crowbar_fails_the_ramp_budget():
+BOTH = pytest.mark.parametrize("bench", [BENCH, TRI], ids=["out_std", "tri_std"])
+
+
+@BOTH
+def test_crowbar_fails_the_ramp_budget(bench):
     print("crowbar of 90 mA for 17 us")
-    record = steady_record()
+    record = steady_record(bench=bench)
     record["i(vio_ramp_low)"] = pulse(record["time"], 80e-6, 97e-6, -90e-3)
-    result = power.figures(record, BENCH)
+    result = power.figures(record, bench)
     assert result["ramp_iovdd_ua"] == pytest.approx(90000, rel=0.01)
     assert result["ramp_iovdd_peak_ua"] == pytest.approx(90000)
 
 
-def test_window_average_just_past_a_level():
+@BOTH
+def test_window_average_just_past_a_level(bench):
     print("plateau of 1001 uA for 1 us")
-    record = steady_record(step=1e-8)
+    record = steady_record(step=1e-8, bench=bench)
     record["i(vio_ramp_high)"] = pulse(record["time"], 50e-6, 51e-6 + 5e-9, 1001e-6)
-    result = power.figures(record, BENCH)
+    result = power.figures(record, bench)
     assert 1000 < result["ramp_iovdd_ua"] <= 1001.01
 
 
@@ -70,13 +75,14 @@ def test_short_pulse_averages_to_its_charge():
     assert trace.peak() == pytest.approx(1e-3)
 
 
+@BOTH
 @pytest.mark.parametrize("first, second", [(500e-6, 1500e-6), (1500e-6, 500e-6)])
-def test_worst_ramp_is_taken_in_either_order(first, second):
+def test_worst_ramp_is_taken_in_either_order(bench, first, second):
     print(f"ramp copies at {first * 1e6:.0f} and {second * 1e6:.0f} uA")
-    record = steady_record()
+    record = steady_record(bench=bench)
     record["i(vio_ramp_low)"] = pulse(record["time"], 30e-6, 40e-6, first)
     record["i(vio_ramp_high)"] = pulse(record["time"], 30e-6, 40e-6, second)
-    assert power.figures(record, BENCH)["ramp_iovdd_ua"] == pytest.approx(1500, rel=1e-3)
+    assert power.figures(record, bench)["ramp_iovdd_ua"] == pytest.approx(1500, rel=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(2e-7, -7e-7), (-7e-7, 2e-7)])
@@ -126,12 +132,13 @@ def test_short_record_fails():
         power.figures(steady_record(end=200e-6), BENCH)
 
 
-def test_missing_column_fails():
+@BOTH
+def test_missing_column_fails(bench):
     print("record without a ramp column")
-    record = steady_record()
+    record = steady_record(bench=bench)
     del record["i(vio_ramp_high)"]
     with pytest.raises(PowerError, match="no column"):
-        power.figures(record, BENCH)
+        power.figures(record, bench)
 
 
 def test_missing_file_fails(tmp_path):
@@ -312,17 +319,78 @@ def test_deck_writes_every_column_that_is_read(name):
     assert read_columns(bench) <= set(names)
 
 
-def test_tri_power_deck_holds_en_low_and_pad_at_both_levels():
-    print("EN and the held PAD levels of benches/power_tri_std.sp")
-    lines = (BENCHES / "power_tri_std.sp").read_text().splitlines()
+def tri_deck_wiring(text):
+    """Refuse a power_tri_std deck unless only the copies of the ramp columns take EN high, A at each level"""
+    lines = text.splitlines()
     copies = [line.split() for line in lines if line.startswith("x")]
-    assert len(copies) == 16
+    if len(copies) != 16:
+        raise AssertionError(f"{len(copies)} copies of adbank_tri_std, not 16")
+    feeds = {line.split()[0]: line.split()[1] for line in lines if line.startswith("vio_")}
+
+    # find the one copy that each ramp column reads
+    ramp = []
+    for name in TRI["ramp"]:
+        fed = [fields for fields in copies if fields[4] == feeds[name[2:-1]]]
+        if len(fed) != 1:
+            raise AssertionError(f"{name} feeds {len(fed)} copies")
+        ramp += fed
     for fields in copies:
-        assert fields[-1] == "adbank_tri_std"
-        assert fields[2] in ("0", "en_off"), f"{fields[0]} has EN on {fields[2]}"
-    assert "ven_off en_off 0 dc 0" in lines
+        if fields[-1] != "adbank_tri_std":
+            raise AssertionError(f"{fields[0]} is a {fields[-1]}")
+        if fields in ramp:
+            if fields[2] != "vdd_ramp" or fields[6] != "vdd_ramp":
+                raise AssertionError(f"{fields[0]} has EN on {fields[2]} and VDD on {fields[6]}")
+        elif fields[2] not in ("0", "en_off"):
+            raise AssertionError(f"{fields[0]} has EN on {fields[2]}")
+    levels = sorted(fields[1] for fields in ramp)
+    if levels != ["0", "vdd_ramp"]:
+        raise AssertionError(f"the ramp copies hold A at {levels}")
+
+    # check the held PAD levels of the EN-low ramp
     sources = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("vpad_ramp_")}
     for name in TRI["ramp_pad"]:
         source = name[2:-1]
         level = "0" if "_low_a_" in source else "{vddio}"
-        assert sources[source][-1] == level, f"{source} holds PAD at {sources[source][-1]}"
+        if sources[source][-1] != level:
+            raise AssertionError(f"{source} holds PAD at {sources[source][-1]}")
+
+
+def test_tri_power_deck_ramps_with_en_high():
+    print("EN, A and the held PAD levels of benches/power_tri_std.sp")
+    text = (BENCHES / "power_tri_std.sp").read_text()
+    assert "ven_off en_off 0 dc 0" in text.splitlines()
+    tri_deck_wiring(text)
+
+
+@pytest.mark.parametrize("copy, fault, message", [
+    ("xramp_low 0 vdd_ramp ", "xramp_low 0 0 ", "has EN on 0"),
+    ("xramp_high vdd_ramp vdd_ramp ", "xramp_high vdd_ramp 0 ", "has EN on 0"),
+    ("xramp_high vdd_ramp vdd_ramp ", "xramp_high 0 vdd_ramp ", "hold A at"),
+    ("xramp_pad_low_a_low 0 0 ", "xramp_pad_low_a_low 0 vdd_ramp ", "has EN on vdd_ramp"),
+    ("xramp_low 0 vdd_ramp pad_ramp_low iovdd_ramp_low ", "xramp_low 0 vdd_ramp pad_ramp_low iovdd_ramp_high ", "feeds 0 copies"),
+])
+def test_tri_power_deck_wiring_faults_are_refused(copy, fault, message):
+    print(f"deck with '{fault.strip()}'")
+    text = (BENCHES / "power_tri_std.sp").read_text()
+    assert text.count(copy) == 1
+    with pytest.raises(AssertionError, match=message):
+        tri_deck_wiring(text.replace(copy, fault))
+
+
+def test_tri_power_deck_reads_the_en_high_copies(tmp_path):
+    print("benches/power_tri_std.sp on a stand-in that draws 60 uA (A low) and 100 uA (A high) with EN high")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    title, _, body = (BENCHES / "power_tri_std.sp").read_text().partition("\n")
+    stand_in = CASES / "contending_tri_std.spice"
+    (tmp_path / "run.sp").write_text("\n".join([title, ".param vdd=1.2 vddio=3.3", f".include {stand_in}", body]))
+    subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, check=True, capture_output=True)
+    record = power.read_record(tmp_path / "power_tri_std.dat")
+
+    # check each ramp copy alone, then the figures
+    assert power.column(record, "i(vio_ramp_low)").window_peak(1e-6) == pytest.approx(60e-6, rel=1e-3)
+    assert power.column(record, "i(vio_ramp_high)").window_peak(1e-6) == pytest.approx(100e-6, rel=1e-3)
+    result = power.figures(record, TRI)
+    assert result["ramp_iovdd_ua"] == pytest.approx(100, rel=1e-3)
+    assert result["ramp_pad_ua"] < 1e-3
+    assert result["iovdd_ua"] < 1e-3
