@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from adbank import bench, spice
-from adbank.datasheet import corner_table, csv_table, relative, write_atomic
+from adbank.datasheet import base, corner_table, csv_table, relative, write_atomic
 from adbank.spice import SpiceError
 
 ROOT = spice.ROOT
@@ -92,7 +92,7 @@ def first_pair(lines, cell=CELL):
         elif keyword == ".ends":
             inside = False
         elif (inside and keyword.startswith("x") and len(fields) >= 6 and fields[5] in found
-              and fields[1] == DRAIN and fields[2] == GATE):
+              and base(fields[1]) == DRAIN and base(fields[2]) == GATE):
             found[fields[5]].append(index)
     for model, indices in found.items():
         if len(indices) != 1:

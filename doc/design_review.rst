@@ -8,7 +8,7 @@ The plan went through a design review before design work started. This page list
 Current state
 -------------
 
-adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets with the bench of the Driver sizing page, and adbank_out_std meets the drive_std rows at both corners. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original and liberty, and logic at tt. Its logic check at ss and its arcs check at both corners stop inside the kit's clamp model, as the Input buffer section explains, and its own benches and datasheet stand in for them. Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
+adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets with the bench of the Driver sizing page, and adbank_out_std meets the drive_std rows at both corners. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -39,6 +39,22 @@ Findings of the plan's review
    18, "Taken as a peak, ramp_iovdd_ua failed a working slice as soon as the time step resolved the driver's own 1 ns turn-on pulse.", medium, "The row takes the largest 1 us average at a fixed step and prints the peak beside it.", "benches/power_out_std.sp and benches/power_tri_std.sp, met at tt and ss. The keeper fault is planted for both cells and caught by power_out_std_pad and power_tri_std_pad (see Power-up and Tri-state driver)."
    19, "With two bounce runs, VIL never met a held-high PAD0, which is the quiet state that lifts IOVSS and the analog ground most.", high, "Four runs at each corner cross both quiet states with both input levels, and the rail and analog ground figures take the worst of the four.", "input_false_edges, analog_ground_mv and the drivers-per-pair run. Pending with the bank."
    20, "About 36 bounce runs at 3 core-minutes each would have spent more than the whole CI budget.", medium, "Each bounce item has its own run count and budget, the count search and mix table run at tt only, and a convergence check on analog_ground_mv sets the bench step.", "The per-stage core-minutes of CI and the measured budget table. The bounce items are pending with the bank."
+
+Findings of the third review
+----------------------------
+
+.. csv-table::
+   :header: "No.", "Failing case", "Severity", "Fix", "Covering test and status"
+   :widths: 4, 30, 8, 30, 28
+
+   21, "CI would not fit its budget, because adbank_in's decks stopped inside the kit's darea clamp model after their retries, and every cell with an input would add as many.", high, "The input clamps are gate-off hv MOS, as section 3.2 of the report Input/Output Buffers for ASP allows, the bank's logic check gets a short vectors list, and the budget table is rebuilt from measured costs.", "signoff's logic and arcs of adbank_in pass at tt and ss, and both 'tool:' rows are gone from signoff/pending (see Input buffer). CI's stages are measured in Budgets. The bank's vectors list is pending with the bank."
+   22, "All six bank rows came from one bench, so the stretch cases ran at ss too and a just-past fault reran every case.", medium, "Three benches, bounce_low, bounce_high and bounce_stretch, with the stretch rows at tt only. A fault reruns only its row's bench.", "The locked rows name the three benches, and their eight rows stand in signoff/pending under those names. Pending with the bank."
+   23, "Built as adbank_dvdd is, the core supply slices count about 113 and 122 mohm from pad to rail, past the 100 mohm row.", medium, "The core supply path is counted before it is drawn, crosses under the wide rails on Metal1 to Metal5 and uses both top metals where no rail lies above.", "The supply_vdd and supply_vss rows with their count of squares and cuts. Pending with adbank_vdd and adbank_vss."
+   24, "adbank_clkin, built as the input buffer, shifts the duty cycle past 5 % through its switching point alone.", medium, "adbank_clkin's first stage gets its own n/p ratio, and the clock bench states 1 ns edges at 100 MHz.", "The clock_duty row, whose locked wording now states the edge. Pending with adbank_clkin."
+   25, "The kit's rise and fall delays lie within 4 % of each other, so a comparison that swapped them would still agree with the kit.", low, "The comparison bench also runs on adbank_out_std against its own Liberty, whose edges lie 24 % apart, and quotes the kit's Liberty inside its tables only.", "The kit comparison and the tests of its post-processing. Pending with the comparison."
+   26, "Decoupling between the rails carries part of each rising edge's load current through the IOVSS lead, so eight drivers fed through the supply slices put -12.5 mV on the analog ground at tt in a review run.", high, "The pull-up taper is sized against the analog ground with the supply slices in the loop, and the drivers-per-pair and bank benches always include them.", "The drivers-per-pair run and the analog_ground and analog_ground_high rows. Pending with the re-sized taper and the bank."
+
+Finding 26 comes from a review run on the plan after the third review, not from a run of this project.
 
 The plan's review gives figures from schematic runs, for example about 90 mA drawn from IOVDD at tt when both final devices came on at power-up. Those are the plan's figures and were not measured in this project.
 
@@ -111,19 +127,31 @@ adbank_tri_std takes NAND(A, EN) into the pull-up shifter and NOR(A, EN inverted
    "leak_ua, EN low, PAD at 0 V and at IOVDD", 0.0000084, 0.0013, "at most 1.0"
    "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
    "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
-   "ramp_iovdd_ua, EN low", 4.65, 2.65, "at most 1000"
+   "ramp_iovdd_ua, EN high", 96.1, 53.9, "at most 1000"
    "ramp_pad_ua, EN low", 0.00007, 0.0013, "at most 1.0"
 
-With EN low during the VDD ramp the core side never drives a latch against the keeper, so ramp_iovdd_ua of adbank_tri_std reads only the keeper's own load (about 4.7 uA at tt), where adbank_out_std reads 96 uA of shifter contention.
+During the VDD ramp EN follows VDD, as A does in the high copy, so the core side drives one latch of each copy out of the state that the keeper forced, the pull-down latch with A low and the pull-up latch with A high. ramp_iovdd_ua then reads the same shifter contention as adbank_out_std. The current grows while the shifter pull-down works against the latch's own PMOS at low VDD, and it ends when the latch flips, near 0.86 V of VDD at tt. With EN low during the ramp, as in the first bench, the core side never drove a latch and the row read only the keeper's own load (4.65 uA at tt and 2.65 uA at ss). ramp_pad_ua is still taken with EN low, with PAD held at 0 V and at IOVDD. The limit of 1000 uA is there for a crowbar, not for contention: with the keeper held on through the whole ramp in a trial run outside the project, ramp_iovdd_ua read 442 uA at tt and 199 uA at ss, the most that one latch fighting the keeper draws.
 
-The keeper fault of the Power-up section is shared by both cells, because both take the keeper from ``adbank/driver.py``. In a schematic run of power_tri_std with the keeper device of the pull-down latch held off, pad_ua read 16,486 uA at tt and 10,740 uA at ss, ramp_pad_ua the same, and iovdd_ua 19.9 uA and 10.4 uA, while ramp_iovdd_ua stayed within its limit. The [[fault]] entry keeper_latch_unforced_tri_std therefore names power_tri_std_pad.
+The keeper fault of the Power-up section is shared by both cells, because both take the keeper from ``adbank/driver.py``. In a schematic run of power_tri_std with the keeper device of the pull-down latch held off, pad_ua read 16,486 uA at tt and 10,740 uA at ss, ramp_pad_ua the same, and iovdd_ua 19.9 uA and 10.4 uA, while ramp_iovdd_ua stayed within its limit. The [[fault]] entry keeper_latch_unforced_tri_std therefore names power_tri_std_pad. With EN high during the ramp, ``signoff sim`` of the patched extracted cell gave iovdd_ua of 14.96 uA at tt and 8.88 uA at ss, pad_ua of 16,284 uA and 10,632 uA, and ramp_iovdd_ua of 96.6 uA and 51.8 uA. The unforced latch has no keeper to work against, so the core side sets it near 0.4 V of VDD, long before the forced pull-up latch flips, and the final devices are never on together.
+
+``tests/faults/tri_std_pull_up_on_down_path.patch`` gives the pull-up shifter the nets of the pull-down path, in the schematic and in the layout, so with EN high and A low both final devices turn on once VDD is up. In ``signoff sim`` of a patched copy ramp_iovdd_ua read 14,778 uA at tt and 8,939 uA at ss while the other power rows were met, and with EN low during the ramp the same copy read 4.65 uA and 2.65 uA. Its [[fault]] entry names power_tri_std_ramp_iovdd. The crowbar is about 15 mA rather than the plan's 90 mA, because the final NMOS limits it.
 
 Swapping EN and A in the .subckt line of ``cells/adbank_tri_std.spice`` is caught by lvs, because the cell's [[cell]] table states its port order (finding 8). A trial run of the patch on a copy of the project failed adbank_tri_std/port_order and nothing else in lvs.
 
 Input buffer
 ------------
 
-adbank_in passes signoff's drc, lvs, pex, lef and original checks at tt and ss, and its lvs shows IOVSS and VSS as two of its six ports, so the isolated p-well keeps the grounds apart in this slice too. Its logic check passes at tt. At ss ngspice stops with "Timestep too small" at the internal node of the kit's dantenna model (darea) about 0.6 ns after signoff's PAD edge falls. The cause is in ngspice's diode equations: the current steps where the model changes from its forward to its reverse equation, at a reverse bias of 3 n kT/q, and the step goes when darea's breakdown current ibv is made negligible. ``tests/cases/darea_step.sp`` (run by ``tests/test_input.py``) sweeps darea at the clamp's area and finds the current rising by a factor of 615 across one 0.1 mV step at 103.9 mV at ss, and 449 at 77.8 mV at tt; with ibv made negligible the largest step is 1.0006. darea's transit time of 700 ns turns that into a step of charge. After PAD falls, the clamp's junction recovers through that bias through its series resistance, and the transient stops there at ss, where the breakdown current is larger. Changes of integration method, maxord, rshunt, abstol, chgtol, trtol, vntol, gmin and itl4 stop at the same time; a transit time of 100 ns or less, or no series resistance, runs. The item stands in ``signoff/pending`` with a 'tool:' reason. ``benches/input.sp`` stands in for it: it sets the transit time of darea to 0 for its own transient (a run of the same deck at tt on the extracted cell with that line removed moved tp by 0.008 ps), and on the extracted cell it reads VIL 1.39 V and 1.32 V, VIH 1.39 V and 1.32 V and tp 0.63 ns and 0.98 ns at tt and ss (``signoff sim signoff/adbank.toml input``), so Y follows PAD at both corners.
+adbank_in passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its lvs shows IOVSS and VSS as two of its six ports, so the isolated p-well keeps the grounds apart in this slice too. Its clamps are gate-off hv MOS, an sg13_hv_nmos with gate, source and body on IOVSS in a ptap ring and an sg13_hv_pmos with gate, source and body on IOVDD in an ntap ring, as section 3.2 of the report Input/Output Buffers for ASP allows. Each has two 8 um fingers around one 2 um drain on pad_in, so its drain junction is 16 um2 with 20 um of edge, as large as the 2 um by 8 um antenna diode that it replaces.
+
+The first cut used the kit's dantenna and dpantenna diodes. The current of their darea model steps by a factor of 615 within 0.1 mV at a reverse bias of 3 n kT/q at ss, and its 700 ns transit time turns that into a step of charge, so ngspice stopped with "Timestep too small" as the clamp recovered after PAD fell. signoff's logic at ss and its arcs at both corners stopped there after their retries, and the project's own decks set the transit time to zero to run at all. The PSP junctions of the MOS clamps have no such step, so no deck of the project alters a kit model, and the cell now also extracts with RC parasitics, which crashed Magic on the diodes.
+
+.. csv-table::
+   :header: "Figure", "Diodes, tt", "Diodes, ss", "MOS clamps, tt", "MOS clamps, ss"
+
+   "PAD capacitance (fF)", "68.2", "69.0", "72.5", "74.9"
+   "tp at 0.2 pF (ns)", "0.638", "0.990", "0.653", "1.007"
+
+Both pairs of figures come from the adbank_in datasheet (``python -m adbank.datasheet adbank_in build/doc``), the first on the extracted cell with diodes and capacitance only, the second on the extracted cell with MOS clamps and RC parasitics. About 2 fF of the rise is extracted wiring and the rest the clamps' junctions and gate overlap. The datasheet compares the PAD capacitance with a hand sum of the clamps' JUNCAP2 charge and overlap, the resistor, the first inverter's gates and the extracted wiring, within 15 % (-7.9 % at tt, -6.6 % at ss). Most of that gap is the overlap that the kit drops for extracted devices (pre_layout=0 shortens lov and removes the fringe term), which the hand sum takes from the schematic's values.
 
 The n/p ratio of 0.8 was chosen with ``benches/input_threshold.sp`` on the schematic over ratios from 0.4 to 1.2. It switches at 1.39 V at tt and 1.32 V at ss. Y reads VIL and VIH within 2 mV of the switching point, because four inverting stages give so much gain, so these figures say little about the noise margin of the first stage alone. The page adbank_in input threshold repeats the sweep on the extracted netlist with the first NMOS resized, and over IOVDD from 3.0 V to 3.6 V (``make threshold``). Every ratio from 0.4 to 1.2 keeps the thresholds inside the window of the input rows at both corners, and the smallest margin is 449 mV, VIH at ss with IOVDD at 3.6 V.
 

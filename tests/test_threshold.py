@@ -73,6 +73,15 @@ def test_continued_device_line_is_rewritten():
     assert threshold.netlist_ratio(threshold.resize(text, 1.0)) == pytest.approx(1.0)
 
 
+def test_first_stage_found_on_the_pieces_of_its_nets():
+    print("first stage of a netlist with resistance, its nets in pieces")
+    text = FIRST_STAGE.read_text().replace(NMOS_LINE, NMOS_LINE.replace("X5 first pad_in", "X5 first__a_1t0 pad_in__b_2t5"))
+    assert threshold.netlist_ratio(text) == pytest.approx(0.8)
+    piece = text.replace("X5 first__a_1t0 pad_in__b_2t5", "X5 first__a_1t0 pad_inner__b_2t5")
+    with pytest.raises(ThresholdError, match="0 instances of sg13_hv_nmos"):
+        threshold.netlist_ratio(piece)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("first pad_in IOVSS IOVSS sg13_hv_nmos", "first other IOVSS IOVSS sg13_hv_nmos"),
      "0 instances of sg13_hv_nmos"),

@@ -110,7 +110,7 @@ Every device has its origin at the lower-left corner of its outline, which is th
 | benches/drive_std.sp | vol_v, voh_v at 4 mA, tplh_ns, tphl_ns at 2 SL | signoff |
 | benches/power_out_std.sp | iovdd_ua, pad_ua, ramp_iovdd_ua | signoff, through adbank.power |
 | benches/tristate_std.sp | vol_v, voh_v at 4 mA, tplh_ns, tphl_ns at 2 SL and leak_ua with EN low, of adbank_tri_std, and its enable and disable times (tpzh_ns, tpzl_ns, tphz_ns, tplz_ns) for the datasheet | signoff |
-| benches/power_tri_std.sp | iovdd_ua, pad_ua, ramp_iovdd_ua and ramp_pad_ua of adbank_tri_std, with EN low | signoff, through adbank.power |
+| benches/power_tri_std.sp | iovdd_ua and pad_ua of adbank_tri_std with EN low, ramp_iovdd_ua with EN high and A held at each level, and ramp_pad_ua with EN low | signoff, through adbank.power |
 | benches/input.sp | vil_v, vih_v and tp_ns at 0.2 pF of adbank_in | signoff |
 | benches/input_threshold.sp | the switching point, VIL and VIH of adbank_in from a DC sweep, for choosing the n/p ratio | `python -m adbank.bench`, `make threshold` |
 | benches/input_bounce.sp | false_edges on Y of adbank_in with PAD held at 0.8 V and 2.0 V while its IOVSS lifts or its IOVDD drops by 0.40 V, near_edges with PAD 0.1 V short of the switching point (which must show edges), and lift_limit_v, the static IOVSS lift that turns a low PAD into a high Y | `python -m adbank.bench` |
