@@ -16,7 +16,7 @@ module adbank_in (
   assign Y = PAD;
 
   specify
-    (PAD => Y) = (0.313, 0.715);
+    (PAD => Y) = (0.321, 0.725);
   endspecify
 
 endmodule
