@@ -27,7 +27,7 @@ Findings of the plan's review
    6, "adbank_out_npullup swings to only about 2.0 V at 4 mA, which signoff's rail rule for logic rejects.", medium, "Its high level is stated as 1.5 V, in the npullup_voh row and in the cell's levels.", "signoff logic on adbank_out_npullup and the npullup rows. Pending with the cell."
    7, "With VDD absent the level shifters settle by chance and can turn both final devices on.", medium, "The keeper holds both driver paths off, and the power rows limit IOVDD current to 10 uA and PAD current to 1 uA.", "benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The power benches of the other driver cells are pending."
    8, "Swapping EN and A in the tri-state subcircuit line changes neither devices nor nets, so name-based checks pass it.", medium, "Each cell states its port order as ``ports`` in its ``[[cell]]``, and the fault entry names the lvs check alone.", "tests/faults/tri_std_en_a_swapped.patch, whose [[fault]] entry names lvs:adbank_tri_std/port_order. A trial run of the patch on a copy failed that item alone, and the faults check of the sign-off run of .ci/run catches it."
-   9, "Characterisation and signoff alone filled about an hour on 2 cores, and ngspice ran on several threads.", medium, "CI gets 100 core-minutes, every deck sets num_threads=1, tables stay near 4 by 6 and the driver count search bisects.", "CI prints wall time and core-minutes for each stage. Characterising adbank_out_std at tt and ss takes about 1.2 core-minutes, with one thread for each ngspice process. The benchmark of the first release is pending."
+   9, "Characterisation and signoff alone filled about an hour on 2 cores, and ngspice ran on several threads.", medium, "CI gets 150 core-minutes and 40 minutes of wall time on 8 cores, every deck sets num_threads=1, tables stay near 4 by 6 and the driver count search bisects.", "CI prints wall time and core-minutes for each stage, and the measured stages stand in Budgets. Characterising adbank_out_std at tt and ss takes about 1.2 core-minutes, with one thread for each ngspice process."
    10, "The supply rows need resistance, which Magic may fail to extract from a cell without MOS devices.", low, "The supply slices are extracted with RC parasitics, and a failure leaves the row pending with a 'tool:' reason and a via and square count in its place.", "adbank_dvss and adbank_dvdd extract with RC parasitics (they carry MOS decoupling), but signoff's netlist keeps no node at the rail ends, so the supply_dvss and supply_dvdd rows stand pending with a 'tool:' reason. ``python -m adbank.supply_resistance CELL`` and its count of squares and cuts stand in (see Supply slices). The supply_vdd and supply_vss rows are pending with their cells."
    11, "adbank_dvdd cannot leave its pad on TopMetal2, because TM2.bR leaves 0.9 um of exit where Pad.fR needs 7 um.", low, "The pad joins TopMetal1 beneath it and crosses IOVSS on Metal3 to Metal5.", "signoff's drc of adbank_dvdd, clean: its pad is stacked down to Metal3 under the opening and crosses the IOVSS rail in two strips of Metal3 to Metal5 (sign-off run of .ci/run)."
    12, "With adbank_dvss placed left of adbank_dvdd, the output farthest from ground was the rightmost one, not PAD0.", low, "adbank_dvdd is placed before adbank_dvss, so PAD0 lies five pitches from adbank_dvss.", "The bank schematic and the bounce bench. Pending with the bank."
@@ -127,7 +127,7 @@ adbank_tri_std takes NAND(A, EN) into the pull-up shifter and NOR(A, EN inverted
    "leak_ua, EN low, PAD at 0 V and at IOVDD", 0.0000084, 0.0013, "at most 1.0"
    "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
    "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
-   "ramp_iovdd_ua, EN high", 96.1, 53.9, "at most 1000"
+   "ramp_iovdd_ua, EN high", 96.0, 53.8, "at most 1000"
    "ramp_pad_ua, EN low", 0.00007, 0.0013, "at most 1.0"
 
 During the VDD ramp EN follows VDD, as A does in the high copy, so the core side drives one latch of each copy out of the state that the keeper forced, the pull-down latch with A low and the pull-up latch with A high. ramp_iovdd_ua then reads the same shifter contention as adbank_out_std. The current grows while the shifter pull-down works against the latch's own PMOS at low VDD, and it ends when the latch flips, near 0.86 V of VDD at tt. With EN low during the ramp, as in the first bench, the core side never drove a latch and the row read only the keeper's own load (4.65 uA at tt and 2.65 uA at ss). ramp_pad_ua is still taken with EN low, with PAD held at 0 V and at IOVDD. The limit of 1000 uA is there for a crowbar, not for contention: with the keeper held on through the whole ramp in a trial run outside the project, ramp_iovdd_ua read 442 uA at tt and 199 uA at ss, the most that one latch fighting the keeper draws.
@@ -151,7 +151,7 @@ The first cut used the kit's dantenna and dpantenna diodes. The current of their
    "PAD capacitance (fF)", "68.2", "69.0", "72.5", "74.9"
    "tp at 0.2 pF (ns)", "0.638", "0.990", "0.653", "1.007"
 
-Both pairs of figures come from the adbank_in datasheet (``python -m adbank.datasheet adbank_in build/doc``), the first on the extracted cell with diodes and capacitance only, the second on the extracted cell with MOS clamps and RC parasitics. About 2 fF of the rise is extracted wiring and the rest the clamps' junctions and gate overlap. The datasheet compares the PAD capacitance with a hand sum of the clamps' JUNCAP2 charge and overlap, the resistor, the first inverter's gates and the extracted wiring, within 15 % (-7.9 % at tt, -6.6 % at ss). Most of that gap is the overlap that the kit drops for extracted devices (pre_layout=0 shortens lov and removes the fringe term), which the hand sum takes from the schematic's values.
+In the sign-off run of ``.ci/run`` on a fresh clone the input rows read VIL 1.39 V and 1.32 V, VIH 1.39 V and 1.32 V and tp 0.643 ns and 0.996 ns at tt and ss on the extracted cell. The table's figures come from the adbank_in datasheet (``python -m adbank.datasheet adbank_in build/doc``), the first on the extracted cell with diodes and capacitance only, the second on the extracted cell with MOS clamps and RC parasitics. About 2 fF of the rise is extracted wiring and the rest the clamps' junctions and gate overlap. The datasheet compares the PAD capacitance with a hand sum of the clamps' JUNCAP2 charge and overlap, the resistor, the first inverter's gates and the extracted wiring, within 15 % (-7.9 % at tt, -6.6 % at ss). Most of that gap is the overlap that the kit drops for extracted devices (pre_layout=0 shortens lov and removes the fringe term), which the hand sum takes from the schematic's values.
 
 The n/p ratio of 0.8 was chosen with ``benches/input_threshold.sp`` on the schematic over ratios from 0.4 to 1.2. It switches at 1.39 V at tt and 1.32 V at ss. Y reads VIL and VIH within 2 mV of the switching point, because four inverting stages give so much gain, so these figures say little about the noise margin of the first stage alone. The page adbank_in input threshold repeats the sweep on the extracted netlist with the first NMOS resized, and over IOVDD from 3.0 V to 3.6 V (``make threshold``). Every ratio from 0.4 to 1.2 keeps the thresholds inside the window of the input rows at both corners, and the smallest margin is 449 mV, VIH at ss with IOVDD at 3.6 V.
 
