@@ -173,3 +173,25 @@ The pad to rail resistance is measured on the resistor network that Magic extrac
 Both slices are under the 100 mohm limit. In adbank_dvdd the two figures agree within the factor of 1.5. In adbank_dvss they do not, which is a listed miss: Magic keeps no node on the IOVSS rail beyond x = 57 um, so its path to the edges runs through the lane's via stack and the decoupling rings. From the pad to the whole rail band adbank_dvss reads 10.7 mohm, against 6.2 mohm from the count. signoff's own netlist keeps only the nodes that carry a net name, a device terminal or a capacitor, so a signoff bench cannot hold the rail ends, and both rows stand pending with a 'tool:' reason.
 
 adbank_trio abuts adbank_dvdd, adbank_dvss and adbank_out_std with ``python -m adbank.bank`` (``make abut``), and signoff's drc and lvs pass on it. Every rail crosses every slice edge on both top metals. The guard rings do not meet at the edges, because each slice closes its own rings 1.2 to 2 um inside its frame.
+
+Budgets
+-------
+
+The table sets the plan's budgets beside what CI measured. The figures come from one run of ``.ci/run`` on a fresh clone of commit 7c99176, with an empty HOME, on 8 cores. CI prints the wall time and the core-minutes of each stage, and the build log prints the core-minutes of every characterisation.
+
+.. csv-table::
+   :header: "Item", "Budget", "Measured"
+
+   "CI, whole library", "40 minutes wall, 150 core-minutes", "12.4 minutes wall, 42.0 core-minutes"
+   "build stage (``make``)", "", "204 s, 11.07 core-minutes"
+   "test stage (``make test``, 727 tests)", "5 core-minutes", "69 s, 1.28 core-minutes"
+   "signoff stage", "", "469 s, 29.62 core-minutes"
+   "characterisation of adbank_out_std at tt and ss", "3 core-minutes", "1.09 core-minutes"
+   "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "4.60 core-minutes, over its budget"
+   "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.36 core-minutes"
+   "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bank"
+   "drivers per pair and the mix table, studies outside CI", "24 and 10 core-minutes", "pending with the bank"
+
+Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 76 s now. In signoff the faults check is the longest (239 s for six entries), because each entry rebuilds a patched copy and reruns its check.
+
+The characterisation of adbank_tri_std exceeds its 3 core-minutes, because its enable and disable groups add two tables of 4 slews by 6 loads for each edge to the combinational one. It must be made cheaper before the high-drive and bidirectional cells add their own.
