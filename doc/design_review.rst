@@ -194,4 +194,4 @@ The table sets the plan's budgets beside what CI measured. The figures come from
 
 Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 76 s now. In signoff the faults check is the longest (239 s for six entries), because each entry rebuilds a patched copy and reruns its check.
 
-The characterisation of adbank_tri_std exceeds its 3 core-minutes, because its enable and disable groups add two tables of 4 slews by 6 loads for each edge to the combinational one. It must be made cheaper before the high-drive and bidirectional cells add their own.
+The characterisation of adbank_tri_std exceeds its 3 core-minutes, because it runs three timing groups over the same grid (combinational, three_state_enable and three_state_disable) where adbank_out_std runs one, and its disable runs take their step from the shorter of delay and transition. It must be made cheaper before the high-drive and bidirectional cells add their own.
