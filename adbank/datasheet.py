@@ -60,7 +60,6 @@ LEAK_CORNER = "ss"
 # Leakage is a few pA at tt, so currents are solved to 1 fA rather than the default 1 pA.
 LEAK_ABSTOL = 1e-15
 
-NAME = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 SUPPLIES = {"IOVDD", "IOVSS", "VDD", "VSS"}
 
 
@@ -484,12 +483,7 @@ def off_devices_deck(devices, corner):
 # runs
 
 def read_figures(text, expected):
-    """Figures printed as 'name = number', refusing a line for an expected name that does not parse"""
-    wanted = {name.lower() for name in expected}
-    for line in text.splitlines():
-        match = NAME.match(line)
-        if match and match.group(1).lower() in wanted and not spice.RESULT.match(line):
-            raise SpiceError(f"unparsed line: {line.strip()[:120]}")
+    """Figures printed as 'name = number', each of them finite"""
     figures = spice.parse(text, expected)
     for name in expected:
         if not math.isfinite(figures[name.lower()]):
@@ -844,7 +838,21 @@ def three_state_sections(cell, figures, corners):
     ]
 
 
-def three_state_second_look(cell, checks):
+def enable_against_data(figures, rated_sl):
+    """How far each enable time at the rated load lies from the data delay of the same edge"""
+    load = rated_sl * SL_PF
+    pieces = []
+    for enable_key, data_key, enable_title, data_title in (("tpzh", "tplh", "tPZH", "tPLH"),
+                                                           ("tpzl", "tphl", "tPZL", "tPHL")):
+        moves = []
+        for name, data in figures.items():
+            change = data["switching"][enable_key] / data["delay"][load][data_key] - 1
+            moves.append(f"{abs(change) * 100:.1f} % {'shorter' if change < 0 else 'longer'} at {name}")
+        pieces.append(f"{enable_title} is {' and '.join(moves)} than {data_title}")
+    return f"At {rated_sl} SL on the extracted cell, " + ", and ".join(pieces) + "."
+
+
+def three_state_second_look(cell, figures, checks):
     """Paragraphs on the enable, disable and leakage checks"""
     rated_sl = CELLS[cell]["rated_sl"]
     enable = CELLS[cell]["enable"]
@@ -854,8 +862,7 @@ def three_state_second_look(cell, checks):
         f"other rail until {enable} rises, takes the threshold on {enable} from a reference node and uses a "
         f"quarter of the time step. The two must agree within {ENABLE_TOLERANCE * 100:g} %. "
         f"They are not compared with tPLH and tPHL, because an edge of {enable} starts with both final devices off "
-        "while an edge of A must also turn one off, and on the extracted cell tPZH came out about 6 % shorter "
-        "than tPLH at ss. "
+        f"while an edge of A must also turn one off. {enable_against_data(figures, rated_sl)} "
         + exchange_text("tPZH and tPZL", seen[PAIRS[0]]),
         "",
         f"tPLZ and tPHZ at {rated_sl} SL are simulated again, each in a deck of its own that takes the driven level "
@@ -989,7 +996,7 @@ def render(cell, figures, checks, caught, corners, run):
            "which is too little for the check to see an exchange of the two edges. "
            "Such an exchange moves neither delay by more than that difference."),
         "",
-        *(three_state_second_look(cell, checks) if tri else []),
+        *(three_state_second_look(cell, figures, checks) if tri else []),
         *check_table(checks),
         "",
         "Run",

@@ -344,6 +344,19 @@ def rppd_model():
         raise DatasheetError(f"the kit's rppd lacks {missing}") from None
 
 
+def sheet_resistance(corner):
+    """rppd sheet resistance of the corner's resistor section of the kit, in ohm per square"""
+    section_name = spice.RES.get(corner["res"])
+    section = re.search(rf"^\.lib\s+{section_name}\s*$(.*?)^\.endl", kit_text("cornerRES.lib"),
+                        re.IGNORECASE | re.MULTILINE | re.DOTALL) if section_name else None
+    if not section:
+        raise DatasheetError(f"the kit's cornerRES.lib has no section for res {corner['res']}")
+    match = re.search(r"^\s*\.param\s+rsh_rppd\s*=\s*([-+\d.eE]+)\s*$", section.group(1), re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"the kit's section {section_name} has no rsh_rppd")
+    return float(match.group(1))
+
+
 def oxide(model, process):
     """Gate oxide thickness of an hv device at a process corner, in m"""
     kit_model = model.replace("sg13_", "sg13g2_", 1) + "_psp"
@@ -741,7 +754,31 @@ def fixed(value, digits):
     return f"{value:.{digits}f}"
 
 
-def render(cell, figures, checks, parts, corners, run):
+def intro(cell, front, corner):
+    """The opening paragraph, with the resistor and the first inverter's ratio read from the schematic"""
+    resistor = front["resistor"]
+    width, length = size(resistor, "w"), size(resistor, "l")
+    squares = length / width
+    sheet = sheet_resistance(corner)
+    ratio = size(front["nmos"], "w") / size(front["pmos"], "w")
+    return (
+        f"{cell} is the input slice of adbank. Y follows PAD. PAD swings between IOVSS and IOVDD, and Y is a core-side "
+        f"output that swings between VSS and VDD. PAD passes through an rppd resistor of {width * 1e6:g} um by "
+        f"{length * 1e6:g} um, {squares:.3g} squares at {sheet:g} ohm per square at {corner['name']} "
+        f"({squares * sheet:.0f} ohm in its body, before the contacts), to an inner node with two "
+        "gate-off hv MOS clamps, an NMOS with its gate, source and body on IOVSS and a PMOS with its gate, source and "
+        "body on IOVDD, whose drain junctions clamp the node to the rails. A ratioed hv inverter with an n/p width "
+        f"ratio of {ratio:.3g} and a second hv inverter follow on IOVDD, then an hv inverter on VDD brings the signal "
+        "down to the core supply, and an lv inverter drives Y."
+    )
+
+
+def gate_share(parts):
+    """Half the gate estimate as a share of the sum, the largest over the corners"""
+    return max(parts[name]["gates"] / 2 / sum(parts[name].values()) for name in parts)
+
+
+def render(cell, front, figures, checks, parts, corners, run):
     names = list(corners)
     title = f"{cell} datasheet"
     seen = swap_seen(checks)
@@ -762,12 +799,7 @@ def render(cell, figures, checks, parts, corners, run):
         title,
         "=" * len(title),
         "",
-        f"{cell} is the input slice of adbank. Y follows PAD. PAD swings between IOVSS and IOVDD, and Y is a core-side "
-        "output that swings between VSS and VDD. PAD passes through a 500 ohm rppd resistor to an inner node with two "
-        "gate-off hv MOS clamps, an NMOS with its gate, source and body on IOVSS and a PMOS with its gate, source and "
-        "body on IOVDD, whose drain junctions clamp the node to the rails. A ratioed hv inverter with an n/p width "
-        "ratio of 0.8 and a second hv inverter follow on IOVDD, then an hv inverter on VDD brings the signal down to "
-        "the core supply, and an lv inverter drives Y.",
+        intro(cell, front, corners[names[0]]),
         "",
         *csv_table(("Pin", "Direction", "Swing or voltage", "Function"), [
             ("PAD", "input", "IOVSS to IOVDD", "bond pad"),
@@ -832,7 +864,7 @@ def render(cell, figures, checks, parts, corners, run):
         f"the schematic with the kit's models and its output open. The two must agree within "
         f"{SWITCH_TOLERANCE * 100:g} %. In DC the cell differs from the inverter alone only by the clamp leakage "
         "through the rppd and by the junction areas of the extracted devices, so the tolerance is wide against "
-        "the 1 mV steps of the sweeps and still fails a factor of 2.",
+        f"the {SWEEP_STEP * 1e3:g} mV steps of the sweeps and still fails a factor of 2.",
         "",
         "The PAD capacitance is compared with a sum of parts taken from the kit's model parameters. Each clamp "
         "contributes the depletion charge of its junction on the inner node over the swing, divided by the swing. "
@@ -863,11 +895,12 @@ def render(cell, figures, checks, parts, corners, run):
         ]),
         "",
         f"The two must agree within {CAPACITANCE_TOLERANCE * 100:g} %. The gate estimate may be off by half its "
-        "value, about 5 % of the sum. The junction terms rise with temperature above their reference values, so a "
-        "clamp alone draws about 3 % more than its hand figure at 125 C. The overlap is taken at its full oxide "
-        "capacitance, although the NMOS overlap depletes as its drain rises, and the outer fringe term of the NMOS "
-        "(cfrw) is left out. At 25 C these differences nearly cancel, and each clamp alone draws within 1 % of its "
-        "hand figure. The extracted clamps' smaller overlap lowers the simulated capacitance against the sum. "
+        f"value, up to {gate_share(parts) * 100:.1f} % of the sum. The junction terms rise with temperature above "
+        "their reference values, so at 125 C a clamp alone draws up to 4 % more than its hand figure. The overlap is "
+        "taken at its full oxide capacitance, although the NMOS overlap depletes as its drain rises, and the outer "
+        "fringe term of the NMOS (cfrw) is left out. At 25 C these differences nearly cancel, and each clamp alone "
+        "draws within 1 % of its hand figure. The extracted clamps' smaller overlap lowers the simulated capacitance "
+        "against the sum. "
         "The wiring to the first inverter's output is charged twice because that node swings against PAD. A factor "
         "of 2 in either direction fails.",
         "",
@@ -1007,7 +1040,7 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
         raise DatasheetError(f"second look failed for {names}")
 
     # write
-    text = render(cell, figures, checks, parts, corners, run)
+    text = render(cell, front, figures, checks, parts, corners, run)
     picture = plot(cell, figures)
     output.mkdir(parents=True, exist_ok=True)
     write_atomic(svg, picture)

@@ -92,16 +92,15 @@ def netlist(cell, folder=EXTRACTED):
 
 
 def parse(text, expected=()):
-    """Figures printed as 'name = number'; every expected name must be there, and readable"""
+    """Figures printed as 'name = number'; every such line must be readable, and every expected name there"""
     figures = {}
-    wanted = {name.lower() for name in expected}
     for line in text.splitlines():
         match = RESULT.match(line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
             continue
         named = NAMED.match(line)
-        if named and named.group(1).lower() in wanted:
+        if named:
             raise SpiceError(f"unreadable value for {named.group(1)}: {line.strip()}")
     missing = [name for name in expected if name.lower() not in figures]
     if missing:

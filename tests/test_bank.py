@@ -362,8 +362,28 @@ def test_trial_of_the_built_slices(tmp_path):
     assert bank.junction_misses(result) == []
     for line in bank.ring_lines(result.rings):
         print(line)
-    ptaps = [one for one in result.rings if one["kind"] == "P+"]
-    assert [(one["left"], one["right"], one["meets"]) for one in ptaps] == [(2000, 2000, False)] * 2
+    assert ring_gaps(result, "P+") == [(70000, 2000, 2000, False), (140000, 2000, 2000, False)]
+    assert ring_gaps(result, "N+") == [(70000, 1200, 1200, False), (140000, 1200, 1200, False)]
+
+
+def ring_gaps(result, kind):
+    return [(one["edge"], one["left"], one["right"], one["meets"]) for one in result.rings if one["kind"] == kind]
+
+
+def test_trio_of_the_built_slices(tmp_path):
+    print("array of adbank_dvdd, adbank_dvss and adbank_out_std")
+    text = (ROOT / "Makefile").read_text()
+    name = re.search(r"^ARRAY := (\S+)$", text, re.M)[1]
+    names = re.search(r"^ARRAY_CELLS := (.+)$", text, re.M)[1].split()
+    assert names == ["adbank_dvdd", "adbank_dvss", "adbank_out_std"]
+    for cell in names:
+        cells.write(cell, tmp_path)
+    result = bank.build(name, names, tmp_path, ROOT / "cells")
+    assert bank.junction_misses(result) == []
+    for line in bank.ring_lines(result.rings):
+        print(line)
+    assert ring_gaps(result, "P+") == [(70000, 2000, 2000, False), (140000, 2000, 2000, False)]
+    assert ring_gaps(result, "N+") == [(70000, None, None, False), (140000, None, 1200, False)]
 
 
 def test_configuration_follows_the_makefile():

@@ -2,6 +2,8 @@
 
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -103,6 +105,39 @@ def test_failed_measure_fails(tmp_path):
     print("a PAD that never rises fails the delay measure")
     with pytest.raises(SpiceError):
         run(DRIVE, stub(tmp_path, rup="1e12"), tmp_path)
+
+
+def figure_deck(folder, line):
+    deck = Path(folder) / "figures.sp"
+    deck.write_text("\n".join(["* figures printed by echo", "rload pad 0 1k", "vpad pad 0 1", ".control", "op",
+                               'echo "tplh_ns = 1.5"', f'echo "{line}"', ".endc", ".end", ""]))
+    return deck
+
+
+@pytest.mark.parametrize("line", ["tphl_ns = 1.2.3", "tphl_ns = nan", "tphl_ns = 1.2e-9x", "tphl_ns ="])
+def test_unreadable_figure_fails_the_command(tmp_path, line, capsys):
+    print(f"a bench that prints '{line}'")
+    with pytest.raises(SpiceError, match="unreadable value for tphl_ns"):
+        bench.main([str(figure_deck(tmp_path, line)), "adbank_out_std", "--schematic", "--corners", "tt",
+                    "--out", str(tmp_path / "out")])
+
+
+def test_unreadable_figure_exits_with_an_error(tmp_path):
+    print("python -m adbank.bench on a bench that prints 'tphl_ns = 1.2.3'")
+    result = subprocess.run([sys.executable, "-m", "adbank.bench", str(figure_deck(tmp_path, "tphl_ns = 1.2.3")),
+                             "adbank_out_std", "--schematic", "--corners", "tt", "--out", str(tmp_path / "out")],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "unreadable value for tphl_ns: tphl_ns = 1.2.3" in result.stderr
+
+
+def test_readable_figures_pass_the_command(tmp_path, capsys):
+    print("a bench that prints two readable figures")
+    assert bench.main([str(figure_deck(tmp_path, "tphl_ns = 1.25e0")), "adbank_out_std", "--schematic",
+                       "--corners", "tt", "--out", str(tmp_path / "out")]) == 0
+    printed = capsys.readouterr().out
+    assert "tt tplh_ns = 1.5" in printed and "tt tphl_ns = 1.25" in printed
 
 
 def test_missing_deck_fails(tmp_path):

@@ -89,10 +89,12 @@ def test_main_without_netlist_writes_nothing(tmp_path):
 
 
 @pytest.mark.parametrize("option", ["--jobs", "--points"])
-def test_main_rejects_zero_counts(tmp_path, option):
+def test_main_rejects_zero_counts(tmp_path, option, capsys):
     print(f"main with {option} 0")
-    with pytest.raises(SystemExit):
-        characterise.main(["characterise", option, "0", "--out", str(tmp_path)])
+    with pytest.raises(SystemExit) as stopped:
+        characterise.main(["characterise", option, "0", "--netlists", str(tmp_path), "--out", str(tmp_path)])
+    assert stopped.value.code == 2
+    assert "--jobs and --points must be at least 1" in capsys.readouterr().err
 
 
 def test_ngspice_error_fails(tmp_path):

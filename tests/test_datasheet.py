@@ -326,7 +326,7 @@ def test_instance_follows_the_netlist_port_order(tmp_path):
 def test_garbled_figure_is_refused():
     print("a figure line whose number does not parse")
     text = "tplh_5              =  1.2.3e-09 targ= 1e-9\ntphl_5 = 2e-9\n"
-    with pytest.raises(SpiceError, match="unparsed line"):
+    with pytest.raises(SpiceError, match="unreadable value for tplh_5"):
         datasheet.read_figures(text, ["tplh_5", "tphl_5"])
 
 
@@ -334,7 +334,7 @@ def test_missing_and_infinite_figures_are_refused():
     print("a figure that is missing and one that is not finite")
     with pytest.raises(SpiceError, match="tphl_5"):
         datasheet.read_figures("tplh_5 = 2e-9\n", ["tplh_5", "tphl_5"])
-    with pytest.raises(SpiceError, match="unparsed line"):
+    with pytest.raises(SpiceError, match="unreadable value for tplh_5"):
         datasheet.read_figures("tplh_5 = nan\n", ["tplh_5"])
     with pytest.raises(SpiceError, match="not finite"):
         datasheet.read_figures("tplh_5 = 1e999\n", ["tplh_5"])
@@ -387,7 +387,7 @@ def test_unknown_cell_exits_non_zero(tmp_path):
 
 
 @pytest.mark.parametrize("output_text, message", [
-    ("tplh_0              =  1.2.3e-09 targ= 1e-9\nron_n = 2,5e1\n", "unparsed line|no value printed"),
+    ("tplh_0              =  1.2.3e-09 targ= 1e-9\nron_n = 2,5e1\n", "unreadable value for tplh_0"),
     ("Error: measure  tplh_0  trig(TARG) : out of interval\n"
      " meas tran tplh_0 trig v(a) val=0.6 rise=1 targ v(pad) val=1.65 rise=1 failed!\n", "failed|out of interval"),
 ])
@@ -606,13 +606,30 @@ def test_tri_datasheet_has_its_own_sections():
                devices="d", drawn="2 instances (1 NMOS, 1 PMOS)")
     text = datasheet.render(TRI, figures, checks, True, CORNERS, run)
     for part in ("Enable and disable\n---", "Leakage\n---", '"EN", "input"', "three-state output",
-                 "EN is held high for these delays", "within 1 %", "within 10 %", "about 6 % shorter", "500 ohm",
+                 "EN is held high for these delays", "within 1 %", "within 10 %", "500 ohm",
+                 "At 2 SL on the extracted cell, tPZH is 1.0 % longer at tt",
                  "Devices for the leakage"):
         assert part in text, part
     plain_figures, plain_results = made_up_figures()
     plain = datasheet.render(CELL, plain_figures, datasheet.second_look(plain_figures, plain_results, CORNERS),
                              True, CORNERS, dict(run, arguments=[CELL, "build/doc"]))
     assert "EN" not in plain and "Leakage" not in plain and "tPZH" not in plain
+
+
+@pytest.mark.parametrize("share, expected", [
+    (0.94, "tPZH is 1.0 % longer at tt and 6.0 % shorter at ss than tPLH"),
+    (1.03, "tPZH is 1.0 % longer at tt and 3.0 % longer at ss than tPLH"),
+])
+def test_enable_times_against_the_data_delays_come_from_the_run(share, expected):
+    print(f"tPZH at ss {share:g} times tPLH")
+    figures, _ = made_up_tri_figures()
+    ss = figures["ss"]
+    ss["switching"]["tpzh"] = share * ss["delay"][RATED]["tplh"]
+    sentence = datasheet.enable_against_data(figures, datasheet.CELLS[TRI]["rated_sl"])
+    print(sentence)
+    assert sentence.startswith("At 2 SL on the extracted cell, ")
+    assert expected in sentence
+    assert "tPZL is 1.0 % longer at tt and 1.0 % longer at ss than tPHL" in sentence
 
 
 # decks of the three-state cell on an ideal stand-in
@@ -753,7 +770,7 @@ def test_tri_garbled_ngspice_output_writes_nothing(tmp_path, monkeypatch):
     fake = fake_ngspice(tmp_path / "bin", "tpzh               =  3.1.2e-09 targ= 1e-9\n")
     monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
     output = tmp_path / "doc"
-    with pytest.raises(SpiceError, match="unparsed line|no value printed"):
+    with pytest.raises(SpiceError, match="unreadable value for tpzh"):
         datasheet.generate(TRI, output, extracted=tri_netlist(tmp_path / "extracted"), runs=tmp_path / "runs")
     assert_no_tri_datasheet(output)
 

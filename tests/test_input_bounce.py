@@ -138,25 +138,27 @@ def test_window_that_cannot_move_the_cell_fails(tmp_path, replace, window):
         run(netlist, tmp_path)
 
 
-@pytest.mark.parametrize("pad, sign, wrong", [
-    (PAD_HIGH, -1, []), (PAD_HIGH, +1, [("high_fall", "low"), ("high_rise", "low")]),
-    (PAD_LOW, +1, []), (PAD_LOW, -1, [("low_fall", "high"), ("low_rise", "high")]),
+@pytest.mark.parametrize("pad, sign, wrong, failure", [
+    (PAD_HIGH, -1, [], None),
+    (PAD_HIGH, +1, [("high_fall", "low"), ("high_rise", "low")], "Y of case high_fall starts low"),
+    (PAD_LOW, +1, [], "no edge with PAD near the switching point in the rising window, the drop is too weak"),
+    (PAD_LOW, -1, [("low_fall", "high"), ("low_rise", "high")], "Y of case low_fall starts high"),
 ], ids=["high_read_high", "high_read_low", "low_read_low", "low_read_high"])
-def test_y_must_start_at_the_level_of_its_pad(tmp_path, pad, sign, wrong):
+def test_y_must_start_at_the_level_of_its_pad(tmp_path, pad, sign, wrong, failure):
     share = (pad + sign * STEP) / VDDIO
     print(f"stand-in switching at {share * VDDIO:.3f} V with PAD held at {pad} V")
     netlist = stand_in(tmp_path, share=f"{share:.6f}")
 
-    # run, keeping the failure, because a low threshold also leaves the rising window too weak
-    failure = ""
-    try:
+    # run, expecting exactly the named failure; a threshold just above a low PAD leaves the rising window too weak
+    if failure is None:
         run(netlist, tmp_path)
-    except SpiceError as error:
-        failure = str(error)
+    else:
+        with pytest.raises(SpiceError) as raised:
+            run(netlist, tmp_path)
+        print(raised.value)
+        assert str(raised.value).endswith(f"error: {failure}")
     log = (tmp_path / "run" / "run.log").read_text()
     assert re.findall(r"Y of case (\w+) starts (\w+)", log) == wrong
-    if wrong:
-        assert "starts" in failure
 
 
 def test_missing_cell_fails(tmp_path):

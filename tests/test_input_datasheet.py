@@ -451,6 +451,42 @@ def test_missing_and_garbled_schematic_fail(tmp_path):
         sheet.front_end(cut, CELL)
 
 
+# opening paragraph and the sum's wording
+
+def test_intro_reads_the_resistor_and_ratio_of_the_schematic():
+    print("opening paragraph of the schematic at tt")
+    text = sheet.intro(CELL, sheet.front_end(SCHEMATIC, CELL), CORNERS["tt"])
+    print(text)
+    assert "an rppd resistor of 2 um by 3.6 um, 1.8 squares at 260 ohm per square at tt (468 ohm" in text
+    assert "n/p width ratio of 0.8 and" in text
+
+
+def test_intro_follows_a_changed_schematic(tmp_path):
+    print("opening paragraph with a longer rppd and a wider first NMOS, at ss")
+    changed = schematic(tmp_path, "XR_pad", ("XR_pad PAD pad_in IOVSS rppd w=2u l=5.4u",))
+    text = changed.read_text()
+    assert "XMN_in first pad_in IOVSS IOVSS sg13_hv_nmos w=1.6u" in text
+    changed.write_text(text.replace("XMN_in first pad_in IOVSS IOVSS sg13_hv_nmos w=1.6u",
+                                    "XMN_in first pad_in IOVSS IOVSS sg13_hv_nmos w=2.4u"))
+    text = sheet.intro(CELL, sheet.front_end(changed, CELL), CORNERS["ss"])
+    print(text)
+    assert "an rppd resistor of 2 um by 5.4 um, 2.7 squares at 286 ohm per square at ss (772 ohm" in text
+    assert "n/p width ratio of 1.2 and" in text
+
+
+def test_sheet_resistance_of_an_unknown_section_fails():
+    print("corner whose res is nokit")
+    with pytest.raises(DatasheetError, match="no section for res nokit"):
+        sheet.sheet_resistance(dict(CORNERS["tt"], res="nokit"))
+
+
+@pytest.mark.parametrize("tt_gates, ss_gates, expected", [(10.0, 20.0, 0.1), (20.0, 10.0, 0.1)])
+def test_gate_share_takes_the_larger_corner(tt_gates, ss_gates, expected):
+    print(f"gates of {tt_gates:g} at tt and {ss_gates:g} at ss in sums of 100")
+    parts = {"tt": dict(gates=tt_gates, rest=100.0 - tt_gates), "ss": dict(gates=ss_gates, rest=100.0 - ss_gates)}
+    assert sheet.gate_share(parts) == pytest.approx(expected)
+
+
 def test_wiring_on_pad_and_the_inner_node(tmp_path):
     print("extracted capacitors: PAD and pad_in to other nets, between the two, and elsewhere")
     path = tmp_path / "cell.spice"
@@ -804,7 +840,7 @@ def test_garbled_ngspice_output_writes_nothing(tmp_path, monkeypatch):
     print("ngspice printing a garbled switching point")
     fake = fake_ngspice(tmp_path / "bin", "switch_up          =  1.3.9e+00\n")
     monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(SpiceError, match="unparsed line|no value printed"):
+    with pytest.raises(SpiceError, match="unreadable value for switch_up"):
         generate(tmp_path, extracted(tmp_path / "extracted"))
     assert_nothing_written(tmp_path / "doc")
 
@@ -827,7 +863,10 @@ def test_good_runs_write_the_datasheet(tmp_path, monkeypatch):
     assert "swjuncap=3" in text and "reference temperature of 21 C (trj)" in text
     for part in ("Levels and capacitance\n---", "Delay over load\n---", "Second look\n---", "Run\n---",
                  '"VIL (V)", "1.388", "1.318", "1.318"',
-                 "so an exchange of the two edges fails the check at tt and ss"):
+                 "so an exchange of the two edges fails the check at tt and ss",
+                 "1.8 squares at 260 ohm per square at tt (468 ohm", "n/p width ratio of 0.8 and",
+                 # half of 7.33 fF of gates in a sum of 70.18 fF at tt
+                 "up to 5.2 % of the sum", "the 1 mV steps of the sweeps"):
         assert part in text, part
     assert (tmp_path / "doc" / f"{CELL}_delay.svg").read_bytes().startswith(b"<?xml")
 

@@ -204,6 +204,29 @@ def test_interpolation_inside_and_on_the_grid():
     assert liberty.interpolate(SLEWS, LOADS, table, 0.1, 1.0) == pytest.approx(1.0 + 0.05 + 0.1)
 
 
+# a table curved along both axes, so that only the right cell of the grid gives these values
+CURVED = [[1.0, 2.0, 4.0, 10.0],
+          [3.0, 5.0, 9.0, 20.0],
+          [8.0, 12.0, 20.0, 40.0]]
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    # a quarter of the way along slew and three quarters along load, in each of the six cells
+    (0.15, 4.0, 2.4375),      # 1.75 and 4.5 along load, then 1.75 + 0.25 * 2.75
+    (0.15, 16.25, 4.625),     # 3.5 and 8.0, then 3.5 + 0.25 * 4.5
+    (0.15, 80.0, 10.6875),    # 8.5 and 17.25, then 8.5 + 0.25 * 8.75
+    (0.475, 4.0, 6.125),      # 4.5 and 11.0, then 4.5 + 0.25 * 6.5
+    (0.475, 16.25, 10.5),     # 8.0 and 18.0, then 8.0 + 0.25 * 10.0
+    (0.475, 80.0, 21.6875),   # 17.25 and 35.0, then 17.25 + 0.25 * 17.75
+    # the middle of each cell is the mean of its four corners
+    (0.2, 3.0, 2.75), (0.2, 12.5, 5.0), (0.2, 60.0, 10.75),
+    (0.65, 3.0, 7.0), (0.65, 12.5, 11.5), (0.65, 60.0, 22.25),
+])
+def test_interpolation_of_a_curved_table(slew, load, expected):
+    print(f"curved table at {slew} ns and {load} pF")
+    assert liberty.interpolate(SLEWS, LOADS, CURVED, slew, load) == pytest.approx(expected, rel=1e-12)
+
+
 @pytest.mark.parametrize("slew, load", [(0.1 - 1e-9, 5.0), (1.0 + 1e-9, 5.0), (0.3, 1.0 - 1e-9), (0.3, 100.0 + 1e-9)])
 def test_interpolation_outside_the_table_fails(slew, load):
     print(f"interpolate at {slew} ns and {load} pF")

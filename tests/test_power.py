@@ -85,6 +85,19 @@ def test_worst_ramp_is_taken_in_either_order(bench, first, second):
     assert power.figures(record, bench)["ramp_iovdd_ua"] == pytest.approx(1500, rel=1e-3)
 
 
+@BOTH
+@pytest.mark.parametrize("spiked", ["i(vio_ramp_low)", "i(vio_ramp_high)"])
+def test_ramp_peak_is_taken_from_either_copy(bench, spiked):
+    print(f"5 mA for one step on {spiked}, 2 mA for 10 us on the other copy")
+    record = steady_record(bench=bench)
+    other, = [name for name in bench["ramp"] if name != spiked]
+    record[spiked] = pulse(record["time"], 29.95e-6, 30.05e-6, 5e-3)
+    record[other] = pulse(record["time"], 30e-6, 40e-6, 2e-3)
+    result = power.figures(record, bench)
+    assert result["ramp_iovdd_peak_ua"] == pytest.approx(5000, rel=1e-6)
+    assert result["ramp_iovdd_ua"] == pytest.approx(2000, rel=1e-3)
+
+
 @pytest.mark.parametrize("first, second", [(2e-7, -7e-7), (-7e-7, 2e-7)])
 def test_worst_pad_current_is_taken_in_either_order(first, second):
     print(f"pad currents {first} and {second} A")

@@ -13,8 +13,10 @@ def rnode(name, x_um, y_um):
     return f'rnode "{name}" 0 0 {round(x_um * 200)} {round(y_um * 200)} 0'
 
 
-def write_case(folder, left_ohm, right_ohm, left_x=5.0, right_x=65.0, cell="adbank_dvss", netlist_offset=OFFSET):
-    """A made-up extraction: the port at the pad centre, one node at each rail end, a dangling chain of filler nodes"""
+def write_case(folder, left_ohm, right_ohm, left_x=5.0, right_x=65.0, cell="adbank_dvss", netlist_offset=OFFSET,
+               band_ohm=None):
+    """A made-up extraction: the port at the pad centre, one node at each rail end, optionally one in the middle
+    of the rail, and a dangling chain of filler nodes"""
     lines = ["scale 1000 1 0.5", rnode("label0x", 35, 35)]
     ends = []
     if left_ohm is not None:
@@ -24,6 +26,9 @@ def write_case(folder, left_ohm, right_ohm, left_x=5.0, right_x=65.0, cell="adba
         lines.append(rnode("label0x.n2", right_x, 88))
         ends.append(("label0x", "label0x.n2", right_ohm))
     resists = list(ends)
+    if band_ohm is not None:
+        lines.append(rnode("label0x.n3", 35, 88))
+        resists.append(("label0x", "label0x.n3", band_ohm))
     previous = "label0x"
     for index in range(FILLER):
         name = f"label0x.n{index + 10}"
@@ -130,15 +135,41 @@ def test_hand_count_of_dvss():
     assert sum(value for _, value in resistance.hand_count("adbank_dvss", sides=1)) == pytest.approx(one_side, rel=1e-9)
 
 
-def test_hand_count_of_dvdd_strips_and_ring():
-    print("dvdd: strips and pad via ring")
-    segments = dict(resistance.hand_count("adbank_dvdd"))
-    lower = 88 / 3
-    assert segments["2 strips, Metal3 to Metal5"] == pytest.approx((109 - 65 + 30 / 3) / 58 * lower, rel=1e-9)
-    ring = [text for text in segments if text.startswith("pad via ring")]
-    count = int(ring[0].split(", ")[1].split()[0])
-    assert count > 50
-    assert segments[ring[0]] == pytest.approx(1100 / count)
+# dvdd's segments from the drawn layout: pad metal 2.9 to 67.1 um, opening 5 to 65 um, crossing strips
+# 5 to 34 and 36 to 65 um, IOVDD rail 109 to 139 um. TopVia2 is 0.9 um on a 1.96 um pitch inside 0.5 um,
+# Via3 and Via4 0.19 um on a 0.48 um pitch inside 0.05 um, TopVia1 0.42 um on a 0.84 um pitch inside 0.42 um.
+LOWER = 88 / 3
+BOTH_TOP = 18 * 11 / 29
+DVDD = {
+    # 32.1 um from the pad centre to each edge over 64.2 um, in four parallel
+    "pad, TopMetal2, centre to four edges": 32.1 / 64.2 / 4 * 11,
+    # ring: 32 along the bottom (63.2 um), 29 up each side (56.88 um between the corner gaps), and on top one in
+    # each of the three 1 to 1.1 um gaps that the crossings' keep-outs leave
+    "pad via ring, 93 TopVia2": 1100 / 93,
+    # 125 by 125 cuts in 59.9 um, and 70 by 70 TopVia1 in 59.16 um
+    "under the opening, 4900 TopVia1": 2200 / 4900,
+    "under the opening, 15625 Via4": 9000 / 15625,
+    "under the opening, 15625 Via3": 9000 / 15625,
+    "pad plates, centre to top edge": 30 / 60 * LOWER * 18 / (LOWER + 18),
+    "2 strips, Metal3 to Metal5": (109 - 65 + 30 / 3) / 58 * LOWER,
+    # each 29 um stack holds 60 by 60 cuts and 34 by 34 TopVia1
+    "into the rail, 7200 Via3": 9000 / 7200,
+    "into the rail, 7200 Via4": 9000 / 7200,
+    "into the rail, 2312 TopVia1": 2200 / 2312,
+    "IOVDD rail to the edges": 35 / 30 * BOTH_TOP / 2,
+}
+
+
+def test_hand_count_of_dvdd_from_the_drawn_layout():
+    print("dvdd: every segment and the total against the drawn dimensions")
+    segments = resistance.hand_count("adbank_dvdd")
+    for text, value in segments:
+        print(f"{text}: {value:.4f} mohm")
+    assert [text for text, _ in segments] == list(DVDD)
+    for text, value in segments:
+        assert value == pytest.approx(DVDD[text], rel=1e-9), text
+    assert sum(value for _, value in segments) == pytest.approx(sum(DVDD.values()), rel=1e-9)
+    assert sum(DVDD.values()) == pytest.approx(55.126, abs=5e-4)
 
 
 @pytest.mark.parametrize("extracted, hand, expected", [
@@ -148,6 +179,46 @@ def test_hand_count_of_dvdd_strips_and_ring():
 def test_agreement_within_a_factor_of_1_5(extracted, hand, expected):
     print(f"extracted {extracted}, hand {hand}")
     assert resistance.agrees(extracted, hand) == expected
+
+
+def dvss_hand():
+    """The hand count of adbank_dvss in all, and up to the rail"""
+    segments = resistance.hand_count("adbank_dvss")
+    return (sum(value for _, value in segments),
+            sum(value for text, value in segments if "rail to the edges" not in text))
+
+
+def ohm(mohm):
+    """The .res.ext value that gives mohm in signoff's netlist"""
+    return mohm / 1000 - OFFSET
+
+
+@pytest.mark.parametrize("factor, agrees", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])
+def test_pad_rail_against_the_hand_count(tmp_path, factor, agrees):
+    hand, to_rail = dvss_hand()
+    print(f"pad_rail {factor:.4f} times the hand count of {hand:.3f} mohm, the band at {to_rail:.3f} mohm")
+    # ends outside the lanes, so that only the middle node lies on the band
+    each = ohm(2 * hand * factor)
+    netlist, res_ext = write_case(tmp_path, each, each, left_x=3.0, right_x=67.0, band_ohm=ohm(to_rail))
+    result, misses = run(tmp_path, netlist, res_ext)
+    print("\n".join(misses))
+    assert result["pad_rail_mohm"] == pytest.approx(hand * factor, rel=1e-5)
+    assert result["rail_band_mohm"] == pytest.approx(to_rail, rel=1e-5)
+    assert any(miss.startswith("pad_rail_mohm") and "differ" in miss for miss in misses) is not agrees
+    assert not any(miss.startswith("rail_band_mohm") for miss in misses)
+
+
+@pytest.mark.parametrize("factor, agrees", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])
+def test_rail_band_against_the_hand_count(tmp_path, factor, agrees):
+    hand, to_rail = dvss_hand()
+    print(f"rail_band {factor:.4f} times the hand count to the rail of {to_rail:.3f} mohm, pad_rail at {hand:.3f} mohm")
+    each = ohm(2 * hand)
+    netlist, res_ext = write_case(tmp_path, each, each, left_x=3.0, right_x=67.0, band_ohm=ohm(to_rail * factor))
+    result, misses = run(tmp_path, netlist, res_ext)
+    print("\n".join(misses))
+    assert result["rail_band_mohm"] == pytest.approx(to_rail * factor, rel=1e-5)
+    assert any(miss.startswith("rail_band_mohm") and "differ" in miss for miss in misses) is not agrees
+    assert not any(miss.startswith("pad_rail_mohm") for miss in misses)
 
 
 def test_agreement_of_zero_fails():

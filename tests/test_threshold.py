@@ -181,12 +181,26 @@ def test_ratio_inside_the_window_at_every_corner(corner, figure, value, inside):
     assert threshold.ratios_inside(results, WINDOW)[-1] == 1.2
 
 
-@pytest.mark.parametrize("figure", ["vil_v", "vih_v"])
-def test_spread_takes_the_farther_of_vil_and_vih(figure):
-    print(f"{figure} 5 mV from the switching point at ratio 0.8")
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("below, above, expected", [(0.012, 0.007, 0.012), (0.007, 0.012, 0.012)])
+def test_spread_takes_the_farther_of_vil_and_vih(corner, below, above, expected):
+    print(f"VIL {below * 1e3:g} mV below and VIH {above * 1e3:g} mV above the switching point at {corner}")
     results = made_up_results()
-    results["ss"]["ratio"][0.8][figure] = results["ss"]["ratio"][0.8]["switch_v"] + 0.005
-    assert threshold.spread(results) == pytest.approx(0.005)
+    chosen = results[corner]["ratio"][0.8]
+    chosen["vil_v"] = chosen["switch_v"] - below
+    chosen["vih_v"] = chosen["switch_v"] + above
+    assert threshold.spread(results) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("near, far", [("tt", "ss"), ("ss", "tt")])
+def test_spread_takes_the_farther_corner(near, far):
+    print(f"VIH 3 mV from the switching point at {near} and 9 mV at {far}")
+    results = made_up_results()
+    for corner, distance in ((near, 0.003), (far, 0.009)):
+        chosen = results[corner]["ratio"][0.8]
+        chosen["vil_v"] = chosen["switch_v"] - 0.002
+        chosen["vih_v"] = chosen["switch_v"] + distance
+    assert threshold.spread(results) == pytest.approx(0.009, rel=1e-9)
 
 
 def test_input_window_from_the_limits(tmp_path):
