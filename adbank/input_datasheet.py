@@ -287,14 +287,19 @@ def expression(text, names):
     return value(tree.body)
 
 
-def process_factors(process):
-    """The .param values of one process section of the kit's hv corner file"""
-    section = re.search(rf"^\.lib\s+mos_{process}\s*$(.*?)^\.endl", kit_text(PROCESS_FACTORS),
+def section_parameters(name, section_name):
+    """The .param values of one .lib section of a kit corner file"""
+    section = re.search(rf"^\.lib\s+{section_name}\s*$(.*?)^\.endl", kit_text(name),
                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not section:
-        raise DatasheetError(f"the kit's {PROCESS_FACTORS} has no section mos_{process}")
-    return {name.lower(): float(value)
-            for name, value in re.findall(r"\.param\s+(\w+)\s*=\s*([-+\d.eE]+)", section.group(1))}
+        raise DatasheetError(f"the kit's {name} has no section {section_name}")
+    return {key.lower(): float(value)
+            for key, value in re.findall(r"\.param\s+(\w+)\s*=\s*([-+\d.eE]+)", section.group(1))}
+
+
+def process_factors(process):
+    """The .param values of one process section of the kit's hv corner file"""
+    return section_parameters(PROCESS_FACTORS, f"mos_{process}")
 
 
 def instance_defaults(model):
@@ -347,14 +352,12 @@ def rppd_model():
 def sheet_resistance(corner):
     """rppd sheet resistance of the corner's resistor section of the kit, in ohm per square"""
     section_name = spice.RES.get(corner["res"])
-    section = re.search(rf"^\.lib\s+{section_name}\s*$(.*?)^\.endl", kit_text("cornerRES.lib"),
-                        re.IGNORECASE | re.MULTILINE | re.DOTALL) if section_name else None
-    if not section:
+    if section_name is None:
         raise DatasheetError(f"the kit's cornerRES.lib has no section for res {corner['res']}")
-    match = re.search(r"^\s*\.param\s+rsh_rppd\s*=\s*([-+\d.eE]+)\s*$", section.group(1), re.MULTILINE)
-    if not match:
+    parameters = section_parameters("cornerRES.lib", section_name)
+    if "rsh_rppd" not in parameters:
         raise DatasheetError(f"the kit's section {section_name} has no rsh_rppd")
-    return float(match.group(1))
+    return parameters["rsh_rppd"]
 
 
 def oxide(model, process):
