@@ -31,7 +31,7 @@ LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(SIGNAL_CELLS:%=build/doc/%.rst)
 PLOTS := $(SIGNAL_CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout abut lef verilog views extract char lib datasheet sizing threshold signoff test clean
+.PHONY: all env layout abut lef verilog views extract char lib datasheet sizing threshold pairs signoff test clean
 
 # every target but views writes only under build/ and the environment
 all: layout abut lef extract lib verilog datasheet
@@ -99,6 +99,9 @@ build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adb
 		adbank/input_datasheet.py adbank/spice.py signoff/adbank.limits.toml $(ENV_READY)
 	$(PYTHON) -m adbank.datasheet $* build/doc
 
+# the driver sheets give the count of the committed pair study
+$(DRIVERS:%=build/doc/%.rst): studies/pairs.toml
+
 # the input sheet reads its Liberty tables back
 build/doc/adbank_in.rst build/doc/adbank_in_delay.svg: $(LIBS)
 
@@ -110,6 +113,11 @@ sizing: $(ENV_READY) $(EXTRACTED)
 # threshold study of adbank_in over its n/p ratio and IOVDD, only when asked for, on JOBS processes at most
 threshold: $(ENV_READY) build/extracted/adbank_in.spice
 	$(PYTHON) -m adbank.threshold $(if $(JOBS),--jobs $(JOBS)) build/doc
+
+# drivers per supply pair on the extracted slices, only when asked for, on JOBS processes at most;
+# copy build/doc/pairs.rst into doc/ and build/doc/pairs.toml into studies/ after a change to a driver
+pairs: $(ENV_READY) $(EXTRACTED) $(CHARACTERISED)
+	$(PYTHON) -m adbank.pair $(if $(JOBS),--jobs $(JOBS)) build/doc
 
 signoff: all
 	signoff run signoff/adbank.toml

@@ -9,6 +9,7 @@ import re
 import resource
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from adbank import spice
@@ -61,6 +62,14 @@ LEAK_CORNER = "ss"
 LEAK_ABSTOL = 1e-15
 
 SUPPLIES = {"IOVDD", "IOVSS", "VDD", "VSS"}
+
+# drivers per supply pair, from the committed record of make pairs
+PAIRS_RECORD = ROOT / "studies" / "pairs.toml"
+PAIR_FIGURES = {
+    "quiet_spike_v": "the quiet spike with PAD0 held low",
+    "quiet_spike_high_v": "the quiet spike with PAD0 held high",
+    "analog_ground_mv": "the analog ground",
+}
 
 
 class DatasheetError(RuntimeError):
@@ -974,6 +983,7 @@ def render(cell, figures, checks, caught, corners, run):
         "at a logic level.",
         "",
         *(three_state_sections(cell, figures, corners) if tri else []),
+        *pair_section(cell, run["pairs"]),
         "Second look",
         "-----------",
         "",
@@ -1014,6 +1024,52 @@ def render(cell, figures, checks, caught, corners, run):
         "",
     ]
     return "\n".join(lines)
+
+
+def drivers_per_pair(cell, record=PAIRS_RECORD, schematics=SCHEMATICS):
+    """The cell's entry in the record of the pair study, refused when its schematic has changed since that run"""
+    record = Path(record)
+    advice = "run make pairs, then copy build/doc/pairs.rst into doc/ and build/doc/pairs.toml into studies/"
+    if not record.is_file():
+        raise DatasheetError(f"no drivers-per-pair record {record}; {advice}")
+    try:
+        table = tomllib.loads(record.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{record}: unreadable, {error}") from None
+    if cell not in table:
+        raise DatasheetError(f"{record}: no entry for {cell}; {advice}")
+    entry = table[cell]
+    missing = [key for key in ("count", "limit", "corner", "schematic_sha256", "netlist_sha256", "command")
+               if key not in entry]
+    if missing:
+        raise DatasheetError(f"{record}: the entry for {cell} lacks {', '.join(missing)}")
+    if not isinstance(entry["count"], int) or entry["count"] < 1:
+        raise DatasheetError(f"{record}: count {entry['count']!r} for {cell} is not a whole number of drivers")
+    if entry["limit"] and entry["limit"] not in PAIR_FIGURES:
+        raise DatasheetError(f"{record}: unknown limiting figure {entry['limit']!r} for {cell}")
+    schematic = Path(schematics) / f"{cell}.spice"
+    if not schematic.is_file():
+        raise DatasheetError(f"no schematic {schematic}")
+    if sha256(schematic) != entry["schematic_sha256"]:
+        raise DatasheetError(f"{record}: {schematic.name} has changed since the pair study ran; {advice}")
+    return entry
+
+
+def pair_section(cell, entry):
+    count, limit = entry["count"], entry["limit"]
+    text = (f"One pair of driver supply slices, adbank_dvdd and adbank_dvss with 5 nH and 0.1 ohm in each lead, "
+            f"can serve {count} of these drivers at their rated load, one held quiet while the others switch together, "
+            f"within the budgets of the quiet spike (held low and held high) and of the analog ground at {entry['corner']}. ")
+    text += (f"With {count + 1} drivers {PAIR_FIGURES[limit]} is the first figure past its budget, so that figure limits the count."
+             if limit else "The search stops at its largest count with every figure within budget.")
+    lines = ["Drivers per supply pair", "-----------------------", "", text, ""]
+    if entry.get("same_as"):
+        lines += [f"The count is that of {entry['same_as']}, because the A to PAD delays of {cell} at the rated load "
+                  f"lie within {entry['delays_apart'] * 100:.2f} % of those of {entry['same_as']}.", ""]
+    lines += [f"The figures come from the drivers-per-supply-pair study (``{entry['command']}``), run on the extracted "
+              f"netlist of {entry.get('same_as') or cell} with sha256 {entry['netlist_sha256'][:12]}. Its page sets out "
+              "the testbench, every count that it tried and the second look.", ""]
+    return lines
 
 
 def intro_tri(cell, rated_sl, rated_current):
@@ -1073,7 +1129,7 @@ def relative(path):
         return str(path)
 
 
-def generate(cell, output, extracted=None, schematics=None, runs=None, arguments=None):
+def generate(cell, output, extracted=None, schematics=None, runs=None, arguments=None, pairs_record=None):
     """Simulate, check and write the datasheet and its plot, writing nothing unless every step succeeds"""
     extracted = extracted or spice.EXTRACTED
     schematics = schematics or SCHEMATICS
@@ -1103,6 +1159,7 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
         sha256=sha256(netlist_path),
         schematic=relative(schematic_path),
         devices=describe(devices),
+        pairs=drivers_per_pair(cell, pairs_record or PAIRS_RECORD, schematics),
     )
     drawn = None
     if three_state(cell):

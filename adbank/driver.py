@@ -122,7 +122,7 @@ def predriver(canvas, bottom):
         hv("us2p", "p", 1, 0.4, 1, "ul", "uh"),
         hv("ds1p", "p", 1, 0.4, 1, "dh", "dl"),
         hv("ds2p", "p", 1, 0.4, 1, "dl", "dh"),
-        hv("pu1p", "p", 1, 1, 1, "ul", "pu1"),
+        hv("pu1p", "p", 0.5, 1, 1, "ul", "pu1"),
         hv("pu2p", "p", 4, 0.4, 1, "pu1", "gp"),
         hv("pd1p", "p", 1, 1, 1, "dl", "pd1"),
         hv("pd2p", "p", 1, 1, 1, "pd1", "gn"),

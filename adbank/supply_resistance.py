@@ -214,6 +214,13 @@ def rail_spread(net, sides=2):
     return half / sides
 
 
+def pitch_mohm(net):
+    """One slice pitch of a rail on TopMetal1 and TopMetal2, in mohm"""
+    if net.upper() not in RAILS:
+        raise SupplyError(f"no rail {net}")
+    return 2 * rail_spread(net.upper(), sides=1)
+
+
 def hand_ground(canvas, sides=2):
     """Pad centre, TopMetal2 to the pad's top edge, three exit fingers on both top metals, IOVSS rail to the edges
 

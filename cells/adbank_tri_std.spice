@@ -40,7 +40,7 @@ XMN_kdn dl keep IOVSS IOVSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * pull-up taper
 XMN_pu1 pu1 ul IOVSS IOVSS sg13_hv_nmos w=0.5u l=1u ng=1
-XMP_pu1 pu1 ul IOVDD IOVDD sg13_hv_pmos w=1u l=1u ng=1
+XMP_pu1 pu1 ul IOVDD IOVDD sg13_hv_pmos w=0.5u l=1u ng=1
 XMN_pu2 gp pu1 IOVSS IOVSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMP_pu2 gp pu1 IOVDD IOVDD sg13_hv_pmos w=4u l=0.4u ng=1
 

@@ -8,7 +8,7 @@ The plan went through a design review before design work started. This page list
 Current state
 -------------
 
-adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets with the bench of the Driver sizing page, and adbank_out_std meets the drive_std rows at both corners. Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
+adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair and then with the supply slices in the loop (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. One pair of driver supply slices serves 10 of either driver within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -20,9 +20,9 @@ Findings of the plan's review
    :widths: 4, 30, 8, 30, 28
 
    1, "With the pull-down path on NOR(A, EN), an enabled driver floats PAD for A low and a disabled one pulls PAD low.", high, "NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off.", "signoff logic on adbank_tri_std passes at tt and ss over every EN and A vector, and tristate_std_leak is met (0.0000084 uA at tt, 0.0013 uA at ss) in the sign-off run of .ci/run (see Tri-state driver)."
-   2, "Output edges slow enough for a 0.40 V quiet spike could not meet a 5.0 ns delay at ss.", high, "Delay limits are 6.0 ns at tt and 10.0 ns at every corner, and the final pair is sized near its DC class.", "The drive_std rows of adbank_out_std, met at tt and ss (3.34 and 4.38 ns at tt, 7.09 and 8.33 ns at ss). The sizing bench prints the delays of the same run as its quiet spike (Driver sizing). The bank bench is pending."
+   2, "Output edges slow enough for a 0.40 V quiet spike could not meet a 5.0 ns delay at ss.", high, "Delay limits are 6.0 ns at tt and 10.0 ns at every corner, and the final pair is sized near its DC class.", "The drive_std rows of adbank_out_std, met at tt and ss (3.63 and 4.39 ns at tt, 7.60 and 8.34 ns at ss). The sizing bench prints the delays of the same run as its quiet spike (Driver sizing). The bank bench is pending."
    3, "A resistive standard load kept DC current in the IOVSS lead, and a fast NMOS turn-off released it as a negative spike whatever the turn-on edge.", high, "The standard load is 5 pF alone, both edges of both final gates are slewed, and the DC-sink case is a stretch row.", "Rising and falling windows of the bounce bench and the stretch row quiet_spike_dc_load. Pending with the bank."
-   4, "At 100 ohm of coupling the analog ground bound first and was set by a pre-driver step that the planned fault patch could not move.", high, "The coupling is judged at 1 kohm with a 10 mV limit, every wide-pair stage is slope-limited, and the supply slices and spacer carry decoupling.", "The first taper stages of adbank_out_std use long devices, and the sizing bench compares the analog ground with 5 ps times the largest IOVSS slope of the same run (Driver sizing). With PAD0 held high and no decoupling the schematic reads 11.8 mV at tt. analog_ground_mv and the two just-past faults are pending with the bank."
+   4, "At 100 ohm of coupling the analog ground bound first and was set by a pre-driver step that the planned fault patch could not move.", high, "The coupling is judged at 1 kohm with a 10 mV limit, every wide-pair stage is slope-limited, and the supply slices and spacer carry decoupling.", "The first taper stages of adbank_out_std use long devices, and the sizing bench compares the analog ground with 5 ps times the largest IOVSS slope of the same run (Driver sizing). With PAD0 held high and no decoupling the schematic reads 11.9 mV at tt, and with the supply slices in the loop the extracted pair bench reads 5.56 mV. analog_ground_mv and the two just-past faults are pending with the bank."
    5, "With PADIN held at 0 V, input_false_edges could never fail.", medium, "PADIN is held at VIL (0.8 V) and at VIH (2.0 V) instead of 0 V.", "For the cell, ``benches/input_bounce.sp`` on the extracted adbank_in: false_edges 0 at tt and ss, and 2 edges in each case held 0.1 V short of the switching point (see Input buffer). input_false_edges is pending with the bank."
    6, "adbank_out_npullup swings to only about 2.0 V at 4 mA, which signoff's rail rule for logic rejects.", medium, "Its high level is stated as 1.5 V, in the npullup_voh row and in the cell's levels.", "signoff logic on adbank_out_npullup and the npullup rows. Pending with the cell."
    7, "With VDD absent the level shifters settle by chance and can turn both final devices on.", medium, "The keeper holds both driver paths off, and the power rows limit IOVDD current to 10 uA and PAD current to 1 uA.", "benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The power benches of the other driver cells are pending."
@@ -33,11 +33,11 @@ Findings of the plan's review
    12, "With adbank_dvss placed left of adbank_dvdd, the output farthest from ground was the rightmost one, not PAD0.", low, "adbank_dvdd is placed before adbank_dvss, so PAD0 lies five pitches from adbank_dvss.", "The bank schematic and the bounce bench. Pending with the bank."
    13, "The keeper lets go near 0.7 V of VDD, before a shifter can flip, and a latch left in a chance state could crowbar the driver while every power row held VDD at 0 V.", high, "The keeper forces both latches into the both-off state, and the power benches ramp VDD slowly up and down.", "For adbank_out_std and adbank_tri_std, benches/power_out_std.sp and benches/power_tri_std.sp (rows power_out_std_* and power_tri_std_*), met at tt and ss in the sign-off run of .ci/run. The ramp rows of the other driver cells are pending."
    14, "A low input was never present while the outputs fell, which is when IOVSS lifts under the level-down inverter.", high, "Both input levels are run in both windows, and the false edges of all four cases are summed.", "For the cell, the same run of ``benches/input_bounce.sp``: PAD at 0.8 V with IOVSS lifted by 0.40 V gives no edge at tt or ss, and a static lift of 0.62 V at tt and 0.59 V at ss is needed to turn Y high. input_false_edges is pending with the bank."
-   15, "The driver count was judged on the quiet spike alone, so it could overrun the analog ground budget, and no mix of drives was simulated.", medium, "The count must meet both budgets and names the figure that limits it, and a table of standard and high mixes gives both figures.", "The drivers-per-pair run and the mix table. Pending with the bank and the high-drive cells."
+   15, "The driver count was judged on the quiet spike alone, so it could overrun the analog ground budget, and no mix of drives was simulated.", medium, "The count must meet both budgets and names the figure that limits it, and a table of standard and high mixes gives both figures.", "The drivers-per-pair run (``make pairs``, Drivers per supply pair) takes the largest count within both quiet spikes and the analog ground and names the figure that limits it: 10 adbank_out_std at tt, limited by the held-low quiet spike (0.410 V at 11 drivers, where the analog ground reads 8.8 mV). Its tests cover a count just past each budget and the limiting figure. The mix table is pending with the high-drive cells."
    16, "With VDD absent the keeper turned the source follower of adbank_out_npullup fully on, and an IOVDD row with PAD open could not see it.", high, "The keeper holds the follower gate at IOVSS, and every driver cell's power bench measures PAD current at 0 V and at IOVDD.", "For adbank_out_std and adbank_tri_std, the pad_ua rows of both power benches, met at tt and ss in the sign-off run of .ci/run. The power_npullup rows are pending with adbank_out_npullup."
    17, "Only a quiet low PAD0 was measured, although a quiet high output follows IOVDD down as seven outputs rise.", high, "The bounce bench also holds PAD0 high, and quiet_spike_high_v limits its excursion to 0.40 V.", "quiet_spike_high_v. Pending with the bank."
    18, "Taken as a peak, ramp_iovdd_ua failed a working slice as soon as the time step resolved the driver's own 1 ns turn-on pulse.", medium, "The row takes the largest 1 us average at a fixed step and prints the peak beside it.", "benches/power_out_std.sp and benches/power_tri_std.sp, met at tt and ss. The keeper fault is planted for both cells and caught by power_out_std_pad and power_tri_std_pad (see Power-up and Tri-state driver)."
-   19, "With two bounce runs, VIL never met a held-high PAD0, which is the quiet state that lifts IOVSS and the analog ground most.", high, "Four runs at each corner cross both quiet states with both input levels, and the rail and analog ground figures take the worst of the four.", "input_false_edges, analog_ground_mv and the drivers-per-pair run. Pending with the bank."
+   19, "With two bounce runs, VIL never met a held-high PAD0, which is the quiet state that lifts IOVSS and the analog ground most.", high, "Four runs at each corner cross both quiet states with both input levels, and the rail and analog ground figures take the worst of the four.", "input_false_edges, analog_ground_mv and the drivers-per-pair run. The drivers-per-pair run takes each count's analog ground from the worse of its two quiet states, and its tests take that worse state in both orders. The bank rows are pending with the bank."
    20, "About 36 bounce runs at 3 core-minutes each would have spent more than the whole CI budget.", medium, "Each bounce item has its own run count and budget, the count search and mix table run at tt only, and a convergence check on analog_ground_mv sets the bench step.", "The per-stage core-minutes of CI and the measured budget table. The bounce items are pending with the bank."
 
 Findings of the third review
@@ -52,7 +52,7 @@ Findings of the third review
    23, "Built as adbank_dvdd is, the core supply slices count about 113 and 122 mohm from pad to rail, past the 100 mohm row.", medium, "The core supply path is counted before it is drawn, crosses under the wide rails on Metal1 to Metal5 and uses both top metals where no rail lies above.", "The supply_vdd and supply_vss rows with their count of squares and cuts. Pending with adbank_vdd and adbank_vss."
    24, "adbank_clkin, built as the input buffer, shifts the duty cycle past 5 % through its switching point alone.", medium, "adbank_clkin's first stage gets its own n/p ratio, and the clock bench states 1 ns edges at 100 MHz.", "The clock_duty row, whose locked wording now states the edge. Pending with adbank_clkin."
    25, "The kit's rise and fall delays lie within 4 % of each other, so a comparison that swapped them would still agree with the kit.", low, "The comparison bench also runs on adbank_out_std against its own Liberty, whose edges lie 24 % apart, and quotes the kit's Liberty inside its tables only.", "The kit comparison and the tests of its post-processing. Pending with the comparison."
-   26, "Decoupling between the rails carries part of each rising edge's load current through the IOVSS lead, so eight drivers fed through the supply slices put -12.5 mV on the analog ground at tt in a review run.", high, "The pull-up taper is sized against the analog ground with the supply slices in the loop, and the drivers-per-pair and bank benches always include them.", "The drivers-per-pair run and the analog_ground and analog_ground_high rows. Pending with the re-sized taper and the bank."
+   26, "Decoupling between the rails carries part of each rising edge's load current through the IOVSS lead, so eight drivers fed through the supply slices put -12.5 mV on the analog ground at tt in a review run.", high, "The pull-up taper is sized against the analog ground with the supply slices in the loop, and the drivers-per-pair and bank benches always include them.", "XMP_pu1 was halved to 0.5 / 1 um (Driver sizing). On the pair bench, eight extracted adbank_out_std fed through the extracted supply slices now read -5.01 mV (PAD0 low) and -5.56 mV (PAD0 high) at tt, against -11.77 and -12.55 mV before. The analog_ground and analog_ground_high rows are pending with the bank."
 
 Finding 26 comes from a review run on the plan after the third review, not from a run of this project.
 
@@ -69,7 +69,7 @@ The five cases filed from a second reading of the plan are the same faults as fi
 
    1, 13, "Handled for adbank_out_std and adbank_tri_std: the ramp rows of power_out_std and power_tri_std hold at tt and ss. Pending for the other driver cells."
    2, 14, "Pending with adbank_in and the bank (input_false_edges)."
-   3, 15, "Pending with the bank and the high-drive cells (the drivers-per-pair run and the mix table)."
+   3, 15, "Handled for adbank_out_std and adbank_tri_std by the drivers-per-pair run, which judges both budgets. Pending with the high-drive cells (their count and the mix table)."
    4, 16, "Handled for adbank_out_std and adbank_tri_std: power_out_std_pad and power_tri_std_pad hold at tt and ss. Pending for adbank_out_npullup and adbank_out_high."
    5, 17, "Pending with the bank (quiet_spike_high_v)."
 
@@ -190,7 +190,8 @@ The table sets the plan's budgets beside what CI measured. The figures come from
    "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "4.60 core-minutes, over its budget"
    "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.36 core-minutes"
    "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bank"
-   "drivers per pair and the mix table, studies outside CI", "24 and 10 core-minutes", "pending with the bank"
+   "drivers per pair, a study outside CI (``make pairs``)", "24 core-minutes", "10 runs for adbank_out_std (4 of them the step check), 22.1 core-minutes and 7.7 minutes wall on 8 cores; adbank_tri_std takes its count"
+   "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
 
 Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 76 s now. In signoff the faults check is the longest (239 s for six entries), because each entry rebuilds a patched copy and reruns its check.
 

@@ -603,7 +603,7 @@ def test_tri_datasheet_has_its_own_sections():
     figures, results = made_up_tri_figures()
     checks = tri_checks(figures, results)
     run = dict(arguments=[TRI, "build/doc"], netlist="n.spice", sha256="0" * 64, schematic="s.spice",
-               devices="d", drawn="2 instances (1 NMOS, 1 PMOS)")
+               devices="d", drawn="2 instances (1 NMOS, 1 PMOS)", pairs=PAIR_ENTRY)
     text = datasheet.render(TRI, figures, checks, True, CORNERS, run)
     for part in ("Enable and disable\n---", "Leakage\n---", '"EN", "input"', "three-state output",
                  "EN is held high for these delays", "within 1 %", "within 10 %", "500 ohm",
@@ -785,3 +785,86 @@ def test_tri_good_runs_write_the_datasheet(tmp_path, monkeypatch):
     assert "python -m adbank.datasheet adbank_tri_std build/doc" in text
     assert "2 instances (1 NMOS, 1 PMOS) on PAD" in text
     assert (output / f"{TRI}_delay.svg").is_file()
+
+
+# drivers per supply pair
+
+PAIR_ENTRY = dict(count=11, limit="quiet_spike_v", corner="tt", command="python -m adbank.pair build/doc",
+                  schematic_sha256="1" * 64, netlist_sha256="2" * 64)
+
+
+def pair_record(folder, cell=CELL, **changes):
+    """A record of the pair study for cell, with the sha256 of its schematic in cells/"""
+    entry = dict(PAIR_ENTRY, schematic_sha256=datasheet.sha256(ROOT / "cells" / f"{cell}.spice"))
+    entry.update(changes)
+    lines = [f"[{cell}]"]
+    for key, value in entry.items():
+        if value is not None:
+            lines.append(f"{key} = {value}" if isinstance(value, (int, float)) else f'{key} = "{value}"')
+    path = Path(folder) / "pairs.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_pair_entry_is_read(tmp_path):
+    print("a record of the pair study")
+    entry = datasheet.drivers_per_pair(CELL, pair_record(tmp_path))
+    assert entry["count"] == 11 and entry["limit"] == "quiet_spike_v"
+
+
+def test_missing_pair_record_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no drivers-per-pair record"):
+        datasheet.drivers_per_pair(CELL, tmp_path / "pairs.toml")
+
+
+def test_garbled_pair_record_fails(tmp_path):
+    record = tmp_path / "pairs.toml"
+    record.write_text("[adbank_out_std]\ncount = = 11\n")
+    with pytest.raises(DatasheetError, match="unreadable"):
+        datasheet.drivers_per_pair(CELL, record)
+
+
+def test_pair_record_without_the_cell_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no entry for adbank_out_std"):
+        datasheet.drivers_per_pair(CELL, pair_record(tmp_path, cell=TRI))
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(limit=None), "lacks limit"),
+    (dict(count=0), "not a whole number"),
+    (dict(count="11"), "not a whole number"),
+    (dict(limit="quiet_spike"), "unknown limiting figure"),
+    (dict(schematic_sha256="3" * 64), "has changed since the pair study ran"),
+])
+def test_bad_pair_entry_fails(tmp_path, changes, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.drivers_per_pair(CELL, pair_record(tmp_path, **changes))
+
+
+@pytest.mark.parametrize("limit, words", [
+    ("quiet_spike_v", "With 12 drivers the quiet spike with PAD0 held low is the first figure past its budget"),
+    ("analog_ground_mv", "With 12 drivers the analog ground is the first figure past its budget"),
+    ("", "The search stops at its largest count"),
+])
+def test_pair_section_names_the_limit(limit, words):
+    text = "\n".join(datasheet.pair_section(CELL, dict(PAIR_ENTRY, limit=limit)))
+    assert "can serve 11 of these drivers" in text
+    assert words in text
+    assert "python -m adbank.pair build/doc" in text and "2" * 12 in text
+
+
+def test_pair_section_of_a_cell_that_takes_another_count():
+    text = "\n".join(datasheet.pair_section(TRI, dict(PAIR_ENTRY, same_as=CELL, delays_apart=0.0031)))
+    assert "The count is that of adbank_out_std" in text and "within 0.31 %" in text
+    assert "extracted netlist of adbank_out_std with sha256" in text
+
+
+def test_stale_pair_record_writes_nothing(tmp_path, monkeypatch):
+    print("a record made before the schematic changed")
+    monkeypatch.setattr(datasheet, "run_all", lambda work: made_up_results())
+    output = tmp_path / "doc"
+    stale_outputs(output)
+    with pytest.raises(DatasheetError, match="has changed since"):
+        datasheet.generate(CELL, output, extracted=fake_netlist(tmp_path / "extracted"), runs=tmp_path / "runs",
+                           pairs_record=pair_record(tmp_path, schematic_sha256="3" * 64))
+    assert_nothing_written(output)

@@ -310,3 +310,16 @@ def test_too_few_nodes_fail(tmp_path):
     res_ext.write_text("\n".join(lines) + "\n")
     with pytest.raises(SupplyError, match="fewer than"):
         run(tmp_path, netlist, res_ext)
+
+
+def test_one_pitch_of_a_wide_rail():
+    print("one 70 um pitch of a 30 um rail on TopMetal1 (18 mohm/sq) and TopMetal2 (11 mohm/sq)")
+    both = 18.0 * 11.0 / (18.0 + 11.0)
+    for net in ("IOVDD", "iovss"):
+        assert resistance.pitch_mohm(net) == pytest.approx(70 / 30 * both)
+    assert resistance.pitch_mohm("VDD") == pytest.approx(70 / 10 * both)
+
+
+def test_pitch_of_an_unknown_rail_fails():
+    with pytest.raises(SupplyError, match="no rail"):
+        resistance.pitch_mohm("SUB")

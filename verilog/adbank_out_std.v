@@ -16,7 +16,7 @@ module adbank_out_std (
   assign PAD = A;
 
   specify
-    (A => PAD) = (3.403, 4.442);
+    (A => PAD) = (3.693, 4.444);
   endspecify
 
 endmodule

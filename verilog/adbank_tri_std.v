@@ -19,8 +19,8 @@ module adbank_tri_std (
   assign PAD = EN ? A : 1'bz;
 
   specify
-    (A => PAD) = (3.389, 4.441);
-    (EN => PAD) = (3.349, 4.448, 2.386, 3.349, 2.581, 4.448);
+    (A => PAD) = (3.677, 4.444);
+    (EN => PAD) = (3.651, 4.448, 2.386, 3.651, 2.546, 4.448);
   endspecify
 
 endmodule
