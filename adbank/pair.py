@@ -2,15 +2,18 @@
 
 import argparse
 import hashlib
+import json
 import math
 import multiprocessing
 import os
+import resource
 import sys
 import tomllib
 from pathlib import Path
 
 from adbank import spice
 from adbank.datasheet import CELLS as DRIVERS, PAIR_FIGURES as TITLES, SL_PF, corner_table, csv_table, relative, write_atomic
+from adbank.liberty import interpolate
 from adbank.spice import SpiceError
 from adbank.supply_resistance import pitch_mohm
 
@@ -394,11 +397,9 @@ def convergence(coarse, fine):
 # A to PAD delays of a second driver against the first
 
 def delays_at(char_folder, cell, corner, load_pf, slew_ns):
-    from adbank.liberty import interpolate
     path = Path(char_folder) / f"{cell}.{corner}.json"
     if not path.is_file():
         raise PairError(f"no characterisation {path}; run make char first")
-    import json
     data = json.loads(path.read_text())
     for arc in data.get("arcs", []):
         if arc.get("related") == "A" and arc.get("pin") == "PAD" and arc.get("kind") == "combinational":
@@ -721,7 +722,6 @@ def search_cell(cell, netlists, corners, limits, runs, jobs, char, converge=True
 def generate(output, cell="adbank_out_std", second="adbank_tri_std", jobs=None, runs=RUNS, arguments=None,
              extracted=spice.EXTRACTED, char=ROOT / "build" / "char", slow=True):
     """Converge the step, search the count, run it at the slow corner, and write the page and its record"""
-    import resource
     output = Path(output)
     page, record = output / "pairs.rst", output / "pairs.toml"
     for stale in (page, record):

@@ -84,15 +84,15 @@ The power bench (``benches/power_out_std.sp``) runs twelve copies of the extract
 
 ``adbank.power`` reads the currents that the deck writes and prints the figures. It refuses a record in which a forced state drew less than 1 mA at t = 0. When ngspice's ordinary operating point fails, it falls back to a transient operating point that drops the ``.ic`` lines, and the forced cases would then pass without being forced. The deck sets ``rshunt=1e12`` for that reason, because the operating point of all twelve copies did not converge without it.
 
-The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone (``signoff run signoff/adbank.toml``), on the extracted netlist with RC parasitics.
+The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone of commit 2dac212 (``signoff run signoff/adbank.toml``), on the extracted netlist with RC parasitics.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "Limit"
 
    "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
    "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
-   "ramp_iovdd_ua, largest 1 us average", 96.4, 54.0, "at most 1000"
-   "ramp_iovdd_peak_ua", 179, 109, "reported"
+   "ramp_iovdd_ua, largest 1 us average", 96.2, 53.5, "at most 1000"
+   "ramp_iovdd_peak_ua", 309, 121, "reported"
 
 The same run gives the drive_std figures of ``benches/drive_std.sp``.
 
@@ -101,8 +101,8 @@ The same run gives the drive_std figures of ``benches/drive_std.sp``.
 
    "vol_v at 4 mA", 0.208, 0.335, "at most 0.4"
    "voh_v at -4 mA", 3.011, 2.509, "at least 2.4"
-   "tplh_ns at 2 SL", 3.34, 7.09, "6.0 at tt, 10.0 at every corner"
-   "tphl_ns at 2 SL", 4.38, 8.33, "6.0 at tt, 10.0 at every corner"
+   "tplh_ns at 2 SL", 3.63, 7.60, "6.0 at tt, 10.0 at every corner"
+   "tphl_ns at 2 SL", 4.39, 8.34, "6.0 at tt, 10.0 at every corner"
 
 The peak follows ngspice's time step, so it moves from run to run (380 uA at tt in an earlier ``signoff sim`` of the same deck), while the 1 us average stayed within 1.3 %.
 
@@ -115,19 +115,19 @@ The fault ``tests/faults/keeper_latch_unforced.patch`` holds the keeper device o
 Tri-state driver
 ----------------
 
-adbank_tri_std takes NAND(A, EN) into the pull-up shifter and NOR(A, EN inverted) into the pull-down shifter, so a disabled driver holds both final gates off (finding 1). The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone, on the extracted netlist with RC parasitics.
+adbank_tri_std takes NAND(A, EN) into the pull-up shifter and NOR(A, EN inverted) into the pull-down shifter, so a disabled driver holds both final gates off (finding 1). The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone of commit 2dac212, on the extracted netlist with RC parasitics.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "Limit"
 
    "vol_v at 4 mA", 0.208, 0.335, "at most 0.4"
    "voh_v at -4 mA", 3.011, 2.509, "at least 2.4"
-   "tplh_ns at 2 SL", 3.34, 7.03, "6.0 at tt, 10.0 at every corner"
+   "tplh_ns at 2 SL", 3.62, 7.53, "6.0 at tt, 10.0 at every corner"
    "tphl_ns at 2 SL", 4.39, 8.28, "6.0 at tt, 10.0 at every corner"
    "leak_ua, EN low, PAD at 0 V and at IOVDD", 0.0000084, 0.0013, "at most 1.0"
    "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
    "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
-   "ramp_iovdd_ua, EN high", 96.0, 53.8, "at most 1000"
+   "ramp_iovdd_ua, EN high", 96.5, 52.8, "at most 1000"
    "ramp_pad_ua, EN low", 0.00007, 0.0013, "at most 1.0"
 
 During the VDD ramp EN follows VDD, as A does in the high copy, so the core side drives one latch of each copy out of the state that the keeper forced, the pull-down latch with A low and the pull-up latch with A high. ramp_iovdd_ua then reads the same shifter contention as adbank_out_std. The current grows while the shifter pull-down works against the latch's own PMOS at low VDD, and it ends when the latch flips, near 0.86 V of VDD at tt. With EN low during the ramp, as in the first bench, the core side never drove a latch and the row read only the keeper's own load (4.65 uA at tt and 2.65 uA at ss). ramp_pad_ua is still taken with EN low, with PAD held at 0 V and at IOVDD. The limit of 1000 uA is there for a crowbar, not for contention: with the keeper held on through the whole ramp in a trial run outside the project, ramp_iovdd_ua read 442 uA at tt and 199 uA at ss, the most that one latch fighting the keeper draws.
@@ -177,22 +177,24 @@ adbank_trio abuts adbank_dvdd, adbank_dvss and adbank_out_std with ``python -m a
 Budgets
 -------
 
-The table sets the plan's budgets beside what CI measured. The figures come from one run of ``.ci/run`` on a fresh clone of commit 7c99176, with an empty HOME, on 8 cores. CI prints the wall time and the core-minutes of each stage, and the build log prints the core-minutes of every characterisation.
+The table sets the plan's budgets beside what CI measured. The figures come from one run of ``.ci/run`` on a fresh clone of commit 2dac212, with an empty HOME, on 8 cores. CI prints the wall time and the core-minutes of each stage, and the build log prints the core-minutes of every characterisation.
 
 .. csv-table::
    :header: "Item", "Budget", "Measured"
 
-   "CI, whole library", "40 minutes wall, 150 core-minutes", "12.4 minutes wall, 42.0 core-minutes"
-   "build stage (``make``)", "", "204 s, 11.07 core-minutes"
-   "test stage (``make test``, 727 tests)", "5 core-minutes", "69 s, 1.28 core-minutes"
-   "signoff stage", "", "469 s, 29.62 core-minutes"
-   "characterisation of adbank_out_std at tt and ss", "3 core-minutes", "1.09 core-minutes"
-   "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "4.60 core-minutes, over its budget"
-   "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.36 core-minutes"
+   "CI, whole library", "40 minutes wall, 150 core-minutes", "12.9 minutes wall, 41.6 core-minutes"
+   "build stage (``make``)", "", "225 s, 12.42 core-minutes"
+   "test stage (``make test``, 859 tests)", "5 core-minutes", "96 s, 1.82 core-minutes"
+   "signoff stage", "", "454 s, 27.38 core-minutes"
+   "characterisation of adbank_out_std at tt and ss", "3 core-minutes", "1.27 core-minutes"
+   "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "5.13 core-minutes, over its budget"
+   "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.50 core-minutes"
    "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bank"
    "drivers per pair, a study outside CI (``make pairs``)", "24 core-minutes", "10 runs for adbank_out_std (4 of them the step check), 22.1 core-minutes and 7.7 minutes wall on 8 cores; adbank_tri_std takes its count"
    "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
 
-Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 76 s now. In signoff the faults check is the longest (239 s for six entries), because each entry rebuilds a patched copy and reruns its check.
+Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 65 s now. In signoff the faults check is the longest (244 s for six entries), because each entry rebuilds a patched copy and reruns its check.
+
+The drivers-per-pair budget of 24 core-minutes is meant for both drives, and adbank_out_std alone takes 22.1. The search for adbank_out_high must therefore be made cheaper before it is added, for example by leaving out the step check, whose bench it shares, and starting from the standard count.
 
 The characterisation of adbank_tri_std exceeds its 3 core-minutes, because it runs three timing groups over the same grid (combinational, three_state_enable and three_state_disable) where adbank_out_std runs one, and its disable runs take their step from the shorter of delay and transition. It must be made cheaper before the high-drive and bidirectional cells add their own.

@@ -27,6 +27,8 @@ Analog ground with the supply slices in the loop
 
 The pair bench of the Drivers per supply pair page feeds eight extracted adbank_out_std through one extracted adbank_dvdd and adbank_dvss, whose decoupling (29.4 and 32.1 pF) sits between IOVDD and IOVSS, with 5 nH and 0.1 ohm in each supply lead. PAD0 is quiet and the other seven switch. With the taper of the bare-pair sizing, the analog ground read -11.77 mV with PAD0 held low and -12.55 mV with PAD0 held high at tt, past the 10 mV budget. Both peaks came in the rising window, 1.8 ns after the input edge and before PAD crossed half its swing, at the onset of the final PMOS current. The decoupling carries part of that current, and its IOVSS plate draws the same current through the IOVSS lead, so the analog ground follows the curvature of the pull-up current as the final PMOS turns on.
 
+In that bench each slice meets the rails at the node of its supply port, so the pad to rail resistance inside the supply slices (10.2 and 55.1 mohm by their count of squares and cuts) is left out, against 0.1 ohm in each lead.
+
 The cure is a gentler start of the final PMOS turn-on. Each trial below changed one device in a copy of the extracted netlist of adbank_out_std, keeping its wiring (the width or length and the junction areas and perimeters of that device), and ran the pair bench with eight drivers at tt with a 10 ps step. The chosen size was then drawn, extracted and run again at the bench's own 20 ps step.
 
 .. csv-table::
@@ -40,7 +42,7 @@ The cure is a gentler start of the final PMOS turn-on. Each trial below changed 
 
 A longer XMN_pu2 slows the fall of the final PMOS gate throughout, so it costs delay in proportion. Halving XMP_pu1 slows only the rise of pu1, so XMN_pu2 comes on gradually and the final PMOS gate starts its fall gently, which rounds the onset of the pull-up current for 0.28 ns of tplh at tt. With it, the falling window reads +4.8 and +5.3 mV, about as much as the rising window, so a slower pull-up would buy nothing more. The pull-down side is unchanged, because no run shows it past the analog ground budget.
 
-The cost falls on tPLH alone. signoff's run of ``benches/drive_std.sp`` on the extracted netlist gives tplh_ns of 3.63 ns at tt and 7.60 ns at ss, against 3.34 and 7.09 ns before, within the 6.0 and 10.0 ns rows, and tphl_ns stays at 4.39 and 8.34 ns. The tristate_std bench moves alike, to 3.62 and 7.53 ns for tPLH.
+The cost falls on tPLH alone. In the sign-off run of ``.ci/run`` on commit 2dac212, ``benches/drive_std.sp`` on the extracted netlist gives tplh_ns of 3.63 ns at tt and 7.60 ns at ss, against 3.34 and 7.09 ns before, within the 6.0 and 10.0 ns rows, and tphl_ns stays at 4.39 and 8.34 ns. The tristate_std bench moves alike, to 3.62 and 7.53 ns for tPLH.
 
 Bare-pair bench
 ---------------
