@@ -218,6 +218,13 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def circuit_sha256(path):
+    """sha256 of a netlist's circuit, so that a comment or a blank line leaves it alone"""
+    lines = [" ".join(line.split()) for line in Path(path).read_text().splitlines()]
+    kept = [line for line in lines if line and not line.startswith("*")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
+
+
 # decks
 
 def bench_lines(netlist_path, cell, corner):
@@ -1039,7 +1046,7 @@ def drivers_per_pair(cell, record=PAIRS_RECORD, schematics=SCHEMATICS):
     if cell not in table:
         raise DatasheetError(f"{record}: no entry for {cell}; {advice}")
     entry = table[cell]
-    missing = [key for key in ("count", "limit", "corner", "schematic_sha256", "netlist_sha256", "command")
+    missing = [key for key in ("count", "limit", "corner", "circuit_sha256", "netlist_sha256", "command")
                if key not in entry]
     if missing:
         raise DatasheetError(f"{record}: the entry for {cell} lacks {', '.join(missing)}")
@@ -1050,8 +1057,8 @@ def drivers_per_pair(cell, record=PAIRS_RECORD, schematics=SCHEMATICS):
     schematic = Path(schematics) / f"{cell}.spice"
     if not schematic.is_file():
         raise DatasheetError(f"no schematic {schematic}")
-    if sha256(schematic) != entry["schematic_sha256"]:
-        raise DatasheetError(f"{record}: {schematic.name} has changed since the pair study ran; {advice}")
+    if circuit_sha256(schematic) != entry["circuit_sha256"]:
+        raise DatasheetError(f"{record}: the circuit of {schematic.name} has changed since the pair study ran; {advice}")
     return entry
 
 

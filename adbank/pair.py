@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from adbank import spice
-from adbank.datasheet import CELLS as DRIVERS, PAIR_FIGURES as TITLES, SL_PF, corner_table, csv_table, relative, write_atomic
+from adbank.datasheet import CELLS as DRIVERS, PAIR_FIGURES as TITLES, SL_PF, circuit_sha256, corner_table, csv_table, relative, write_atomic
 from adbank.liberty import interpolate
 from adbank.spice import SpiceError
 from adbank.supply_resistance import pitch_mohm
@@ -593,7 +593,7 @@ def render(study, corners, limits):
             *[(f"Netlist of {name}", f"{path} (sha256 {digest[:12]})")
               for name, (path, digest) in (second or {}).get("part", {}).get("netlists", {}).items()
               if name not in run["netlists"]],
-            ("Schematic", f"{run['schematic']} (sha256 {run['schematic_sha256'][:12]})"),
+            ("Schematic", f"{run['schematic']} (circuit sha256 {run['circuit_sha256'][:12]})"),
             ("ngspice runs", f"{run['runs']}, one thread each, on {run['jobs']} processes"),
             ("Core-minutes", f"{run['core_minutes']:.1f}"),
         ]),
@@ -622,7 +622,7 @@ def summary(study):
     run = study["run"]
     command = f"python -m adbank.pair {' '.join(run['arguments'])}"
 
-    def entry(cell, part, schematic_sha256, *extra):
+    def entry(cell, part, circuit, *extra):
         found = part["search"]
         return [
             "",
@@ -631,19 +631,19 @@ def summary(study):
             f'limit = "{found.get("limit", "")}"',
             f'corner = "{study["corner"]}"',
             f'command = "{command}"',
-            f'schematic_sha256 = "{schematic_sha256}"',
+            f'circuit_sha256 = "{circuit}"',
             f'netlist_sha256 = "{part["netlists"][part["cell"]][1]}"',
             *extra,
         ]
 
     lines = [f"# Drivers per supply pair, written by {command}", "# Copy it into studies/ and pairs.rst into doc/."]
-    lines += entry(study["cell"], study, run["schematic_sha256"])
+    lines += entry(study["cell"], study, run["circuit_sha256"])
     second = study.get("second_cell")
     if second and second.get("same"):
-        lines += entry(second["cell"], study, second["schematic_sha256"], f'same_as = "{study["cell"]}"',
+        lines += entry(second["cell"], study, second["circuit_sha256"], f'same_as = "{study["cell"]}"',
                        f"delays_apart = {second['apart']:.6f}")
     elif second:
-        lines += entry(second["cell"], second["part"], second["schematic_sha256"])
+        lines += entry(second["cell"], second["part"], second["circuit_sha256"])
     return "\n".join(lines) + "\n"
 
 
@@ -715,7 +715,7 @@ def search_cell(cell, netlists, corners, limits, runs, jobs, char, converge=True
     part["runs"] = count_runs
     part["netlists"] = {name: (relative(path), sha256(path)) for name, path in netlists.items()}
     schematic = ROOT / "cells" / f"{cell}.spice"
-    part["schematic"], part["schematic_sha256"] = relative(schematic), sha256(schematic)
+    part["schematic"], part["circuit_sha256"] = relative(schematic), circuit_sha256(schematic)
     return part
 
 
@@ -743,7 +743,7 @@ def generate(output, cell="adbank_out_std", second="adbank_tri_std", jobs=None, 
         other = {name: delays_at(char, second, name, rated_load_pf(second), EDGE_SLEW_NS) for name in names}
         apart = delays_apart(mine, other)
         second_cell = dict(cell=second, apart=apart, allowed=SAME_DELAY, same=apart <= SAME_DELAY,
-                           schematic_sha256=sha256(ROOT / "cells" / f"{second}.spice"))
+                           circuit_sha256=circuit_sha256(ROOT / "cells" / f"{second}.spice"))
         print(f"pairs: {second}'s delays lie {apart * 100:.2f} % from {cell}'s", flush=True)
         if not second_cell["same"]:
             second_cell["part"] = search_cell(second, netlists_for(second, extracted=extracted), corners, limits,
@@ -756,7 +756,7 @@ def generate(output, cell="adbank_out_std", second="adbank_tri_std", jobs=None, 
         first, corner=names[0], step_ps=STEP_PS, pitch={net: pitch_mohm(net) for net in ("iovdd", "iovss")},
         second_cell=second_cell,
         run=dict(arguments=arguments or [str(output)], netlists=first["netlists"], schematic=first["schematic"],
-                 schematic_sha256=first["schematic_sha256"], runs=count_runs, jobs=jobs, core_minutes=core_minutes),
+                 circuit_sha256=first["circuit_sha256"], runs=count_runs, jobs=jobs, core_minutes=core_minutes),
     )
     output.mkdir(parents=True, exist_ok=True)
     write_atomic(page, render(study, corners, limits))

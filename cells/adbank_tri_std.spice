@@ -39,6 +39,9 @@ XMN_kup uh keep IOVSS IOVSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMN_kdn dl keep IOVSS IOVSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * pull-up taper
+* XMP_pu1 is kept at 0.5 um so that pu1 rises slowly and the final PMOS starts to turn on gently. The supply
+* slices' decoupling hands the onset of the pull-up current to the IOVSS lead, and at 1 um eight drivers
+* put -12.5 mV on the analog ground.
 XMN_pu1 pu1 ul IOVSS IOVSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMP_pu1 pu1 ul IOVDD IOVDD sg13_hv_pmos w=0.5u l=1u ng=1
 XMN_pu2 gp pu1 IOVSS IOVSS sg13_hv_nmos w=0.5u l=0.45u ng=1

@@ -190,11 +190,11 @@ The table sets the plan's budgets beside what CI measured. The figures come from
    "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "5.13 core-minutes, over its budget"
    "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.50 core-minutes"
    "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bank"
-   "drivers per pair, a study outside CI (``make pairs``)", "24 core-minutes", "10 runs for adbank_out_std (4 of them the step check), 22.1 core-minutes and 7.7 minutes wall on 8 cores; adbank_tri_std takes its count"
+   "drivers per pair, a study outside CI (``make pairs``)", "24 core-minutes", "10 runs for adbank_out_std (4 of them the step check), 19.1 core-minutes on 8 cores; adbank_tri_std takes its count"
    "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
 
 Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 65 s now. In signoff the faults check is the longest (244 s for six entries), because each entry rebuilds a patched copy and reruns its check.
 
-The drivers-per-pair budget of 24 core-minutes is meant for both drives, and adbank_out_std alone takes 22.1. The search for adbank_out_high must therefore be made cheaper before it is added, for example by leaving out the step check, whose bench it shares, and starting from the standard count.
+The drivers-per-pair budget of 24 core-minutes is meant for both drives, and adbank_out_std alone takes 19.1. The search for adbank_out_high must therefore be made cheaper before it is added, for example by leaving out the step check, whose bench it shares, and starting from the standard count.
 
 The characterisation of adbank_tri_std exceeds its 3 core-minutes, because it runs three timing groups over the same grid (combinational, three_state_enable and three_state_disable) where adbank_out_std runs one, and its disable runs take their step from the shorter of delay and transition. It must be made cheaper before the high-drive and bidirectional cells add their own.

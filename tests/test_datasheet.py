@@ -790,12 +790,12 @@ def test_tri_good_runs_write_the_datasheet(tmp_path, monkeypatch):
 # drivers per supply pair
 
 PAIR_ENTRY = dict(count=11, limit="quiet_spike_v", corner="tt", command="python -m adbank.pair build/doc",
-                  schematic_sha256="1" * 64, netlist_sha256="2" * 64)
+                  circuit_sha256="1" * 64, netlist_sha256="2" * 64)
 
 
 def pair_record(folder, cell=CELL, **changes):
     """A record of the pair study for cell, with the sha256 of its schematic in cells/"""
-    entry = dict(PAIR_ENTRY, schematic_sha256=datasheet.sha256(ROOT / "cells" / f"{cell}.spice"))
+    entry = dict(PAIR_ENTRY, circuit_sha256=datasheet.circuit_sha256(ROOT / "cells" / f"{cell}.spice"))
     entry.update(changes)
     lines = [f"[{cell}]"]
     for key, value in entry.items():
@@ -834,7 +834,7 @@ def test_pair_record_without_the_cell_fails(tmp_path):
     (dict(count=0), "not a whole number"),
     (dict(count="11"), "not a whole number"),
     (dict(limit="quiet_spike"), "unknown limiting figure"),
-    (dict(schematic_sha256="3" * 64), "has changed since the pair study ran"),
+    (dict(circuit_sha256="3" * 64), "has changed since the pair study ran"),
 ])
 def test_bad_pair_entry_fails(tmp_path, changes, message):
     with pytest.raises(DatasheetError, match=message):
@@ -866,5 +866,18 @@ def test_stale_pair_record_writes_nothing(tmp_path, monkeypatch):
     stale_outputs(output)
     with pytest.raises(DatasheetError, match="has changed since"):
         datasheet.generate(CELL, output, extracted=fake_netlist(tmp_path / "extracted"), runs=tmp_path / "runs",
-                           pairs_record=pair_record(tmp_path, schematic_sha256="3" * 64))
+                           pairs_record=pair_record(tmp_path, circuit_sha256="3" * 64))
     assert_nothing_written(output)
+
+
+def test_circuit_digest_ignores_comments_and_spacing(tmp_path):
+    print("a schematic with a new comment, a blank line and wider spacing, then with one width changed")
+    drawn = (ROOT / "cells" / f"{CELL}.spice").read_text()
+    commented = tmp_path / "commented.spice"
+    commented.write_text("* a note on the taper\n\n" + drawn.replace(" w=", "   w="))
+    assert datasheet.circuit_sha256(commented) == datasheet.circuit_sha256(ROOT / "cells" / f"{CELL}.spice")
+    resized = tmp_path / "resized.spice"
+    line = "XMP_pu1 pu1 ul IOVDD IOVDD sg13_hv_pmos w=0.5u l=1u ng=1"
+    assert line in drawn
+    resized.write_text(drawn.replace(line, line.replace("w=0.5u", "w=1u")))
+    assert datasheet.circuit_sha256(resized) != datasheet.circuit_sha256(ROOT / "cells" / f"{CELL}.spice")

@@ -362,10 +362,10 @@ def made_up_study():
         fine=result(0.30, 0.29, -4.99, -5.49), moved={"low": 0.002, "high": 0.0018}, step_ps=20, estimate=10,
         pitch=PITCH,
         second_cell=dict(cell="adbank_tri_std", apart=0.0084, allowed=0.02, same=True,
-                         schematic_sha256=pair.sha256(ROOT / "cells" / "adbank_tri_std.spice")),
+                         circuit_sha256=pair.circuit_sha256(ROOT / "cells" / "adbank_tri_std.spice")),
         run=dict(arguments=["build/doc"], netlists=netlists,
                  schematic="cells/adbank_out_std.spice",
-                 schematic_sha256=pair.sha256(ROOT / "cells" / "adbank_out_std.spice"),
+                 circuit_sha256=pair.circuit_sha256(ROOT / "cells" / "adbank_out_std.spice"),
                  runs=10, jobs=8, core_minutes=12.3),
     )
 
