@@ -11,8 +11,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from adbank import spice
-from adbank.datasheet import CELLS as DRIVERS, PAIR_FIGURES as TITLES, SL_PF, circuit_sha256, corner_table, csv_table, relative, write_atomic
+from adbank import bench, spice
+from adbank.datasheet import CELLS as DRIVERS, PAIR_FIGURES as TITLES, SL_PF, DatasheetError, circuit_sha256, corner_table, \
+    csv_table, ports, relative, sha256, write_atomic
 from adbank.liberty import interpolate
 from adbank.spice import SpiceError
 from adbank.supply_resistance import pitch_mohm
@@ -80,21 +81,13 @@ def budgets(limits=spice.LIMITS):
 # deck
 
 def subcircuit_ports(netlist, cell):
-    """Port names of a subcircuit in a netlist, continuation lines joined"""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise PairError(f"no netlist {netlist}")
-    lines = netlist.read_text().splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = fields[2:]
-            for following in lines[index + 1:]:
-                if not following.lstrip().startswith("+"):
-                    break
-                ports += following.lstrip()[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise PairError(f"{netlist}: no subcircuit {cell}")
+    try:
+        return ports(netlist, cell)
+    except DatasheetError:
+        raise PairError(f"{netlist}: no subcircuit {cell}") from None
 
 
 def order(count):
@@ -145,16 +138,6 @@ def slices(cell, count, held_high, step_ps, netlists, load_pf, pitch):
         for net in ("iovdd", "iovss"):
             lines.append(f"r{net}_{left}_{right} {net}_{left} {net}_{right} {pitch[net]:.6g}m")
     return "\n".join(lines) + "\n"
-
-
-def deck(corner, deck=DECK):
-    deck = Path(deck)
-    if not deck.is_file():
-        raise PairError(f"no deck {deck}")
-    title, _, body = deck.read_text().partition("\n")
-    if not title.startswith("*"):
-        raise PairError(f"{deck}: the first line must be a title comment")
-    return "\n".join([title, spice.header(corner), body])
 
 
 # figures of one run
@@ -321,13 +304,13 @@ def rated_load_pf(cell):
     return DRIVERS[cell]["rated_sl"] * SL_PF
 
 
-def case(cell, count, held_high, corner, step_ps, netlists, runs):
+def case(cell, count, held_high, corner, step_ps, netlists, runs, deck=DECK):
     state = "high" if held_high else "low"
     folder = Path(runs) / cell / f"{corner['name']}_n{count}_{state}_{step_ps:g}ps"
     pitch = {net: pitch_mohm(net) for net in ("iovdd", "iovss")}
     include = slices(cell, count, held_high, step_ps, netlists, rated_load_pf(cell), pitch)
     return dict(cell=cell, count=count, held_high=held_high, corner=corner["name"], step_ps=step_ps,
-                folder=folder, include=include, deck=deck(corner))
+                folder=folder, include=include, deck=bench.deck_text(deck, folder / "slices.sp", corner))
 
 
 def simulate(task):
@@ -648,10 +631,6 @@ def summary(study):
 
 
 # command line
-
-def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
 
 def search_cell(cell, netlists, corners, limits, runs, jobs, char, converge=True, slow=True):
     """One driver's eight-driver runs, its search at the typical corner and its count at the slow corner"""

@@ -1,7 +1,6 @@
 * pair, drivers on one supply lead pair through adbank_dvdd and adbank_dvss, PAD0 quiet
 
-* slices, rail pieces, loads, quiet state and step of this run, written by adbank.pair
-.include slices.sp
+* adbank.pair includes the slices.sp of each run after the models: slices, rail pieces, loads, quiet state and step
 
 * board supplies, 5 nH and 0.1 ohm on each supply pad
 vboard_io board_io 0 dc {vddio}

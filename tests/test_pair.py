@@ -118,17 +118,22 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_deck_without_title_fails(tmp_path):
     deck = tmp_path / "pair.sp"
-    deck.write_text(".include slices.sp\n")
-    with pytest.raises(PairError, match="title"):
-        pair.deck(spice.corners()["tt"], deck)
+    deck.write_text("vvdd vdd 0 dc 1.2\n")
+    with pytest.raises(SpiceError, match="title"):
+        pair.case("adbank_out_std", 2, False, spice.corners()["tt"], 20, stub_netlists(), tmp_path, deck)
+
+
+def test_deck_includes_the_slices_of_its_run(tmp_path):
+    task = pair.case("adbank_out_std", 2, False, spice.corners()["tt"], 20, stub_netlists(), tmp_path)
+    lines = task["deck"].splitlines()
+    assert lines[0].startswith("* pair,")
+    assert f".include {(Path(task['folder']) / 'slices.sp').resolve()}" in lines
 
 
 # one run on stand-ins
 
 def stub_task(tmp_path, count=3, held_high=False, deck=pair.DECK):
-    task = pair.case("adbank_out_std", count, held_high, spice.corners()["tt"], 20, stub_netlists(), tmp_path)
-    task["deck"] = pair.deck(spice.corners()["tt"], deck)
-    return task
+    return pair.case("adbank_out_std", count, held_high, spice.corners()["tt"], 20, stub_netlists(), tmp_path, deck)
 
 
 @pytest.mark.parametrize("held_high", [False, True])
@@ -467,7 +472,7 @@ def test_study_writes_nothing_when_a_run_fails(tmp_path, monkeypatch):
     extracted = stub_extracted(tmp_path / "extracted")
     deck = tmp_path / "pair.sp"
     deck.write_text(pair.DECK.read_text().replace("targ v(pad1) val=half_io rise=1", "targ v(pad1) val=9 rise=1"))
-    monkeypatch.setattr(pair.deck, "__defaults__", (deck,))
+    monkeypatch.setattr(pair.case, "__defaults__", (deck,))
     output = tmp_path / "doc"
     output.mkdir()
     (output / "pairs.rst").write_text("from an earlier run\n")
