@@ -31,10 +31,10 @@ LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(SIGNAL_CELLS:%=build/doc/%.rst)
 PLOTS := $(SIGNAL_CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout abut lef verilog views extract char lib datasheet sizing threshold pairs signoff test clean
+.PHONY: all env layout abut lef verilog views extract coupling char lib datasheet sizing threshold pairs signoff test clean
 
 # every target but views writes only under build/ and the environment
-all: layout abut lef extract lib verilog datasheet
+all: layout abut lef extract coupling lib verilog datasheet
 
 env: $(ENV_READY)
 
@@ -80,6 +80,10 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/adbank.toml
 	signoff extract signoff/adbank.toml $*
 
+# shifter nets against the nets that switch the other way, read from the extracted drivers
+coupling: $(DRIVERS:%=build/extracted/%.spice) adbank/coupling.py $(ENV_READY)
+	$(PYTHON) -m adbank.coupling $(DRIVERS)
+
 char: $(CHARACTERISED)
 
 # both corners of a cell come from one run; JOBS limits its processes
@@ -105,10 +109,12 @@ $(DRIVERS:%=build/doc/%.rst): studies/pairs.toml
 # the input sheet reads its Liberty tables back
 build/doc/adbank_in.rst build/doc/adbank_in_delay.svg: $(LIBS)
 
-# bounce sizing run on the schematic and on the extracted netlist, only when asked for
-sizing: $(ENV_READY) $(EXTRACTED)
+# bounce sizing run on the schematic and on the extracted netlist, then the taper trials, only when asked for;
+# copy build/doc/sizing_trials.rst into doc/ after a change to a driver
+sizing: $(ENV_READY) $(EXTRACTED) $(GDS)
 	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std --schematic
 	$(PYTHON) -m adbank.bench benches/bounce_sizing.sp adbank_out_std
+	$(PYTHON) -m adbank.sizing $(if $(JOBS),--jobs $(JOBS)) build/doc
 
 # threshold study of adbank_in over its n/p ratio and IOVDD, only when asked for, on JOBS processes at most
 threshold: $(ENV_READY) build/extracted/adbank_in.spice

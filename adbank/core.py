@@ -9,7 +9,8 @@ from .placement import lv
 class Core:
     """lv devices of the core side and the nets that they hand to the level shifters
 
-    up and down name the gates of each shifter's two pull-downs, (us1n, us2n) and (ds1n, ds2n).
+    nets are the tracks of the channel in the isolated region, from the bottom, with the shifter nets of a
+    driver among them. up and down name the gates of each shifter's two pull-downs, (us1n, us2n) and (ds1n, ds2n).
     With start None the first NMOS takes A under its pin and the PMOS sit above the NMOS.
     """
     nmos: list
@@ -27,7 +28,8 @@ def buffer():
     return Core(
         nmos=[lv("ain_n", "n", 1, 0.13, "A", "an"), lv("abuf_n", "n", 2, 0.13, "an", "ab")],
         pmos=[lv("ain_p", "p", 2, 0.13, "A", "an"), lv("abuf_p", "p", 4, 0.13, "an", "ab")],
-        nets=["ab", "an", "A"],
+        # uh and ul more than 3 um apart, each beside a net of its own sense
+        nets=["dh", "uh", "ab", "A", None, None, "an", "ul", "dl"],
         pins=("A",),
         up=("ab", "an"),
         down=("ab", "an"),
@@ -55,7 +57,8 @@ def enable():
             lv("ub_p", "p", 4, 0.13, "un", "ub"),
             lv("db_p", "p", 4, 0.13, "dn", "db"),
         ],
-        nets=["ub", "un", "db", "dn", "nand_mid", "nor_mid", "enb", "EN", "A"],
+        # the rising group below the nets that EN holds still, the falling group above
+        nets=["dh", "uh", "ub", "db", "A", "nand_mid", "nor_mid", "enb", "EN", "un", "dn", "ul", "dl"],
         pins=("A", "EN"),
         up=("ub", "un"),
         down=("db", "dn"),

@@ -66,9 +66,11 @@ def final_drivers(canvas):
     return rings, {"gn": gn.center(), "gp": gp.center()}
 
 
-IO_NETS = ["gn", "gp", "pd1", "pu1", "dh", "dl", "uh", "ul", "keep", "IOVSS", "VDD"]
-ISO_NETS = ["dh", "dl", "uh", "ul", "ab", "an", "A"]
-RISER_X = {"VDD": 46000, "ul": 47000, "uh": 48000, "dl": 49000, "dh": 50000}
+# Tracks and risers are ordered so that neighbours switch the same way: ul, dl, gn and gp fall when A rises,
+# uh, dh, pu1 and pd1 rise. Coupling between nets of opposite sense counts twice and is charged by the
+# shifter latches, the weakest devices of the driver, so the two groups are split by quiet nets.
+IO_NETS = ["gn", "gp", "dl", "ul", "keep", "IOVSS", "uh", "dh", "pd1", "pu1", "VDD"]
+RISER_X = {"ul": 43000, "dl": 44000, "VDD": 46000, "uh": 48000, "dh": 49000}
 
 
 def wide_rows(canvas, bottom, nmos, pmos, nets, start):
@@ -113,7 +115,7 @@ def predriver(canvas, bottom):
         hv("kup", "n", 2, 0.45, 1, "keep", "uh"),
         hv("kdn", "n", 2, 0.45, 1, "keep", "dl"),
         hv("pu1n", "n", 0.5, 1, 1, "ul", "pu1"),
-        hv("pu2n", "n", 0.5, 0.45, 1, "pu1", "gp"),
+        hv("pu2n", "n", 0.5, 0.9, 1, "pu1", "gp"),
         hv("pd1n", "n", 0.5, 1, 1, "dl", "pd1"),
         hv("pd2n", "n", 1, 0.45, 1, "pd1", "gn"),
     ]
@@ -125,7 +127,7 @@ def predriver(canvas, bottom):
         hv("pu1p", "p", 0.5, 1, 1, "ul", "pu1"),
         hv("pu2p", "p", 4, 0.4, 1, "pu1", "gp"),
         hv("pd1p", "p", 1, 1, 1, "dl", "pd1"),
-        hv("pd2p", "p", 1, 1, 1, "pd1", "gn"),
+        hv("pd2p", "p", 0.6, 1, 1, "pd1", "gn"),
         hv("kload", "p", 0.5, 10, 1, "IOVSS", "keep"),
     ]
     rings, channel, ptap = wide_rows(canvas, bottom, nmos, pmos, IO_NETS, 12000)
@@ -181,7 +183,7 @@ def iso_region(canvas, bottom, core):
     # channel and input pins, so that both rows keep clear of the pin stubs
     n_y = ptap.ports["inner"].bottom + 1000
     n_tall = max(device.finger for device in nmos)
-    channel = Channel((["dh", "dl", "uh", "ul"] if shifted else []) + core.nets, n_y + n_tall + 1300)
+    channel = Channel(core.nets, n_y + n_tall + 1300)
     p_y = ntap.ports["inner"].top - 1000
     pins = {}
     for name in core.pins:

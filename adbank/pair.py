@@ -29,7 +29,9 @@ SMALLEST = 2
 REFERENCE_COUNT = 8
 
 # The step was set by the convergence check: halving it must move analog_ground_mv by less than this share.
-STEP_PS = 20
+# With the slower tapers the ground peaks on the ring of the leads in the falling window, where 20 ps read
+# 3 % above 10 ps with PAD0 held low, and 10 ps lies within 0.6 % of 5 ps.
+STEP_PS = 10
 CONVERGED = 0.02
 
 # A second driver takes the count when its A to PAD delays at the rated load lie this close

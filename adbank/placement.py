@@ -19,12 +19,16 @@ class Stub:
 
 
 class Channel:
-    """Metal3 tracks between a row below and a row above, one track for each net"""
+    """Metal3 tracks between a row below and a row above, one track for each net
+
+    A net of None keeps its track free, to space the nets on either side.
+    """
 
     def __init__(self, nets, bottom):
         self.nets = list(nets)
         self.bottom = bottom
-        self.tracks = {net: bottom + TRACK_PITCH // 2 + index * TRACK_PITCH for index, net in enumerate(self.nets)}
+        self.tracks = {net: bottom + TRACK_PITCH // 2 + index * TRACK_PITCH
+                       for index, net in enumerate(self.nets) if net is not None}
         self.top = bottom + TRACK_PITCH * len(self.nets)
         self.stubs = []
         self.risers = {}

@@ -24,6 +24,20 @@ class SpiceError(RuntimeError):
     pass
 
 
+# a number as extraction writes it, with at most a scale suffix
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix and nothing after it"""
+    match = VALUE.match(text.strip())
+    if not match:
+        raise SpiceError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
 def corners(limits=LIMITS):
     """The corners of the locked specification, by name"""
     limits = Path(limits)

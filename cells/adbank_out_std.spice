@@ -32,14 +32,18 @@ XMN_kdn dl keep IOVSS IOVSS sg13_hv_nmos w=2u l=0.45u ng=1
 * put -12.5 mV on the analog ground.
 XMN_pu1 pu1 ul IOVSS IOVSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMP_pu1 pu1 ul IOVDD IOVDD sg13_hv_pmos w=0.5u l=1u ng=1
-XMN_pu2 gp pu1 IOVSS IOVSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* XMN_pu2 is 0.9 um long to slow the final PMOS turn-on. At 0.45 um the on-chip IOVDD overshot at the
+* end of the pull-up edge and a quiet high PAD moved 0.43 V with twelve drivers on one supply pair.
+XMN_pu2 gp pu1 IOVSS IOVSS sg13_hv_nmos w=0.5u l=0.9u ng=1
 XMP_pu2 gp pu1 IOVDD IOVDD sg13_hv_pmos w=4u l=0.4u ng=1
 
 * pull-down taper
 XMN_pd1 pd1 dl IOVSS IOVSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMP_pd1 pd1 dl IOVDD IOVDD sg13_hv_pmos w=1u l=1u ng=1
 XMN_pd2 gn pd1 IOVSS IOVSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMP_pd2 gn pd1 IOVDD IOVDD sg13_hv_pmos w=1u l=1u ng=1
+* XMP_pd2 is narrowed rather than lengthened to slow the final NMOS turn-on, because its gate is pd1,
+* which also turns the final NMOS off. A longer device loads pd1 and delays that turn-off.
+XMP_pd2 gn pd1 IOVDD IOVDD sg13_hv_pmos w=0.6u l=1u ng=1
 
 * final pair
 XMN_out PAD gn IOVSS IOVSS sg13_hv_nmos w=30u l=0.45u ng=6

@@ -58,6 +58,37 @@ Finding 26 comes from a review run on the plan after the third review, not from 
 
 The plan's review gives figures from schematic runs, for example about 90 mA drawn from IOVDD at tt when both final devices came on at power-up. Those are the plan's figures and were not measured in this project.
 
+Findings of the fourth review
+-----------------------------
+
+.. csv-table::
+   :header: "No.", "Failing case", "Severity", "Fix", "Covering test and status"
+   :widths: 4, 30, 8, 30, 28
+
+   27, "The four shifter risers ran side by side at a 1 um pitch in the order ul, uh, dl, dh, and the channel tracks put dl between dh and uh, so extraction put 11 to 12.5 fF between nets that switch the other way. The extracted adbank_out_std read 7.60 / 8.34 ns at ss against 4.80 / 4.91 ns for its schematic.", high, "Risers and tracks are ordered so that neighbours switch the same way, with the two pairs split by quiet nets or at least 3 um apart.", "``python -m adbank.coupling`` (``make coupling``, run by ``make``) fails any shifter net above 4 fF to the nets of opposite sense. Before the change it read 14.9, 24.1, 23.8 and 13.1 fF on ul, uh, dl and dh of adbank_out_std, and now 2.96, 1.71, 1.94 and 2.04 fF (2.97, 1.52, 2.11 and 2.05 fF in adbank_tri_std). See Driver sizing."
+   28, "Slowing the pull-down alone could not reach 12 drivers a pair, because the held-high spike peaks in the rising window as the on-chip IOVDD overshoots at the end of the pull-up edge.", high, "Both tapers are slowed: XMP_pd2 for the held-low spike and XMN_pu2 for the held-high one.", "XMP_pd2 is 0.6 / 1 um and XMN_pu2 0.5 / 0.9 um. ``make pairs`` gives 12 drivers a pair at tt, limited by the held-high spike at 13 (0.392 V at 12, 0.416 V at 13), and the trials of ``make sizing`` stand in the sizing page."
+   29, "A 10 fF ceiling on opposite-sense coupling would still leave tPHL at ss past a 7.0 ns target once the tapers are slowed.", high, "The ceiling is 4 fF a net, risers and tracks together, and the ss target is 7.5 ns for both edges.", "The coupling check above, and drive_std and tristate_std at ss: 6.66 / 7.29 ns and 6.62 / 7.36 ns in ``signoff sim`` of the extracted cells."
+   30, "The import order put views above layout only, while the bank script writes Verilog through the Verilog writer, and the Liberty writer imports the characteriser.", medium, "Layout and simulation are siblings at the bottom, views above both, then datasheets, then studies.", "Not built yet. adbank/ is still one package of modules side by side, and no test walks its imports."
+   31, "The datasheet refuses a pair record only when the schematic's circuit changes, so a layout-only change such as the riser order keeps the old count, and two GDS writes of one layout hash differently.", medium, "GDS is written without timestamps, and the pair record carries the GDS hashes of the driver and both supply slices.", "Not built yet. The riser change came with a re-sizing of the schematic, so the record written before it is refused by its circuit digest, and ``make pairs`` wrote the one now committed. A layout-only change would not be caught."
+   32, "Lengthening XMP_pd2 loads pd1, which also turns the final NMOS off, and delays that turn-off against break-before-make.", low, "XMP_pd2 is narrowed, never lengthened, and the crossing of the final gates is reported for every size tried.", "The trials of ``make sizing`` report the crossing at tt and ff for every size (see Driver sizing). In them XMP_pd2 at 1 / 1.5 um moved the crossing at A rise from -63 to -122 ps at tt, and 0.6 / 1 um moved it to -21 ps."
+
+Random layout draw
+------------------
+
+At the fourth review one random draw of single layout changes was made on the GDS of adbank_in, adbank_tri_std and adbank_dvss, with seed 20261224: 24 mutations, each run through drc and lvs. 16 were caught and 8 survived. Every survivor removed one contact from a diffusion and its Metal1 that keep at least one other contact, so the device and its net are unchanged and neither check can see it. The draw was not repeated in this project, and the survivors stand as listed misses.
+
+.. csv-table::
+   :header: "Cell", "Contact removed at (x, y), um", "Why it survives"
+
+   "adbank_dvss", "(46.80, 134.00)", "another contact joins the same diffusion and Metal1"
+   "adbank_dvss", "(12.60, 89.54)", "the same"
+   "adbank_dvss", "(27.36, 194.04)", "the same"
+   "adbank_dvss", "(28.80, 105.84)", "the same"
+   "adbank_in", "(43.20, 104.24)", "the same"
+   "adbank_in", "(11.16, 104.60)", "the same"
+   "adbank_in", "(2.41, 205.24)", "the same"
+   "adbank_in", "(15.83, 106.60)", "the same"
+
 Cases of the second review
 --------------------------
 

@@ -70,8 +70,8 @@ def test_views_is_no_part_of_the_build():
 
 # Makefile changes that would let the build overwrite a committed view or read one in place of a rebuilt one
 FAULTS = {
-    "all_runs_views": ("all: layout abut lef extract lib verilog datasheet",
-                       "all: layout abut lef extract lib verilog datasheet views"),
+    "all_runs_views": ("all: layout abut lef extract coupling lib verilog datasheet",
+                       "all: layout abut lef extract coupling lib verilog datasheet views"),
     "lef_copied_out": ('$(PYTHON) -m adbank.lef $< $* "$(PORTS_$*)" $@',
                        '$(PYTHON) -m adbank.lef $< $* "$(PORTS_$*)" $@ && cp $@ lef/'),
     "lef_taken_from_the_committed_view": ('$(PYTHON) -m adbank.lef $< $* "$(PORTS_$*)" $@',

@@ -6,8 +6,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from adbank import cells, frame, lef, pcells
-from adbank.frame import SPACE, STUB
+from adbank import cells, core, driver, frame, lef, pcells
+from adbank.frame import SPACE, STUB, TRACK_PITCH
 from adbank.placement import Channel, Stub, draw_device, fit, lv, pack
 from adbank.pcells import LayoutError, Mosfet, tap_ring
 
@@ -150,6 +150,31 @@ def test_same_net_stubs_meet_only_when_centred():
     assert channel.conflicts(Stub("x", 10000 + apart - 10, -2000, "below"))
     assert channel.conflicts(Stub("x", 10000 - apart + 10, -2000, "below"))
     assert channel.conflicts(Stub("y", 10000 + apart - 10, -2000, "below"))
+
+
+def test_free_track_spaces_the_nets_beside_it():
+    print("a channel with two free tracks between uh and ul")
+    channel = Channel(["uh", None, None, "ul"], 0)
+    assert channel.tracks == {"uh": TRACK_PITCH // 2, "ul": TRACK_PITCH // 2 + 3 * TRACK_PITCH}
+    assert channel.top == 4 * TRACK_PITCH
+    with pytest.raises(LayoutError, match="no track"):
+        channel.add(Stub(None, 10000, -2000, "below"))
+
+
+def test_shifter_groups_apart_in_every_channel():
+    print("rising and falling shifter nets split by quiet nets or at least 3 um of channel")
+    rising, falling = {"uh", "dh", "pd1", "pu1", "ab", "ub", "db", "A"}, {"ul", "dl", "gn", "gp", "an", "un", "dn"}
+    quiet = {"keep", "IOVSS", "VDD", "nand_mid", "nor_mid", "enb", "EN"}
+    for nets in (driver.IO_NETS, core.buffer().nets, core.enable().nets):
+        shifters = {net: index for index, net in enumerate(nets) if net in ("ul", "uh", "dl", "dh")}
+        for low, high in (("uh", "ul"), ("dh", "dl")):
+            between = nets[min(shifters[low], shifters[high]) + 1:max(shifters[low], shifters[high])]
+            apart = abs(shifters[low] - shifters[high]) * TRACK_PITCH - STUB
+            assert quiet & set(between) or apart >= 3000, nets
+        for first, second in zip(nets, nets[1:]):
+            assert not ({first, second} <= rising | falling and ({first, second} & rising) and ({first, second} & falling)), nets
+    riser = driver.RISER_X
+    assert min(riser["uh"], riser["dh"]) - max(riser["ul"], riser["dl"]) >= 3000
 
 
 def test_fixed_place_left_of_the_row_fails():

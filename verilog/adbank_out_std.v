@@ -16,7 +16,7 @@ module adbank_out_std (
   assign PAD = A;
 
   specify
-    (A => PAD) = (3.693, 4.444);
+    (A => PAD) = (3.915, 4.445);
   endspecify
 
 endmodule

@@ -19,8 +19,8 @@ module adbank_tri_std (
   assign PAD = EN ? A : 1'bz;
 
   specify
-    (A => PAD) = (3.677, 4.444);
-    (EN => PAD) = (3.651, 4.448, 2.386, 3.651, 2.546, 4.448);
+    (A => PAD) = (3.892, 4.483);
+    (EN => PAD) = (4.068, 4.891, 2.094, 4.068, 2.147, 4.891);
   endspecify
 
 endmodule

@@ -24,7 +24,8 @@ These commands do the rest:
 | `make lib` | characterises every cell on its extracted netlist at tt and ss and writes one Liberty file for each corner into build/lib/ |
 | `make datasheet` | simulates every extracted cell at tt and ss and writes its datasheet, for example build/doc/adbank_out_std.rst, with a delay plot beside it |
 | `make test` | runs the tests in that environment |
-| `make sizing` | runs the bounce sizing bench of adbank_out_std on its schematic and on its extracted netlist at tt and ss (about 20 core-minutes, not part of `make`) |
+| `make coupling` | sums, for each level-shifter net of the extracted drivers (ul, uh, dl, dh), the capacitance to the nets that switch the other way, and fails above 4 fF; `make` runs it after extraction |
+| `make sizing` | runs the bounce sizing bench of adbank_out_std on its schematic and on its extracted netlist at tt and ss, then the taper trials of `adbank/sizing.py`, and writes build/doc/sizing_trials.rst (not part of `make`) |
 | `make pairs` | finds how many drivers of adbank_out_std one pair of driver supply slices can serve within the quiet spike and analog ground budgets, on the extracted slices at tt, runs that count at ss, and writes build/doc/pairs.rst with its record build/doc/pairs.toml (not part of `make`) |
 | `make threshold` | sweeps the n/p ratio of adbank_in's first stage and IOVDD on its extracted netlist at tt and ss and writes build/doc/adbank_in_threshold.rst with its plot (not part of `make`) |
 
@@ -74,6 +75,8 @@ Both cells are drawn by the same parts, so they differ only in their core-side l
 | adbank/receiver.py | the pad protection of adbank_in, its inverters on the wide pair and its level-down stage |
 | adbank/supply.py | the pad connections and decoupling of adbank_dvss and adbank_dvdd |
 | adbank/bank.py | arrays of slices by abutment, with their schematic and Verilog (`python -m adbank.bank build/gds NAME CELL ...`) |
+| adbank/coupling.py | the coupling check of the shifter nets on the extracted drivers (`python -m adbank.coupling CELL ...`) |
+| adbank/sizing.py | the taper trials: copies of the extracted adbank_out_std with XMP_pd2 and XMN_pu2 resized, each run on the pair, drive and crossing benches (`python -m adbank.sizing build/doc`) |
 | adbank/cells.py | each cell from these parts, with its labels (`python -m adbank.cells build/gds CELL`) |
 | adbank/pcells.py | the own PCells: hv and lv MOSFET, tap ring, via stack, bond pad |
 | adbank/devices.py | the own rppd resistor, gate-off MOS clamp and cmim |
@@ -123,6 +126,7 @@ Every device has its origin at the lower-left corner of its outline, which is th
 | adbank/decoupling.py | IOVDD to IOVSS capacitance of adbank_dvss and adbank_dvdd, as a hand calculation from the schematic and by an AC run of the extracted netlist at tt, within 10 % | `python -m adbank.decoupling` |
 | benches/bounce_sizing.sp | quiet spike, analog ground and delays of eight drivers on one lead pair | `make sizing` |
 | benches/pair.sp | quiet spike, analog ground, rail excursions and delays of n drivers fed through adbank_dvdd and adbank_dvss, with the slices of each run written by adbank/pair.py | `make pairs` |
+| benches/crossing.sp | crossing_rise_ps and crossing_fall_ps, the time from the final device that turns off to the one that turns on at each A edge (each gate at 0.6 V of drive), and the 10 % to 90 % times of both final gates, at 2 SL | `make sizing`, through adbank/sizing.py |
 
 You can run any bench on a schematic yourself, which is how a new cell is tried before its layout exists:
 
