@@ -45,39 +45,25 @@ def capacitors(path, cell):
     path = Path(path)
     if not path.is_file():
         raise CouplingError(f"no netlist {path}; run make extract first")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
+    try:
+        lines = spice.subckt_fields(path.read_text(), cell)
+    except spice.SpiceError as error:
+        raise CouplingError(f"{path}: {error}") from None
 
-    inside, ended, nets, pairs = False, False, set(), {}
-    for line in lines:
-        fields = line.split()
+    nets, pairs = set(), {}
+    for fields in lines:
         keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
-            continue
-        if keyword == ".ends":
-            ended = ended or inside
-            inside = False
-            continue
-        if not inside:
-            continue
         if keyword.startswith("c"):
             if len(fields) < 4:
-                raise CouplingError(f"capacitor without a value in: {line}")
+                raise CouplingError(f"capacitor without a value in: {' '.join(fields)}")
             first, second = net(fields[1]), net(fields[2])
-            farads = value(fields[3], line)
+            farads = value(fields[3], " ".join(fields))
             nets.update((first, second))
             if first != second:
                 key = tuple(sorted((first, second)))
                 pairs[key] = pairs.get(key, 0.0) + farads
         elif keyword.startswith(("x", "m", "r")):
             nets.update(net(node) for node in fields[1:] if "=" not in node)
-    if not ended:
-        raise CouplingError(f"{path}: no complete subcircuit {cell}")
     return nets, pairs
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from adbank import spice
 from adbank.characterise import DISABLE_MOVE, PULL_OHMS
-from adbank.spice import SpiceError
+from adbank.spice import SpiceError, logical_lines
 
 ROOT = spice.ROOT
 RUNS = ROOT / "build" / "datasheet"
@@ -107,20 +107,6 @@ def three_state(cell):
 
 
 # netlists
-
-def logical_lines(text):
-    """Lines of a SPICE file with continuations joined and comments dropped"""
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
 
 def ports(netlist_path, cell):
     for line in logical_lines(Path(netlist_path).read_text()):

@@ -84,17 +84,10 @@ def subckt_lines(path, cell):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"no netlist {path}")
-    found = None
-    for line in datasheet.logical_lines(path.read_text()):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
-            found = []
-        elif keyword == ".ends" and found is not None:
-            return found
-        elif found is not None:
-            found.append(fields)
-    raise DatasheetError(f"{path}: no complete .subckt of {cell}")
+    try:
+        return spice.subckt_fields(path.read_text(), cell)
+    except spice.SpiceError as error:
+        raise DatasheetError(f"{path}: {error}") from None
 
 
 def split_instance(fields):

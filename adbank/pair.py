@@ -323,15 +323,19 @@ def simulate(task):
     return task, run_figures(raw, task["held_high"])
 
 
-def run_all(tasks, jobs):
+def progress(task, figures):
+    return (f"pairs: {task['corner']} n = {task['count']} PAD0 {figures['held']} at {task['step_ps']:g} ps: "
+            f"spike {abs(figures['spike']['value']):.3f} V, ground {figures['ground']['value']:+.2f} mV "
+            f"({figures['ground']['window']})")
+
+
+def run_all(tasks, jobs, work=simulate, describe=progress):
     """One ngspice process per run folder, one thread each, at most jobs at a time"""
     finished = []
     pool = multiprocessing.get_context("fork").Pool(max(1, min(jobs, len(tasks))))
     try:
-        for number, (task, figures) in enumerate(pool.imap_unordered(simulate, tasks), start=1):
-            print(f"pairs: {number}/{len(tasks)} {task['corner']} n = {task['count']} PAD0 {figures['held']} "
-                  f"at {task['step_ps']:g} ps: spike {abs(figures['spike']['value']):.3f} V, "
-                  f"ground {figures['ground']['value']:+.2f} mV ({figures['ground']['window']})", flush=True)
+        for number, (task, figures) in enumerate(pool.imap_unordered(work, tasks), start=1):
+            print(f"{number}/{len(tasks)} {describe(task, figures)}", flush=True)
             finished.append((task, figures))
         pool.close()
     except BaseException:

@@ -1,7 +1,6 @@
 """Taper trials of adbank_out_std"""
 
 import argparse
-import multiprocessing
 import os
 import re
 import resource
@@ -10,7 +9,7 @@ import sys
 from pathlib import Path
 
 from adbank import bench, pair, spice
-from adbank.datasheet import base, corner_table, csv_table, logical_lines, relative, sha256, write_atomic
+from adbank.datasheet import base, corner_table, csv_table, relative, sha256, write_atomic
 from adbank.pair import PairError
 from adbank.spice import SpiceError
 
@@ -56,30 +55,43 @@ def schematic_device(schematic, cell, name):
     schematic = Path(schematic)
     if not schematic.is_file():
         raise SizingError(f"no schematic {schematic}")
-    inside = False
-    for line in logical_lines(schematic.read_text()):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and fields[0] == name:
-            if len(fields) < 6:
-                raise SizingError(f"{schematic}: {name} has too few fields")
-            sizes = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
-            try:
-                w, l = spice.number(sizes["w"]) * 1e6, spice.number(sizes["l"]) * 1e6
-            except KeyError as missing:
-                raise SizingError(f"{schematic}: {name} has no {missing.args[0]}") from None
-            except SpiceError as error:
-                raise SizingError(f"{schematic}: {name}: {error}") from None
-            return dict(name=name, drain=fields[1], gate=fields[2], source=fields[3], model=fields[5], w=w, l=l)
+    try:
+        lines = spice.subckt_fields(schematic.read_text(), cell)
+    except SpiceError as error:
+        raise SizingError(f"{schematic}: {error}") from None
+    for fields in lines:
+        if fields[0] != name:
+            continue
+        if len(fields) < 6:
+            raise SizingError(f"{schematic}: {name} has too few fields")
+        sizes = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            w, l = spice.number(sizes["w"]) * 1e6, spice.number(sizes["l"]) * 1e6
+        except KeyError as missing:
+            raise SizingError(f"{schematic}: {name} has no {missing.args[0]}") from None
+        except SpiceError as error:
+            raise SizingError(f"{schematic}: {name}: {error}") from None
+        return dict(name=name, drain=fields[1], gate=fields[2], source=fields[3], model=fields[5], w=w, l=l)
     raise SizingError(f"{schematic}: no device {name} in {cell}")
 
 
 def same(first, second):
     return abs(first - second) <= 1e-6 * max(abs(first), abs(second))
+
+
+def sizes_of(fields, name):
+    """W, L and junction figures of an instance line, in SI units"""
+    sizes = {}
+    for field in fields[6:]:
+        match = SIZE.match(field)
+        if match:
+            try:
+                sizes[match.group(1).lower()] = spice.number(match.group(2))
+            except SpiceError as error:
+                raise SizingError(f"{name}: {error}") from None
+    if "w" not in sizes or "l" not in sizes:
+        raise SizingError(f"{name}: no w or l in: {' '.join(fields)}")
+    return sizes
 
 
 def resized(text, cell, device, w_um, l_um):
@@ -88,39 +100,23 @@ def resized(text, cell, device, w_um, l_um):
     The device is found by model, gate and channel nets and its drawn size, and must be found exactly once.
     Its drain and source keep their extent along the channel, so area scales with W and perimeter gains 2 dW.
     """
-    lines = text.splitlines()
-    inside, found = False, []
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("x") or len(fields) < 6 or fields[5] != device["model"]:
+    try:
+        lines = spice.subckt_fields(text, cell)
+    except SpiceError as error:
+        raise SizingError(f"{device['name']}: {error}") from None
+    found = []
+    for fields in lines:
+        if not fields[0].lower().startswith("x") or len(fields) < 6 or fields[5] != device["model"]:
             continue
         if base(fields[2]) != device["gate"] or {base(fields[1]), base(fields[3])} != {device["drain"], device["source"]}:
             continue
-        sizes = {}
-        for field in fields[6:]:
-            match = SIZE.match(field)
-            if match:
-                try:
-                    sizes[match.group(1).lower()] = spice.number(match.group(2))
-                except SpiceError as error:
-                    raise SizingError(f"{device['name']}: {error}") from None
-        if "w" not in sizes or "l" not in sizes:
-            raise SizingError(f"{device['name']}: no w or l in: {line}")
+        sizes = sizes_of(fields, device["name"])
         if same(sizes["w"] * 1e6, device["w"]) and same(sizes["l"] * 1e6, device["l"]):
-            found.append((index, fields, sizes))
+            found.append((fields, sizes))
     if len(found) != 1:
         raise SizingError(f"{device['name']} ({device['model']}, gate {device['gate']}, {device['w']:g} / "
                           f"{device['l']:g} um) found {len(found)} times in the netlist of {cell}, not once")
-    index, fields, sizes = found[0]
+    fields, sizes = found[0]
     w = w_um * 1e-6
     ratio = w / sizes["w"]
     new = dict(w=f"{w_um:g}u", l=f"{l_um:g}u")
@@ -134,7 +130,13 @@ def resized(text, cell, device, w_um, l_um):
         match = SIZE.match(field)
         key = match.group(1).lower() if match else None
         out.append(f"{match.group(1)}={new[key]}" if key in new else field)
-    lines[index] = " ".join(out)
+
+    # the instance is one line in an extracted netlist, found by its name
+    lines = text.splitlines()
+    places = [index for index, line in enumerate(lines) if line.split() == fields]
+    if len(places) != 1:
+        raise SizingError(f"{device['name']}: its line {fields[0]} is not one line of the netlist")
+    lines[places[0]] = " ".join(out)
     return "\n".join(lines) + "\n"
 
 
@@ -181,21 +183,9 @@ def simulate(task):
     return task, spice.run(task["deck"], task["folder"], task["expected"])
 
 
-def run_all(work, jobs):
-    finished = []
-    pool = multiprocessing.get_context("fork").Pool(max(1, min(jobs, len(work))))
-    try:
-        for done, (task, figures) in enumerate(pool.imap_unordered(simulate, work), start=1):
-            what = f"n = {task['count']}" if task["kind"] == "pair" else task["kind"]
-            print(f"sizing: {done}/{len(work)} {task['trial']}: {what} at {task['corner']}", flush=True)
-            finished.append((task, figures))
-        pool.close()
-    except BaseException:
-        pool.terminate()
-        raise
-    finally:
-        pool.join()
-    return finished
+def progress(task, figures):
+    what = f"n = {task['count']}" if task["kind"] == "pair" else task["kind"]
+    return f"sizing: {task['trial']}: {what} at {task['corner']}"
 
 
 def collect(finished):
@@ -341,7 +331,7 @@ def generate(output, trials=None, jobs=None, runs=RUNS, extracted=spice.EXTRACTE
         netlists = pair.netlists_for(CELL, driver=netlist, extracted=extracted)
         work += tasks_of(trial, netlists, corners, runs)
     print(f"sizing: {len(trials)} trials, {len(work)} ngspice runs", flush=True)
-    results = collect(run_all(work, jobs))
+    results = collect(pair.run_all(work, jobs, simulate, progress))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     core_minutes = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60

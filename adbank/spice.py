@@ -30,6 +30,35 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "a": 1e-18}
 
 
+def logical_lines(text):
+    """Lines of a SPICE file with continuations joined and comments dropped"""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subckt_fields(text, cell):
+    """Fields of every line inside the cell's .subckt, which must end with .ends"""
+    found = None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and found is None and len(fields) > 1 and fields[1] == cell:
+            found = []
+        elif keyword == ".ends" and found is not None:
+            return found
+        elif found is not None:
+            found.append(fields)
+    raise SpiceError(f"no complete .subckt of {cell}")
+
+
 def number(text):
     """A SPICE number with an optional scale suffix and nothing after it"""
     match = VALUE.match(text.strip())

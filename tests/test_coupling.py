@@ -99,13 +99,13 @@ def test_garbled_capacitor_fails(tmp_path, line):
 def test_netlist_without_the_cell_fails(tmp_path):
     path = tmp_path / f"{CELL}.spice"
     path.write_text(CASE.read_text().replace(f".subckt {CELL}", ".subckt other").replace(f".ends {CELL}", ".ends other"))
-    with pytest.raises(CouplingError, match="no complete subcircuit"):
+    with pytest.raises(CouplingError, match="no complete .subckt"):
         coupling.capacitors(path, CELL)
 
 
 def test_cut_off_netlist_fails(tmp_path):
     folder = variant(tmp_path, drop=(".ends",))
-    with pytest.raises(CouplingError, match="no complete subcircuit"):
+    with pytest.raises(CouplingError, match="no complete .subckt"):
         coupling.capacitors(folder / f"{CELL}.spice", CELL)
 
 

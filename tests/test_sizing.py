@@ -70,7 +70,7 @@ def test_device_found_twice_or_never_fails():
         sizing.resized(twice, "adbank_out_std", PD2, 0.6, 1)
     with pytest.raises(SizingError, match="found 0 times"):
         sizing.resized(text, "adbank_out_std", dict(PD2, w=2.0), 0.6, 1)
-    with pytest.raises(SizingError, match="found 0 times"):
+    with pytest.raises(SizingError, match="no complete .subckt of adbank_tri_std"):
         sizing.resized(text, "adbank_tri_std", PD2, 0.6, 1)
 
 
