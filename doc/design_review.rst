@@ -8,7 +8,7 @@ The plan went through a design review before design work started. This page list
 Current state
 -------------
 
-adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair and then with the supply slices in the loop (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. One pair of driver supply slices serves 10 of either driver within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
+adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair, then with the supply slices in the loop, and last for twelve drivers a pair once the shifter risers were ordered by the sense of their nets (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. Every shifter net of both drivers carries at most 4 fF to the nets that switch the other way, by ``python -m adbank.coupling``, which ``make`` runs. One pair of driver supply slices serves 12 of either driver within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -20,9 +20,9 @@ Findings of the plan's review
    :widths: 4, 30, 8, 30, 28
 
    1, "With the pull-down path on NOR(A, EN), an enabled driver floats PAD for A low and a disabled one pulls PAD low.", high, "NOR(A, EN inverted) drives the pull-down path, so a disabled driver holds both final gates off.", "signoff logic on adbank_tri_std passes at tt and ss over every EN and A vector, and tristate_std_leak is met (0.0000084 uA at tt, 0.0013 uA at ss) in the sign-off run of .ci/run (see Tri-state driver)."
-   2, "Output edges slow enough for a 0.40 V quiet spike could not meet a 5.0 ns delay at ss.", high, "Delay limits are 6.0 ns at tt and 10.0 ns at every corner, and the final pair is sized near its DC class.", "The drive_std rows of adbank_out_std, met at tt and ss (3.63 and 4.39 ns at tt, 7.60 and 8.34 ns at ss). The sizing bench prints the delays of the same run as its quiet spike (Driver sizing). The bank bench is pending."
+   2, "Output edges slow enough for a 0.40 V quiet spike could not meet a 5.0 ns delay at ss.", high, "Delay limits are 6.0 ns at tt and 10.0 ns at every corner, and the final pair is sized near its DC class.", "The drive_std rows of adbank_out_std, met at tt and ss (3.85 and 4.38 ns at tt, 6.66 and 7.29 ns at ss). The sizing bench prints the delays of the same run as its quiet spike (Driver sizing). The bank bench is pending."
    3, "A resistive standard load kept DC current in the IOVSS lead, and a fast NMOS turn-off released it as a negative spike whatever the turn-on edge.", high, "The standard load is 5 pF alone, both edges of both final gates are slewed, and the DC-sink case is a stretch row.", "Rising and falling windows of the bounce bench and the stretch row quiet_spike_dc_load. Pending with the bank."
-   4, "At 100 ohm of coupling the analog ground bound first and was set by a pre-driver step that the planned fault patch could not move.", high, "The coupling is judged at 1 kohm with a 10 mV limit, every wide-pair stage is slope-limited, and the supply slices and spacer carry decoupling.", "The first taper stages of adbank_out_std use long devices, and the sizing bench compares the analog ground with 5 ps times the largest IOVSS slope of the same run (Driver sizing). With PAD0 held high and no decoupling the schematic reads 11.9 mV at tt, and with the supply slices in the loop the extracted pair bench reads 5.56 mV. analog_ground_mv and the two just-past faults are pending with the bank."
+   4, "At 100 ohm of coupling the analog ground bound first and was set by a pre-driver step that the planned fault patch could not move.", high, "The coupling is judged at 1 kohm with a 10 mV limit, every wide-pair stage is slope-limited, and the supply slices and spacer carry decoupling.", "The first taper stages of adbank_out_std use long devices, and the sizing bench compares the analog ground with 5 ps times the largest IOVSS slope of the same run (Driver sizing). With PAD0 held high and no decoupling the schematic reads 11.9 mV at tt, and with the supply slices in the loop the extracted pair bench reads 3.16 mV with eight drivers. analog_ground_mv and the two just-past faults are pending with the bank."
    5, "With PADIN held at 0 V, input_false_edges could never fail.", medium, "PADIN is held at VIL (0.8 V) and at VIH (2.0 V) instead of 0 V.", "For the cell, ``benches/input_bounce.sp`` on the extracted adbank_in: false_edges 0 at tt and ss, and 2 edges in each case held 0.1 V short of the switching point (see Input buffer). input_false_edges is pending with the bank."
    6, "adbank_out_npullup swings to only about 2.0 V at 4 mA, which signoff's rail rule for logic rejects.", medium, "Its high level is stated as 1.5 V, in the npullup_voh row and in the cell's levels.", "signoff logic on adbank_out_npullup and the npullup rows. Pending with the cell."
    7, "With VDD absent the level shifters settle by chance and can turn both final devices on.", medium, "The keeper holds both driver paths off, and the power rows limit IOVDD current to 10 uA and PAD current to 1 uA.", "benches/power_out_std.sp (rows power_out_std_*), met at tt and ss. The power benches of the other driver cells are pending."
@@ -33,7 +33,7 @@ Findings of the plan's review
    12, "With adbank_dvss placed left of adbank_dvdd, the output farthest from ground was the rightmost one, not PAD0.", low, "adbank_dvdd is placed before adbank_dvss, so PAD0 lies five pitches from adbank_dvss.", "The bank schematic and the bounce bench. Pending with the bank."
    13, "The keeper lets go near 0.7 V of VDD, before a shifter can flip, and a latch left in a chance state could crowbar the driver while every power row held VDD at 0 V.", high, "The keeper forces both latches into the both-off state, and the power benches ramp VDD slowly up and down.", "For adbank_out_std and adbank_tri_std, benches/power_out_std.sp and benches/power_tri_std.sp (rows power_out_std_* and power_tri_std_*), met at tt and ss in the sign-off run of .ci/run. The ramp rows of the other driver cells are pending."
    14, "A low input was never present while the outputs fell, which is when IOVSS lifts under the level-down inverter.", high, "Both input levels are run in both windows, and the false edges of all four cases are summed.", "For the cell, the same run of ``benches/input_bounce.sp``: PAD at 0.8 V with IOVSS lifted by 0.40 V gives no edge at tt or ss, and a static lift of 0.62 V at tt and 0.59 V at ss is needed to turn Y high. input_false_edges is pending with the bank."
-   15, "The driver count was judged on the quiet spike alone, so it could overrun the analog ground budget, and no mix of drives was simulated.", medium, "The count must meet both budgets and names the figure that limits it, and a table of standard and high mixes gives both figures.", "The drivers-per-pair run (``make pairs``, Drivers per supply pair) takes the largest count within both quiet spikes and the analog ground and names the figure that limits it: 10 adbank_out_std at tt, limited by the held-low quiet spike (0.410 V at 11 drivers, where the analog ground reads 8.8 mV). Its tests cover a count just past each budget and the limiting figure. The mix table is pending with the high-drive cells."
+   15, "The driver count was judged on the quiet spike alone, so it could overrun the analog ground budget, and no mix of drives was simulated.", medium, "The count must meet both budgets and names the figure that limits it, and a table of standard and high mixes gives both figures.", "The drivers-per-pair run (``make pairs``, Drivers per supply pair) takes the largest count within both quiet spikes and the analog ground and names the figure that limits it: 12 adbank_out_std at tt, limited by the held-high quiet spike (0.416 V at 13 drivers, where the analog ground reads 4.2 mV). Its tests cover a count just past each budget and the limiting figure. The mix table is pending with the high-drive cells."
    16, "With VDD absent the keeper turned the source follower of adbank_out_npullup fully on, and an IOVDD row with PAD open could not see it.", high, "The keeper holds the follower gate at IOVSS, and every driver cell's power bench measures PAD current at 0 V and at IOVDD.", "For adbank_out_std and adbank_tri_std, the pad_ua rows of both power benches, met at tt and ss in the sign-off run of .ci/run. The power_npullup rows are pending with adbank_out_npullup."
    17, "Only a quiet low PAD0 was measured, although a quiet high output follows IOVDD down as seven outputs rise.", high, "The bounce bench also holds PAD0 high, and quiet_spike_high_v limits its excursion to 0.40 V.", "quiet_spike_high_v. Pending with the bank."
    18, "Taken as a peak, ramp_iovdd_ua failed a working slice as soon as the time step resolved the driver's own 1 ns turn-on pulse.", medium, "The row takes the largest 1 us average at a fixed step and prints the peak beside it.", "benches/power_out_std.sp and benches/power_tri_std.sp, met at tt and ss. The keeper fault is planted for both cells and caught by power_out_std_pad and power_tri_std_pad (see Power-up and Tri-state driver)."
@@ -52,7 +52,7 @@ Findings of the third review
    23, "Built as adbank_dvdd is, the core supply slices count about 113 and 122 mohm from pad to rail, past the 100 mohm row.", medium, "The core supply path is counted before it is drawn, crosses under the wide rails on Metal1 to Metal5 and uses both top metals where no rail lies above.", "The supply_vdd and supply_vss rows with their count of squares and cuts. Pending with adbank_vdd and adbank_vss."
    24, "adbank_clkin, built as the input buffer, shifts the duty cycle past 5 % through its switching point alone.", medium, "adbank_clkin's first stage gets its own n/p ratio, and the clock bench states 1 ns edges at 100 MHz.", "The clock_duty row, whose locked wording now states the edge. Pending with adbank_clkin."
    25, "The kit's rise and fall delays lie within 4 % of each other, so a comparison that swapped them would still agree with the kit.", low, "The comparison bench also runs on adbank_out_std against its own Liberty, whose edges lie 24 % apart, and quotes the kit's Liberty inside its tables only.", "The kit comparison and the tests of its post-processing. Pending with the comparison."
-   26, "Decoupling between the rails carries part of each rising edge's load current through the IOVSS lead, so eight drivers fed through the supply slices put -12.5 mV on the analog ground at tt in a review run.", high, "The pull-up taper is sized against the analog ground with the supply slices in the loop, and the drivers-per-pair and bank benches always include them.", "XMP_pu1 was halved to 0.5 / 1 um (Driver sizing). On the pair bench, eight extracted adbank_out_std fed through the extracted supply slices now read -5.01 mV (PAD0 low) and -5.56 mV (PAD0 high) at tt, against -11.77 and -12.55 mV before. The analog_ground and analog_ground_high rows are pending with the bank."
+   26, "Decoupling between the rails carries part of each rising edge's load current through the IOVSS lead, so eight drivers fed through the supply slices put -12.5 mV on the analog ground at tt in a review run.", high, "The pull-up taper is sized against the analog ground with the supply slices in the loop, and the drivers-per-pair and bank benches always include them.", "XMP_pu1 was halved to 0.5 / 1 um (Driver sizing). On the pair bench, eight extracted adbank_out_std fed through the extracted supply slices then read -5.01 mV (PAD0 low) and -5.56 mV (PAD0 high) at tt, against -11.77 and -12.55 mV before. With the reordered risers and the slower tapers they read +2.86 and +3.16 mV. The analog_ground and analog_ground_high rows are pending with the bank."
 
 Finding 26 comes from a review run on the plan after the third review, not from a run of this project.
 
@@ -115,15 +115,15 @@ The power bench (``benches/power_out_std.sp``) runs twelve copies of the extract
 
 ``adbank.power`` reads the currents that the deck writes and prints the figures. It refuses a record in which a forced state drew less than 1 mA at t = 0. When ngspice's ordinary operating point fails, it falls back to a transient operating point that drops the ``.ic`` lines, and the forced cases would then pass without being forced. The deck sets ``rshunt=1e12`` for that reason, because the operating point of all twelve copies did not converge without it.
 
-The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone of commit 2dac212 (``signoff run signoff/adbank.toml``), on the extracted netlist with RC parasitics.
+The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone of commit d86f214 (``signoff run signoff/adbank.toml``), on the extracted netlist with RC parasitics.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "Limit"
 
    "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
    "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
-   "ramp_iovdd_ua, largest 1 us average", 96.2, 53.5, "at most 1000"
-   "ramp_iovdd_peak_ua", 309, 121, "reported"
+   "ramp_iovdd_ua, largest 1 us average", 93.3, 53.6, "at most 1000"
+   "ramp_iovdd_peak_ua", 182, 110, "reported"
 
 The same run gives the drive_std figures of ``benches/drive_std.sp``.
 
@@ -132,33 +132,33 @@ The same run gives the drive_std figures of ``benches/drive_std.sp``.
 
    "vol_v at 4 mA", 0.208, 0.335, "at most 0.4"
    "voh_v at -4 mA", 3.011, 2.509, "at least 2.4"
-   "tplh_ns at 2 SL", 3.63, 7.60, "6.0 at tt, 10.0 at every corner"
-   "tphl_ns at 2 SL", 4.39, 8.34, "6.0 at tt, 10.0 at every corner"
+   "tplh_ns at 2 SL", 3.85, 6.66, "6.0 at tt, 10.0 at every corner"
+   "tphl_ns at 2 SL", 4.38, 7.29, "6.0 at tt, 10.0 at every corner"
 
 The peak follows ngspice's time step, so it moves from run to run (380 uA at tt in an earlier ``signoff sim`` of the same deck), while the 1 us average stayed within 1.3 %.
 
-The ramp figure is a steady current that grows to about 98 uA during the up ramp and ends when the core side takes over, at 76.85 us in a tt run of the deck (VDD near 0.86 V). No crowbar was seen in either ramp.
+The ramp figure is a steady current that grows during the up ramp and ends when the core side takes over. In a tt run of the deck on the netlist from before the shifter risers were reordered, it grew to about 98 uA and ended at 76.85 us (VDD near 0.86 V). No crowbar was seen in either ramp.
 
-The ramp figure was computed a second way at tt. The deck was run outside signoff with the same models and netlist, once at its 100 ns step and once at a 20 ns step. ``adbank.power`` gave 96.4 uA and 96.9 uA, while the peak moved from 402 uA to 254 uA, so the average does not depend on the step and the peak does. In the first run, ngspice's own ``meas avg`` over the window that ``adbank.power`` picked (75.85 to 76.85 us) gave 96.3 uA.
+The ramp figure was computed a second way at tt, on that earlier netlist. The deck was run outside signoff with the same models and netlist, once at its 100 ns step and once at a 20 ns step. ``adbank.power`` gave 96.4 uA and 96.9 uA, while the peak moved from 402 uA to 254 uA, so the average does not depend on the step and the peak does. In the first run, ngspice's own ``meas avg`` over the window that ``adbank.power`` picked (75.85 to 76.85 us) gave 96.3 uA.
 
 The fault ``tests/faults/keeper_latch_unforced.patch`` holds the keeper device of the pull-down latch off, in the schematic and in the layout. On a copy it gave pad_ua of 16,284 uA at tt and 10,632 uA at ss, and iovdd_ua of 102 uA at tt, while ramp_iovdd_ua stayed at 129 uA. The ramp row cannot see this fault. With the pull-up latch still forced off, the chance state of the other latch can turn on the final NMOS alone, and that draws nothing from IOVDD into an open PAD. The plan expects such a patch to fail the ramp row, but the fault entry names power_out_std_pad, which catches it.
 
 Tri-state driver
 ----------------
 
-adbank_tri_std takes NAND(A, EN) into the pull-up shifter and NOR(A, EN inverted) into the pull-down shifter, so a disabled driver holds both final gates off (finding 1). The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone of commit 2dac212, on the extracted netlist with RC parasitics.
+adbank_tri_std takes NAND(A, EN) into the pull-up shifter and NOR(A, EN inverted) into the pull-down shifter, so a disabled driver holds both final gates off (finding 1). The figures below come from the whole sign-off run of ``.ci/run`` on a fresh clone of commit d86f214, on the extracted netlist with RC parasitics.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "Limit"
 
    "vol_v at 4 mA", 0.208, 0.335, "at most 0.4"
    "voh_v at -4 mA", 3.011, 2.509, "at least 2.4"
-   "tplh_ns at 2 SL", 3.62, 7.53, "6.0 at tt, 10.0 at every corner"
-   "tphl_ns at 2 SL", 4.39, 8.28, "6.0 at tt, 10.0 at every corner"
+   "tplh_ns at 2 SL", 3.84, 6.62, "6.0 at tt, 10.0 at every corner"
+   "tphl_ns at 2 SL", 4.43, 7.36, "6.0 at tt, 10.0 at every corner"
    "leak_ua, EN low, PAD at 0 V and at IOVDD", 0.0000084, 0.0013, "at most 1.0"
    "iovdd_ua, VDD at 0 V", 0.0006, 0.0020, "at most 10"
    "pad_ua, VDD at 0 V", 0.00007, 0.0013, "at most 1.0"
-   "ramp_iovdd_ua, EN high", 96.5, 52.8, "at most 1000"
+   "ramp_iovdd_ua, EN high", 93.0, 54.0, "at most 1000"
    "ramp_pad_ua, EN low", 0.00007, 0.0013, "at most 1.0"
 
 During the VDD ramp EN follows VDD, as A does in the high copy, so the core side drives one latch of each copy out of the state that the keeper forced, the pull-down latch with A low and the pull-up latch with A high. ramp_iovdd_ua then reads the same shifter contention as adbank_out_std. The current grows while the shifter pull-down works against the latch's own PMOS at low VDD, and it ends when the latch flips, near 0.86 V of VDD at tt. With EN low during the ramp, as in the first bench, the core side never drove a latch and the row read only the keeper's own load (4.65 uA at tt and 2.65 uA at ss). ramp_pad_ua is still taken with EN low, with PAD held at 0 V and at IOVDD. The limit of 1000 uA is there for a crowbar, not for contention: with the keeper held on through the whole ramp in a trial run outside the project, ramp_iovdd_ua read 442 uA at tt and 199 uA at ss, the most that one latch fighting the keeper draws.
@@ -208,24 +208,25 @@ adbank_trio abuts adbank_dvdd, adbank_dvss and adbank_out_std with ``python -m a
 Budgets
 -------
 
-The table sets the plan's budgets beside what CI measured. The figures come from one run of ``.ci/run`` on a fresh clone of commit 2dac212, with an empty HOME, on 8 cores. CI prints the wall time and the core-minutes of each stage, and the build log prints the core-minutes of every characterisation.
+The table sets the plan's budgets beside what CI measured. The figures come from one run of ``.ci/run`` on a fresh clone of commit d86f214, with an empty HOME, on 8 cores. CI prints the wall time and the core-minutes of each stage, and the build log prints the core-minutes of every characterisation.
 
 .. csv-table::
    :header: "Item", "Budget", "Measured"
 
-   "CI, whole library", "40 minutes wall, 150 core-minutes", "12.9 minutes wall, 41.6 core-minutes"
-   "build stage (``make``)", "", "225 s, 12.42 core-minutes"
-   "test stage (``make test``, 859 tests)", "5 core-minutes", "96 s, 1.82 core-minutes"
-   "signoff stage", "", "454 s, 27.38 core-minutes"
-   "characterisation of adbank_out_std at tt and ss", "3 core-minutes", "1.27 core-minutes"
-   "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "5.13 core-minutes, over its budget"
-   "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.50 core-minutes"
+   "CI, whole library", "40 minutes wall, 150 core-minutes", "14.7 minutes wall, 47.3 core-minutes"
+   "build stage (``make``)", "", "189 s, 10.46 core-minutes"
+   "test stage (``make test``, 905 tests)", "5 core-minutes", "92 s, 1.78 core-minutes"
+   "signoff stage", "", "600 s, 35.06 core-minutes"
+   "characterisation of adbank_out_std at tt and ss", "3 core-minutes", "1.04 core-minutes"
+   "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "4.30 core-minutes, over its budget"
+   "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.34 core-minutes"
    "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bank"
-   "drivers per pair, a study outside CI (``make pairs``)", "24 core-minutes", "10 runs for adbank_out_std (4 of them the step check), 19.1 core-minutes on 8 cores; adbank_tri_std takes its count"
+   "drivers per pair, a study outside CI (``make pairs``)", "25 core-minutes for both drives", "12 runs for adbank_out_std at a 10 ps step (4 of them the step check, 2 of them at 5 ps), 102.9 core-minutes and 39 minutes wall on 8 cores, over its budget; adbank_tri_std takes its count"
+   "taper trials, a study outside CI (``make sizing``)", "", "50 runs for five trials, 287.0 core-minutes and 52 minutes wall on 6 processes"
    "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
 
-Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 65 s now. In signoff the faults check is the longest (244 s for six entries), because each entry rebuilds a patched copy and reruns its check.
+Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 65 s now. In signoff the faults check is the longest (304 s for six entries), because each entry rebuilds a patched copy and reruns its check. The signoff stage of this run shared the machine with test runs outside CI, so its wall time reads high, against 454 s in the run before.
 
-The drivers-per-pair budget of 24 core-minutes is meant for both drives, and adbank_out_std alone takes 19.1. The search for adbank_out_high must therefore be made cheaper before it is added, for example by leaving out the step check, whose bench it shares, and starting from the standard count.
+The drivers-per-pair budget of 25 core-minutes is meant for both drives, and adbank_out_std alone now takes 102.9. With the slower tapers the analog ground peaks on the ring of the leads, where a 20 ps step read it 3 % above 10 ps with PAD0 held low, so the step check now runs at 10 ps and at 5 ps. The two 5 ps runs cost about 22 core-minutes, and every probe costs twice what it did at 20 ps. The search also walks one count at a time, so its last probes run two processes on eight cores. The study must be made cheaper before adbank_out_high is added, for example by sharing the step check between the drives, whose bench is the same, and by running the found count and the next one in one batch with the slow-corner run.
 
 The characterisation of adbank_tri_std exceeds its 3 core-minutes, because it runs three timing groups over the same grid (combinational, three_state_enable and three_state_disable) where adbank_out_std runs one, and its disable runs take their step from the shorter of delay and transition. It must be made cheaper before the high-drive and bidirectional cells add their own.
