@@ -103,8 +103,8 @@ build/doc/%.rst build/doc/%_delay.svg: build/extracted/%.spice cells/%.spice adb
 		adbank/input_datasheet.py adbank/spice.py signoff/adbank.limits.toml $(ENV_READY)
 	$(PYTHON) -m adbank.datasheet $* build/doc
 
-# the driver sheets give the count of the committed pair study
-$(DRIVERS:%=build/doc/%.rst): studies/pairs.toml
+# the driver sheets give the count of the committed pair study, refused once a layout that it ran has changed
+$(DRIVERS:%=build/doc/%.rst): studies/pairs.toml $(GDS)
 
 # the input sheet reads its Liberty tables back
 build/doc/adbank_in.rst build/doc/adbank_in_delay.svg: $(LIBS)
@@ -117,12 +117,12 @@ sizing: $(ENV_READY) $(EXTRACTED) $(GDS)
 	$(PYTHON) -m adbank.sizing $(if $(JOBS),--jobs $(JOBS)) build/doc
 
 # threshold study of adbank_in over its n/p ratio and IOVDD, only when asked for, on JOBS processes at most
-threshold: $(ENV_READY) build/extracted/adbank_in.spice
+threshold: $(ENV_READY) build/extracted/adbank_in.spice build/gds/adbank_in.gds
 	$(PYTHON) -m adbank.threshold $(if $(JOBS),--jobs $(JOBS)) build/doc
 
 # drivers per supply pair on the extracted slices, only when asked for, on JOBS processes at most;
 # copy build/doc/pairs.rst into doc/ and build/doc/pairs.toml into studies/ after a change to a driver
-pairs: $(ENV_READY) $(EXTRACTED) $(CHARACTERISED)
+pairs: $(ENV_READY) $(GDS) $(EXTRACTED) $(CHARACTERISED)
 	$(PYTHON) -m adbank.pair $(if $(JOBS),--jobs $(JOBS)) build/doc
 
 signoff: all

@@ -11,6 +11,7 @@ import klayout.db as db
 
 from .frame import HEIGHT, RAILS, WIDTH
 from .layers import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
+from .pcells import write_gds
 
 RAIL_METALS = ("TopMetal1", "TopMetal2")
 
@@ -357,7 +358,7 @@ def write(bank, gds_folder, schematic_path, generator):
     gds_folder = Path(gds_folder)
     gds_folder.mkdir(parents=True, exist_ok=True)
     path = gds_folder / f"{bank.name}.gds"
-    bank.layout.write(str(path))
+    write_gds(bank.layout, path)
     schematic_path = Path(schematic_path)
     schematic_path.parent.mkdir(parents=True, exist_ok=True)
     schematic_path.write_text(schematic(bank, generator))

@@ -8,7 +8,7 @@ from .driver import driver
 from .receiver import receiver
 from . import supply
 from .frame import HEIGHT, PAD_METAL, RAIL_NOTCH, RAILS, WIDTH, box, frame, rail
-from .pcells import Canvas, LayoutError
+from .pcells import Canvas, LayoutError, write_gds
 
 
 def labels(canvas, pins):
@@ -103,7 +103,7 @@ def write(name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
-    layout.write(str(path))
+    write_gds(layout, path)
     return path
 
 

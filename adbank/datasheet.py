@@ -7,6 +7,7 @@ import multiprocessing
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
 import tomllib
@@ -19,6 +20,7 @@ from adbank.spice import SpiceError, logical_lines
 ROOT = spice.ROOT
 RUNS = ROOT / "build" / "datasheet"
 SCHEMATICS = ROOT / "cells"
+GDS = ROOT / "build" / "gds"
 
 # tables of the report's Appendix B
 LOADS_PF = (0, 5, 10, 20, 40, 60, 80, 100)
@@ -65,6 +67,8 @@ SUPPLIES = {"IOVDD", "IOVSS", "VDD", "VSS"}
 
 # drivers per supply pair, from the committed record of make pairs
 PAIRS_RECORD = ROOT / "studies" / "pairs.toml"
+SUPPLY_SLICES = ("adbank_dvdd", "adbank_dvss")
+PAIR_KEYS = ("count", "limit", "corner", "command", "circuit_sha256", "netlist_sha256", "gds_sha256")
 PAIR_FIGURES = {
     "quiet_spike_v": "the quiet spike with PAD0 held low",
     "quiet_spike_high_v": "the quiet spike with PAD0 held high",
@@ -202,6 +206,29 @@ def describe(devices):
 
 def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def gds_hashes(names, folder=GDS):
+    """sha256 of each named cell's GDS"""
+    hashes = {}
+    for name in names:
+        path = Path(folder) / f"{name}.gds"
+        if not path.is_file():
+            raise DatasheetError(f"no layout {path}; run make layout first")
+        hashes[name] = sha256(path)
+    return hashes
+
+
+def commit():
+    """The commit of the sources, marked when the work tree differs from it"""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"no commit to name: {error}") from None
+    return head + (" with uncommitted changes" if dirty else "")
 
 
 def circuit_sha256(path):
@@ -1008,7 +1035,7 @@ def render(cell, figures, checks, caught, corners, run):
         *csv_table(("Item", "Value"), [
             ("Command", f"python -m adbank.datasheet {' '.join(run['arguments'])}"),
             ("Corners", ", ".join(names)),
-            ("Netlist", f"{run['netlist']} (sha256 {run['sha256'][:12]})"),
+            ("Netlist", f"{run['netlist']}, this run's file sha256 {run['sha256'][:12]}"),
             ("Final devices", f"{run['devices']}, from {run['schematic']}"),
             *([("Devices for the leakage", f"{run['drawn']} on PAD, from {run['netlist']}")] if tri else []),
             ("Input edge", f"{EDGE * 1e9:g} ns from 20 % to 80 % of VDD, straight ramp"),
@@ -1019,8 +1046,9 @@ def render(cell, figures, checks, caught, corners, run):
     return "\n".join(lines)
 
 
-def drivers_per_pair(cell, record=PAIRS_RECORD, schematics=SCHEMATICS):
-    """The cell's entry in the record of the pair study, refused when its schematic has changed since that run"""
+def drivers_per_pair(cell, record=PAIRS_RECORD, schematics=SCHEMATICS, gds=GDS):
+    """The cell's entry in the record of the pair study, refused when its schematic or a layout that the study
+    simulated has changed since that run"""
     record = Path(record)
     advice = "run make pairs, then copy build/doc/pairs.rst into doc/ and build/doc/pairs.toml into studies/"
     if not record.is_file():
@@ -1032,19 +1060,35 @@ def drivers_per_pair(cell, record=PAIRS_RECORD, schematics=SCHEMATICS):
     if cell not in table:
         raise DatasheetError(f"{record}: no entry for {cell}; {advice}")
     entry = table[cell]
-    missing = [key for key in ("count", "limit", "corner", "circuit_sha256", "netlist_sha256", "command")
-               if key not in entry]
+    missing = [key for key in PAIR_KEYS if key not in entry]
     if missing:
         raise DatasheetError(f"{record}: the entry for {cell} lacks {', '.join(missing)}")
-    if not isinstance(entry["count"], int) or entry["count"] < 1:
+
+    # TOML reads true as a bool, which Python would count as 1
+    if type(entry["count"]) is not int or entry["count"] < 1:
         raise DatasheetError(f"{record}: count {entry['count']!r} for {cell} is not a whole number of drivers")
     if entry["limit"] and entry["limit"] not in PAIR_FIGURES:
         raise DatasheetError(f"{record}: unknown limiting figure {entry['limit']!r} for {cell}")
+
+    # schematic
     schematic = Path(schematics) / f"{cell}.spice"
     if not schematic.is_file():
         raise DatasheetError(f"no schematic {schematic}")
     if circuit_sha256(schematic) != entry["circuit_sha256"]:
         raise DatasheetError(f"{record}: the circuit of {schematic.name} has changed since the pair study ran; {advice}")
+
+    # layouts of the driver and both supply slices
+    hashes = entry["gds_sha256"]
+    if not isinstance(hashes, dict) or not all(isinstance(digest, str) for digest in hashes.values()):
+        raise DatasheetError(f"{record}: gds_sha256 for {cell} must be a table of cell names and sha256 strings")
+    wanted = [cell, *([entry["same_as"]] if entry.get("same_as") else []), *SUPPLY_SLICES]
+    lacking = [name for name in wanted if name not in hashes]
+    if lacking:
+        raise DatasheetError(f"{record}: gds_sha256 for {cell} lacks {', '.join(lacking)}")
+    found = gds_hashes(hashes, gds)
+    changed = [name for name in hashes if found[name] != hashes[name]]
+    if changed:
+        raise DatasheetError(f"{record}: the layout of {', '.join(changed)} has changed since the pair study ran; {advice}")
     return entry
 
 
@@ -1059,9 +1103,11 @@ def pair_section(cell, entry):
     if entry.get("same_as"):
         lines += [f"The count is that of {entry['same_as']}, because the A to PAD delays of {cell} at the rated load "
                   f"lie within {entry['delays_apart'] * 100:.2f} % of those of {entry['same_as']}.", ""]
-    lines += [f"The figures come from the drivers-per-supply-pair study (``{entry['command']}``), run on the extracted "
-              f"netlist of {entry.get('same_as') or cell} with sha256 {entry['netlist_sha256'][:12]}. Its page sets out "
-              "the testbench, every count that it tried and the second look.", ""]
+    simulated = [entry.get("same_as") or cell, *SUPPLY_SLICES]
+    layouts = ", ".join(f"{name} (GDS sha256 {entry['gds_sha256'][name][:12]})" for name in simulated)
+    lines += [f"The figures come from the drivers-per-supply-pair study (``{entry['command']}``), run on the netlists "
+              f"extracted from the layouts of {layouts}. Its page sets out the testbench, every count that it tried "
+              "and the second look.", ""]
     return lines
 
 
@@ -1122,7 +1168,7 @@ def relative(path):
         return str(path)
 
 
-def generate(cell, output, extracted=None, schematics=None, runs=None, arguments=None, pairs_record=None):
+def generate(cell, output, extracted=None, schematics=None, runs=None, arguments=None, pairs_record=None, gds=None):
     """Simulate, check and write the datasheet and its plot, writing nothing unless every step succeeds"""
     extracted = extracted or spice.EXTRACTED
     schematics = schematics or SCHEMATICS
@@ -1152,7 +1198,7 @@ def generate(cell, output, extracted=None, schematics=None, runs=None, arguments
         sha256=sha256(netlist_path),
         schematic=relative(schematic_path),
         devices=describe(devices),
-        pairs=drivers_per_pair(cell, pairs_record or PAIRS_RECORD, schematics),
+        pairs=drivers_per_pair(cell, pairs_record or PAIRS_RECORD, schematics, gds or GDS),
     )
     drawn = None
     if three_state(cell):

@@ -62,11 +62,11 @@ PERIMETER_RULE = 3
 NETS = dict(PAD="pad", Y="y", IOVDD="iovdd", IOVSS="0", VDD="vdd", VSS="0")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
 def number(text):
-    """A SPICE number with its scale suffix"""
+    """A SPICE number with an optional scale suffix and nothing after it"""
     match = NUMBER.match(text.strip().strip("'"))
     if not match:
         raise DatasheetError(f"not a number: {text}")
@@ -919,7 +919,7 @@ def render(cell, front, figures, checks, parts, corners, run):
         *csv_table(("Item", "Value"), [
             ("Command", f"python -m adbank.datasheet {' '.join(run['arguments'])}"),
             ("Corners", ", ".join(names)),
-            ("Netlist", f"{run['netlist']} (sha256 {run['sha256'][:12]})"),
+            ("Netlist", f"{run['netlist']}, this run's file sha256 {run['sha256'][:12]}"),
             ("Front end", f"{run['front']}, from {run['schematic']}"),
             ("Wiring", f"{run['capacitors']} extracted capacitors on PAD and {run['inner']}"),
             ("Kit parameters", f"the JUNCAP2 parameters, swjuncap, trj, lov, toxovo, epsroxo and toxo from {PARAMETERS} "

@@ -12,8 +12,8 @@ import tomllib
 from pathlib import Path
 
 from adbank import bench, spice
-from adbank.datasheet import CELLS as DRIVERS, PAIR_FIGURES as TITLES, SL_PF, DatasheetError, circuit_sha256, corner_table, \
-    csv_table, ports, relative, sha256, write_atomic
+from adbank.datasheet import CELLS as DRIVERS, GDS, PAIR_FIGURES as TITLES, SL_PF, SUPPLY_SLICES, DatasheetError, \
+    circuit_sha256, commit, corner_table, csv_table, gds_hashes, ports, relative, sha256, write_atomic
 from adbank.liberty import interpolate
 from adbank.spice import SpiceError
 from adbank.supply_resistance import pitch_mohm
@@ -21,7 +21,6 @@ from adbank.supply_resistance import pitch_mohm
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "pair.sp"
 RUNS = ROOT / "build" / "pairs"
-SUPPLY_SLICES = ("adbank_dvdd", "adbank_dvss")
 
 # search
 LARGEST = 24
@@ -577,9 +576,12 @@ def render(study, corners, limits):
         "",
         *csv_table(("Item", "Value"), [
             ("Command", f"python -m adbank.pair {' '.join(run['arguments'])}"),
+            ("Commit", run["commit"]),
             ("Corners", ", ".join(corners)),
-            *[(f"Netlist of {name}", f"{path} (sha256 {digest[:12]})") for name, (path, digest) in run["netlists"].items()],
-            *[(f"Netlist of {name}", f"{path} (sha256 {digest[:12]})")
+            *[(f"GDS of {name}", f"sha256 {digest[:12]}") for name, digest in {**run["gds"], **(second or {}).get("gds", {})}.items()],
+            *[(f"Netlist of {name}", f"{path}, this run's file sha256 {digest[:12]}")
+              for name, (path, digest) in run["netlists"].items()],
+            *[(f"Netlist of {name}", f"{path}, this run's file sha256 {digest[:12]}")
               for name, (path, digest) in (second or {}).get("part", {}).get("netlists", {}).items()
               if name not in run["netlists"]],
             ("Schematic", f"{run['schematic']} (circuit sha256 {run['circuit_sha256'][:12]})"),
@@ -611,8 +613,9 @@ def summary(study):
     run = study["run"]
     command = f"python -m adbank.pair {' '.join(run['arguments'])}"
 
-    def entry(cell, part, circuit, *extra):
+    def entry(cell, part, circuit, layouts, *extra):
         found = part["search"]
+        hashes = ", ".join(f'{name} = "{digest}"' for name, digest in layouts.items())
         return [
             "",
             f"[{cell}]",
@@ -622,17 +625,19 @@ def summary(study):
             f'command = "{command}"',
             f'circuit_sha256 = "{circuit}"',
             f'netlist_sha256 = "{part["netlists"][part["cell"]][1]}"',
+            f"gds_sha256 = {{ {hashes} }}",
             *extra,
         ]
 
     lines = [f"# Drivers per supply pair, written by {command}", "# Copy it into studies/ and pairs.rst into doc/."]
-    lines += entry(study["cell"], study, run["circuit_sha256"])
+    lines += entry(study["cell"], study, run["circuit_sha256"], run["gds"])
     second = study.get("second_cell")
     if second and second.get("same"):
-        lines += entry(second["cell"], study, second["circuit_sha256"], f'same_as = "{study["cell"]}"',
-                       f"delays_apart = {second['apart']:.6f}")
+        lines += entry(second["cell"], study, second["circuit_sha256"], {**run["gds"], **second["gds"]},
+                       f'same_as = "{study["cell"]}"', f"delays_apart = {second['apart']:.6f}")
     elif second:
-        lines += entry(second["cell"], second["part"], second["circuit_sha256"])
+        lines += entry(second["cell"], second["part"], second["circuit_sha256"], {**second["gds"], **{
+            name: run["gds"][name] for name in SUPPLY_SLICES}})
     return "\n".join(lines) + "\n"
 
 
@@ -705,7 +710,7 @@ def search_cell(cell, netlists, corners, limits, runs, jobs, char, converge=True
 
 
 def generate(output, cell="adbank_out_std", second="adbank_tri_std", jobs=None, runs=RUNS, arguments=None,
-             extracted=spice.EXTRACTED, char=ROOT / "build" / "char", slow=True):
+             extracted=spice.EXTRACTED, char=ROOT / "build" / "char", slow=True, gds=GDS):
     """Converge the step, search the count, run it at the slow corner, and write the page and its record"""
     output = Path(output)
     page, record = output / "pairs.rst", output / "pairs.toml"
@@ -716,6 +721,8 @@ def generate(output, cell="adbank_out_std", second="adbank_tri_std", jobs=None, 
     limits = budgets()
     jobs = jobs or os.cpu_count() or 1
     runs = Path(runs)
+    layouts = gds_hashes([cell, *SUPPLY_SLICES], gds)
+    source = commit()
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # the first driver, with the step judged on its eight-driver runs
@@ -728,7 +735,8 @@ def generate(output, cell="adbank_out_std", second="adbank_tri_std", jobs=None, 
         other = {name: delays_at(char, second, name, rated_load_pf(second), EDGE_SLEW_NS) for name in names}
         apart = delays_apart(mine, other)
         second_cell = dict(cell=second, apart=apart, allowed=SAME_DELAY, same=apart <= SAME_DELAY,
-                           circuit_sha256=circuit_sha256(ROOT / "cells" / f"{second}.spice"))
+                           circuit_sha256=circuit_sha256(ROOT / "cells" / f"{second}.spice"),
+                           gds=gds_hashes([second], gds))
         print(f"pairs: {second}'s delays lie {apart * 100:.2f} % from {cell}'s", flush=True)
         if not second_cell["same"]:
             second_cell["part"] = search_cell(second, netlists_for(second, extracted=extracted), corners, limits,
@@ -740,8 +748,9 @@ def generate(output, cell="adbank_out_std", second="adbank_tri_std", jobs=None, 
     study = dict(
         first, corner=names[0], step_ps=STEP_PS, pitch={net: pitch_mohm(net) for net in ("iovdd", "iovss")},
         second_cell=second_cell,
-        run=dict(arguments=arguments or [str(output)], netlists=first["netlists"], schematic=first["schematic"],
-                 circuit_sha256=first["circuit_sha256"], runs=count_runs, jobs=jobs, core_minutes=core_minutes),
+        run=dict(arguments=arguments or [str(output)], commit=source, gds=layouts, netlists=first["netlists"],
+                 schematic=first["schematic"], circuit_sha256=first["circuit_sha256"], runs=count_runs, jobs=jobs,
+                 core_minutes=core_minutes),
     )
     output.mkdir(parents=True, exist_ok=True)
     write_atomic(page, render(study, corners, limits))
@@ -767,6 +776,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, PairError) as error:
+    except (SpiceError, PairError, DatasheetError) as error:
         print(f"pairs: {error}", file=sys.stderr)
         sys.exit(1)

@@ -109,6 +109,15 @@ class Canvas(Shapes):
         return layout, cell
 
 
+def write_gds(layout, path):
+    """Write GDS without the time stamps, so one layout always gives the same bytes"""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return path
+
+
 # cut arrays
 
 CUTS = {

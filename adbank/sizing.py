@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from adbank import bench, pair, spice
-from adbank.datasheet import base, corner_table, csv_table, relative, sha256, write_atomic
+from adbank.datasheet import GDS, DatasheetError, base, commit, corner_table, csv_table, gds_hashes, relative, write_atomic
 from adbank.pair import PairError
 from adbank.spice import SpiceError
 
@@ -18,7 +18,6 @@ CELL = "adbank_out_std"
 RUNS = ROOT / "build" / "sizing"
 DRIVE_DECK = ROOT / "benches" / "drive_std.sp"
 CROSSING_DECK = ROOT / "benches" / "crossing.sp"
-GDS = ROOT / "build" / "gds"
 
 # Each trial sets the two taper devices that slow the final turn-ons to the sizes given, W and L in um,
 # in a copy of the extracted netlist. The first row holds the sizes of the first release.
@@ -259,18 +258,6 @@ def trial_row(trial, entry, limits, counts):
             f"{slow_off:.0f} / {fast_on:.0f}")
 
 
-def commit():
-    """The commit of the sources, marked when the work tree differs from it"""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise SizingError(f"no commit to name: {error}") from None
-    return head + (" with uncommitted changes" if dirty else "")
-
-
 def render(study, limits):
     counts = [count for count in study["counts"] if count != BANK_COUNT]
     header = ("Trial", "Sizes (W / L, um)", "Drivers a pair at tt", "Limited by",
@@ -313,12 +300,7 @@ def generate(output, trials=None, jobs=None, runs=RUNS, extracted=spice.EXTRACTE
     limits = pair.budgets()
     jobs = jobs or os.cpu_count() or 1
     schematic = ROOT / "cells" / f"{CELL}.spice"
-    hashes = {}
-    for name in (CELL, *pair.SUPPLY_SLICES):
-        path = Path(gds) / f"{name}.gds"
-        if not path.is_file():
-            raise SizingError(f"no layout {path}; run make layout first")
-        hashes[name] = sha256(path)
+    hashes = gds_hashes([CELL, *pair.SUPPLY_SLICES], gds)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # one netlist and one set of runs for each trial, all in one pool
@@ -367,6 +349,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, PairError, SizingError) as error:
+    except (SpiceError, PairError, SizingError, DatasheetError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         sys.exit(1)

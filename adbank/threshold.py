@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from adbank import bench, spice
-from adbank.datasheet import base, corner_table, csv_table, relative, write_atomic
+from adbank.datasheet import GDS, DatasheetError, base, commit, corner_table, csv_table, gds_hashes, relative, write_atomic
 from adbank.spice import SpiceError
 
 ROOT = spice.ROOT
@@ -413,8 +413,10 @@ def render(results, corners, run, window):
         "",
         *csv_table(("Item", "Value"), [
             ("Command", f"python -m adbank.threshold {' '.join(run['arguments'])}"),
+            ("Commit", run["commit"]),
             ("Corners", ", ".join(names)),
-            ("Netlist", f"{run['netlist']} (sha256 {run['sha256'][:12]})"),
+            (f"GDS of {CELL}", f"sha256 {run['gds'][:12]}"),
+            ("Netlist", f"{run['netlist']}, this run's file sha256 {run['sha256'][:12]}"),
             ("First stage", run["devices"]),
             ("Bench", f"{run['deck']}, PAD in 1 mV steps"),
             ("Ratios", ", ".join(f"{ratio:g}" for ratio in RATIOS)),
@@ -467,7 +469,7 @@ def plot(results, corners, window):
 
 # command line
 
-def generate(output, netlist_path=None, jobs=None, runs=RUNS, arguments=None, corners=None):
+def generate(output, netlist_path=None, jobs=None, runs=RUNS, arguments=None, corners=None, gds=GDS):
     """Simulate both sweeps and write the page and its plot, nothing unless every run and check holds"""
     output = Path(output)
     rst, svg = output / f"{CELL}_threshold.rst", output / f"{CELL}_threshold.svg"
@@ -486,6 +488,8 @@ def generate(output, netlist_path=None, jobs=None, runs=RUNS, arguments=None, co
         raise ThresholdError(f"{netlist_path}: the first stage has an n/p ratio of {drawn:.4g}, not {CHOSEN:g}")
     corners = corners or spice.corners()
     window = input_window()
+    layout = gds_hashes([CELL], gds)[CELL]
+    source = commit()
 
     # simulate
     work = tasks(netlist_path, corners, runs)
@@ -503,6 +507,8 @@ def generate(output, netlist_path=None, jobs=None, runs=RUNS, arguments=None, co
     pmos_um = width_of(lines[first_pair(lines)[1]]) * 1e6
     run = dict(
         arguments=arguments or [str(output)],
+        commit=source,
+        gds=layout,
         netlist=relative(netlist_path),
         sha256=hashlib.sha256(netlist_path.read_bytes()).hexdigest(),
         deck=relative(DECK),
@@ -536,6 +542,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, ThresholdError) as error:
+    except (SpiceError, ThresholdError, DatasheetError) as error:
         print(f"threshold: {error}", file=sys.stderr)
         sys.exit(1)

@@ -69,7 +69,7 @@ Findings of the fourth review
    28, "Slowing the pull-down alone could not reach 12 drivers a pair, because the held-high spike peaks in the rising window as the on-chip IOVDD overshoots at the end of the pull-up edge.", high, "Both tapers are slowed: XMP_pd2 for the held-low spike and XMN_pu2 for the held-high one.", "XMP_pd2 is 0.6 / 1 um and XMN_pu2 0.5 / 0.9 um. ``make pairs`` gives 12 drivers a pair at tt, limited by the held-high spike at 13 (0.392 V at 12, 0.416 V at 13), and the trials of ``make sizing`` stand in the sizing page."
    29, "A 10 fF ceiling on opposite-sense coupling would still leave tPHL at ss past a 7.0 ns target once the tapers are slowed.", high, "The ceiling is 4 fF a net, risers and tracks together, and the ss target is 7.5 ns for both edges.", "The coupling check above, and drive_std and tristate_std at ss: 6.66 / 7.29 ns and 6.62 / 7.36 ns in ``signoff sim`` of the extracted cells."
    30, "The import order put views above layout only, while the bank script writes Verilog through the Verilog writer, and the Liberty writer imports the characteriser.", medium, "Layout and simulation are siblings at the bottom, views above both, then datasheets, then studies.", "Not built yet. adbank/ is still one package of modules side by side, and no test walks its imports."
-   31, "The datasheet refuses a pair record only when the schematic's circuit changes, so a layout-only change such as the riser order keeps the old count, and two GDS writes of one layout hash differently.", medium, "GDS is written without timestamps, and the pair record carries the GDS hashes of the driver and both supply slices.", "Not built yet. The riser change came with a re-sizing of the schematic, so the record written before it is refused by its circuit digest, and ``make pairs`` wrote the one now committed. A layout-only change would not be caught."
+   31, "The datasheet refuses a pair record only when the schematic's circuit changes, so a layout-only change such as the riser order keeps the old count, and two GDS writes of one layout hash differently.", medium, "GDS is written without timestamps, and the pair record carries the GDS hashes of the driver and both supply slices.", "The layout generators and the bank script write GDS without time stamps, and two builds of one cell give equal bytes (test_two_builds_give_equal_bytes, test_array_gds_is_the_same_on_every_write). The pair record carries the GDS sha256 of each cell that the study ran, and the driver datasheets refuse it when one differs from build/gds (test_changed_layout_fails, and test_moved_riser_makes_the_record_stale with the ul riser moved 1 um on a rebuilt adbank_out_std)."
    32, "Lengthening XMP_pd2 loads pd1, which also turns the final NMOS off, and delays that turn-off against break-before-make.", low, "XMP_pd2 is narrowed, never lengthened, and the crossing of the final gates is reported for every size tried.", "The trials of ``make sizing`` report the crossing at tt and ff for every size (see Driver sizing). In them XMP_pd2 at 1 / 1.5 um moved the crossing at A rise from -63 to -122 ps at tt, and 0.6 / 1 um moved it to -21 ps."
 
 Random layout draw
@@ -88,6 +88,31 @@ At the fourth review one random draw of single layout changes was made on the GD
    "adbank_in", "(11.16, 104.60)", "the same"
    "adbank_in", "(2.41, 205.24)", "the same"
    "adbank_in", "(15.83, 106.60)", "the same"
+
+Tests that could not fail
+-------------------------
+
+A second reading of the suite found thirteen product changes that left it green, each tried on a copy of the project. Each now has a test that fails on the change, and each change was tried once more on a copy with the new tests in place. Only row 13 needed a product change, because the datasheet read ``count = true`` as one driver (Python counts a bool as an int). Row 9 was a gap in the tests alone, since the check already required every key and accepted count 1. The reader of clamp values in the input datasheet also took trailing letters (``1x`` read as 1), and it now accepts one scale letter at most.
+
+.. csv-table::
+   :header: "#", "Change tried on a copy", "Test that now fails"
+   :widths: 4, 48, 48
+
+   1, "The pair study does not raise when its second look misses", "test_second_look_just_outside_fails, test_delays_against_the_characterisation"
+   2, "DELAY_RATIO widened to (0.5, 2.0)", "test_delays_against_the_characterisation (1/0.94 and 1/1.16 refused, 1/0.96 accepted)"
+   3, "delays_at with rise and fall exchanged, or slew and load exchanged", "test_delays_read_from_the_characterisation"
+   4, "The step refusal takes the smaller move of the two states", "test_step_refused_when_one_state_moves (2.01 % in one state, both orders)"
+   5, "combine drops abs() on the held-low spike", "test_negative_held_low_spike_is_past_its_budget (-0.41 V)"
+   6, "The rail bounce takes the lesser state", "test_rail_bounce_takes_the_worse_state_in_both_orders"
+   7, "The delays come from the held-high run", "test_delays_come_from_pad0_held_low_in_both_orders"
+   8, "signed_peak gives a tie to the negative side", "test_signed_peak_tie_goes_to_the_positive_side"
+   9, "The pair record check requires only limit, or refuses count 1", "test_pair_entry_without_each_key_fails, test_pair_entry_of_one_driver_is_read"
+   10, "capacitance_parts takes only the first clamp line of each kind", "test_clamp_lines_add_up (a clamp in two half lines)"
+   11, "The clamp strip bound counts lines instead of summing m", "test_clamp_strip_limit_counts_every_piece (a clamp with m = 2)"
+   12, "benches/bounce_sizing.sp takes the lesser state for iovss_bounce_v", "test_sizing_bench_rails_take_the_larger_state (both orders)"
+   13, "The datasheet reads count = true as a count", "test_bad_pair_entry_fails (count = true)"
+
+Several assertions on capacitances in farads used ``pytest.approx`` with its default absolute tolerance of 1e-12, under which any two such values agree. They now set the absolute tolerance to zero. With that change every one of them still passed, so no figure was wrong.
 
 Cases of the second review
 --------------------------
@@ -221,12 +246,12 @@ The table sets the plan's budgets beside what CI measured. The figures come from
    "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "4.30 core-minutes, over its budget"
    "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.34 core-minutes"
    "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bank"
-   "drivers per pair, a study outside CI (``make pairs``)", "25 core-minutes for both drives", "12 runs for adbank_out_std at a 10 ps step (4 of them the step check, 2 of them at 5 ps), 102.9 core-minutes and 39 minutes wall on 8 cores, over its budget; adbank_tri_std takes its count"
+   "drivers per pair, a study outside CI (``make pairs``)", "25 core-minutes for both drives", "12 runs for adbank_out_std at a 10 ps step (4 of them the step check, 2 of them at 5 ps), 51.5 core-minutes and 21 minutes wall on 8 cores with the build before it, over its budget; adbank_tri_std takes its count"
    "taper trials, a study outside CI (``make sizing``)", "", "50 runs for five trials, 287.0 core-minutes and 52 minutes wall on 6 processes"
    "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
 
 Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 65 s now. In signoff the faults check is the longest (304 s for six entries), because each entry rebuilds a patched copy and reruns its check. The signoff stage of this run shared the machine with test runs outside CI, so its wall time reads high, against 454 s in the run before.
 
-The drivers-per-pair budget of 25 core-minutes is meant for both drives, and adbank_out_std alone now takes 102.9. With the slower tapers the analog ground peaks on the ring of the leads, where a 20 ps step read it 3 % above 10 ps with PAD0 held low, so the step check now runs at 10 ps and at 5 ps. The two 5 ps runs cost about 22 core-minutes, and every probe costs twice what it did at 20 ps. The search also walks one count at a time, so its last probes run two processes on eight cores. The study must be made cheaper before adbank_out_high is added, for example by sharing the step check between the drives, whose bench is the same, and by running the found count and the next one in one batch with the slow-corner run.
+The drivers-per-pair budget of 25 core-minutes is meant for both drives, and adbank_out_std alone now takes 51.5. An earlier run of the same twelve runs read 102.9 core-minutes and 39 minutes wall, and the cause of that difference was not looked into. With the slower tapers the analog ground peaks on the ring of the leads, where a 20 ps step read it 3 % above 10 ps with PAD0 held low, so the step check now runs at 10 ps and at 5 ps. Each of the two 5 ps runs costs twice a 10 ps run, and every probe costs twice what it did at 20 ps. The search also walks one count at a time, so its last probes run two processes on eight cores. The study must be made cheaper before adbank_out_high is added, for example by sharing the step check between the drives, whose bench is the same, and by running the found count and the next one in one batch with the slow-corner run.
 
 The characterisation of adbank_tri_std exceeds its 3 core-minutes, because it runs three timing groups over the same grid (combinational, three_state_enable and three_state_disable) where adbank_out_std runs one, and its disable runs take their step from the shorter of delay and transition. It must be made cheaper before the high-drive and bidirectional cells add their own.

@@ -15,6 +15,8 @@ from adbank.frame import HEIGHT, PAD_METAL, PIN_DEPTH, PIN_WIDTH, PINS, RAILS, W
 from adbank.layers import LAYERS, PIN_DATATYPE, TEXT_DATATYPE
 from adbank.pcells import Canvas
 
+from .test_layout import time_stamps
+
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = ["IOVDD", "IOVSS", "VDD", "VSS"]
 
@@ -364,6 +366,15 @@ def test_trial_of_the_built_slices(tmp_path):
         print(line)
     assert ring_gaps(result, "P+") == [(70000, 2000, 2000, False), (140000, 2000, 2000, False)]
     assert ring_gaps(result, "N+") == [(70000, 1200, 1200, False), (140000, 1200, 1200, False)]
+
+
+def test_array_gds_is_the_same_on_every_write(pair, models, tmp_path_factory):
+    print("array of two stand-ins written twice")
+    result = make(pair, "stub_pair", ["stub_out", "stub_in"])
+    first, second = tmp_path_factory.mktemp("first"), tmp_path_factory.mktemp("second")
+    written = [bank.write(result, folder / "gds", folder / "cells" / "stub_pair.spice", "test")[0] for folder in (first, second)]
+    assert written[0].read_bytes() == written[1].read_bytes()
+    assert all(stamp == bytes(24) for stamp in time_stamps(written[0]))
 
 
 def ring_gaps(result, kind):

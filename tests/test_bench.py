@@ -101,6 +101,25 @@ def test_sizing_bench_ground_against_its_slope(sizing):
             figures[f"analog_ground_{state}_mv"], rel=0.05)
 
 
+def figure_lines():
+    """The sizing bench's control lines after its two runs, which turn the kept states into figures"""
+    lines = SIZING.read_text().splitlines()
+    return lines[lines.index("end") + 1:lines.index(".endc")]
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 0.5), (0.5, 0.2)])
+def test_sizing_bench_rails_take_the_larger_state(tmp_path, low, high):
+    print(f"sizing bench figures on kept rails of {low} V held low and {high} V held high")
+    kept = figure_lines()
+    values = dict.fromkeys(sorted(set(re.findall(r"\$(\w+_[01])\b", "\n".join(kept)))), 1.0)
+    values.update(iovss_0=low, iovss_1=high, droop_0=low + 0.1, droop_1=high + 0.1)
+    deck = ["* sizing figures on fixed states", "rload pad 0 1k", "vpad pad 0 1", ".control", "op",
+            *(f'set {name} = "{value:g}"' for name, value in values.items()), *kept, ".endc", ".end", ""]
+    figures = spice.run("\n".join(deck), tmp_path / "run")
+    assert figures["iovss_bounce_v"] == pytest.approx(max(low, high), rel=1e-6)
+    assert figures["iovdd_droop_v"] == pytest.approx(max(low, high) + 0.1, rel=1e-6)
+
+
 def test_failed_measure_fails(tmp_path):
     print("a PAD that never rises fails the delay measure")
     with pytest.raises(SpiceError):

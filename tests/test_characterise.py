@@ -264,7 +264,7 @@ def figures_text(count, garble=None):
 def test_parse_reads_every_expected_figure():
     print("parse two loads of figures")
     figures = spice.parse(figures_text(2), characterise.expected(2))
-    assert figures["slew_1"] == pytest.approx(1.234e-9)
+    assert figures["slew_1"] == pytest.approx(1.234e-9, abs=0)
 
 
 def test_missing_figure_fails():

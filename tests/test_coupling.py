@@ -75,8 +75,8 @@ def test_worst_event_in_either_order(order):
     events = {CELL: {name: tables[name] for name in order}}
     nets, pairs = coupling.capacitors(CASE, CELL)
     worst = coupling.opposite(CELL, nets, pairs, events)
-    assert worst["ul"] == (pytest.approx(3.4e-15), "busy")
-    assert worst["uh"][0] == pytest.approx(1.9e-15)
+    assert worst["ul"] == (pytest.approx(3.4e-15, abs=0), "busy")
+    assert worst["uh"][0] == pytest.approx(1.9e-15, abs=0)
 
 
 def test_missing_netlist_fails(tmp_path):

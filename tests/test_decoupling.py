@@ -26,7 +26,7 @@ def test_hand_value_of_one_cmim_and_one_mos(tmp_path):
     cmim = 1.5e-15 * 100 + 40e-18 * 40
     mos = EPSILON_OXIDE / oxide("sg13_hv_nmos", "tt") * 10e-6 * 5e-6
     assert 4.5e-15 < mos / 50 < 4.8e-15
-    assert decoupling.by_hand(decoupling.devices(path)) == pytest.approx(cmim + mos, rel=1e-9)
+    assert decoupling.by_hand(decoupling.devices(path)) == pytest.approx(cmim + mos, rel=1e-9, abs=0)
 
 
 def test_slice_schematics_by_hand():
@@ -40,7 +40,7 @@ def test_slice_schematics_by_hand():
 def test_stand_in_simulated_against_its_capacitor(tmp_path):
     print("10 pF stand-in through the small-signal deck")
     found = decoupling.simulated("adbank_dvss", STUB, TYPICAL, tmp_path)
-    assert found == pytest.approx(10e-12, rel=1e-3)
+    assert found == pytest.approx(10e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("simulation, passes", [(1.099, True), (1.101, False), (0.901, True), (0.899, False),

@@ -164,7 +164,7 @@ def test_cmim_plates_and_vias():
 def test_cmim_capacitance():
     print("cmim capacitance at typical")
     cap = Cmim(58800, 28800)
-    assert cap.capacitance() == pytest.approx(58.8 * 28.8 * 1.5e-15 + 2 * (58.8 + 28.8) * 40e-18)
+    assert cap.capacitance() == pytest.approx(58.8 * 28.8 * 1.5e-15 + 2 * (58.8 + 28.8) * 40e-18, abs=0)
 
 
 def test_cmim_layer_numbers():

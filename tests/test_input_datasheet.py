@@ -24,6 +24,12 @@ CORNERS = {
 RATED = sheet.RATED_PF
 
 
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its 1e-12 absolute floor, under which any two capacitances in F would agree"""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 def delays(name, load):
     """Made-up delays in ns that grow with load, tPHL 40 % above tPLH"""
     slow = 1.5 if name == "ss" else 1.0
@@ -191,7 +197,7 @@ def test_switching_point_is_the_mean_of_both_sweeps(up, down):
     print(f"switching point from sweeps at {up} and {down} V")
     results = made_up_results()
     results["tt"]["thresholds"].update(switch_up=up, switch_down=down)
-    assert sheet.tables(results, CORNERS)["tt"]["switch"] == pytest.approx(1.35)
+    assert sheet.tables(results, CORNERS)["tt"]["switch"] == approx(1.35)
 
 
 # second look, PAD capacitance
@@ -220,8 +226,8 @@ def test_capacitance_off_by_two_fails(factor):
 def test_capacitance_takes_the_larger_edge(rise, fall):
     print(f"charges of {rise:g} C rising and {fall:g} C falling over 1 V")
     found = dict(charge_rise=rise, charge_fall=fall)
-    assert sheet.capacitance(found, 1.0) == pytest.approx(70e-15)
-    assert sheet.capacitance(found, 2.0) == pytest.approx(35e-15)
+    assert sheet.capacitance(found, 1.0) == approx(70e-15)
+    assert sheet.capacitance(found, 2.0) == approx(35e-15)
 
 
 def test_capacitance_without_swing_fails():
@@ -315,7 +321,7 @@ def test_worst_over_the_corners(first, second):
     worst = {title: extreme for title, _, extreme, _ in sheet.rated(figures)}
     assert worst["VIL (V)"] == 1.0
     assert worst["VIH (V)"] == 2.0
-    assert worst["PAD capacitance (fF)"] == pytest.approx(2.0)
+    assert worst["PAD capacitance (fF)"] == approx(2.0)
     assert worst[f"tPLH at {RATED:g} pF (ns)"] == 2.0
     assert worst[f"tPHL at {RATED:g} pF (ns)"] == 2.0
     assert worst[f"tp at {RATED:g} pF (ns)"] == 2.0
@@ -325,7 +331,7 @@ def test_tp_is_the_mean_of_both_edges():
     print("tp from tPLH and tPHL")
     figures, _, _ = made_up_figures()
     tplh, tphl = delays("ss", 0.05)
-    assert figures["ss"]["delay"][0.05]["tp"] == pytest.approx((tplh + tphl) / 2)
+    assert figures["ss"]["delay"][0.05]["tp"] == approx((tplh + tphl) / 2)
 
 
 # figures from the runs
@@ -402,8 +408,8 @@ def test_front_end_of_the_schematic():
     assert [clamp["name"] for clamp in front["clamps"]["pmos"]] == ["XMP_clamp"]
     for clamp in (front["clamps"]["nmos"][0], front["clamps"]["pmos"][0]):
         assert clamp["side"] == "drain"
-        assert (clamp["width"], clamp["fingers"], clamp["count"]) == pytest.approx((16e-6, 2, 1))
-        assert (clamp["area"], clamp["perimeter"]) == pytest.approx((16e-12, 20e-6))
+        assert (clamp["width"], clamp["fingers"], clamp["count"]) == approx((16e-6, 2, 1))
+        assert (clamp["area"], clamp["perimeter"]) == approx((16e-12, 20e-6))
     assert (front["nmos"]["name"], front["pmos"]["name"]) == ("XMN_in", "XMP_in")
     assert front["nmos"]["params"] == "w=1.6u l=0.45u ng=1"
     deck, _ = sheet.inverter_deck(front, CORNERS["tt"])
@@ -484,7 +490,7 @@ def test_sheet_resistance_of_an_unknown_section_fails():
 def test_gate_share_takes_the_larger_corner(tt_gates, ss_gates, expected):
     print(f"gates of {tt_gates:g} at tt and {ss_gates:g} at ss in sums of 100")
     parts = {"tt": dict(gates=tt_gates, rest=100.0 - tt_gates), "ss": dict(gates=ss_gates, rest=100.0 - ss_gates)}
-    assert sheet.gate_share(parts) == pytest.approx(expected)
+    assert sheet.gate_share(parts) == approx(expected)
 
 
 def test_wiring_on_pad_and_the_inner_node(tmp_path):
@@ -500,7 +506,7 @@ def test_wiring_on_pad_and_the_inner_node(tmp_path):
         ".ends adbank_in",
     ]) + "\n")
     total, count = sheet.wiring(path, CELL, dict(inner="pad_in"))
-    assert total == pytest.approx(28.5e-15) and count == 3
+    assert total == approx(28.5e-15) and count == 3
 
 
 def test_garbled_capacitor_fails(tmp_path):
@@ -512,10 +518,18 @@ def test_garbled_capacitor_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, value", [("2u", 2e-6), ("3.6U", 3.6e-6), ("1e-15", 1e-15), ("5meg", 5e6),
-                                         ("25f", 25e-15), ("'7.5p'", 7.5e-12)])
+                                         ("25f", 25e-15), ("'7.5p'", 7.5e-12), ("4n", 4e-9), ("1m", 1e-3),
+                                         ("2k", 2e3), ("3g", 3e9), ("1t", 1e12)])
 def test_spice_numbers(text, value):
     print(f"{text} read as {value:g}")
-    assert sheet.number(text) == pytest.approx(value)
+    assert sheet.number(text) == approx(value)
+
+
+@pytest.mark.parametrize("text", ["1x", "2ux", "5megx", "1.2.3"])
+def test_garbled_numbers_fail(text):
+    print(f"{text} refused")
+    with pytest.raises(DatasheetError, match="not a number"):
+        sheet.number(text)
 
 
 # hand values from the kit
@@ -547,7 +561,7 @@ def test_unknown_kit_models_fail():
                                          6.3866e-08), ("-(2+4)/3", -2.0), ("3.0", 3.0)])
 def test_kit_expressions(text, value):
     print(f"kit expression {text}")
-    assert sheet.expression(text, dict(factor=1.04, pre_layout=1.0)) == pytest.approx(value)
+    assert sheet.expression(text, dict(factor=1.04, pre_layout=1.0)) == approx(value)
 
 
 @pytest.mark.parametrize("text, message", [("1e-8*nothing", "names nothing"), ("pow(2, 3)", "beyond this reader"),
@@ -562,11 +576,11 @@ def test_clamp_parameters_follow_the_corner_and_the_instance():
     print("cjorbot, toxovo and lov of the NMOS clamp at tt and ss, and lov with pre_layout=0")
     clamp = sheet.front_end(SCHEMATIC, CELL)["clamps"]["nmos"][0]
     typical, slow = sheet.device_parameters(clamp, "tt"), sheet.device_parameters(clamp, "ss")
-    assert typical("cjorbot") == pytest.approx(0.00085856) and slow("cjorbot") == pytest.approx(0.00085856 * 1.08)
-    assert typical("toxovo") == pytest.approx(7.4256e-09) and slow("toxovo") == pytest.approx(7.4256e-09 * 1.04)
-    assert typical("lov") == pytest.approx(6.3866e-08) and typical("swjuncap") == 3
+    assert typical("cjorbot") == approx(0.00085856) and slow("cjorbot") == approx(0.00085856 * 1.08)
+    assert typical("toxovo") == approx(7.4256e-09) and slow("toxovo") == approx(7.4256e-09 * 1.04)
+    assert typical("lov") == approx(6.3866e-08) and typical("swjuncap") == 3
     extracted_clamp = dict(clamp, given=dict(clamp["given"], pre_layout="0"))
-    assert sheet.device_parameters(extracted_clamp, "tt")("lov") == pytest.approx(5.3866e-08)
+    assert sheet.device_parameters(extracted_clamp, "tt")("lov") == approx(5.3866e-08)
 
 
 def test_clamp_by_hand():
@@ -580,10 +594,10 @@ def test_clamp_by_hand():
     overlap = 3.9 * 8.8541878128e-12 / 7.4256e-09 * 6.3866e-08 * 16e-6
     found = sheet.clamp_capacitance(clamp, "tt", 3.3)
     print(f"  junction {found['junction'] * 1e15:.3f} fF, overlap {found['overlap'] * 1e15:.3f} fF")
-    assert found["junction"] == pytest.approx(junction, rel=1e-9)
-    assert found["overlap"] == pytest.approx(overlap, rel=1e-9)
+    assert found["junction"] == approx(junction, rel=1e-9)
+    assert found["overlap"] == approx(overlap, rel=1e-9)
     doubled = sheet.clamp_capacitance(dict(clamp, count=2.0), "tt", 3.3)
-    assert doubled["junction"] == pytest.approx(2 * junction) and doubled["overlap"] == pytest.approx(2 * overlap)
+    assert doubled["junction"] == approx(2 * junction) and doubled["overlap"] == approx(2 * overlap)
 
 
 def test_clamp_with_another_perimeter_rule_fails(monkeypatch):
@@ -610,7 +624,7 @@ def test_gate_capacitance_from_the_oxide():
     front = sheet.front_end(SCHEMATIC, CELL)
     for process, factor in (("tt", 1.0), ("ss", 1.04)):
         nmos = sheet.gate_capacitance(front["nmos"], process)
-        assert nmos == pytest.approx(3.9 * 8.8541878128e-12 / (7.4256e-9 * factor) * 1.6e-6 * 0.45e-6)
+        assert nmos == approx(3.9 * 8.8541878128e-12 / (7.4256e-9 * factor) * 1.6e-6 * 0.45e-6)
 
 
 def clamp_alone(folder, clamp, corner):
@@ -645,7 +659,7 @@ def test_clamp_hand_value_against_the_clamp_alone(tmp_path, kind):
     print(f"{clamp['name']} at tt: {sum(hand.values()) * 1e15:.3f} fF by hand, {simulated['charge'] * 1e15:.3f} fF "
           f"simulated; junction {hand['junction'] * 1e15:.3f} fF by hand, {simulated['body'] * 1e15:.3f} fF through "
           f"the body; overlap {hand['overlap'] * 1e15:.3f} fF by hand, {simulated['gate'] * 1e15:.3f} fF through the gate")
-    assert sum(hand.values()) == pytest.approx(simulated["charge"], rel=0.01)
+    assert sum(hand.values()) == approx(simulated["charge"], rel=0.01)
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
@@ -674,7 +688,7 @@ def test_rppd_hand_value_against_the_resistor_alone(tmp_path):
     simulated = abs(spice.run(deck, tmp_path, ["charge"])["charge"]) / 3.3
     hand = sheet.resistor_capacitance(front["resistor"])
     print(f"rppd: {hand * 1e15:.3f} fF by hand, {simulated * 1e15:.3f} fF simulated")
-    assert hand == pytest.approx(simulated, rel=0.01)
+    assert hand == approx(simulated, rel=0.01)
 
 
 # decks on stand-ins
@@ -703,9 +717,9 @@ def test_threshold_deck_against_hand_values(tmp_path, threshold):
     front = sheet.front_end(SCHEMATIC, CELL)
     found = run_deck(sheet.threshold_deck(stub(tmp_path, threshold=threshold), CELL, corner, front), tmp_path / "run")
     figures = sheet.levels(found)
-    assert figures["switch"] == pytest.approx(threshold, abs=1e-4)
-    assert figures["vil"] == pytest.approx(threshold - 0.2 * 0.4, abs=1e-4)
-    assert figures["vih"] == pytest.approx(threshold + 0.2 * 0.4, abs=1e-4)
+    assert figures["switch"] == approx(threshold, abs=1e-4)
+    assert figures["vil"] == approx(threshold - 0.2 * 0.4, abs=1e-4)
+    assert figures["vih"] == approx(threshold + 0.2 * 0.4, abs=1e-4)
 
 
 def test_threshold_deck_without_the_first_node_fails(tmp_path):
@@ -726,7 +740,7 @@ def test_delay_deck_against_hand_values(tmp_path):
         for key, ohms in (("tplh", 1e3), ("tphl", 3e3)):
             hand = ohms * load * 1e-12 * math.log(2)
             print(f"  {key} at {load} pF: {found[f'{key}_{tag}'] * 1e9:.4f} ns, {hand * 1e9:.4f} ns by hand")
-            assert found[f"{key}_{tag}"] == pytest.approx(hand, rel=0.02)
+            assert found[f"{key}_{tag}"] == approx(hand, rel=0.02)
 
 
 @pytest.mark.parametrize("edge, ohms", [("rise", 1e3), ("fall", 3e3)])
@@ -736,7 +750,7 @@ def test_edge_deck_against_hand_values(tmp_path, edge, ohms):
     netlist = stub(tmp_path, threshold=corner["vddio"] / 2, width=0.001, rup="1k", rdn="3k")
     found = run_deck(sheet.edge_deck(netlist, CELL, corner, RATED, edge), tmp_path / "run")
     hand = ohms * RATED * 1e-12 * math.log(2)
-    assert found["output_at"] - found["input_at"] == pytest.approx(hand, rel=0.01)
+    assert found["output_at"] - found["input_at"] == approx(hand, rel=0.01)
 
 
 @pytest.mark.parametrize("name", ["tt", "ss"])
@@ -744,8 +758,8 @@ def test_charge_deck_against_hand_values(tmp_path, name):
     print(f"PAD capacitance of a stand-in with 70 fF on PAD and its inner node, {name}")
     corner = spice.corners()[name]
     found = run_deck(sheet.charge_deck(CHARGED, CELL, corner), tmp_path / "run")
-    assert sheet.capacitance(found, corner["vddio"]) == pytest.approx(70e-15, rel=1e-3)
-    assert abs(found["charge_rise"]) == pytest.approx(abs(found["charge_fall"]), rel=1e-3)
+    assert sheet.capacitance(found, corner["vddio"]) == approx(70e-15, rel=1e-3)
+    assert abs(found["charge_rise"]) == approx(abs(found["charge_fall"]), rel=1e-3)
 
 
 def test_no_deck_alters_a_kit_model():
@@ -765,7 +779,7 @@ def test_inverter_alone_matches_the_schematic(tmp_path):
     alone = run_deck(sheet.inverter_deck(front, corner), tmp_path / "alone")["switch_alone"]
     cell = sheet.levels(run_deck(sheet.threshold_deck(SCHEMATIC, CELL, corner, front), tmp_path / "cell"))["switch"]
     print(f"  {alone:.4f} V alone, {cell:.4f} V in the cell")
-    assert cell == pytest.approx(alone, rel=1e-3)
+    assert cell == approx(alone, rel=1e-3)
 
 
 # whole runs, no datasheet written on failure
@@ -855,7 +869,7 @@ def test_good_runs_write_the_datasheet(tmp_path, monkeypatch):
     assert text.startswith(".. Generated by adbank/input_datasheet.py")
     assert "Do not edit" in text.splitlines()[0]
     assert "python -m adbank.datasheet adbank_in build/doc" in text
-    assert datasheet.sha256(netlists / f"{CELL}.spice")[:12] in text
+    assert f"this run's file sha256 {datasheet.sha256(netlists / f'{CELL}.spice')[:12]}" in text
     assert "1 extracted capacitors on PAD and pad_in" in text
     assert "darea" not in text and "transit" not in text
     assert '"XMN_clamp", "schematic", "16", "20", "16", "4", "1", "4.75", "4.57"' in text
@@ -917,13 +931,50 @@ def test_unreadable_clamp_fails(tmp_path, name, values, message):
 def test_clamp_perimeter_at_the_strip_limit_passes(tmp_path):
     print("XMN_clamp with 16 um2 in a strip 0.34 um wide, 94.79 um of perimeter")
     front = sheet.front_end(schematic(tmp_path, "XMN_clamp", (clamp_line("XMN_clamp", pd="94.79u"),)), CELL)
-    assert front["clamps"]["nmos"][0]["perimeter"] == pytest.approx(94.79e-6)
+    assert front["clamps"]["nmos"][0]["perimeter"] == approx(94.79e-6)
 
 
 def test_clamp_area_at_the_square_limit_passes(tmp_path):
     print("XMN_clamp with 25 um2 inside a 20 um perimeter, a 5 um square")
     front = sheet.front_end(schematic(tmp_path, "XMN_clamp", (clamp_line("XMN_clamp", ad="25p"),)), CELL)
-    assert front["clamps"]["nmos"][0]["area"] == pytest.approx(25e-12)
+    assert front["clamps"]["nmos"][0]["area"] == approx(25e-12)
+
+
+def clamp_shape(shape, **values):
+    """XMN_clamp as two lines of one 8 um finger with half of the drain each, or as one line with m=2"""
+    if shape == "halves":
+        line = clamp_line("XMN_clamp", **{**dict(w="8u", ng=1, ad="8p", pd="10u"), **values})
+        return tuple(line.replace("XMN_clamp ", f"XMN_clamp_{part} ", 1) for part in "ab")
+    return (clamp_line("XMN_clamp", m=2, **values),)
+
+
+@pytest.mark.parametrize("shape, factor", [("halves", 1), ("m=2", 2)])
+def test_clamp_lines_add_up(tmp_path, shape, factor):
+    print(f"XMN_clamp as {shape}, {factor} times the junction and overlap of one line at tt")
+    single = sheet.capacitance_parts(sheet.front_end(SCHEMATIC, CELL), CORNERS["tt"], 0.0)
+    front = sheet.front_end(schematic(tmp_path, "XMN_clamp", clamp_shape(shape)), CELL)
+    parts = sheet.capacitance_parts(front, CORNERS["tt"], 0.0)
+
+    for key, scale in dict(nmos_junction=factor, nmos_overlap=factor, pmos_junction=1).items():
+        assert parts[key] == approx(scale * single[key], rel=1e-9)
+
+
+@pytest.mark.parametrize("shape, perimeter, message", [
+    ("halves", "47.73u", None),
+    ("halves", "47.75u", "XMN_clamp_a, XMN_clamp_b on pad_in give 95.5 um of perimeter, more than 16 um2"),
+    ("m=2", "94.79u", None),
+    ("m=2", "94.81u", "XMN_clamp on pad_in give 189.62 um of perimeter, more than 32 um2"),
+])
+def test_clamp_strip_limit_counts_every_piece(tmp_path, shape, perimeter, message):
+    print(f"XMN_clamp as {shape} with pd={perimeter} on each piece, against a strip 0.34 um wide")
+    path = schematic(tmp_path, "XMN_clamp", clamp_shape(shape, pd=perimeter))
+    if message is None:
+        clamps = sheet.front_end(path, CELL)["clamps"]["nmos"]
+        total = sum(clamp["perimeter"] * clamp["count"] for clamp in clamps)
+        assert total == approx(2 * sheet.number(perimeter))
+    else:
+        with pytest.raises(DatasheetError, match=message):
+            sheet.front_end(path, CELL)
 
 
 @pytest.mark.parametrize("perimeter, passes", [("16u", True), ("15.99u", False)])
@@ -961,7 +1012,7 @@ def test_clamps_of_an_extracted_netlist(tmp_path):
                                              ("X1", "netlist", "8", "10", "8", "2", "0"),
                                              ("X2", "netlist", "16", "20", "16", "4", "1")]
     overlap = 3.9 * 8.8541878128e-12 / 7.4256e-09 * 5.3866e-08 * 8e-6 * 1e15
-    assert float(rows[2][7]) == pytest.approx(overlap, abs=0.005) and float(rows[0][7]) > 2 * overlap
+    assert float(rows[2][7]) == approx(overlap, abs=0.005) and float(rows[0][7]) > 2 * overlap
 
 
 @pytest.mark.parametrize("line, message", [

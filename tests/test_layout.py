@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -86,6 +87,40 @@ def test_frame_constants():
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     return cells.write("adbank_out_std", folder)
+
+
+def time_stamps(path):
+    """The date fields of every BGNLIB and BGNSTR record of a GDS file"""
+    data = Path(path).read_bytes()
+    found, offset = [], 0
+    while offset + 4 <= len(data):
+        length, kind = int.from_bytes(data[offset:offset + 2], "big"), data[offset + 2]
+        if length < 4:
+            raise ValueError(f"{path}: record of {length} bytes at {offset}")
+        if kind in (0x01, 0x05):
+            found.append(data[offset + 4:offset + length])
+        offset += length
+    return found
+
+
+def test_gds_has_no_time_stamps(built):
+    print("gds of adbank_out_std: library and cell dates")
+    stamps = time_stamps(built)
+    assert len(stamps) >= 2
+    assert all(stamp == bytes(24) for stamp in stamps)
+
+
+def test_two_builds_give_equal_bytes(built, tmp_path):
+    print("gds of adbank_out_std, built twice")
+    assert cells.write("adbank_out_std", tmp_path).read_bytes() == built.read_bytes()
+
+
+def test_time_stamp_reader_sees_a_date(tmp_path):
+    print("gds written with KLayout's default options")
+    layout = db.Layout()
+    layout.create_cell("dated")
+    layout.write(str(tmp_path / "dated.gds"))
+    assert any(stamp != bytes(24) for stamp in time_stamps(tmp_path / "dated.gds"))
 
 
 def test_lef_on_built_cell(built):

@@ -1,5 +1,6 @@
 """Drivers per supply pair: deck writer, figures and search"""
 
+import json
 from pathlib import Path
 
 import pytest
@@ -20,9 +21,9 @@ def stub_netlists():
     return {"adbank_out_std": STUB, "adbank_dvdd": SUPPLY, "adbank_dvss": SUPPLY}
 
 
-def run_of(held, spike, ground, ground_window="rise", iovss=0.3, iovdd=0.3, slope=None, rail=None):
+def run_of(held, spike, ground, ground_window="rise", iovss=0.3, iovdd=0.3, slope=None, rail=None, delays=(3.5, 4.5)):
     """One run's figures as run_figures gives them"""
-    figures = {"held": held, "tplh_ns": 3.5, "tphl_ns": 4.5,
+    figures = {"held": held, "tplh_ns": delays[0], "tphl_ns": delays[1],
                "spike": dict(value=spike, window="fall"), "ground": dict(value=ground, window=ground_window),
                "iovss": dict(value=iovss, window="fall"), "iovdd": dict(value=iovdd, window="rise")}
     figures["ground_check"] = dict(value=ground, estimate=ground if slope is None else slope, window=ground_window)
@@ -199,6 +200,10 @@ def test_signed_peak(largest, least, expected):
     assert pair.signed_peak(largest, least) == expected
 
 
+def test_signed_peak_tie_goes_to_the_positive_side():
+    assert pair.signed_peak(4.0, -4.0) == 4.0
+
+
 @pytest.mark.parametrize("rise, fall, window", [(-9.0, 8.0, "rise"), (8.0, -9.0, "fall")])
 def test_worse_window_in_both_orders(rise, fall, window):
     assert pair.worst_window({"rise": rise, "fall": fall}) == (window, rise if window == "rise" else fall)
@@ -226,6 +231,26 @@ def test_each_spike_keeps_its_own_state():
     combined = result(0.31, 0.22, -5.0, 6.0)
     assert combined["quiet_spike_v"] == 0.31
     assert combined["quiet_spike_high_v"] == 0.22
+
+
+def test_negative_held_low_spike_is_past_its_budget():
+    combined = result(-0.41, 0.2, -5.0, 6.0)
+    assert combined["quiet_spike_v"] == 0.41
+    assert [figure for figure, _ in pair.past_budget(combined, LIMITS)] == ["quiet_spike_v"]
+
+
+@pytest.mark.parametrize("low, high", [((-0.35, 0.2), (0.25, -0.3)), ((0.25, -0.3), (-0.35, 0.2))])
+def test_rail_bounce_takes_the_worse_state_in_both_orders(low, high):
+    combined = pair.combine(run_of("low", 0.3, 5.0, iovss=low[0], iovdd=low[1]),
+                            run_of("high", 0.3, 5.0, iovss=high[0], iovdd=high[1]))
+    assert combined["iovss_bounce_v"] == 0.35
+    assert combined["iovdd_bounce_v"] == 0.3
+
+
+@pytest.mark.parametrize("low, high", [((3.6, 4.6), (3.4, 4.4)), ((3.4, 4.4), (3.6, 4.6))])
+def test_delays_come_from_pad0_held_low_in_both_orders(low, high):
+    combined = pair.combine(run_of("low", 0.3, 5.0, delays=low), run_of("high", 0.3, 5.0, delays=high))
+    assert (combined["tplh_ns"], combined["tphl_ns"]) == low
 
 
 def test_runs_in_the_wrong_order_fail():
@@ -256,6 +281,55 @@ def test_ground_check(value, estimate, passes):
 ])
 def test_spike_check(value, estimate, passes):
     assert pair.agrees(dict(value=value, estimate=estimate), pair.SPIKE_RATIO) is passes
+
+
+class Searched(Exception):
+    pass
+
+
+def second_look(monkeypatch, tmp_path, coarse, fine=None, characterised=None):
+    """search_cell on stand-in eight-driver runs, stopped where the search would start"""
+    # index each step's runs by held_high, so the held-low run comes first
+    runs = {pair.STEP_PS: coarse, pair.STEP_PS / 2: fine or coarse}
+    monkeypatch.setattr(pair, "run_all", lambda tasks, jobs: [(task, runs[task["step_ps"]][task["held_high"]])
+                                                              for task in tasks])
+    monkeypatch.setattr(pair, "delays_at",
+                        lambda char, cell, corner, load, slew: characterised or {"tplh": 3.5, "tphl": 4.5})
+
+    def stop(*arguments):
+        raise Searched
+
+    monkeypatch.setattr(pair, "counts_runner", stop)
+    pair.search_cell("adbank_out_std", stub_netlists(), spice.corners(), LIMITS, tmp_path, 1, tmp_path)
+
+
+@pytest.mark.parametrize("held, part, ratio, check", [
+    ("low", "slope", 0.79, "ground_check"),
+    ("high", "slope", 1.26, "ground_check"),
+    ("low", "rail", 0.59, "spike_check"),
+    ("high", "rail", 1.06, "spike_check"),
+])
+def test_second_look_just_outside_fails(monkeypatch, tmp_path, held, part, ratio, check):
+    print(f"stand-in second look, {check} with PAD0 held {held} at a ratio of {ratio:g}")
+    estimate = {"slope": -12.0, "rail": 0.3}[part] / ratio
+    runs = [run_of(state, 0.3, -12.0, **({part: estimate} if state == held else {})) for state in pair.STATES]
+    with pytest.raises(PairError, match=f"second look failed for {check} with PAD0 held {held}$"):
+        second_look(monkeypatch, tmp_path, runs)
+
+
+@pytest.mark.parametrize("edge", ["tplh", "tphl"])
+@pytest.mark.parametrize("ratio, passes", [(0.94, False), (0.96, True), (1.16, False)])
+def test_delays_against_the_characterisation(monkeypatch, tmp_path, edge, ratio, passes):
+    print(f"stand-in second look, {edge} at {ratio:g} of the characterisation")
+    runs = [run_of(state, 0.3, -12.0) for state in pair.STATES]
+    bench = {"tplh": 3.5, "tphl": 4.5}
+    characterised = dict(bench, **{edge: bench[edge] / ratio})
+    if passes:
+        with pytest.raises(Searched):
+            second_look(monkeypatch, tmp_path, runs, characterised=characterised)
+    else:
+        with pytest.raises(PairError, match=f"{edge} against the characterisation$"):
+            second_look(monkeypatch, tmp_path, runs, characterised=characterised)
 
 
 # search
@@ -343,6 +417,31 @@ def test_convergence_of_a_zero_ground_fails():
         pair.convergence(result(0.3, 0.3, 1.0, 1.0), result(0.3, 0.3, 0.0, 1.0))
 
 
+@pytest.mark.parametrize("moved", pair.STATES)
+def test_step_refused_when_one_state_moves(monkeypatch, tmp_path, moved):
+    print(f"stand-in runs at half the step, PAD0 held {moved} moved by 2.01 %")
+    coarse = [run_of(state, 0.3, -12.0) for state in pair.STATES]
+    fine = [run_of(state, 0.3, -12.0 / 1.0201 if state == moved else -12.0) for state in pair.STATES]
+    with pytest.raises(PairError, match=f"halving the step from {pair.STEP_PS:g} ps moves the analog ground by 2.01 %"):
+        second_look(monkeypatch, tmp_path, coarse, fine)
+
+
+def test_delays_read_from_the_characterisation(tmp_path):
+    print("delays of a small characterisation record")
+    arcs = [
+        dict(related="EN", pin="PAD", kind="three_state_enable", cell_rise=[[9.0] * 3] * 2, cell_fall=[[9.0] * 3] * 2),
+        dict(related="A", pin="PAD", kind="combinational",
+             cell_rise=[[1.0, 2.0, 4.0], [1.5, 2.6, 4.8]], cell_fall=[[1.2, 2.4, 4.6], [1.9, 3.1, 5.5]]),
+    ]
+    record = dict(slews_ns=[0.02, 0.2], loads_pf=[5.0, 10.0, 20.0], arcs=arcs)
+    (tmp_path / "adbank_out_std.tt.json").write_text(json.dumps(record))
+
+    # read at a grid point, then between points
+    assert pair.delays_at(tmp_path, "adbank_out_std", "tt", 10.0, 0.2) == {"tplh": 2.6, "tphl": 3.1}
+    between = pair.delays_at(tmp_path, "adbank_out_std", "tt", 15.0, 0.065)
+    assert between == {"tplh": pytest.approx(3.175), "tphl": pytest.approx(3.7)}
+
+
 @pytest.mark.parametrize("first, second", [(3.0, 3.09), (3.09, 3.0)])
 def test_delays_apart_in_both_orders(first, second):
     apart = pair.delays_apart({"tt": {"tplh": first, "tphl": 4.0}}, {"tt": {"tplh": second, "tphl": 4.0}})
@@ -356,7 +455,19 @@ def test_missing_characterisation_fails(tmp_path):
 
 # page and record
 
-def made_up_study():
+LAYOUT_NAMES = ("adbank_out_std", "adbank_tri_std", *pair.SUPPLY_SLICES)
+MADE_UP_HASHES = {name: str(digit) * 64 for digit, name in enumerate(LAYOUT_NAMES, start=4)}
+
+
+def stand_in_layouts(folder):
+    """Made-up GDS files of both drivers and the supply slices, with their sha256"""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in LAYOUT_NAMES:
+        (folder / f"{name}.gds").write_text(f"stand-in layout of {name}\n")
+    return folder, {name: pair.sha256(folder / f"{name}.gds") for name in LAYOUT_NAMES}
+
+
+def made_up_study(layouts=MADE_UP_HASHES):
     eight = result(0.30, 0.29, -5.0, -5.5)
     results = {10: result(0.37, 0.36, -7.0, -7.5), 11: result(0.41, 0.39, -8.0, -8.5)}
     netlists = {"adbank_out_std": ("build/extracted/adbank_out_std.spice", "a" * 64)}
@@ -367,8 +478,10 @@ def made_up_study():
         fine=result(0.30, 0.29, -4.99, -5.49), moved={"low": 0.002, "high": 0.0018}, step_ps=20, estimate=10,
         pitch=PITCH,
         second_cell=dict(cell="adbank_tri_std", apart=0.0084, allowed=0.02, same=True,
-                         circuit_sha256=pair.circuit_sha256(ROOT / "cells" / "adbank_tri_std.spice")),
-        run=dict(arguments=["build/doc"], netlists=netlists,
+                         circuit_sha256=pair.circuit_sha256(ROOT / "cells" / "adbank_tri_std.spice"),
+                         gds={"adbank_tri_std": layouts["adbank_tri_std"]}),
+        run=dict(arguments=["build/doc"], commit="0123456789ab", netlists=netlists,
+                 gds={name: layouts[name] for name in ("adbank_out_std", *pair.SUPPLY_SLICES)},
                  schematic="cells/adbank_out_std.spice",
                  circuit_sha256=pair.circuit_sha256(ROOT / "cells" / "adbank_out_std.spice"),
                  runs=10, jobs=8, core_minutes=12.3),
@@ -381,7 +494,9 @@ def test_page_names_the_count_the_limit_and_the_run():
     assert text.startswith(".. Generated by adbank/pair.py")
     for part in ("can serve 10 adbank_out_std", "With 11 drivers the quiet spike with PAD0 held low is the first figure past its budget",
                  '"8", "0.300"', '"11", "0.410", "0.390"', "past quiet_spike_v", "The found count once more at ss",
-                 "python -m adbank.pair build/doc", "sha256 aaaaaaaaaaaa", '"low", "-5.00", "-4.99", "0.20"',
+                 "python -m adbank.pair build/doc", "this run's file sha256 aaaaaaaaaaaa",
+                 '"Commit", "0123456789ab"', '"GDS of adbank_dvss", "sha256 777777777777"',
+                 '"GDS of adbank_tri_std", "sha256 555555555555"', '"low", "-5.00", "-4.99", "0.20"',
                  "adbank_tri_std takes the count of adbank_out_std", "within 0.84 %", "at tt and ss",
                  '"tplh_ns of PAD1", "low", "", "3.800", "3.630 (characterisation at 10 pF)", "1.047"'):
         assert part in text, part
@@ -390,14 +505,17 @@ def test_page_names_the_count_the_limit_and_the_run():
 def test_record_is_read_back_by_the_datasheet(tmp_path):
     from adbank import datasheet
     import tomllib
-    record = pair.summary(made_up_study())
+    gds, layouts = stand_in_layouts(tmp_path / "gds")
+    record = pair.summary(made_up_study(layouts))
     assert record.startswith("# Drivers per supply pair, written by python -m adbank.pair build/doc")
     table = tomllib.loads(record)
     assert table["adbank_out_std"]["count"] == 10 and table["adbank_tri_std"]["same_as"] == "adbank_out_std"
+    assert table["adbank_out_std"]["gds_sha256"] == {name: layouts[name] for name in ("adbank_out_std", *pair.SUPPLY_SLICES)}
+    assert table["adbank_tri_std"]["gds_sha256"] == layouts
     path = Path(tmp_path) / "pairs.toml"
     path.write_text(record)
     for cell in ("adbank_out_std", "adbank_tri_std"):
-        assert datasheet.drivers_per_pair(cell, path)["limit"] == "quiet_spike_v"
+        assert datasheet.drivers_per_pair(cell, path, gds=gds)["limit"] == "quiet_spike_v"
 
 
 # the whole study on stand-ins
@@ -438,7 +556,8 @@ def test_study_on_stand_ins(tmp_path, monkeypatch, same):
         delays["adbank_tri_std"] = {edge: value * 1.01 for edge, value in delays["adbank_out_std"].items()}
     monkeypatch.setattr(pair, "delays_at", lambda char, cell, corner, load, slew: delays[cell])
     output = tmp_path / "doc"
-    study = pair.generate(output, jobs=2, runs=tmp_path / "runs", arguments=["build/doc"], extracted=extracted)
+    gds, layouts = stand_in_layouts(tmp_path / "gds")
+    study = pair.generate(output, jobs=2, runs=tmp_path / "runs", arguments=["build/doc"], extracted=extracted, gds=gds)
 
     # the count is the largest within budget, confirmed by the count above it
     found = study["search"]
@@ -460,11 +579,15 @@ def test_study_on_stand_ins(tmp_path, monkeypatch, same):
     if same:
         assert record["adbank_tri_std"]["same_as"] == "adbank_out_std"
         assert record["adbank_tri_std"]["count"] == count
+        assert record["adbank_tri_std"]["gds_sha256"] == layouts
     else:
         own = second["part"]["search"]
         assert "has its own search" in page
         assert record["adbank_tri_std"]["count"] == own["count"]
         assert "same_as" not in record["adbank_tri_std"]
+        assert record["adbank_tri_std"]["gds_sha256"] == {name: layouts[name] for name in
+                                                         ("adbank_tri_std", *pair.SUPPLY_SLICES)}
+    assert f"sha256 {layouts['adbank_dvdd'][:12]}" in page
 
 
 def test_study_writes_nothing_when_a_run_fails(tmp_path, monkeypatch):
@@ -477,5 +600,5 @@ def test_study_writes_nothing_when_a_run_fails(tmp_path, monkeypatch):
     output.mkdir()
     (output / "pairs.rst").write_text("from an earlier run\n")
     with pytest.raises(SpiceError):
-        pair.generate(output, jobs=2, runs=tmp_path / "runs", extracted=extracted)
+        pair.generate(output, jobs=2, runs=tmp_path / "runs", extracted=extracted, gds=stand_in_layouts(tmp_path / "gds")[0])
     assert not (output / "pairs.rst").exists() and not (output / "pairs.toml").exists()

@@ -31,7 +31,7 @@ These commands do the rest:
 
 `make` writes nothing outside build/ and `.venv`. The committed views in lef/, lib/ and verilog/ and the datasheet in doc/ change only when you run `make views`, which copies the rebuilt ones over them. Run it on purpose after a change to a cell and commit the result, because `signoff` compares the committed views with the rebuilt ones.
 
-The driver datasheets give drivers per supply pair from studies/pairs.toml, the record of the last `make pairs`, and refuse it when the circuit of the cell's schematic (its lines without comments) has changed since that run. After a change to a driver, run `make pairs` (about 20 core-minutes), copy build/doc/pairs.rst into doc/ and build/doc/pairs.toml into studies/, and then run `make views`.
+The driver datasheets give drivers per supply pair from studies/pairs.toml, the record of the last `make pairs`. They refuse it when the circuit of the cell's schematic (its lines without comments) has changed since that run, or when the GDS of the driver or of either supply slice in build/gds differs from the sha256 that the record carries. The layout generators write GDS without time stamps, so one commit always gives the same bytes. After a change to a driver or a supply slice, run `make pairs` (about 50 core-minutes, 20 minutes on 8 cores), copy build/doc/pairs.rst into doc/ and build/doc/pairs.toml into studies/, and then run `make views`.
 
 `make signoff` runs `signoff run signoff/adbank.toml` after the build. CI runs `.ci/run`, which installs the system packages, runs `make`, `make test` and the whole sign-off, and prints the wall time and core-minutes of each stage and then signoff/pending. It fails when `git status` shows any change after the build, so a build that writes a committed view or a file outside build/ and `.venv` is caught where it ran. `make test` checks the Makefile's rules for the same thing with dry runs, and builds nothing.
 
