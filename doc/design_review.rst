@@ -246,7 +246,7 @@ The table sets the plan's budgets beside what CI measured. The figures come from
    "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "4.30 core-minutes, over its budget"
    "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.34 core-minutes"
    "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bank"
-   "drivers per pair, a study outside CI (``make pairs``)", "25 core-minutes for both drives", "12 runs for adbank_out_std at a 10 ps step (4 of them the step check, 2 of them at 5 ps), 51.5 core-minutes and 21 minutes wall on 8 cores with the build before it, over its budget; adbank_tri_std takes its count"
+   "drivers per pair, a study outside CI (``make pairs``)", "25 core-minutes for both drives", "12 runs for adbank_out_std at a 10 ps step (4 of them the step check, 2 of them at 5 ps), 51.5 core-minutes and 21 minutes wall on 8 cores with the build before it (57.4 in a second run that shared the machine), over its budget; adbank_tri_std takes its count"
    "taper trials, a study outside CI (``make sizing``)", "", "50 runs for five trials, 287.0 core-minutes and 52 minutes wall on 6 processes"
    "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
 
