@@ -68,7 +68,7 @@ The crossing at an A edge is the time from the final device that turns off to th
 
 .. include:: sizing_trials.rst
 
-``doc/sizing_trials.rst`` is written by ``make sizing`` (``python -m adbank.sizing build/doc``), and the trial sizes are listed in ``adbank/sizing.py``. The committed page comes from a run on a work tree with uncommitted changes and from GDS written with time stamps, so its GDS hashes can't be rebuilt. The layouts that it names are those of commit 95e0bd6, whose GDS hashes the page of ``make pairs`` gives, but the trials have not been run again since. The last trial was chosen and drawn, and ``make pairs`` confirms it on the drawn and extracted cell: 12 drivers at tt, limited by the held-high spike at 13 drivers (0.392 V at 12, 0.416 V at 13), 3.16 mV of analog ground with eight drivers, and at ss 0.130 V and 0.151 V with twelve. In ``signoff sim`` of the drawn cell, drive_std reads 3.85 / 4.38 ns at tt and 6.66 / 7.29 ns at ss, and tristate_std 3.84 / 4.43 ns and 6.62 / 7.36 ns, within the sizing targets of 4.5 ns at tt and 7.5 ns at ss.
+``doc/sizing_trials.rst`` is written by ``make sizing`` (``python -m adbank.sizing build/doc``), and the trial sizes are listed in ``adbank/sizing.py``. The committed page comes from a run on a work tree with uncommitted changes and from GDS written with time stamps, so its GDS hashes can't be rebuilt. Since that run the layout generators have changed only in how they write GDS, and the page of ``make pairs`` gives the GDS hashes of commit 95e0bd6. The trials have not been run again. The last trial was chosen and drawn, and ``make pairs`` confirms it on the drawn and extracted cell: 12 drivers at tt, limited by the held-high spike at 13 drivers (0.392 V at 12, 0.416 V at 13), 3.16 mV of analog ground with eight drivers, and at ss 0.130 V and 0.151 V with twelve. In ``signoff sim`` of the drawn cell, drive_std reads 3.85 / 4.38 ns at tt and 6.66 / 7.29 ns at ss, and tristate_std 3.84 / 4.43 ns and 6.62 / 7.36 ns, within the sizing targets of 4.5 ns at tt and 7.5 ns at ss.
 
 Narrowing XMP_pd2 to 0.6 um takes the held-low spike at twelve drivers from 0.441 V to 0.363 V and costs about 0.7 ns of tPHL at tt and 1.2 ns at ss. Lengthening XMP_pd2 to 1.5 um gives less relief (0.371 V), a larger analog ground, and moves the crossing at A rise from -63 to -122 ps at tt, where the narrower device gives -21 ps. XMN_pu2 at 0.8 um leaves the held-high spike at twelve drivers just past 0.40 V, and 0.9 um takes it to 0.392 V for about 0.7 ns of tPLH at tt. With the chosen sizes the final devices overlap by 34 ps at A fall at ff, against 90 ps with the first release, and leave a gap at every other edge and corner.
 
