@@ -4,6 +4,8 @@ DRIVERS := adbank_out_std adbank_tri_std
 SIGNAL_CELLS := $(DRIVERS) adbank_in
 SUPPLY_CELLS := adbank_dvss adbank_dvdd
 CELLS := $(SIGNAL_CELLS) $(SUPPLY_CELLS)
+KIT_CELLS := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadIn \
+	sg13g2_IOPadIOVdd sg13g2_IOPadIOVss
 PORTS_adbank_out_std := A PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_tri_std := A EN PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_in := PAD Y IOVDD IOVSS VDD VSS
@@ -31,7 +33,7 @@ LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(SIGNAL_CELLS:%=build/doc/%.rst)
 PLOTS := $(SIGNAL_CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout abut lef verilog views extract coupling char lib datasheet sizing threshold pairs signoff test clean
+.PHONY: all env layout abut lef verilog views extract coupling char lib datasheet sizing threshold pairs kit signoff test clean
 
 # every target but views writes only under build/ and the environment
 all: layout abut lef extract coupling lib verilog datasheet
@@ -124,6 +126,17 @@ threshold: $(ENV_READY) build/extracted/adbank_in.spice build/gds/adbank_in.gds
 # copy build/doc/pairs.rst into doc/ and build/doc/pairs.toml into studies/ after a change to a driver
 pairs: $(ENV_READY) $(GDS) $(EXTRACTED) $(CHARACTERISED)
 	$(PYTHON) -m adbank.pair $(if $(JOBS),--jobs $(JOBS)) build/doc
+
+# the kit's cells extracted from its GDS under PDK_ROOT and set beside adbank's, only when asked for;
+# copy build/doc/kit_comparison.rst and build/doc/kit_delay.svg into doc/ after a change to a cell
+kit: $(ENV_READY) $(EXTRACTED) $(KIT_CELLS:%=build/kit/extracted/%.spice)
+	$(PYTHON) -m adbank.kit study $(if $(JOBS),--jobs $(JOBS)) build/doc
+
+build/kit/sg13g2_io.spice: adbank/kit.py $(ENV_READY)
+	$(PYTHON) -m adbank.kit schematic $@
+
+build/kit/extracted/%.spice: build/kit/sg13g2_io.spice signoff/kit.toml
+	signoff extract signoff/kit.toml $* --to build/kit/extracted --out build/kit/log/$*
 
 signoff: all
 	signoff run signoff/adbank.toml
