@@ -198,7 +198,7 @@ def run_bench(deck, kind, cell, corner, folder, netlist=None, expected=()):
 # benches of each adbank cell, run on it and on its kit cells
 PLAN = {
     "adbank_out_std": (("kit_drive", "driver"), ("kit_bounce", "driver")),
-    "adbank_tri_std": (("kit_drive", "driver"), ("kit_tristate", "tristate")),
+    "adbank_tri_std": (("kit_drive", "driver"), ("kit_bounce", "driver"), ("kit_tristate", "tristate")),
     "adbank_in": (("kit_input", "input"),),
     "adbank_dvdd": (("kit_supply", "supply"),),
     "adbank_dvss": (("kit_supply", "supply"),),
@@ -485,7 +485,7 @@ def render(results, outcome, corners, found_areas, run):
             lines += ["At 4 mA the PAD of sg13g2_IOPadOut4mA goes past the rail that it should hold, because after "
                       "extraction the cell can't sink or source 4 mA at either corner. The 2 mA rows give its levels.", ""]
         if cell == "adbank_tri_std":
-            lines += ["The tri-state drivers run the output testbench with EN high. Leakage is the larger PAD current "
+            lines += ["The tri-state drivers run the output and bounce testbenches with EN high. Leakage is the larger PAD current "
                       "with EN low and PAD held at 0 V and at IOVDD, and the capacitance is the charge into PAD over "
                       "a ramp from 0.5 V to 2.8 V with EN low.", ""]
         if cell == "adbank_in":
@@ -518,8 +518,7 @@ def render(results, outcome, corners, found_areas, run):
     # not compared
     lines += ["Not compared", "------------", ""]
     items = [f"- {name}, {deck} at {corner}: {error}" for name, deck, corner, error in outcome["stopped"]]
-    items += ["- The bounce of the tri-state drivers, which was not run.",
-              "- The pad to rail resistance of the supply slices, because the kit's supply cells extract without "
+    items += ["- The pad to rail resistance of the supply slices, because the kit's supply cells extract without "
               "resistance and signoff's netlist of adbank's slices keeps no rail node at the slice edges."]
     lines += [*items, ""]
 
