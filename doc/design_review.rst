@@ -8,7 +8,7 @@ The plan went through a design review before design work started. This page list
 Current state
 -------------
 
-adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair, then with the supply slices in the loop, and last for twelve drivers a pair once the shifter risers were ordered by the sense of their nets (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. Every shifter net of both drivers carries at most 4 fF to the nets that switch the other way, by ``python -m adbank.coupling``, which ``make`` runs. One pair of driver supply slices serves 12 of either driver within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
+adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair, then with the supply slices in the loop, and last for twelve drivers a pair once the shifter risers were ordered by the sense of their nets (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. Every shifter net of both drivers carries at most 4 fF to the nets that switch the other way, by ``python -m adbank.coupling``, which ``make`` runs. One pair of driver supply slices serves 12 of either driver within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Every built slice is set beside the nearest cells of the kit's sg13g2_io library after extraction of both, on shared testbenches at tt and ss (``make kit``, page Beside the kit's I/O cells). Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -249,6 +249,7 @@ The table sets the plan's budgets beside what CI measured. The figures come from
    "drivers per pair, a study outside CI (``make pairs``)", "25 core-minutes for both drives", "12 runs for adbank_out_std at a 10 ps step (4 of them the step check, 2 of them at 5 ps), 51.5 core-minutes and 21 minutes wall on 8 cores with the build before it (57.4 in a second run that shared the machine), over its budget; adbank_tri_std takes its count"
    "taper trials, a study outside CI (``make sizing``)", "", "50 runs for five trials, 287.0 core-minutes and 52 minutes wall on 6 processes"
    "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
+   "comparison with the kit's cells, a study outside CI (``make kit``)", "", "42 runs at tt and ss, 66.7 core-minutes and 12 minutes wall on 8 processes with the kit's extraction"
 
 Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 65 s now. In signoff the faults check is the longest (304 s for six entries), because each entry rebuilds a patched copy and reruns its check. The signoff stage of this run shared the machine with test runs outside CI, so its wall time reads high, against 454 s in the run before.
 
