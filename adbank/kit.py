@@ -45,12 +45,12 @@ class KitError(RuntimeError):
     pass
 
 
-def kit_path(*parts):
-    """A file of the kit's I/O library under PDK_ROOT"""
+def kit_path(*parts, library="sg13g2_io"):
+    """A file of one of the kit's libraries under PDK_ROOT, the I/O library unless named"""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
-    path = Path(root, "ihp-sg13g2", "libs.ref", "sg13g2_io", *parts)
+    path = Path(root, "ihp-sg13g2", "libs.ref", library, *parts)
     if not path.is_file():
         raise KitError(f"no kit file {path}")
     return path
@@ -114,7 +114,7 @@ def wrapper(kind, cell, netlist):
     name, bench_ports = KINDS[kind]
     nets = {}
     try:
-        for port in ports_of(netlist, cell):
+        for port in ports(netlist, cell):
             if is_kit(cell):
                 role = "IOVSS" if port == "vss" else KIT_PORTS.get(port)
             else:
@@ -128,13 +128,6 @@ def wrapper(kind, cell, netlist):
     except DatasheetError as error:
         raise KitError(str(error)) from None
     return f".subckt {name} {' '.join(bench_ports)}\n{line}\n.ends {name}\n"
-
-
-def ports_of(netlist, cell):
-    try:
-        return ports(netlist, cell)
-    except DatasheetError as error:
-        raise KitError(str(error)) from None
 
 
 def netlist_of(cell, adbank=spice.EXTRACTED, kit=EXTRACTED):
@@ -296,22 +289,12 @@ def bond_pad_um():
     """Width and height of the kit's bond pad cell, which sits outside the I/O cell at its pad edge"""
     import klayout.db as db
     layout = db.Layout()
-    layout.read(str(kit_path_pr("gds", "sg13g2_pr.gds")))
+    layout.read(str(kit_path("gds", "sg13g2_pr.gds", library="sg13g2_pr")))
     cell = layout.cell("bondpad")
     if cell is None:
         raise KitError("no cell bondpad in the kit's sg13g2_pr GDS")
     box = cell.bbox().to_dtype(layout.dbu)
     return round(box.width(), 3), round(box.height(), 3)
-
-
-def kit_path_pr(*parts):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    path = Path(root, "ihp-sg13g2", "libs.ref", "sg13g2_pr", *parts)
-    if not path.is_file():
-        raise KitError(f"no kit file {path}")
-    return path
 
 
 def areas():
