@@ -2,7 +2,7 @@
 
 DRIVERS := adbank_out_std adbank_tri_std
 SIGNAL_CELLS := $(DRIVERS) adbank_in
-SUPPLY_CELLS := adbank_dvss adbank_dvdd
+SUPPLY_CELLS := adbank_dvss adbank_dvdd adbank_vss adbank_vdd
 CELLS := $(SIGNAL_CELLS) $(SUPPLY_CELLS)
 KIT_CELLS := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadIn \
 	sg13g2_IOPadIOVdd sg13g2_IOPadIOVss
@@ -11,11 +11,13 @@ PORTS_adbank_tri_std := A EN PAD IOVDD IOVSS VDD VSS
 PORTS_adbank_in := PAD Y IOVDD IOVSS VDD VSS
 PORTS_adbank_dvss := IOVDD IOVSS VDD VSS
 PORTS_adbank_dvdd := IOVDD IOVSS VDD VSS
+PORTS_adbank_vss := IOVDD IOVSS VDD VSS
+PORTS_adbank_vdd := IOVDD IOVSS VDD VSS
 LAYOUT_SOURCES := $(addprefix adbank/,cells.py core.py driver.py receiver.py supply.py frame.py placement.py pcells.py devices.py layers.py)
 
-# abutted array of slices, left to right
-ARRAY := adbank_trio
-ARRAY_CELLS := adbank_dvdd adbank_dvss adbank_out_std
+# the bank, abutted by adbank/bank.py in the order that it states; the slice kinds that it reads
+ARRAY := adbank_bank
+ARRAY_CELLS := adbank_out_std adbank_dvdd adbank_dvss adbank_vss adbank_vdd adbank_in
 
 # project environment
 BASE_PYTHON ?= python3
@@ -55,9 +57,9 @@ build/gds/%.gds: $(LAYOUT_SOURCES) $(ENV_READY)
 # signoff judges the array too, so all builds it
 abut: build/gds/$(ARRAY).gds build/cells/$(ARRAY).spice build/cells/$(ARRAY).v
 
-build/gds/$(ARRAY).gds build/cells/$(ARRAY).spice build/cells/$(ARRAY).v &: $(ARRAY_CELLS:%=build/gds/%.gds) $(ARRAY_CELLS:%=cells/%.spice) \
+build/gds/$(ARRAY).gds build/cells/$(ARRAY).spice build/cells/$(ARRAY).v build/doc/$(ARRAY).svg &: $(ARRAY_CELLS:%=build/gds/%.gds) $(ARRAY_CELLS:%=cells/%.spice) \
 		adbank/bank.py adbank/frame.py adbank/verilog.py $(ENV_READY)
-	$(PYTHON) -m adbank.bank build/gds $(ARRAY) $(ARRAY_CELLS)
+	$(PYTHON) -m adbank.bank build/gds $(ARRAY) --picture build/doc/$(ARRAY).svg
 
 lef: $(LEF)
 

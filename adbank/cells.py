@@ -83,12 +83,33 @@ def driver_power():
     return canvas
 
 
+def core_ground():
+    canvas = Canvas("adbank_vss")
+    supply_frame(canvas)
+    supply.core_pad(canvas, "VSS")
+    supply.core_mim(canvas)
+    supply.core_caps(canvas)
+    supply_labels(canvas, "VSS")
+    return canvas
+
+
+def core_power():
+    canvas = Canvas("adbank_vdd")
+    supply_frame(canvas)
+    supply.core_pad(canvas, "VDD")
+    supply.core_caps(canvas)
+    supply_labels(canvas, "VDD")
+    return canvas
+
+
 CELLS = {
     "adbank_out_std": out_std,
     "adbank_tri_std": tri_std,
     "adbank_in": input_buffer,
     "adbank_dvss": driver_ground,
     "adbank_dvdd": driver_power,
+    "adbank_vss": core_ground,
+    "adbank_vdd": core_power,
 }
 
 

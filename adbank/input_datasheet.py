@@ -354,13 +354,16 @@ def sheet_resistance(corner):
 
 
 def oxide(model, process):
-    """Gate oxide thickness of an hv device at a process corner, in m"""
+    """Gate oxide thickness of an hv or lv device at a process corner, in m"""
+    kind = re.fullmatch(r"sg13_(hv|lv)_[np]mos", model)
+    if not kind:
+        raise DatasheetError(f"no gate oxide known for {model}")
     kit_model = model.replace("sg13_", "sg13g2_", 1) + "_psp"
     match = re.search(rf"^\.model\s+{kit_model}\s.*?\btoxo\s*=\s*'([-+\d.eE]+)\s*\*\s*(\w+)'",
-                      kit_text("sg13g2_moshv_parm.lib"), re.IGNORECASE | re.MULTILINE | re.DOTALL)
+                      kit_text(f"sg13g2_mos{kind.group(1)}_parm.lib"), re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise DatasheetError(f"the kit has no toxo for {kit_model}")
-    section = re.search(rf"^\.lib\s+mos_{process}\s*$(.*?)^\.endl", kit_text("cornerMOShv.lib"),
+    section = re.search(rf"^\.lib\s+mos_{process}\s*$(.*?)^\.endl", kit_text(f"cornerMOS{kind.group(1)}.lib"),
                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
     factor = section and re.search(rf"\.param\s+{match.group(2)}\s*=\s*([-+\d.eE]+)", section.group(1))
     if not factor:

@@ -1,17 +1,19 @@
 """Pad to rail resistance of the supply slices"""
 
 import argparse
+import functools
 import re
 import sys
 from pathlib import Path
 
-from adbank import cells, spice
+from adbank import cells, spice, supply
 
 from .frame import PAD_METAL, PAD_OPENING, RAILS, WIDTH, box
+from .layers import METALS, VIAS
 from .supply import CROSSING_X, LANES, exit_fingers
 
 ROOT = spice.ROOT
-PADS = {"adbank_dvss": "IOVSS", "adbank_dvdd": "IOVDD"}
+PADS = {"adbank_dvss": "IOVSS", "adbank_dvdd": "IOVDD", "adbank_vss": "VSS", "adbank_vdd": "VDD"}
 LIMIT_MOHM = 100.0
 
 # node pick, um
@@ -28,8 +30,8 @@ SAME_NETWORK = 0.01
 HAND_RATIO = 1.5
 
 # sheet resistance, mohm per square, and cut resistance, mohm per cut (typical section of the Magic extraction tech)
-SHEET = {"Metal3": 88.0, "Metal4": 88.0, "Metal5": 88.0, "TopMetal1": 18.0, "TopMetal2": 11.0}
-CUT = {"Via3": 9000.0, "Via4": 9000.0, "TopVia1": 2200.0, "TopVia2": 1100.0}
+SHEET = {"Metal1": 110.0, "Metal2": 88.0, "Metal3": 88.0, "Metal4": 88.0, "Metal5": 88.0, "TopMetal1": 18.0, "TopMetal2": 11.0}
+CUT = {"Via1": 9000.0, "Via2": 9000.0, "Via3": 9000.0, "Via4": 9000.0, "TopVia1": 2200.0, "TopVia2": 1100.0}
 
 RNODE = re.compile(r'^rnode\s+"([^"]+)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s*$')
 RESIST = re.compile(r'^resist\s+"([^"]+)"\s+"([^"]+)"\s+([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*$')
@@ -101,8 +103,8 @@ def read_netlist(path, cell):
             if len(words) < 4:
                 raise SupplyError(f"{path}: unreadable resistor line: {line.strip()}")
             try:
-                ohms = float(words[3])
-            except ValueError:
+                ohms = spice.number(words[3])
+            except spice.SpiceError:
                 raise SupplyError(f"{path}: unreadable resistor value: {line.strip()}") from None
             resistors.append((words[1], words[2], ohms))
     if ports is None:
@@ -271,14 +273,100 @@ def hand_power(canvas, sides=2):
     return segments
 
 
-HAND = {"adbank_dvss": hand_ground, "adbank_dvdd": hand_power}
+def stack_cuts(canvas, boxes, bottom, top):
+    """One segment for each via level between bottom and top, over the given boxes"""
+    low, high = METALS.index(bottom), METALS.index(top)
+    segments = []
+    for via in VIAS[low:high]:
+        count = sum(cuts(canvas, via, area) for area in boxes)
+        if not count:
+            raise SupplyError(f"no {via} in {' '.join(str(area) for area in boxes)}")
+        segments.append((f"{count} {via}", CUT[via] / count))
+    return segments
+
+
+def hand_core(canvas, net, sides=2):
+    """Pad centre, TopMetal2 to the via ring, TopVia2 ring, stack down to Metal1 under the opening, pad
+    plates, the lane under the wide rails, both top metals up to the narrow rails, rail to the edges
+
+    For VDD, Metal2 to Metal5 run on from the lane under the VSS rail, in parallel with the top metals between
+    the stack up into them and the stack back down, and rise into the plate over the VDD rail. Every via level
+    of a stack is counted as if it carried the whole current, a third of each stack's height adds to the run
+    beside it, and the rail counts on its own band only.
+    """
+    opening = PAD_OPENING
+    first, last = supply.core_lane_metals(net)
+    lane_metals = METALS[METALS.index(first): METALS.index(last) + 1]
+    lane_sheet = parallel(*(SHEET[metal] for metal in lane_metals))
+    both = parallel(SHEET["TopMetal1"], SHEET["TopMetal2"])
+    lower = parallel(*(SHEET[metal] for metal in ("Metal2", "Metal3", "Metal4", "Metal5")))
+    pad_vias = cuts(canvas, "TopVia2", PAD_METAL)
+    segments = [
+        ("pad, TopMetal2, centre to four edges", (PAD_METAL.top - PAD_METAL.center().y) / PAD_METAL.width() / 4 * SHEET["TopMetal2"]),
+        (f"pad via ring, {pad_vias} TopVia2", CUT["TopVia2"] / pad_vias),
+    ]
+    segments += [(f"under the opening, {text}", value) for text, value in stack_cuts(canvas, [opening], "Metal1", "TopMetal1")]
+    plate = parallel(*(SHEET[metal] for metal in METALS[:6]))
+    segments.append(("pad plates, Metal1 to TopMetal1, centre to top edge", (opening.top - opening.center().y) / opening.width() * plate))
+
+    # lane up to the stack into the top metals
+    stack_low, stack_high = supply.CORE_STACK_Y
+    stack_third = (stack_high - stack_low) / 3
+    lane_width = sum(right - left for left, right in supply.CORE_LANE)
+    run = (stack_low - opening.top) + stack_third
+    segments.append((f"lane, {first} to {last}, {run / 1000:.4g} um over {lane_width / 1000:g} um", run / lane_width * lane_sheet))
+    ups = supply.overlaps(supply.CORE_TOP, supply.CORE_LANE, stack_low, stack_high)
+    up = stack_cuts(canvas, ups, "Metal1", "TopMetal1")
+    top_width = sum(right - left for left, right in supply.CORE_TOP)
+    rail_low, rail_high = RAILS[net]
+    if net == "VSS":
+        segments += [(f"up into the top metals, {text}", value) for text, value in up]
+        run = (rail_low - stack_high) + stack_third
+        segments.append((f"both top metals to the VSS rail, {run / 1000:.4g} um over {top_width / 1000:g} um", run / top_width * both))
+    else:
+        # between the two stacks: the top metals with both stacks, beside Metal2 to Metal5
+        down_low, down_high = supply.CORE_DOWN_Y
+        down_third = (down_high - down_low) / 3
+        cross_width = sum(right - left for left, right in supply.CORE_CROSS)
+        downs = supply.overlaps(supply.CORE_TOP, supply.CORE_CROSS, down_low, down_high)
+        down = stack_cuts(canvas, downs, "Metal2", "TopMetal1")
+        run = (down_low - stack_high) + stack_third + down_third
+        over_top = sum(value for _, value in up) + run / top_width * both + sum(value for _, value in down)
+        under = run / cross_width * lower
+        segments.append((f"between the stacks, {run / 1000:.4g} um: both top metals with {sum(1 for _ in up)} and "
+                         f"{sum(1 for _ in down)} via levels ({over_top:.3g} mohm) beside Metal2 to Metal5 over "
+                         f"{cross_width / 1000:g} um ({under:.3g} mohm)", parallel(over_top, under)))
+        plate_low, plate_high = supply.CORE_PLATE_Y
+        plates = [box(left, plate_low + 500, right, plate_high - 500) for left, right in supply.CORE_CROSS]
+        run = (plates[0].bottom - down_high) + down_third + plates[0].height() / 3
+        segments.append((f"under the VSS rail, Metal2 to Metal5, {run / 1000:.4g} um over {cross_width / 1000:g} um", run / cross_width * lower))
+        segments += [(f"up into the VDD plate, {text}", value) for text, value in stack_cuts(canvas, plates, "Metal2", "TopMetal1")]
+    # the strips feed the rail along nearly all its length: a line fed evenly and held at both ends gives a
+    # twelfth of its end-to-end resistance, and held at one end a third
+    whole = WIDTH / (rail_high - rail_low) * both
+    segments.append((f"{net} rail, fed along its length, to {'both edges' if sides == 2 else 'one edge'}",
+                     whole / 12 if sides == 2 else whole / 3))
+    return segments
+
+
+HAND = {
+    "adbank_dvss": hand_ground,
+    "adbank_dvdd": hand_power,
+    "adbank_vss": lambda canvas, sides=2: hand_core(canvas, "VSS", sides),
+    "adbank_vdd": lambda canvas, sides=2: hand_core(canvas, "VDD", sides),
+}
+
+
+@functools.lru_cache(maxsize=None)
+def drawn(cell):
+    """The cell's canvas, drawn once and only read"""
+    return cells.CELLS[cell]()
 
 
 def hand_count(cell, sides=2):
     if cell not in HAND:
         raise SupplyError(f"no hand count for {cell}")
-    canvas = cells.CELLS[cell]()
-    return HAND[cell](canvas, sides)
+    return HAND[cell](drawn(cell), sides)
 
 
 def agrees(extracted, hand, ratio=HAND_RATIO):

@@ -20,6 +20,8 @@ MODELS = {
                       load_pf=CORE_LOAD_PF),
     "adbank_dvss": dict(inputs=[], outputs=[], body="", paths=[]),
     "adbank_dvdd": dict(inputs=[], outputs=[], body="", paths=[]),
+    "adbank_vss": dict(inputs=[], outputs=[], body="", paths=[]),
+    "adbank_vdd": dict(inputs=[], outputs=[], body="", paths=[]),
 }
 SUPPLIES = ["IOVDD", "IOVSS", "VDD", "VSS"]
 

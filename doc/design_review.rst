@@ -8,7 +8,7 @@ The plan went through a design review before design work started. This page list
 Current state
 -------------
 
-adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss and adbank_dvdd are built. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair, then with the supply slices in the loop, and last for twelve drivers a pair once the shifter risers were ordered by the sense of their nets (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. Every shifter net of both drivers carries at most 4 fF to the nets that switch the other way, by ``python -m adbank.coupling``, which ``make`` runs. One pair of driver supply slices serves 12 of either driver within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, pass drc, lvs, pex, lef and original, and adbank_trio, their array with adbank_out_std, passes drc, lvs and logic (see Supply slices). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Every built slice is set beside the nearest cells of the kit's sg13g2_io library after extraction of both, on shared testbenches at tt and ss (``make kit``, page Beside the kit's I/O cells). Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
+adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss, adbank_dvdd, adbank_vss and adbank_vdd are built, and adbank_bank abuts thirteen of them. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair, then with the supply slices in the loop, and last for twelve drivers a pair once the shifter risers were ordered by the sense of their nets (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. Every shifter net of both drivers carries at most 4 fF to the nets that switch the other way, by ``python -m adbank.coupling``, which ``make`` runs. One pair of driver supply slices serves 12 of either driver within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, and adbank_vss and adbank_vdd, the core supply pads, pass drc, lvs, pex, lef and original, and adbank_bank passes drc, lvs and logic at tt and ss (see Supply slices and the user guide's The bank). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Every built slice but adbank_vss and adbank_vdd is set beside the nearest cells of the kit's sg13g2_io library after extraction of both, on shared testbenches at tt and ss (``make kit``, page Beside the kit's I/O cells); the core supply slices are not in that comparison yet. Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -47,9 +47,9 @@ Findings of the third review
    :header: "No.", "Failing case", "Severity", "Fix", "Covering test and status"
    :widths: 4, 30, 8, 30, 28
 
-   21, "CI would not fit its budget, because adbank_in's decks stopped inside the kit's darea clamp model after their retries, and every cell with an input would add as many.", high, "The input clamps are gate-off hv MOS, as section 3.2 of the report Input/Output Buffers for ASP allows, the bank's logic check gets a short vectors list, and the budget table is rebuilt from measured costs.", "signoff's logic and arcs of adbank_in pass at tt and ss, and both 'tool:' rows are gone from signoff/pending (see Input buffer). CI's stages are measured in Budgets. The bank's vectors list is pending with the bank."
+   21, "CI would not fit its budget, because adbank_in's decks stopped inside the kit's darea clamp model after their retries, and every cell with an input would add as many.", high, "The input clamps are gate-off hv MOS, as section 3.2 of the report Input/Output Buffers for ASP allows, the bank's logic check gets a short vectors list, and the budget table is rebuilt from measured costs.", "signoff's logic and arcs of adbank_in pass at tt and ss, and both 'tool:' rows are gone from signoff/pending (see Input buffer). CI's stages are measured in Budgets. The bank's logic check runs six vectors of 20 ns, which tests/test_bank.py checks move every A and PADIN both ways in patterns of their own."
    22, "All six bank rows came from one bench, so the stretch cases ran at ss too and a just-past fault reran every case.", medium, "Three benches, bounce_low, bounce_high and bounce_stretch, with the stretch rows at tt only. A fault reruns only its row's bench.", "The locked rows name the three benches, and their eight rows stand in signoff/pending under those names. Pending with the bank."
-   23, "Built as adbank_dvdd is, the core supply slices count about 113 and 122 mohm from pad to rail, past the 100 mohm row.", medium, "The core supply path is counted before it is drawn, crosses under the wide rails on Metal1 to Metal5 and uses both top metals where no rail lies above.", "The supply_vdd and supply_vss rows with their count of squares and cuts. Pending with adbank_vdd and adbank_vss."
+   23, "Built as adbank_dvdd is, the core supply slices count about 113 and 122 mohm from pad to rail, past the 100 mohm row.", medium, "The core supply path is counted before it is drawn, crosses under the wide rails on Metal1 to Metal5 and uses both top metals where no rail lies above.", "The supply_vdd and supply_vss rows with their count of squares and cuts: counted at 65.8 mohm (adbank_vss) and 73.6 mohm (adbank_vdd), measured on Magic's whole network at 87.5 and 93.6 mohm (see Supply slices). The rows stand pending with a 'tool:' reason, as the driver pair's do, because signoff's netlist keeps too few rail nodes. tests/test_supply_resistance.py checks the count's lane, rail and parallel segments against the drawn dimensions."
    24, "adbank_clkin, built as the input buffer, shifts the duty cycle past 5 % through its switching point alone.", medium, "adbank_clkin's first stage gets its own n/p ratio, and the clock bench states 1 ns edges at 100 MHz.", "The clock_duty row, whose locked wording now states the edge. Pending with adbank_clkin."
    25, "The kit's rise and fall delays lie within 4 % of each other, so a comparison that swapped them would still agree with the kit.", low, "The comparison bench also runs on adbank_out_std against its own Liberty, whose edges lie 24 % apart, and quotes the kit's Liberty inside its tables only.", "The kit comparison and the tests of its post-processing. Pending with the comparison."
    26, "Decoupling between the rails carries part of each rising edge's load current through the IOVSS lead, so eight drivers fed through the supply slices put -12.5 mV on the analog ground at tt in a review run.", high, "The pull-up taper is sized against the analog ground with the supply slices in the loop, and the drivers-per-pair and bank benches always include them.", "XMP_pu1 was halved to 0.5 / 1 um (Driver sizing). On the pair bench, eight extracted adbank_out_std fed through the extracted supply slices then read -5.01 mV (PAD0 low) and -5.56 mV (PAD0 high) at tt, against -11.77 and -12.55 mV before. With the reordered risers and the slower tapers they read +2.86 and +3.16 mV. The analog_ground and analog_ground_high rows are pending with the bank."
@@ -228,7 +228,13 @@ The pad to rail resistance is measured on the resistor network that Magic extrac
 
 Both slices are under the 100 mohm limit. In adbank_dvdd the two figures agree within the factor of 1.5. In adbank_dvss they do not, which is a listed miss: Magic keeps no node on the IOVSS rail beyond x = 57 um, so its path to the edges runs through the lane's via stack and the decoupling rings. From the pad to the whole rail band adbank_dvss reads 10.7 mohm, against 6.2 mohm from the count. signoff's own netlist keeps only the nodes that carry a net name, a device terminal or a capacitor, so a signoff bench cannot hold the rail ends, and both rows stand pending with a 'tool:' reason.
 
-adbank_trio abuts adbank_dvdd, adbank_dvss and adbank_out_std with ``python -m adbank.bank`` (``make abut``), and signoff's drc and lvs pass on it. Every rail crosses every slice edge on both top metals. The guard rings do not meet at the edges, because each slice closes its own rings 1.2 to 2 um inside its frame.
+adbank_vss and adbank_vdd answer row 23 of the third review. Their path from the pad to the narrow rail was counted in squares and cuts before it was drawn (``hand_core`` in adbank/supply_resistance.py): the pad stacks down to Metal1 under its opening, the lane crosses under both wide rails on Metal1 to Metal4 (adbank_vss) or Metal1 to Metal5 (adbank_vdd) in three 21 um strips, and both top metals take over 5 um past the IOVDD rail. adbank_vdd carries Metal2 to Metal5 on under the VSS rail, beside the top metals, into a plate of both top metals over its VDD rail. The count is 65.8 mohm (adbank_vss) and 73.6 mohm (adbank_vdd) to both edges, and 77.7 and 85.6 mohm to one. Magic's whole network of the RC extraction reads 87.5 and 93.6 mohm, each the left edge's, because the nodes that it keeps within 6 um of the right edge lie on a via stack of the isolated p-well's ring. signoff's netlist keeps 2 and 1 nodes on the narrow rail bands, so the supply_vss and supply_vdd rows stand pending with a 'tool:' reason, as the driver pair's do.
+
+The kit's DRC deck shaped the path in three places. A lane strip wider than 30 um fails Slt.c (metal wider than 30 um without slits), so the lane runs in strips of 21 um. Metal5 under the pad's TopVia2 ring fails Pad.gR, which asks 1.4 um of the metal under the ring within dfpad, so Metal5 starts past the pad and joins the lane through a Via4 array. A sparse TopVia2 fill under the pad opening fails Pad.kR, so the pad reaches TopMetal1 through its ring of 122 TopVia2 alone.
+
+Both core supply slices carry VDD to VSS decoupling in an isolated p-well on VSS over nBuLay: five rows of sg13_lv_nmos capacitors, 34.44 pF by Cox W L at tt, which an AC run of the extracted netlists at 1 MHz reads as 28.49 pF (adbank_vss) and 29.30 pF (adbank_vdd). An lv capacitor at 1.2 V holds less than Cox W L by the poly depletion and the inversion layer's depth that the kit's model carries, so ``python -m adbank.decoupling`` judges an lv pair in 0.75 to 1.05 of the hand value. adbank_vss also has a cmim under each wide rail, 2.41 pF by hand and 2.59 pF in the AC run. adbank_vdd has no IOVDD to IOVSS decoupling, because its lane needs all five lower metals under the wide rails.
+
+adbank_bank abuts the thirteen slices with ``python -m adbank.bank build/gds adbank_bank`` (``make abut``), and signoff's drc, lvs and logic at tt and ss pass on it. Every rail crosses every slice edge on both top metals. The guard rings do not meet at the edges, because each slice closes its own rings inside its frame. The user guide gives the bank's order, its picture, the ring gaps and the rail resistance that its capacitance-only extraction leaves out.
 
 Budgets
 -------

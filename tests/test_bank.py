@@ -381,32 +381,88 @@ def ring_gaps(result, kind):
     return [(one["edge"], one["left"], one["right"], one["meets"]) for one in result.rings if one["kind"] == kind]
 
 
-def test_trio_of_the_built_slices(tmp_path):
-    print("array of adbank_dvdd, adbank_dvss and adbank_out_std")
+def test_bank_of_the_built_slices(tmp_path):
+    print("the library's bank of thirteen built slices")
     text = (ROOT / "Makefile").read_text()
-    name = re.search(r"^ARRAY := (\S+)$", text, re.M)[1]
-    names = re.search(r"^ARRAY_CELLS := (.+)$", text, re.M)[1].split()
-    assert names == ["adbank_dvdd", "adbank_dvss", "adbank_out_std"]
-    for cell in names:
+    assert re.search(r"^ARRAY := (\S+)$", text, re.M)[1] == bank.BANK
+    kinds = re.search(r"^ARRAY_CELLS := (.+)$", text, re.M)[1].split()
+    assert sorted(kinds) == sorted(set(bank.BANK_CELLS))
+    for cell in kinds:
         cells.write(cell, tmp_path)
-    result = bank.build(name, names, tmp_path, ROOT / "cells")
+    result = bank.build(bank.BANK, bank.BANK_CELLS, tmp_path, ROOT / "cells", bank.BANK_RENAMES)
+    names = [one.name for one in result.slices]
+    outputs = [position for position, name in enumerate(names) if name == "adbank_out_std"]
+    assert len(names) == 13 and len(outputs) == 8
+    assert outputs[0] == 0 and names.index("adbank_dvss") - outputs[0] == 5
+    assert result.ports == [*(f"{pin}{n}" for n in range(8) for pin in ("A", "PAD")), "PADIN", "Y", *SUPPLIES]
+    assert result.top.bbox() == db.Box(0, 0, 13 * WIDTH, HEIGHT)
     assert bank.junction_misses(result) == []
     for line in bank.ring_lines(result.rings):
         print(line)
-    assert ring_gaps(result, "P+") == [(70000, 2000, 2000, False), (140000, 2000, 2000, False)]
-    assert ring_gaps(result, "N+") == [(70000, None, None, False), (140000, None, 1200, False)]
+    gaps = {(one["kind"], one["left"], one["right"]) for one in result.rings}
+    assert ("N+", 1200, 1200) in gaps and ("P+", 2000, 2000) in gaps
 
 
-def test_configuration_follows_the_makefile():
-    print("signoff configuration against the Makefile's array")
-    text = (ROOT / "Makefile").read_text()
-    name = re.search(r"^ARRAY := (\S+)$", text, re.M)[1]
-    slices = re.search(r"^ARRAY_CELLS := (.+)$", text, re.M)[1].split()
+def test_renames_stand_apart_from_the_numbering():
+    print("the input's PAD renamed to PADIN while eight outputs number theirs")
+    slices = [bank.Slice(name, None, None, ports, []) for name, ports in (
+        ("out", ["A", "PAD", *SUPPLIES]), ("out", ["A", "PAD", *SUPPLIES]), ("in", ["PAD", "Y", *SUPPLIES]))]
+    maps, order = bank.port_names(slices, {("in", "PAD"): "PADIN"})
+    assert order == ["A0", "PAD0", "A1", "PAD1", "PADIN", "Y", *SUPPLIES]
+    assert maps[2]["PAD"] == "PADIN"
+    _, plain = bank.port_names(slices)
+    assert plain == ["A0", "PAD0", "A1", "PAD1", "PAD2", "Y", *SUPPLIES]
+
+
+@pytest.mark.parametrize("renames, message", [
+    ({("nokit_slice", "PAD"): "PADIN"}, "name no slice"),
+    ({("in", "EN"): "X"}, "no signal port EN"),
+    ({("in", "VSS"): "X"}, "no signal port VSS"),
+    ({("out", "PAD"): "PADX"}, "more than once"),
+    ({("in", "PAD"): "A0"}, "would name two nets"),
+])
+def test_bad_renames_fail(renames, message):
+    print(f"renames {renames}")
+    slices = [bank.Slice(name, None, None, ports, []) for name, ports in (
+        ("out", ["A", "PAD", *SUPPLIES]), ("out", ["A", "PAD", *SUPPLIES]), ("in", ["PAD", "Y", *SUPPLIES]))]
+    with pytest.raises(BankError, match=message):
+        bank.port_names(slices, renames)
+
+
+def test_bank_in_another_order_fails(tmp_path):
+    print("python -m adbank.bank asked for the bank in another order")
+    order = list(bank.BANK_CELLS)
+    order[0], order[4] = order[4], order[0]
+    with pytest.raises(SystemExit, match="adbank_bank is adbank_out_std"):
+        bank.main([str(tmp_path), bank.BANK, *order])
+
+
+def test_configuration_follows_the_bank():
+    print("signoff configuration against the bank's order and names")
+    name, slices = bank.BANK, bank.BANK_CELLS
     config = tomllib.loads((ROOT / "signoff/adbank.toml").read_text())
     assert name in config["library"]["cells"]
     entry, = [one for one in config["cell"] if one["name"] == name]
     found = [bank.Slice(cell, None, None, bank.subckt_ports(ROOT / "cells" / f"{cell}.spice", cell), []) for cell in slices]
-    _, order = bank.port_names(found)
+    _, order = bank.port_names(found, bank.BANK_RENAMES)
     print(f"{name}: {' '.join(order)}")
     assert entry["ports"].split() == order
     assert (entry["row"], entry["parasitics"]) == (False, "c")
+
+
+def test_bank_vectors_move_every_input_both_ways_in_patterns_of_their_own():
+    print("the bank's logic vectors: every A and PADIN rises and falls, and no two A share a pattern")
+    config = tomllib.loads((ROOT / "signoff/adbank.toml").read_text())
+    entry, = [one for one in config["cell"] if one["name"] == bank.BANK]
+    inputs = [f"A{n}" for n in range(8)] + ["PADIN"]
+    levels = {name: [0] for name in inputs}
+    for vector in entry["vectors"]:
+        values = dict(word.split("=") for word in vector.split())
+        assert sorted(values) == sorted(inputs)
+        for name in inputs:
+            levels[name].append(int(values[name]))
+    for name, seen in levels.items():
+        steps = list(zip(seen, seen[1:]))
+        assert (0, 1) in steps and (1, 0) in steps, name
+    patterns = [tuple(levels[f"A{n}"]) for n in range(8)]
+    assert len(set(patterns)) == 8

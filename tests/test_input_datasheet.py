@@ -544,10 +544,12 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 
 def test_unknown_kit_models_fail():
     print("an hv device and a process corner that the kit lacks")
-    with pytest.raises(DatasheetError, match="no toxo"):
+    with pytest.raises(DatasheetError, match="no gate oxide known for sg13_xv_nmos"):
         sheet.oxide("sg13_xv_nmos", "tt")
     with pytest.raises(DatasheetError, match="no sg13g2_hv_nmos_toxo"):
         sheet.oxide("sg13_hv_nmos", "nocorner")
+    with pytest.raises(DatasheetError, match="no sg13g2_lv_nmos_toxo"):
+        sheet.oxide("sg13_lv_nmos", "nocorner")
     clamp = sheet.front_end(SCHEMATIC, CELL)["clamps"]["nmos"][0]
     with pytest.raises(DatasheetError, match="no model sg13g2_xv_nmos_psp"):
         sheet.device_parameters(dict(clamp, model="sg13_xv_nmos"), "tt")

@@ -1,4 +1,4 @@
-"""Driver supply slices"""
+"""Driver and core supply slices"""
 
 import klayout.db as db
 import pytest
@@ -29,7 +29,7 @@ def count(layout, cell, name, area=None):
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     result = {}
-    for name in ("adbank_dvss", "adbank_dvdd"):
+    for name in ("adbank_dvss", "adbank_dvdd", "adbank_vss", "adbank_vdd"):
         print(f"building {name}")
         path = cells.write(name, folder)
         layout = db.Layout()
@@ -38,7 +38,7 @@ def built(tmp_path_factory):
     return result
 
 
-@pytest.mark.parametrize("name", ["adbank_dvss", "adbank_dvdd"])
+@pytest.mark.parametrize("name", ["adbank_dvss", "adbank_dvdd", "adbank_vss", "adbank_vdd"])
 def test_rails_pad_and_boundary_at_frame_positions(built, name):
     print(f"{name} rails, pad and boundary")
     _, layout, cell = built[name]
@@ -53,7 +53,7 @@ def test_rails_pad_and_boundary_at_frame_positions(built, name):
     assert (region(layout, cell, "prBoundary") ^ db.Region(db.Box(0, 0, 70000, 240000))).is_empty()
 
 
-@pytest.mark.parametrize("name", ["adbank_dvss", "adbank_dvdd"])
+@pytest.mark.parametrize("name", ["adbank_dvss", "adbank_dvdd", "adbank_vss", "adbank_vdd"])
 def test_nothing_outside_the_frame(built, name):
     print(f"{name} inside its frame")
     _, _, cell = built[name]
@@ -182,7 +182,8 @@ def test_pad_ring_keeps_out():
     assert len(whole.boxes("TopVia2")) > len(pad.boxes("TopVia2")) > 100
 
 
-@pytest.mark.parametrize("name, net", [("adbank_dvss", "IOVSS"), ("adbank_dvdd", "IOVDD")])
+@pytest.mark.parametrize("name, net", [("adbank_dvss", "IOVSS"), ("adbank_dvdd", "IOVDD"), ("adbank_vss", "VSS"),
+                                       ("adbank_vdd", "VDD")])
 def test_supply_lef_pins(built, name, net):
     print(f"{name} LEF: pad on {net}, rails as supply pins")
     path, _, _ = built[name]
@@ -191,7 +192,7 @@ def test_supply_lef_pins(built, name, net):
     assert "PIN PAD" not in text
     pin = text.split(f"  PIN {net}\n")[1].split(f"  END {net}\n")[0]
     assert "RECT 2.900 2.900 67.100 67.100 ;" in pin
-    assert "USE GROUND" in pin if net == "IOVSS" else "USE POWER" in pin
+    assert "USE GROUND" in pin if net in ("IOVSS", "VSS") else "USE POWER" in pin
     for rail_net in SUPPLY_PORTS:
         low, high = RAILS[rail_net]
         assert f"RECT 0.000 {low / 1000:.3f} 70.000 {high / 1000:.3f} ;" in text
@@ -205,3 +206,126 @@ def test_supply_lef_pins(built, name, net):
 def test_pad_class(ports, subtype):
     print(f"CLASS PAD of ports {ports}")
     assert lef.pad_class(ports.split()) == subtype
+
+
+# core supply slices
+
+def pad_net_region(layout, cell, metal, start):
+    """The piece of metal on the layer that holds the point start"""
+    for piece in region(layout, cell, metal).each():
+        if piece.inside(start):
+            return db.Region(piece)
+    return db.Region()
+
+
+@pytest.mark.parametrize("name, lane_top", [("adbank_vss", "Metal4"), ("adbank_vdd", "Metal5")])
+def test_core_lane_crosses_under_both_wide_rails(built, name, lane_top):
+    print(f"{name}: lane on Metal1 to {lane_top} from the pad past the IOVDD rail, no top metal of the pad there")
+    _, layout, cell = built[name]
+    lane = db.Region(db.Box(supply.CORE_LANE[0][0], supply.CORE_LANE_Y[0], supply.CORE_LANE[-1][1], supply.CORE_LANE_Y[1]))
+    metals = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+    for metal in metals[: metals.index(lane_top) + 1]:
+        drawn = region(layout, cell, metal) & db.Region(db.Box(0, RAILS["IOVSS"][0], frame.WIDTH, RAILS["IOVDD"][1]))
+        strips = sum(right - left for left, right in supply.CORE_LANE)
+        assert (drawn & lane).area() >= strips * (RAILS["IOVDD"][1] - RAILS["IOVSS"][0]), metal
+    start = db.Point(35000, 35000)
+    pad_top = pad_net_region(layout, cell, "TopMetal1", start)
+    assert (pad_top & db.Region(db.Box(0, RAILS["IOVSS"][0], frame.WIDTH, RAILS["IOVDD"][1]))).is_empty()
+
+
+@pytest.mark.parametrize("name", ["adbank_vss", "adbank_vdd"])
+def test_core_strips_stay_under_30_um(built, name):
+    print(f"{name}: every lane and top-metal strip at most 30 um wide")
+    for left, right in supply.CORE_LANE + supply.CORE_TOP + supply.CORE_CROSS:
+        assert right - left <= 30000
+    for (_, right), (left, _) in zip(supply.CORE_TOP, supply.CORE_TOP[1:]):
+        assert left - right >= 5000
+
+
+def test_core_top_metals_reach_their_rails(built):
+    print("adbank_vss: both top metals from 5 um over the IOVDD rail into the VSS rail; adbank_vdd: into a plate over VDD")
+    _, layout, cell = built["adbank_vss"]
+    for metal in ("TopMetal1", "TopMetal2"):
+        for left, right in supply.CORE_TOP:
+            strip = db.Region(db.Box(left, RAILS["IOVDD"][1] + 5000, right, RAILS["VSS"][0]))
+            assert (strip - region(layout, cell, metal)).is_empty(), metal
+    _, layout, cell = built["adbank_vdd"]
+    plate = db.Region(db.Box(supply.CORE_CROSS[0][0], RAILS["VDD"][0], supply.CORE_CROSS[-1][1], supply.CORE_PLATE_Y[1]))
+    for metal in ("TopMetal1", "TopMetal2"):
+        assert (plate - region(layout, cell, metal)).is_empty(), metal
+        gap = region(layout, cell, metal) & db.Region(db.Box(0, supply.CORE_TOP_Y["VDD"][1], frame.WIDTH, RAILS["VSS"][0]))
+        assert gap.is_empty(), f"{metal} within 5 um under the VSS rail"
+
+
+@pytest.mark.parametrize("name, mim", [("adbank_vss", 2), ("adbank_vdd", 0)])
+def test_core_decoupling_drawn(built, name, mim):
+    print(f"{name}: five rows of fourteen lv fingers in nBuLay, {mim} cmim")
+    _, layout, cell = built[name]
+    gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    rows = supply.CORE_CAP_ROWS * supply.CORE_CAP_FINGERS
+    assert gates.count() == rows
+    assert gates.area() == rows * supply.CORE_CAP_FINGER * supply.CORE_CAP_LENGTH
+    assert (gates - region(layout, cell, "nBuLay")).is_empty()
+    assert (gates & region(layout, cell, "ThickGateOx")).is_empty()
+    assert count(layout, cell, "MIM") == mim
+    if name == "adbank_vss":
+        assert (region(layout, cell, "Metal2") & gates).is_empty()
+
+
+def test_core_capacitor_needs_no_metal2():
+    print("lv capacitor: source and drain joined on Metal1, nothing on Metal2 or Via1")
+    device, shapes = supply.cap_device()
+    assert not shapes.boxes("Metal2") and not shapes.boxes("Via1")
+    metal1 = shapes.region("Metal1")
+    activ = db.Region(shapes.ports["activ"])
+    bar = shapes.ports["s"]
+    joined = [piece for piece in metal1.each() if piece.bbox().contains(bar.p1)]
+    assert len(joined) == 1
+    for index in range(device.nf + 1):
+        for x in device.columns(index):
+            assert joined[0].bbox().left <= x <= joined[0].bbox().right
+    assert device.nf % 2 == 0
+
+
+def test_core_rows_just_past_the_region_fail(monkeypatch):
+    print("core decoupling rows: five fit, six do not")
+    supply.core_caps(Canvas("rows"))
+    monkeypatch.setattr(supply, "CORE_CAP_ROWS", supply.CORE_CAP_ROWS + 1)
+    with pytest.raises(LayoutError, match="past the isolated region"):
+        supply.core_caps(Canvas("rows"))
+
+
+def test_core_capacitor_into_the_spine_fails(monkeypatch):
+    print("core decoupling capacitor moved right until it reaches the ptap spine")
+    canvas = Canvas("rows")
+    supply.core_caps(canvas)
+    ptap = db.Region([box for name, box in canvas.items if name == "pSD"]).merged()
+    spine_left = max(box.left for name, box in canvas.items
+                     if name == "Activ" and box.width() == supply.CORE_SPINE and ptap.interacting(db.Region(box)).count())
+    device, _ = supply.cap_device()
+    room = spine_left - 1000 - (supply.CORE_CAP_X + device.length)
+    monkeypatch.setattr(supply, "CORE_CAP_X", supply.CORE_CAP_X + room)
+    supply.core_caps(Canvas("rows"))
+    monkeypatch.setattr(supply, "CORE_CAP_X", supply.CORE_CAP_X + 5)
+    with pytest.raises(LayoutError, match="ptap spine"):
+        supply.core_caps(Canvas("rows"))
+
+
+@pytest.mark.parametrize("net", ["IOVSS", "IOVDD", "", "vss"])
+def test_core_pad_of_another_net_fails(net):
+    print(f"core pad for {net!r}")
+    with pytest.raises(LayoutError, match="no core supply pad"):
+        supply.core_pad(Canvas("pad"), net)
+
+
+@pytest.mark.parametrize("uppers, lowers, least, expected", [
+    ([(0, 10000)], [(5000, 20000)], 2000, [(5000, 10000)]),
+    ([(0, 10000)], [(8000, 20000)], 2000, [(8000, 10000)]),
+    ([(0, 10000)], [(8005, 20000)], 2000, []),
+    ([(5000, 20000)], [(0, 10000)], 2000, [(5000, 10000)]),
+    ([(0, 10000), (20000, 30000)], [(5000, 25000)], 2000, [(5000, 10000), (20000, 25000)]),
+])
+def test_overlaps_of_strips(uppers, lowers, least, expected):
+    print(f"overlaps of {uppers} over {lowers}")
+    found = supply.overlaps(uppers, lowers, 0, 1000, least)
+    assert [(area.left, area.right) for area in found] == expected

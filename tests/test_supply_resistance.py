@@ -323,3 +323,55 @@ def test_one_pitch_of_a_wide_rail():
 def test_pitch_of_an_unknown_rail_fails():
     with pytest.raises(SupplyError, match="no rail"):
         resistance.pitch_mohm("SUB")
+
+
+def test_netlist_values_with_a_scale_suffix(tmp_path):
+    print("a resistor written 1m, as the extraction writes its substrate tie, and one written 1q")
+    netlist, res_ext = write_case(tmp_path, 1.0, 1.0)
+    text = netlist.read_text().replace("Cw0", "Rsubstrate untied_substrate 0 1m\nCw0")
+    netlist.write_text(text)
+    ports, resistors = resistance.read_netlist(netlist, "adbank_dvss")
+    assert ("untied_substrate", "0", pytest.approx(1e-3)) in resistors
+    netlist.write_text(text.replace(" 1m\n", " 1q\n"))
+    with pytest.raises(SupplyError, match="unreadable resistor value"):
+        resistance.read_netlist(netlist, "adbank_dvss")
+
+
+# core supply slices: the lane and the rail from the drawn dimensions. Pad opening top 65 um, stack into the top
+# metals 144.5 to 169.5 um, lane strips 21 + 21 + 21 um, crossing strips 19 + 21 + 16.5 um, down stack 172 to
+# 194.5 um, VSS rail 200 to 210 um, VDD rail 216 to 226 um.
+def lane(metals):
+    return 1 / sum(1 / {"Metal1": 110, "Metal2": 88, "Metal3": 88, "Metal4": 88, "Metal5": 88}[m] for m in metals)
+
+
+@pytest.mark.parametrize("cell, metals", [("adbank_vss", ["Metal1", "Metal2", "Metal3", "Metal4"]),
+                                          ("adbank_vdd", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"])])
+def test_hand_count_of_the_core_lane_and_rail(cell, metals):
+    print(f"{cell}: lane and rail segments against the drawn dimensions")
+    segments = dict(resistance.hand_count(cell))
+    for text, value in segments.items():
+        print(f"{text}: {value:.4f} mohm")
+    lane_text, = [text for text in segments if text.startswith("lane,")]
+    assert segments[lane_text] == pytest.approx((144.5 - 65 + 25 / 3) / 63 * lane(metals), rel=1e-9)
+    rail_text, = [text for text in segments if "rail, fed along its length" in text]
+    assert segments[rail_text] == pytest.approx(70 / 10 * BOTH_TOP / 12, rel=1e-9)
+    one_side = dict(resistance.hand_count(cell, sides=1))
+    assert one_side[rail_text.replace("both edges", "one edge")] == pytest.approx(70 / 10 * BOTH_TOP / 3, rel=1e-9)
+
+
+def test_hand_count_of_vdd_takes_the_two_paths_in_parallel():
+    print("adbank_vdd: top metals with their stacks beside Metal2 to Metal5, between the stacks")
+    segments = resistance.hand_count("adbank_vdd")
+    text, value = [(text, value) for text, value in segments if text.startswith("between the stacks")][0]
+    over, under = [float(found) for found in __import__("re").findall(r"\(([\d.]+) mohm\)", text)]
+    assert 1 / value == pytest.approx(1 / over + 1 / under, rel=1e-2)
+    assert under == pytest.approx((172 - 169.5 + 25 / 3 + 22.5 / 3) / 56.5 * lane(["Metal2", "Metal3", "Metal4", "Metal5"]), rel=1e-2)
+    assert value < min(over, under)
+
+
+@pytest.mark.parametrize("cell, total", [("adbank_vss", 65.77), ("adbank_vdd", 73.60)])
+def test_core_counts_under_the_limit(cell, total):
+    print(f"{cell}: the count that the layout was drawn to")
+    found = sum(value for _, value in resistance.hand_count(cell))
+    assert found == pytest.approx(total, abs=0.01)
+    assert found < resistance.LIMIT_MOHM

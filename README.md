@@ -1,6 +1,6 @@
 # adbank
 
-adbank is a library of pitch-matched 3.3 V I/O slices for IHP SG13G2, with a 1.2 V core side. Each slice is 70 um wide and 240 um tall, with its bond pad at the die edge and its core-side pins on Metal2 at the top edge. The cells built so far are adbank_out_std, the standard-drive output, adbank_tri_std, the standard-drive tri-state output, adbank_in, the input buffer, and adbank_dvdd and adbank_dvss, the driver supply pads. adbank_trio is an array of adbank_dvdd, adbank_dvss and adbank_out_std, abutted by the script that will build the bank.
+adbank is a library of pitch-matched 3.3 V I/O slices for IHP SG13G2, with a 1.2 V core side. Each slice is 70 um wide and 240 um tall, with its bond pad at the die edge and its core-side pins on Metal2 at the top edge. The cells built so far are adbank_out_std, the standard-drive output, adbank_tri_std, the standard-drive tri-state output, adbank_in, the input buffer, adbank_dvdd and adbank_dvss, the driver supply pads, and adbank_vdd and adbank_vss, the core supply pads. adbank_bank is the bank of thirteen of them that proves the library, abutted by script (see The bank in doc/user_guide.rst).
 
 ## Setting up
 
@@ -19,8 +19,8 @@ These commands do the rest:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment in `.venv` from requirements.txt when it is missing, then builds every cell's layout, LEF, extracted netlist, Liberty and Verilog views and datasheet under build/, and the abutted array adbank_trio |
-| `make abut` | abuts the slices of ARRAY_CELLS into build/gds/adbank_trio.gds, with its schematic and Verilog in build/cells/ |
+| `make` | creates the Python environment in `.venv` from requirements.txt when it is missing, then builds every cell's layout, LEF, extracted netlist, Liberty and Verilog views and datasheet under build/, and the bank adbank_bank |
+| `make abut` | abuts the thirteen slices of the bank, in the order that adbank/bank.py states, into build/gds/adbank_bank.gds, with its schematic and Verilog in build/cells/ and a picture of its layout in build/doc/adbank_bank.svg |
 | `make lib` | characterises every cell on its extracted netlist at tt and ss and writes one Liberty file for each corner into build/lib/ |
 | `make datasheet` | simulates every extracted cell at tt and ss and writes its datasheet, for example build/doc/adbank_out_std.rst, with a delay plot beside it |
 | `make test` | runs the tests in that environment |
@@ -45,6 +45,9 @@ The driver datasheets give drivers per supply pair from studies/pairs.toml, the 
 | adbank_in | PAD (TopMetal2), Y (Metal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 | adbank_dvss | none; the pad is IOVSS | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 | adbank_dvdd | none; the pad is IOVDD | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
+| adbank_vss | none; the pad is VSS | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
+| adbank_vdd | none; the pad is VDD | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
+| adbank_bank | A0 to A7 and Y (Metal2), PAD0 to PAD7 and PADIN (TopMetal2) | IOVDD, IOVSS, VDD, VSS on TopMetal1 and TopMetal2 |
 
 The rails run across the slice on both top metals: IOVSS at y = 73 to 103 um, IOVDD at 109 to 139 um, VSS at 200 to 210 um and VDD at 216 to 226 um, so slices connect by abutment. PAD leaves the pad on TopMetal2 through a notch in the IOVSS rail (x = 28.5 to 41.5 um, up to y = 78.5 um), because the kit's pad rules allow no TopVia2 within the pad. Only IOVSS taps the substrate. The core-side devices and the level-shifter NMOS sit in an nBuLay-isolated p-well on VSS, so IOVSS and VSS are two nets.
 
@@ -61,7 +64,18 @@ adbank_dvss joins its pad to the IOVSS rail through three 20 um fingers of TopMe
 
 The MOS figures take Cox W L with the kit's hv oxide (4.65 fF/um2), and the cmim figures its 1.5 fF/um2. Each row of MOS capacitors sits in its own P+ ring on IOVSS. The supply slices have LEF (CLASS PAD POWER, with the pad in its rail's pin) and Verilog models with supplies only, but no Liberty and no datasheet.
 
-adbank_trio is abutted by adbank/bank.py from the slices' own layouts, placed 70 um apart as instances. The script labels the merged ports in the top cell, writes a schematic and a Verilog model made of the slices' own, and fails unless every rail crosses every slice edge on TopMetal1 and TopMetal2. signoff judges adbank_trio as a cell of its own in drc, lvs, pex and logic. Signal pins that repeat in an array get an index from the left (PAD0, PAD1), and pins that occur once keep their names. The guard rings do not meet at the slice edges: each slice closes its own P+ and N+ rings 1.2 to 2 um inside its edges, so the rings of adjacent slices stay 2.4 to 4 um apart, which the script reports.
+adbank_vss and adbank_vdd reach the narrow rails, which lie beyond both wide rails. Their path was counted in squares and cuts before it was drawn (`hand_core` in adbank/supply_resistance.py). The pad stacks down to Metal1 under its opening through a ring of 122 TopVia2 and crosses under both wide rails in three strips of 21 um, on Metal1 to Metal4 in adbank_vss and Metal1 to Metal5 in adbank_vdd. Both top metals take over 5 um past the IOVDD rail, in two strips of 29.5 um. In adbank_vss they run into the VSS rail. In adbank_vdd they stand beside Metal2 to Metal5, which carry the path on under the VSS rail and rise into a plate of both top metals over the VDD rail. No strip is wider than 30 um, so no metal needs slits. The count is 65.8 mohm for adbank_vss and 73.6 mohm for adbank_vdd to both edges. Their free area carries VDD to VSS decoupling: five rows of sg13_lv_nmos capacitors, fourteen fingers of 8.4 um by 3.8 um each, gate on VDD, in an isolated p-well on VSS over nBuLay inside an N+ ring on VDD. Their source and drain meet on Metal1 under the fingers, so that adbank_vdd's crossing can run over them on Metal2 to Metal5. Under the wide rails the lane leaves room for IOVDD to IOVSS decoupling only in adbank_vss, whose count allows the lane to give up Metal5 there for a cmim under each wide rail. Neither slice taps the substrate. In the bank their neighbours' IOVSS rings do.
+
+| Slice | VDD to VSS by hand (Cox W L) | VDD to VSS, AC run at tt | IOVDD to IOVSS by hand | IOVDD to IOVSS, AC run at tt |
+|---|---|---|---|---|
+| adbank_vss | 34.44 pF | 28.49 pF | 2.41 pF (two cmim) | 2.59 pF |
+| adbank_vdd | 34.44 pF | 29.30 pF | none | none |
+
+The AC runs are `python -m adbank.decoupling` on the extracted netlists at 1 MHz. An lv capacitor at 1.2 V holds less than Cox W L, because the kit's model carries the depletion of the poly gate and the depth of the inversion layer, so a pair with lv capacitors must read 0.75 to 1.05 of the hand value, and a pair without them within 10 %.
+
+adbank_bank is abutted by adbank/bank.py from the slices' own layouts, placed 70 um apart as instances, in this order from the left: adbank_out_std four times, adbank_dvdd, adbank_dvss, adbank_out_std four times, adbank_vss, adbank_vdd, adbank_in. The script labels the merged ports in the top cell, writes a schematic and a Verilog model made of the slices' own, and fails unless every rail crosses every slice edge on TopMetal1 and TopMetal2. Signal pins that repeat get an index from the left (A0 and PAD0 are the leftmost output's), and adbank_in's PAD is named PADIN. signoff judges adbank_bank as a cell of its own in drc, lvs, pex and logic, extracted with capacitance only. The guard rings do not meet at the slice edges: each slice closes its own rings inside its edges, which the script reports. doc/user_guide.rst shows the bank's layout, the ring gaps and what the capacitance-only extraction leaves out.
+
+![adbank_bank](doc/adbank_bank.svg)
 
 ### Layout generator
 
@@ -74,8 +88,8 @@ Both cells are drawn by the same parts, so they differ only in their core-side l
 | adbank/driver.py | the final pair in its guard rings, the keeper, the shifter latches and tapers on the wide pair, and the isolated p-well with the shifter NMOS |
 | adbank/core.py | the core-side logic of each cell: the buffer of adbank_out_std and the enable logic of adbank_tri_std |
 | adbank/receiver.py | the pad protection of adbank_in, its inverters on the wide pair and its level-down stage |
-| adbank/supply.py | the pad connections and decoupling of adbank_dvss and adbank_dvdd |
-| adbank/bank.py | arrays of slices by abutment, with their schematic and Verilog (`python -m adbank.bank build/gds NAME CELL ...`) |
+| adbank/supply.py | the pad connections and decoupling of the four supply slices |
+| adbank/bank.py | the bank's order and arrays of slices by abutment, with their schematic, Verilog and a picture (`python -m adbank.bank build/gds adbank_bank`, or `... NAME CELL ...` for another array) |
 | adbank/coupling.py | the coupling check of the shifter nets on the extracted drivers (`python -m adbank.coupling CELL ...`) |
 | adbank/sizing.py | the taper trials: copies of the extracted adbank_out_std with XMP_pd2 and XMN_pu2 resized, each run on the pair, drive and crossing benches (`python -m adbank.sizing build/doc`) |
 | adbank/kit.py | the kit's schematic for extraction, written from its CDL at run time, the wrappers that give either cell the benches' ports, and the comparison (`python -m adbank.kit study build/doc`) |
@@ -116,6 +130,7 @@ Every device has its origin at the lower-left corner of its outline, which is th
 | doc/pairs.rst | drivers per supply pair: the testbench, every count tried, the time step and the second look, generated by adbank/pair.py |
 | studies/pairs.toml | the record of that run, which the driver datasheets read, generated with it |
 | doc/design_review.rst | the findings of the plan's review, the test that covers each, and the power-up figures |
+| doc/user_guide.rst, doc/adbank_bank.svg | the bank: its order, a picture of its layout (generated by `make abut`), the guard-ring gaps and its extraction |
 
 | Bench | Figures | Run by |
 |---|---|---|
@@ -126,8 +141,8 @@ Every device has its origin at the lower-left corner of its outline, which is th
 | benches/input.sp | vil_v, vih_v and tp_ns at 0.2 pF of adbank_in | signoff |
 | benches/input_threshold.sp | the switching point, VIL and VIH of adbank_in from a DC sweep, for choosing the n/p ratio | `python -m adbank.bench`, `make threshold` |
 | benches/input_bounce.sp | false_edges on Y of adbank_in with PAD held at 0.8 V and 2.0 V while its IOVSS lifts or its IOVDD drops by 0.40 V, near_edges with PAD 0.1 V short of the switching point (which must show edges), and lift_limit_v, the static IOVSS lift that turns a low PAD into a high Y | `python -m adbank.bench` |
-| adbank/supply_resistance.py | pad_rail_mohm of adbank_dvss and adbank_dvdd on Magic's whole resistor network, each side alone, and its count of squares and cuts | `python -m adbank.supply_resistance CELL` |
-| adbank/decoupling.py | IOVDD to IOVSS capacitance of adbank_dvss and adbank_dvdd, as a hand calculation from the schematic and by an AC run of the extracted netlist at tt, within 10 % | `python -m adbank.decoupling` |
+| adbank/supply_resistance.py | pad_rail_mohm of the four supply slices on Magic's whole resistor network, each side alone, and its count of squares and cuts | `python -m adbank.supply_resistance CELL` |
+| adbank/decoupling.py | the capacitance of each supply pair that a supply slice decouples, as a hand calculation from the schematic and by an AC run of the extracted netlist at tt, within 10 % (0.75 to 1.05 of the hand value for lv capacitors) | `python -m adbank.decoupling` |
 | benches/bounce_sizing.sp | quiet spike, analog ground and delays of eight drivers on one lead pair | `make sizing` |
 | benches/pair.sp | quiet spike, analog ground, rail excursions and delays of n drivers fed through adbank_dvdd and adbank_dvss, with the slices of each run written by adbank/pair.py | `make pairs` |
 | benches/crossing.sp | crossing_rise_ps and crossing_fall_ps, the time from the final device that turns off to the one that turns on at each A edge (each gate at 0.6 V of drive), and the 10 % to 90 % times of both final gates, at 2 SL | `make sizing`, through adbank/sizing.py |
