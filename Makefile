@@ -72,12 +72,12 @@ build/verilog/%.v: adbank/verilog.py adbank/liberty.py $(TYPICAL_LIB) $(ENV_READ
 	$(PYTHON) -m adbank.verilog build/verilog $*
 
 # copy the rebuilt views and datasheets over the committed ones, on purpose only
-views: lef verilog lib datasheet
+views: lef verilog lib datasheet abut
 	mkdir -p lef verilog lib doc
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
 	cp $(LIBS) lib/
-	cp $(DATASHEETS) $(PLOTS) doc/
+	cp $(DATASHEETS) $(PLOTS) build/doc/$(ARRAY).svg doc/
 
 extract: $(EXTRACTED)
 
