@@ -2,7 +2,8 @@
 
 DRIVERS := adbank_out_std adbank_tri_std
 SIGNAL_CELLS := $(DRIVERS) adbank_in
-SUPPLY_CELLS := adbank_dvss adbank_dvdd adbank_vss adbank_vdd
+CORE_SUPPLY_CELLS := adbank_vss adbank_vdd
+SUPPLY_CELLS := adbank_dvss adbank_dvdd $(CORE_SUPPLY_CELLS)
 CELLS := $(SIGNAL_CELLS) $(SUPPLY_CELLS)
 KIT_CELLS := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadIn \
 	sg13g2_IOPadIOVdd sg13g2_IOPadIOVss
@@ -28,7 +29,10 @@ ENV_READY := $(VENV)/.requirements
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# No part of the build reads the core supply slices' netlists, and their RC extraction takes about 90 s each,
+# so make extracts them only when asked (make build/extracted/adbank_vss.spice, for adbank.supply_resistance and
+# adbank.decoupling); signoff's pex extracts them in every run.
+EXTRACTED := $(filter-out $(CORE_SUPPLY_CELLS:%=build/extracted/%.spice),$(CELLS:%=build/extracted/%.spice))
 CHARACTERISED := $(foreach cell,$(SIGNAL_CELLS),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 TYPICAL_LIB := build/lib/adbank_tt_1p20v_3p30v_25c.lib
 LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib

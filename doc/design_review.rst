@@ -251,11 +251,13 @@ The table sets the plan's budgets beside what CI measured. The figures come from
    "characterisation of adbank_out_std at tt and ss", "3 core-minutes", "1.04 core-minutes"
    "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "4.30 core-minutes, over its budget"
    "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.34 core-minutes"
-   "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bank"
+   "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bounce benches"
    "drivers per pair, a study outside CI (``make pairs``)", "25 core-minutes for both drives", "12 runs for adbank_out_std at a 10 ps step (4 of them the step check, 2 of them at 5 ps), 51.5 core-minutes and 21 minutes wall on 8 cores with the build before it (57.4 in a second run that shared the machine), over its budget; adbank_tri_std takes its count"
    "taper trials, a study outside CI (``make sizing``)", "", "50 runs for five trials, 287.0 core-minutes and 52 minutes wall on 6 processes"
    "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
    "comparison with the kit's cells, a study outside CI (``make kit``)", "", "42 runs at tt and ss, 66.7 core-minutes and 12 minutes wall on 8 processes with the kit's extraction"
+
+The core supply slices and the bank joined after that run. In a run of ``.ci/run`` on a fresh clone of commit 6b240f0 the stages took 362.0 s and 12.81 core-minutes to build, 85.2 s and 1.61 core-minutes to test (1076 tests), and 412.4 s and 33.45 core-minutes to sign off, 14.3 minutes and 47.9 core-minutes in all. The build grew by the RC extraction of adbank_vss and adbank_vdd, about 90 s each on one core (adbank_dvss takes 12 s), which nothing in the build reads, so ``make`` now leaves them to signoff's pex and to ``make build/extracted/CELL.spice``. In that run signoff's drc took 146 s for all eight cells with the bank in one run of the kit's deck, lvs 45 s (of which Magic's extraction of the bank about 30 s), pex 147 s and logic 137 s.
 
 Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 65 s now. In signoff the faults check is the longest (304 s for six entries), because each entry rebuilds a patched copy and reruns its check. The signoff stage of this run shared the machine with test runs outside CI, so its wall time reads high, against 454 s in the run before.
 

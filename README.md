@@ -19,7 +19,7 @@ These commands do the rest:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment in `.venv` from requirements.txt when it is missing, then builds every cell's layout, LEF, extracted netlist, Liberty and Verilog views and datasheet under build/, and the bank adbank_bank |
+| `make` | creates the Python environment in `.venv` from requirements.txt when it is missing, then builds every cell's layout, LEF, extracted netlist (adbank_vss's and adbank_vdd's only when asked for, with `make build/extracted/adbank_vss.spice`, because nothing in the build reads them), Liberty and Verilog views and datasheet under build/, and the bank adbank_bank |
 | `make abut` | abuts the thirteen slices of the bank, in the order that adbank/bank.py states, into build/gds/adbank_bank.gds, with its schematic and Verilog in build/cells/ and a picture of its layout in build/doc/adbank_bank.svg |
 | `make lib` | characterises every cell on its extracted netlist at tt and ss and writes one Liberty file for each corner into build/lib/ |
 | `make datasheet` | simulates every extracted cell at tt and ss and writes its datasheet, for example build/doc/adbank_out_std.rst, with a delay plot beside it |
