@@ -236,6 +236,44 @@ Both core supply slices carry VDD to VSS decoupling in an isolated p-well on VSS
 
 adbank_bank abuts the thirteen slices with ``python -m adbank.bank build/gds adbank_bank`` (``make abut``), and signoff's drc, lvs and logic at tt and ss pass on it. Every rail crosses every slice edge on both top metals. The guard rings do not meet at the edges, because each slice closes its own rings inside its frame. The user guide gives the bank's order, its picture, the ring gaps and the rail resistance that its capacitance-only extraction leaves out.
 
+Bounce on the bank
+------------------
+
+Three signoff command benches run on the extracted bank (``python -m adbank.bounce BENCH``, deck benches/bounce.sp). Every supply port of the bank reaches an ideal board supply through 5 nH and 0.1 ohm, every output carries 10 pF, A1 to A7 switch together on 1.2 V edges of 100 ps (rising at 5 ns, falling at 65 ns, 60 ns windows so that the leads' ring has died down before the next edge), and A0 holds PAD0. PADIN is held through 50 ohm at 0.8 V in one run and at 2.0 V in the other, and the two runs of a bench go as parallel ngspice processes. The analog ground node reaches the bank's IOVSS through 1 kohm and the board through its own 5 nH. The capacitance-only netlist has one IOVSS node, so the analog ground and PAD0 see the rail that all slices share (see the user guide's Extraction). bounce_low and bounce_high print the worst of their two runs, with the false edges on Y (crossings of VDD/2, taken against the core's VSS) summed over both runs and windows. bounce_stretch runs the 100 ohm coupling with PAD0 held high and the 2 mA DC sink on each standard load with PAD0 held low.
+
+The step is fixed for each corner by a convergence check on analog_ground_mv. At tt, halving 10 ps moved the figure with PAD0 held high by 2.8 % (3.834 to 3.730 mV), past the 2 % bound, and halving 5 ps moved it by 0.45 % (to 3.747 mV), so tt runs at 5 ps. At ss, halving 10 ps moved it by 0.44 % (held high) and 0.42 % (held low), so ss runs at 10 ps. These runs were made with ``python -m adbank.bounce`` outside signoff, with the corner's models and the netlist of ``signoff extract`` for adbank_bank at commit d344b7b.
+
+.. csv-table:: The same runs at the chosen steps
+   :header: "Figure", "Limit", "tt, PAD0 low", "tt, PAD0 high", "ss, PAD0 low", "ss, PAD0 high"
+
+   "quiet_spike_v", "0.40 V", "0.269", "0.298", "0.094", "0.111"
+   "analog_ground_mv", "10 mV", "3.40", "3.73", "2.37", "2.41"
+   "input_false_edges", "0", "0", "0", "0", "0"
+   "iovss_bounce_v (reported)", "", "0.292", "0.285", "0.108", "0.107"
+   "iovdd_bounce_v (reported)", "", "0.334", "0.349", "0.153", "0.158"
+   "tplh_ns, tphl_ns of PAD1 (reported)", "", "4.01, 4.49", "4.01, 4.49", "6.89, 7.54", "6.89, 7.54"
+   "analog ground over 5 ps times the steepest IOVSS slope", "", "1.00", "0.98", "1.18", "1.16"
+   "quiet spike over the rail that PAD0 follows", "", "0.92", "0.85", "0.87", "0.71"
+
+bounce_stretch, run with ``signoff sim signoff/adbank.toml bounce_stretch --corner tt`` on the tree of this section, reads 18.78 mV on the analog ground at 100 ohm with PAD0 held high and 0.416 V of quiet spike with the 2 mA DC sink on each standard load and PAD0 held low, where PAD0 sits at its low level of about 0.2 V under the 4 mA before any edge and the spike counts from 0 V. Both miss their stretch limits (10 mV and 0.40 V), which gate nothing and which signoff prints as missed. With the DC load the analog ground reads -11.2 mV in the rising window, which no row judges.
+
+The second look compares, in the run and window of each peak, the analog ground with L/R (5 ps) times the steepest IOVSS slope and the quiet spike with the excursion of the rail that PAD0 follows through its driver (IOVSS held low, IOVDD held high). Both agree in sign and within a factor of 1.2 at tt. bounce_low and bounce_high print both ratios as ground_second_look and spike_second_look, which no row judges.
+
+Both analog ground peaks and the held-low quiet spike lie in the falling window, where the final NMOS of seven drivers turns on, and the held-high spike in the rising window, where the final PMOS turns on. A stronger XMN_pu2, which turns the final PMOS on, took the held-high spike only to 0.372 V at 8 times its strength (1 um by 0.45 um), while the analog ground rose to 27 mV. XMP_pd2, which pulls the final NMOS gate up, moves both falling-window figures, so both faults widen it:
+
+.. csv-table:: Trial runs of XMP_pd2 on copies, bank extracted, tt, 5 ps (10 ps for 2 um by 0.4 um held high)
+   :header: "XMP_pd2 (um)", "quiet_spike_v, PAD0 low", "analog_ground_mv, PAD0 low", "analog_ground_mv, PAD0 high"
+
+   "0.6 by 1 (the design)", "0.269", "3.40", "3.73"
+   "1.2 by 1", "", "", "6.36"
+   "1.6 by 0.8", "0.389", "9.82", "10.79"
+   "2 by 0.8", "0.399", "12.31", ""
+   "2.4 by 0.8", "0.406", "14.61", ""
+   "3 by 0.8", "0.412", "17.63", ""
+   "2 by 0.4", "0.422", "25.48", "27.08"
+
+The fault analog_ground_past_budget (tests/faults/analog_ground_past_budget.patch, 1.6 um by 0.8 um) reads 10.79 mV with PAD0 held high, 7.9 % past the budget, and fails the analog_ground_high row. The fault quiet_spike_past_budget (2 um by 0.4 um) reads 0.422 V with PAD0 held low, 5.5 % past, and fails the quiet_spike row. The held-low spike grows slowly with the device between 1.6 and 3 um (0.389 to 0.412 V) while the analog ground grows fast, so the spike's fault also puts the analog ground far past its budget; the cause of that slow growth was not looked into. signoff's faults check confirms each entry on a copy.
+
 Budgets
 -------
 
@@ -251,13 +289,17 @@ The table sets the plan's budgets beside what CI measured. The figures come from
    "characterisation of adbank_out_std at tt and ss", "3 core-minutes", "1.04 core-minutes"
    "characterisation of adbank_tri_std at tt and ss", "3 core-minutes", "4.30 core-minutes, over its budget"
    "characterisation of adbank_in at tt and ss", "3 core-minutes", "0.34 core-minutes"
-   "bounce_low, bounce_high, bounce_stretch and their faults", "24, 6 and 24 core-minutes", "pending with the bounce benches"
+   "bounce_low and bounce_high at tt and ss", "24 core-minutes", "about 32.6 core-minutes, over its budget: each bench takes about 10.5 core-minutes at tt (two runs at 5 ps) and 5.8 at ss (two runs at 10 ps), from the user time of the runs outside signoff"
+   "bounce_stretch, at tt only", "6 core-minutes", "about 10.5 core-minutes, over its budget"
+   "the two bounce faults", "24 core-minutes", "about 38 core-minutes, over its budget: each reruns its bench at tt and ss on a patched copy of the bank"
    "drivers per pair, a study outside CI (``make pairs``)", "25 core-minutes for both drives", "12 runs for adbank_out_std at a 10 ps step (4 of them the step check, 2 of them at 5 ps), 51.5 core-minutes and 21 minutes wall on 8 cores with the build before it (57.4 in a second run that shared the machine), over its budget; adbank_tri_std takes its count"
    "taper trials, a study outside CI (``make sizing``)", "", "50 runs for five trials, 287.0 core-minutes and 52 minutes wall on 6 processes"
    "mix table, a study outside CI", "10 core-minutes", "pending with the high-drive cells"
    "comparison with the kit's cells, a study outside CI (``make kit``)", "", "42 runs at tt and ss, 66.7 core-minutes and 12 minutes wall on 8 processes with the kit's extraction"
 
 The core supply slices and the bank joined after that run. In a run of ``.ci/run`` on a fresh clone of commit 6b240f0 the stages took 362.0 s and 12.81 core-minutes to build, 85.2 s and 1.61 core-minutes to test (1076 tests), and 412.4 s and 33.45 core-minutes to sign off, 14.3 minutes and 47.9 core-minutes in all. The build grew by the RC extraction of adbank_vss and adbank_vdd, about 90 s each on one core (adbank_dvss takes 12 s), which nothing in the build reads, so ``make`` now leaves them to signoff's pex and to ``make build/extracted/CELL.spice``. In that run signoff's drc took 146 s for all eight cells with the bank in one run of the kit's deck, lvs 45 s (of which Magic's extraction of the bank about 30 s), pex 147 s and logic 137 s.
+
+With the bounce benches and their faults, a local ``signoff run signoff/adbank.toml`` on 8 cores took 1040 s and 105.7 core-minutes, against 33.5 core-minutes without them: spec took 575 s and faults 464 s. The 5 ps step at tt, which the convergence check asks for, doubles the cost of a tt run against 10 ps. The windows could end sooner where the tail check allows it (they are 60 ns, and 45 ns left 4 % of the peak in the last 5 ns); the benches and faults have not been made cheaper yet.
 
 Before the input clamps became MOS and the test stage stopped rebuilding the project, the same run took 161 s and 8.49 core-minutes to build, 354 s and 18.56 core-minutes to test, and 824 s and 35.30 core-minutes to sign off, about 22 minutes and 62.4 core-minutes in all. signoff's arcs check alone took about 9.5 minutes then, most of it in adbank_in's stopping decks, and 65 s now. In signoff the faults check is the longest (304 s for six entries), because each entry rebuilds a patched copy and reruns its check. The signoff stage of this run shared the machine with test runs outside CI, so its wall time reads high, against 454 s in the run before.
 

@@ -143,6 +143,7 @@ Every device has its origin at the lower-left corner of its outline, which is th
 | benches/input_bounce.sp | false_edges on Y of adbank_in with PAD held at 0.8 V and 2.0 V while its IOVSS lifts or its IOVDD drops by 0.40 V, near_edges with PAD 0.1 V short of the switching point (which must show edges), and lift_limit_v, the static IOVSS lift that turns a low PAD into a high Y | `python -m adbank.bench` |
 | adbank/supply_resistance.py | pad_rail_mohm of the four supply slices on Magic's whole resistor network, each side alone, and its count of squares and cuts | `python -m adbank.supply_resistance CELL` |
 | adbank/decoupling.py | the capacitance of each supply pair that a supply slice decouples, as a hand calculation from the schematic and by an AC run of the extracted netlist at tt, within 10 % (0.75 to 1.05 of the hand value for lv capacitors) | `python -m adbank.decoupling` |
+| benches/bounce.sp | the bank's bounce runs: quiet spike of PAD0, analog ground, false edges on Y, rail excursions and delays, with seven outputs switching and 5 nH in every supply lead | signoff's bounce_low, bounce_high and bounce_stretch, through `python -m adbank.bounce BENCH`, which runs each bench's two cases in parallel at the corner's step (5 ps at tt, 10 ps at ss) |
 | benches/bounce_sizing.sp | quiet spike, analog ground and delays of eight drivers on one lead pair | `make sizing` |
 | benches/pair.sp | quiet spike, analog ground, rail excursions and delays of n drivers fed through adbank_dvdd and adbank_dvss, with the slices of each run written by adbank/pair.py | `make pairs` |
 | benches/crossing.sp | crossing_rise_ps and crossing_fall_ps, the time from the final device that turns off to the one that turns on at each A edge (each gate at 0.6 V of drive), and the 10 % to 90 % times of both final gates, at 2 SL | `make sizing`, through adbank/sizing.py |
