@@ -255,6 +255,8 @@ The step is fixed for each corner by a convergence check on analog_ground_mv. At
    "analog ground over 5 ps times the steepest IOVSS slope", "", "1.00", "0.98", "1.18", "1.16"
    "quiet spike over the rail that PAD0 follows", "", "0.92", "0.85", "0.87", "0.71"
 
+The bounce equation page (bounce_equation.rst, ``make equation``) sets equation (3) of section 3.4 of the report beside these runs and the pair bench's: at tt it reads 1.5 to 1.8 times the simulated quiet spike.
+
 bounce_stretch, run with ``signoff sim signoff/adbank.toml bounce_stretch --corner tt`` on the tree of this section, reads 18.78 mV on the analog ground at 100 ohm with PAD0 held high and 0.416 V of quiet spike with the 2 mA DC sink on each standard load and PAD0 held low, where PAD0 sits at its low level of about 0.2 V under the 4 mA before any edge and the spike counts from 0 V. Both miss their stretch limits (10 mV and 0.40 V), which gate nothing and which signoff prints as missed. With the DC load the analog ground reads -11.2 mV in the rising window, which no row judges.
 
 The second look compares, in the run and window of each peak, the analog ground with L/R (5 ps) times the steepest IOVSS slope and the quiet spike with the excursion of the rail that PAD0 follows through its driver (IOVSS held low, IOVDD held high). Both agree in sign and within a factor of 1.2 at tt. bounce_low and bounce_high print both ratios as ground_second_look and spike_second_look, which no row judges.
