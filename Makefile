@@ -39,7 +39,7 @@ LIBS := $(TYPICAL_LIB) build/lib/adbank_ss_1p08v_3p00v_125c.lib
 DATASHEETS := $(SIGNAL_CELLS:%=build/doc/%.rst)
 PLOTS := $(SIGNAL_CELLS:%=build/doc/%_delay.svg)
 
-.PHONY: all env layout abut lef verilog views extract coupling char lib datasheet sizing threshold pairs kit equation signoff test clean
+.PHONY: all env layout abut lef verilog views extract coupling char lib datasheet sizing threshold pairs kit equation bounce signoff test clean
 
 # every target but views writes only under build/ and the environment
 all: layout abut lef extract coupling lib verilog datasheet
@@ -132,6 +132,15 @@ threshold: $(ENV_READY) build/extracted/adbank_in.spice build/gds/adbank_in.gds
 # copy build/doc/pairs.rst into doc/ and build/doc/pairs.toml into studies/ after a change to a driver
 pairs: $(ENV_READY) $(GDS) $(EXTRACTED) $(CHARACTERISED)
 	$(PYTHON) -m adbank.pair $(if $(JOBS),--jobs $(JOBS)) build/doc
+
+# the bounce page, only when asked for: the convergence runs of both judged benches at each corner's step and at
+# half of it, on JOBS processes at most, then the page from them and the last make signoff
+bounce: $(ENV_READY) build/extracted/$(ARRAY).spice
+	$(PYTHON) -m adbank.bounce_page converge build/bounce $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m adbank.bounce_page page build/doc --convergence build/bounce
+
+build/extracted/$(ARRAY).spice: build/gds/$(ARRAY).gds build/cells/$(ARRAY).spice signoff/adbank.toml
+	signoff extract signoff/adbank.toml $(ARRAY)
 
 # the bounce equation study, only when asked for: equation (3) of the report beside the pair page's runs and the
 # bank's runs of the last make signoff, with edge times from the characterisation
