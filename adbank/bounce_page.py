@@ -252,6 +252,12 @@ def render(run, corners, found, stretch, steps, fault_rows, bounds):
     return "\n".join(lines)
 
 
+def shown(path):
+    """A path relative to the project where it lies inside it"""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def generate(output, convergence_folder, signoff=SIGNOFF, arguments=None):
     output = Path(output)
     page, svg = output / "bounce.rst", output / "bounce_waves.svg"
@@ -268,7 +274,7 @@ def generate(output, convergence_folder, signoff=SIGNOFF, arguments=None):
                                                       for row in not_converged))
     waves = {f"PAD0 held {state}, tt": waves_of(spec, bench, "tt") for bench, state in JUDGED.items()}
     run = dict(command="python -m adbank.bounce_page " + " ".join(arguments or [str(output)]), commit=commit(),
-               gds=gds_hashes(CELLS), report=str(Path(signoff) / "report.json"), convergence=str(convergence_folder))
+               gds=gds_hashes(CELLS), report=shown(Path(signoff) / "report.json"), convergence=shown(convergence_folder))
     rows = faults(Path(signoff) / "report.json")
     output.mkdir(parents=True, exist_ok=True)
     svg.write_bytes(plot(waves))
