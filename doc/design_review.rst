@@ -241,7 +241,7 @@ Bounce on the bank
 
 Three signoff command benches run on the extracted bank (``python -m adbank.bounce BENCH``, deck benches/bounce.sp). Every supply port of the bank reaches an ideal board supply through 5 nH and 0.1 ohm, every output carries 10 pF, A1 to A7 switch together on 1.2 V edges of 100 ps (rising at 5 ns, falling at 65 ns, 60 ns windows so that the leads' ring has died down before the next edge), and A0 holds PAD0. PADIN is held through 50 ohm at 0.8 V in one run and at 2.0 V in the other, and the two runs of a bench go as parallel ngspice processes. The analog ground node reaches the bank's IOVSS through 1 kohm and the board through its own 5 nH. The capacitance-only netlist has one IOVSS node, so the analog ground and PAD0 see the rail that all slices share (see the user guide's Extraction). bounce_low and bounce_high print the worst of their two runs, with the false edges on Y (crossings of VDD/2, taken against the core's VSS) summed over both runs and windows. bounce_stretch runs the 100 ohm coupling with PAD0 held high and the 2 mA DC sink on each standard load with PAD0 held low.
 
-The step is fixed for each corner by a convergence check on analog_ground_mv. At tt, halving 10 ps moved the figure with PAD0 held high by 2.8 % (3.834 to 3.730 mV), past the 2 % bound, and halving 5 ps moved it by 0.45 % (to 3.747 mV), so tt runs at 5 ps. At ss, halving 10 ps moved it by 0.44 % (held high) and 0.42 % (held low), so ss runs at 10 ps. These runs were made with ``python -m adbank.bounce`` outside signoff, with the corner's models and the netlist of ``signoff extract`` for adbank_bank at commit d344b7b.
+The step is fixed for each corner by a convergence check on analog_ground_mv. At tt, halving 10 ps moved the figure with PAD0 held high by 2.8 % (3.834 to 3.730 mV), past the 2 % bound, and halving 5 ps moved it by 0.45 % (to 3.747 mV), so tt runs at 5 ps. At ss, halving 10 ps moved it by 0.44 % (held high) and 0.42 % (held low), so ss runs at 10 ps. These runs were made with ``python -m adbank.bounce`` outside signoff, with the corner's models and the netlist of ``signoff extract`` for adbank_bank at commit d344b7b, and the bounce page (bounce.rst) gives the same check with the held-low run at 2.5 ps too (0.73 %).
 
 .. csv-table:: The same runs at the chosen steps
    :header: "Figure", "Limit", "tt, PAD0 low", "tt, PAD0 high", "ss, PAD0 low", "ss, PAD0 high"
@@ -261,7 +261,7 @@ bounce_stretch, run with ``signoff sim signoff/adbank.toml bounce_stretch --corn
 
 The second look compares, in the run and window of each peak, the analog ground with L/R (5 ps) times the steepest IOVSS slope and the quiet spike with the excursion of the rail that PAD0 follows through its driver (IOVSS held low, IOVDD held high). Both agree in sign and within a factor of 1.2 at tt. bounce_low and bounce_high print both ratios as ground_second_look and spike_second_look, which no row judges.
 
-Both analog ground peaks and the held-low quiet spike lie in the falling window, where the final NMOS of seven drivers turns on, and the held-high spike in the rising window, where the final PMOS turns on. A stronger XMN_pu2, which turns the final PMOS on, took the held-high spike only to 0.372 V at 8 times its strength (1 um by 0.45 um), while the analog ground rose to 27 mV. XMP_pd2, which pulls the final NMOS gate up, moves both falling-window figures, so both faults widen it:
+At tt both analog ground peaks lie 1.47 ns after A falls, where XMP_pd2 starts to turn the final NMOS of seven drivers on (tphl is 4.49 ns), and the held-low quiet spike 7.5 ns after it, on the ring of the leads that follows. The held-high spike lies 7.1 ns after A rises, in the rising window, where the final PMOS turns on. A stronger XMN_pu2, which turns the final PMOS on, took the held-high spike only to 0.372 V at 8 times its strength (1 um by 0.45 um), while the analog ground rose to 27 mV. XMP_pd2, which pulls the final NMOS gate up, moves both falling-window figures, so both faults widen it:
 
 .. csv-table:: Trial runs of XMP_pd2 on copies, bank extracted, tt, 5 ps (10 ps for 2 um by 0.4 um held high)
    :header: "XMP_pd2 (um)", "quiet_spike_v, PAD0 low", "analog_ground_mv, PAD0 low", "analog_ground_mv, PAD0 high"
