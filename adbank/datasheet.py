@@ -75,6 +75,10 @@ PAIR_FIGURES = {
     "analog_ground_mv": "the analog ground",
 }
 
+# the pair study runs at the rated load alone
+LIGHT_LOAD = ("The count holds at the rated load only. "
+              "With 2 pF on every output, 12 drivers put the quiet spike past its budget at tt.")
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -1099,6 +1103,7 @@ def pair_section(cell, entry):
             f"within the budgets of the quiet spike (held low and held high) and of the analog ground at {entry['corner']}. ")
     text += (f"With {count + 1} drivers {PAIR_FIGURES[limit]} is the first figure past its budget, so that figure limits the count."
              if limit else "The search stops at its largest count with every figure within budget.")
+    text += " " + LIGHT_LOAD
     lines = ["Drivers per supply pair", "-----------------------", "", text, ""]
     if entry.get("same_as"):
         lines += [f"The count is that of {entry['same_as']}, because the A to PAD delays of {cell} at the rated load "

@@ -12,8 +12,8 @@ import tomllib
 from pathlib import Path
 
 from adbank import bench, spice
-from adbank.datasheet import CELLS as DRIVERS, GDS, PAIR_FIGURES as TITLES, SL_PF, SUPPLY_SLICES, DatasheetError, \
-    circuit_sha256, commit, corner_table, csv_table, gds_hashes, ports, relative, sha256, write_atomic
+from adbank.datasheet import CELLS as DRIVERS, GDS, LIGHT_LOAD, PAIR_FIGURES as TITLES, SL_PF, SUPPLY_SLICES, \
+    DatasheetError, circuit_sha256, commit, corner_table, csv_table, gds_hashes, ports, relative, sha256, write_atomic
 from adbank.liberty import interpolate
 from adbank.spice import SpiceError
 from adbank.supply_resistance import pitch_mohm
@@ -477,7 +477,7 @@ def render(study, corners, limits):
         "Drivers per supply pair", "=======================", ""]
     lines += [
         f"One pair of supply slices, adbank_dvdd and adbank_dvss, can serve {count} {cell} at their rated load "
-        f"at {tt}. " + verdict_sentence(study),
+        f"at {tt}. " + verdict_sentence(study) + " " + LIGHT_LOAD,
         "",
         "Testbench",
         "---------",

@@ -1,14 +1,14 @@
 Design review
 =============
 
-Every adbank slice keeps two grounds apart. IOVSS alone taps the substrate and serves the final drivers and the 3.3 V stages, while the core-side devices and the level-shifter NMOS sit in an nBuLay-isolated p-well on VSS. A VDD-absent keeper on the wide pair holds both final devices off until the core supply is present. The library is proved in a bank of eight outputs, one input and two supply pairs, which is simulated after extraction with 5 nH in every supply lead to measure the noise that switching drivers put on a quiet output and on a separate analog ground.
+Every adbank slice keeps two grounds apart. IOVSS alone taps the substrate and serves the final drivers and the 3.3 V stages, while the core-side devices and the level-shifter NMOS sit in an nBuLay-isolated p-well on VSS. With IOVDD up, a VDD-absent keeper on the wide pair holds both final devices off until the core supply is present. The library is proved in a bank of eight outputs, one input and two supply pairs, which is simulated after extraction with 5 nH in every supply lead to measure the noise that switching drivers put on a quiet output and on a separate analog ground.
 
 The plan went through a design review before design work started. This page lists its findings, the fix the plan now carries for each, and the test that covers it in this project.
 
 Current state
 -------------
 
-adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss, adbank_dvdd, adbank_vss and adbank_vdd are built, and adbank_bank abuts thirteen of them. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair, then with the supply slices in the loop, and last for twelve drivers a pair once the shifter risers were ordered by the sense of their nets (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. Every shifter net of both drivers carries at most 4 fF to the nets that switch the other way, by ``python -m adbank.coupling``, which ``make`` runs. One pair of driver supply slices serves 12 of either driver within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, and adbank_vss and adbank_vdd, the core supply pads, pass drc, lvs, pex, lef and original, and adbank_bank passes drc, lvs and logic at tt and ss (see Supply slices and the user guide's The bank). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Every built slice but adbank_vss and adbank_vdd is set beside the nearest cells of the kit's sg13g2_io library after extraction of both, on shared testbenches at tt and ss (``make kit``, page Beside the kit's I/O cells); the core supply slices are not in that comparison yet. Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
+adbank_out_std, adbank_tri_std, adbank_in, adbank_dvss, adbank_dvdd, adbank_vss and adbank_vdd are built, and adbank_bank abuts thirteen of them. adbank_out_std passes signoff's drc, lvs, pex, lef, original, logic, liberty and arcs checks at tt and ss, and its Liberty comes from ``adbank.characterise`` on the netlist that ``signoff extract`` writes. adbank_tri_std passes the same checks and shares every part but its core-side logic. The taper of both was sized against the bounce budgets, first on a bare lead pair, then with the supply slices in the loop, and last for twelve drivers a pair once the shifter risers were ordered by the sense of their nets (see Driver sizing), and adbank_out_std meets the drive_std rows at both corners. Every shifter net of both drivers carries at most 4 fF to the nets that switch the other way, by ``python -m adbank.coupling``, which ``make`` runs. One pair of driver supply slices serves 12 of either driver at the rated load within both noise budgets at tt (see Drivers per supply pair). Its lvs shows IOVSS and VSS as two nets, which confirms that the isolated p-well stays apart from the substrate in extraction. Its power bench meets the power_out_std rows at both corners. adbank_dvss and adbank_dvdd, the driver supply pads, and adbank_vss and adbank_vdd, the core supply pads, pass drc, lvs, pex, lef and original, and adbank_bank passes drc, lvs and logic at tt and ss (see Supply slices and the user guide's The bank). adbank_in passes drc, lvs, pex, lef, original, liberty, and logic and arcs at tt and ss, with gate-off MOS clamps in place of the first cut's antenna diodes (see Input buffer). Every built slice but adbank_vss and adbank_vdd is set beside the nearest cells of the kit's sg13g2_io library after extraction of both, on shared testbenches at tt and ss (``make kit``, page Beside the kit's I/O cells); the core supply slices are not in that comparison yet. Four faults are planted as patches under ``tests/faults/``, in five entries: the pre-driver output contact removed and the driver inner node cut, which lvs catches, the keeper device of one latch held off, which the power_out_std_pad and power_tri_std_pad rows catch, and EN and A swapped in adbank_tri_std's subcircuit line, which lvs's port order catches.
 
 A test marked pending below belongs to a part that is not built yet. You can find its row with the reason in ``signoff/pending``.
 
@@ -71,6 +71,15 @@ Findings of the fourth review
    30, "The import order put views above layout only, while the bank script writes Verilog through the Verilog writer, and the Liberty writer imports the characteriser.", medium, "Layout and simulation are siblings at the bottom, views above both, then datasheets, then studies.", "Not built yet. adbank/ is still one package of modules side by side, and no test walks its imports."
    31, "The datasheet refuses a pair record only when the schematic's circuit changes, so a layout-only change such as the riser order keeps the old count, and two GDS writes of one layout hash differently.", medium, "GDS is written without timestamps, and the pair record carries the GDS hashes of the driver and both supply slices.", "The layout generators and the bank script write GDS without time stamps, and two builds of one cell give equal bytes (test_two_builds_give_equal_bytes, test_array_gds_is_the_same_on_every_write). The pair record carries the GDS sha256 of each cell that the study ran, and the driver datasheets refuse it when one differs from build/gds (test_changed_layout_fails, and test_moved_riser_makes_the_record_stale with the ul riser moved 1 um on a rebuilt adbank_out_std)."
    32, "Lengthening XMP_pd2 loads pd1, which also turns the final NMOS off, and delays that turn-off against break-before-make.", low, "XMP_pd2 is narrowed, never lengthened, and the crossing of the final gates is reported for every size tried.", "The trials of ``make sizing`` report the crossing at tt and ff for every size (see Driver sizing). In them XMP_pd2 at 1 / 1.5 um moved the crossing at A rise from -63 to -122 ps at tt, and 0.6 / 1 um moved it to -21 ps."
+
+Later findings
+--------------
+
+.. csv-table::
+   :header: "No.", "Failing case", "Severity", "Fix", "Covering test and status"
+   :widths: 4, 30, 8, 30, 28
+
+   33, "With VDD absent, a 1 us IOVDD ramp lets PAD be pulled low before the keeper acts, and 12 drivers at 2 pF each put the quiet spike past budget.", medium, "The documents state both limits.", "None yet."
 
 Random layout draw
 ------------------

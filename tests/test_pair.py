@@ -498,8 +498,19 @@ def test_page_names_the_count_the_limit_and_the_run():
                  '"Commit", "0123456789ab"', '"GDS of adbank_dvss", "sha256 777777777777"',
                  '"GDS of adbank_tri_std", "sha256 555555555555"', '"low", "-5.00", "-4.99", "0.20"',
                  "adbank_tri_std takes the count of adbank_out_std", "within 0.84 %", "at tt and ss",
-                 '"tplh_ns of PAD1", "low", "", "3.800", "3.630 (characterisation at 10 pF)", "1.047"'):
+                 '"tplh_ns of PAD1", "low", "", "3.800", "3.630 (characterisation at 10 pF)", "1.047"',
+                 "held low is the first figure past its budget, so that figure limits the count. "
+                 "The count holds at the rated load only. With 2 pF on every output, 12 drivers put the quiet spike "
+                 "past its budget at tt.\n"):
         assert part in text, part
+
+
+def test_committed_pages_state_the_light_load_limit():
+    from adbank import datasheet
+    for page in ("pairs.rst", "adbank_out_std.rst", "adbank_tri_std.rst"):
+        print(f"light load sentence in doc/{page}")
+        text = (ROOT / "doc" / page).read_text()
+        assert f"so that figure limits the count. {datasheet.LIGHT_LOAD}\n" in text, page
 
 
 def test_record_is_read_back_by_the_datasheet(tmp_path):

@@ -100,7 +100,7 @@ Both cells are drawn by the same parts, so they differ only in their core-side l
 | adbank/pcells.py | the own PCells: hv and lv MOSFET, tap ring, via stack, bond pad |
 | adbank/devices.py | the own rppd resistor, gate-off MOS clamp and cmim |
 
-With VDD absent, a keeper on the wide pair forces both shifter latches into the state that turns both final devices off, so PAD is in high impedance until the core side drives it. The power bench and its figures are described in doc/design_review.rst.
+With VDD absent and IOVDD up, a keeper on the wide pair forces both shifter latches into the state that turns both final devices off, so PAD is in high impedance until the core side drives it. The keeper lags a fast IOVDD ramp. With VDD absent and IOVDD ramped in 1 us, PAD is driven low while IOVDD rises, so it is not in high impedance during such a ramp. The power bench and its figures are described in doc/design_review.rst.
 
 ### Resistor and clamp PCells
 
