@@ -940,8 +940,9 @@ def test_pair_section_names_the_limit(limit, words):
     text = "\n".join(datasheet.pair_section(CELL, dict(PAIR_ENTRY, limit=limit, gds_sha256=MADE_UP_HASHES)))
     assert "can serve 11 of these drivers" in text
     assert words in text
-    assert ("The count holds at the rated load only. With 2 pF on every output, 12 drivers put the quiet spike past "
+    assert (". The count holds at the rated load only. With 2 pF on every output, 12 drivers put the quiet spike past "
             "its budget at tt.\n") in text
+    assert text.count("The count holds at the rated load only.") == 1
     assert "python -m adbank.pair build/doc" in text
     assert "adbank_out_std (GDS sha256 444444444444), adbank_dvdd (GDS sha256 555555555555)" in text
 
@@ -950,7 +951,7 @@ def test_pair_section_of_a_cell_that_takes_another_count():
     entry = dict(PAIR_ENTRY, same_as=CELL, delays_apart=0.0031, gds_sha256=MADE_UP_HASHES)
     text = "\n".join(datasheet.pair_section(TRI, entry))
     assert "The count is that of adbank_out_std" in text and "within 0.31 %" in text
-    assert "The count holds at the rated load only." in text
+    assert text.count("The count holds at the rated load only.") == 1
     assert "extracted from the layouts of adbank_out_std (GDS sha256 444444444444)" in text
     assert "777777777777" not in text
 

@@ -503,6 +503,7 @@ def test_page_names_the_count_the_limit_and_the_run():
                  "The count holds at the rated load only. With 2 pF on every output, 12 drivers put the quiet spike "
                  "past its budget at tt.\n"):
         assert part in text, part
+    assert text.count("The count holds at the rated load only.") == 1
 
 
 def test_committed_pages_state_the_light_load_limit():
@@ -584,6 +585,7 @@ def test_study_on_stand_ins(tmp_path, monkeypatch, same):
     page = (output / "pairs.rst").read_text()
     record = tomllib.loads((output / "pairs.toml").read_text())
     assert f"can serve {count} adbank_out_std" in page
+    assert page.count("The count holds at the rated load only.") == 1
     assert record["adbank_out_std"]["count"] == count
     second = study["second_cell"]
     assert second["same"] is same
